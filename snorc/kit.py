@@ -1,0 +1,267 @@
+# Kit paths and corners
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class KitError(Exception):
+    pass
+
+
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    role: str
+
+
+CORNERS = {
+    corner.name: corner
+    for corner in (
+        Corner("tt_025C_1v80", "tt", 1.80, 25.0, "typical"),
+        Corner("ss_n40C_1v60", "ss", 1.60, -40.0, "cold slow"),
+        Corner("ss_100C_1v60", "ss", 1.60, 100.0, "hot slow"),
+        Corner("ff_n40C_1v95", "ff", 1.95, -40.0, "cold fast"),
+        Corner("ff_100C_1v95", "ff", 1.95, 100.0, "hot fast"),
+    )
+}
+SHORT_NAMES = {"tt": "tt_025C_1v80"}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def check_kit(kit):
+    if kit != KIT:
+        raise KitError(f"kit {kit}: unknown, snorc knows {KIT} only")
+    root = pdk_root() / KIT
+    if not root.is_dir():
+        raise KitError(f"kit {kit}: {root} is missing")
+    return root
+
+
+def corner(name):
+    full = SHORT_NAMES.get(name, name)
+    if full not in CORNERS:
+        known = ", ".join(list(SHORT_NAMES) + list(CORNERS))
+        raise KitError(f"corner {name}: unknown, use one of {known}")
+    return CORNERS[full]
+
+
+def full_cell_name(cell):
+    cell = cell.strip()
+    if not re.fullmatch(r"[A-Za-z0-9_]+", cell):
+        raise KitError(f"cell {cell!r}: not a cell name")
+    if not cell.startswith(LIBRARY + "__"):
+        cell = f"{LIBRARY}__{cell}"
+    return cell
+
+
+def short_cell_name(cell):
+    return cell.removeprefix(LIBRARY + "__")
+
+
+def read_cell_list(path):
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: cell list is missing")
+    cells = []
+    for line in path.read_text().splitlines():
+        line = line.split("#", 1)[0].strip()
+        if line:
+            cells.append(full_cell_name(line))
+    if not cells:
+        raise KitError(f"{path}: names no cell")
+    return cells
+
+
+# Model files
+def models_dir(kit=KIT):
+    return check_kit(kit) / "libs.tech" / "combined"
+
+
+def model_includes(corner_name, kit=KIT):
+    """Model files of a corner, in the order that the kit's .lib section loads them."""
+    process = corner(corner_name).process
+    base = models_dir(kit)
+    names = [
+        f"continuous/parameters_fet_{process}.spice",
+        "continuous/parameters_res_nom.spice",
+        "continuous/parameters_cap_nom.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+    ]
+    paths = [base / name for name in names]
+    for path in paths:
+        if not path.is_file():
+            raise KitError(f"model file {path} is missing")
+    return paths
+
+
+MODEL_PARAMS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+
+
+def model_header(corner_name, kit=KIT):
+    lines = [MODEL_PARAMS]
+    lines += [f".include {path}" for path in model_includes(corner_name, kit)]
+    return "\n".join(lines)
+
+
+# Kit views
+def kit_spice(kit=KIT):
+    path = check_kit(kit) / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice"
+    if not path.is_file():
+        raise KitError(f"kit netlist {path} is missing")
+    return path
+
+
+def kit_layout(cell, kit=KIT):
+    path = check_kit(kit) / "libs.ref" / LIBRARY / "mag" / f"{cell}.mag"
+    if not path.is_file():
+        raise KitError(f"cell {cell}: no layout {path}")
+    return path
+
+
+def kit_liberty(corner_name, kit=KIT):
+    name = corner(corner_name).name
+    path = check_kit(kit) / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{name}.lib"
+    if not path.is_file():
+        raise KitError(f"corner {name}: kit Liberty {path} is missing")
+    return path
+
+
+def kit_subckt(cell, kit=KIT):
+    """Port list and device lines of one cell in the kit's SPICE netlist."""
+    text = kit_spice(kit).read_text()
+    match = re.search(rf"^\.subckt {re.escape(cell)} (.*?)$(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell}: not in the kit netlist")
+    ports = match.group(1).split()
+    devices = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
+    return ports, devices
+
+
+# Kit Liberty
+def _group_end(text, start):
+    depth = 0
+    for index in range(text.index("{", start), len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return index + 1
+    raise KitError("unbalanced braces in the kit Liberty")
+
+
+@dataclass
+class KitLibrary:
+    corner: Corner
+    path: Path
+    header_text: str
+    attributes: dict
+    driver_slews: np.ndarray
+    driver_times: np.ndarray
+    driver_voltages: np.ndarray
+    templates: dict = field(default_factory=dict)
+    cells: dict = field(default_factory=dict)
+
+    def threshold(self, name):
+        return float(self.attributes[name])
+
+    def driver_waveform(self, slew):
+        """Times (s) and shares of swing of the library's driver at one input slew (s)."""
+        slews = self.driver_slews
+        row = np.array([np.interp(slew * 1e9, slews, self.driver_times[:, k]) for k in range(len(self.driver_voltages))])
+        return row * 1e-9, self.driver_voltages.copy()
+
+
+_NUMBER_ATTRIBUTES = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process",
+)
+_TEXT_ATTRIBUTES = (
+    "time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "pulling_resistance_unit",
+    "delay_model", "default_operating_conditions",
+)
+
+
+def _unquote(value):
+    return str(value).strip().strip('"')
+
+
+def read_kit_liberty(corner_name, cells=(), kit=KIT):
+    """Header, templates, driver waveform and named cells of the kit's Liberty, through liberty-parser."""
+    from liberty.parser import parse_liberty
+
+    path = kit_liberty(corner_name, kit)
+    text = path.read_text()
+    first_cell = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not first_cell:
+        raise KitError(f"{path}: no cell group")
+    header_text = text[: first_cell.start()]
+    cell_texts = []
+    for cell in cells:
+        match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)', text, re.M)
+        if not match:
+            raise KitError(f"cell {cell}: not in {path.name}")
+        cell_texts.append(text[match.start(): _group_end(text, match.start())])
+    library = parse_liberty(header_text + "\n".join(cell_texts) + "\n}\n")
+
+    attributes = {}
+    for name in _NUMBER_ATTRIBUTES:
+        if library.get(name) is None:
+            raise KitError(f"{path.name}: header has no {name}")
+        attributes[name] = float(library[name])
+    for name in _TEXT_ATTRIBUTES:
+        if library.get(name) is None:
+            raise KitError(f"{path.name}: header has no {name}")
+        attributes[name] = _unquote(library[name])
+    load_unit = library["capacitive_load_unit"]
+    attributes["capacitive_load_unit"] = (float(load_unit[0]), _unquote(load_unit[1]))
+    conditions = library.get_group("operating_conditions", attributes["default_operating_conditions"])
+    attributes["voltage"] = float(conditions["voltage"])
+    attributes["temperature"] = float(conditions["temperature"])
+
+    # check units and conditions
+    expected = {"time_unit": "1ns", "voltage_unit": "1V", "capacitive_load_unit": (1.0, "pf")}
+    for name, value in expected.items():
+        if attributes[name] != value:
+            raise KitError(f"{path.name}: {name} is {attributes[name]}, snorc writes {value}")
+    this = corner(corner_name)
+    if abs(attributes["voltage"] - this.vdd) > 1e-9 or abs(attributes["temperature"] - this.temp) > 1e-9:
+        raise KitError(f"{path.name}: conditions {attributes['voltage']} V {attributes['temperature']} C differ from corner {this.name}")
+
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if len(waveforms) != 1:
+        raise KitError(f"{path.name}: expected one normalized_driver_waveform, found {len(waveforms)}")
+    waveform = waveforms[0]
+    slews = np.asarray(waveform.get_array("index_1")).ravel()
+    voltages = np.asarray(waveform.get_array("index_2")).ravel()
+    times = np.asarray(waveform.get_array("values"))
+    if times.shape != (len(slews), len(voltages)):
+        raise KitError(f"{path.name}: driver waveform table is {times.shape}")
+
+    templates = {}
+    for group_name in ("lu_table_template", "power_lut_template"):
+        for group in library.get_groups(group_name):
+            templates[_unquote(group.args[0])] = group
+
+    result = KitLibrary(this, path, header_text, attributes, slews, times, voltages, templates)
+    for group in library.get_groups("cell"):
+        result.cells[_unquote(group.args[0])] = group
+    return result
