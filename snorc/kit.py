@@ -265,3 +265,14 @@ def read_kit_liberty(corner_name, cells=(), kit=KIT):
     for group in library.get_groups("cell"):
         result.cells[_unquote(group.args[0])] = group
     return result
+
+
+def kit_area(cell, kit=KIT):
+    """Cell area (um2) from the SIZE of its LEF macro."""
+    path = check_kit(kit) / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+    if not path.is_file():
+        raise KitError(f"kit LEF {path} is missing")
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.M | re.S)
+    if not match:
+        raise KitError(f"cell {cell}: no SIZE in {path.name}")
+    return float(match.group(1)) * float(match.group(2))

@@ -1,0 +1,214 @@
+# Grid sweeps of one arc in ngspice
+
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from snorc import kit, ngspice
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+EDGE_FIELDS = ("tin", "tout", "tlo", "thi", "vend", "q", "epwr", "epb")
+FIELDS = tuple(f"{name}{edge}" for edge in (1, 2) for name in EDGE_FIELDS)
+# the next edge starts from where this one stopped, so 0.2% of swing left moves its delay by about 0.3%
+SETTLED_SHARE = 0.002
+START_TIME = 50e-12
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Conditions:
+    """Everything about the library that a deck needs."""
+
+    corner: kit.Corner
+    netlist: Path
+    ports: list
+    slews: np.ndarray  # s, the library's input_net_transition index
+    loads: np.ndarray  # F
+    ramp_factor: float  # full ramp time over the index slew
+    input_threshold: float  # share of vdd
+    slew_low: float
+    slew_high: float
+    slew_derate: float
+
+
+def ramp_factor(library):
+    """Full 0-100% ramp over the index slew; the kit's driver must be a straight ramp."""
+    voltages = library.driver_voltages
+    times = library.driver_times
+    if voltages[0] != 0.0 or voltages[-1] != 1.0:
+        raise MeasureError("driver waveform does not span 0 to 1")
+    factors = times[:, -1] / library.driver_slews
+    if np.ptp(factors) > 1e-4 * factors.mean():
+        raise MeasureError("driver waveform is not proportional to the slew")
+    straight = times[:, -1:] * voltages[None, :]
+    if np.max(np.abs(times - straight)) > 1e-6 * times.max():
+        raise MeasureError("driver waveform is not a straight ramp")
+    return float(factors.mean())
+
+
+def window(slew, load, factor):
+    """Time allowed for one edge to settle (s)."""
+    return 1.5 * factor * slew + 0.5e-9 + 6e4 * load
+
+
+def supply_lines(vdd_name="vdd"):
+    return "\n".join(
+        [
+            f"vpwr VPWR 0 {{{vdd_name}}}",
+            f"vpb VPB 0 {{{vdd_name}}}",
+            "vgnd VGND 0 0",
+            "vnb VNB 0 0",
+        ]
+    )
+
+
+def _edge_measures(edge, pin, output, vdd, conditions, in_rises, out_rises, start, stop):
+    direction_in = "rise" if in_rises else "fall"
+    direction_out = "rise" if out_rises else "fall"
+    low, high = conditions.slew_low * vdd, conditions.slew_high * vdd
+    middle = conditions.input_threshold * vdd
+    return [
+        f"meas tran tin{edge} when v({pin})={middle:.6g} {direction_in}=1 td={start:.6g}",
+        f"meas tran tout{edge} when v({output})={middle:.6g} {direction_out}=1 td={start:.6g}",
+        f"meas tran tlo{edge} when v({output})={low:.6g} {direction_out}=1 td={start:.6g}",
+        f"meas tran thi{edge} when v({output})={high:.6g} {direction_out}=1 td={start:.6g}",
+        f"meas tran vend{edge} find v({output}) at={stop - 1e-12:.6g}",
+        f"meas tran q{edge} integ i(vin) from={start:.6g} to={stop:.6g}",
+        f"meas tran epwr{edge} integ i(vpwr) from={start:.6g} to={stop:.6g}",
+        f"meas tran epb{edge} integ i(vpb) from={start:.6g} to={stop:.6g}",
+    ]
+
+
+def point_block(key, slew, load, stretch, state, conditions):
+    factor = conditions.ramp_factor
+    ramp = factor * slew
+    edge = stretch * window(slew, load, factor)
+    t1 = START_TIME
+    t2 = t1 + edge
+    stop = t2 + edge
+    step = max(0.5e-12, edge / 1000)
+    vdd = conditions.corner.vdd
+    out_rises = state.sense == "positive_unate"
+    lines = [
+        f"* point {key}",
+        f"alterparam ramp={ramp:.6g}",
+        f"alterparam load={load:.6g}",
+        f"alterparam t1={t1:.6g}",
+        f"alterparam t2={t2:.6g}",
+        "reset",
+        f"tran {step:.4g} {stop:.6g}",
+    ]
+    lines += _edge_measures(1, state.pin, state.output, vdd, conditions, True, out_rises, t1, t2)
+    lines += _edge_measures(2, state.pin, state.output, vdd, conditions, False, not out_rises, t2, stop)
+    values = " ".join(f"{name}=$&{name}" for name in FIELDS)
+    lines.append(f'echo "REC {key} {values}"')
+    lines.append(f'echo "WIN {key} t1={t1:.9g} t2={t2:.9g} stop={stop:.9g}"')
+    return "\n".join(lines)
+
+
+def arc_deck(cell, state, conditions, points, stretch):
+    """Deck for a list of (key, slew, load) points of one arc state."""
+    corner = conditions.corner
+    side = "\n".join(
+        f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in state.side
+    )
+    blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
+    template = Template((DECKS / "arc.sp").read_text())
+    return template.substitute(
+        cell=cell,
+        pin=state.pin,
+        output=state.output,
+        when=state.when or "always",
+        corner=corner.name,
+        models=kit.model_header(corner.name),
+        netlist=Path(conditions.netlist).resolve(),
+        options=ngspice.OPTIONS,
+        temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}",
+        supplies=supply_lines(),
+        side=side,
+        start="0",
+        finish="{vdd}",
+        ports=" ".join(conditions.ports),
+        points="\n\n".join(blocks),
+    )
+
+
+@dataclass
+class PointResult:
+    delay: tuple  # edge 1, edge 2 (s)
+    transition: tuple  # edge 1, edge 2 (s), library units after derate
+    charge: tuple  # into the pin during edge 1 and edge 2 (C)
+    energy: tuple  # from the supplies during edge 1 and edge 2 (J)
+    span: tuple  # edge windows (s)
+
+
+def _windows(output):
+    windows = {}
+    for line in output.splitlines():
+        parts = line.split()
+        if len(parts) == 5 and parts[0] == "WIN":
+            windows[parts[1]] = {name: float(value) for name, value in (item.split("=") for item in parts[2:])}
+    return windows
+
+
+def _settled(record, state, vdd):
+    first = vdd if state.sense == "positive_unate" else 0.0
+    return abs(record["vend1"] - first) <= SETTLED_SHARE * vdd and abs(record["vend2"] - (vdd - first)) <= SETTLED_SHARE * vdd
+
+
+def reduce_record(record, window_record, state, conditions):
+    vdd = conditions.corner.vdd
+    derate = conditions.slew_derate
+    delays, transitions, charges, energies = [], [], [], []
+    for edge, rises in ((1, state.sense == "positive_unate"), (2, state.sense != "positive_unate")):
+        delays.append(record[f"tout{edge}"] - record[f"tin{edge}"])
+        span = record[f"thi{edge}"] - record[f"tlo{edge}"]
+        if not rises:
+            span = -span
+        if span <= 0:
+            raise MeasureError(f"{state.label}: output {edge} slew is not positive ({span:.3g} s)")
+        transitions.append(span / derate)
+        charges.append(record[f"q{edge}"])
+        energies.append(-vdd * (record[f"epwr{edge}"] + record[f"epb{edge}"]))
+    spans = (window_record["t2"] - window_record["t1"], window_record["stop"] - window_record["t2"])
+    # pin charge: ngspice's source current is positive into its plus node, so charge into the pin is -q
+    return PointResult(tuple(delays), tuple(transitions), (-charges[0], -charges[1]), tuple(energies), spans)
+
+
+def sweep(cell, state, conditions, run_dir, points=None):
+    """Every grid point of one arc state, each with exactly one record; a miss is run once more with twice the window."""
+    if points is None:
+        points = [
+            (f"{i}_{j}", slew, load)
+            for i, slew in enumerate(conditions.slews)
+            for j, load in enumerate(conditions.loads)
+        ]
+    keys = [key for key, _, _ in points]
+    results = {}
+    pending = points
+    for attempt, stretch in enumerate((1.0, 2.0)):
+        name = f"{state.label}" + ("" if attempt == 0 else "-again")
+        output = ngspice.run(arc_deck(cell, state, conditions, pending, stretch), Path(run_dir), name)
+        records = ngspice.parse_records(output, source=f"{cell} {state.label}")
+        missed = set(ngspice.check_records(records, [key for key, _, _ in pending], FIELDS, source=f"{cell} {state.label}"))
+        windows = _windows(output)
+        for key, _, _ in pending:
+            if key not in missed and not _settled(records[key], state, conditions.corner.vdd):
+                missed.add(key)
+            if key not in missed:
+                results[key] = reduce_record(records[key], windows[key], state, conditions)
+        pending = [point for point in pending if point[0] in missed]
+        if not pending:
+            break
+    if pending:
+        raise MeasureError(
+            f"{cell} {state.label}: no clean crossing at points {', '.join(key for key, _, _ in pending)} with twice the window"
+        )
+    return {key: results[key] for key in keys}

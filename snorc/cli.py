@@ -1,0 +1,99 @@
+# snorc command line
+
+import argparse
+import shlex
+import sys
+import time
+from pathlib import Path
+
+from snorc import kit, ngspice
+
+NOT_BUILT = {
+    "reduce": "snorc reduce: not built yet",
+    "sdf": "snorc sdf: not built yet",
+    "plot": "snorc plot: not built yet",
+}
+
+
+def _errors():
+    from snorc.char.function import FunctionError
+    from snorc.char.leakage import LeakageError
+    from snorc.char.library import CharacteriseError
+    from snorc.char.measure import MeasureError
+    from snorc.extract.magic import ExtractError
+
+    return (kit.KitError, ngspice.NgspiceError, MeasureError, CharacteriseError, LeakageError, FunctionError, ExtractError)
+
+
+def command_extract(arguments):
+    from snorc.extract.magic import extract_cell
+
+    kit.check_kit(arguments.kit)
+    for name in arguments.cells:
+        cell = kit.full_cell_name(name)
+        start = time.time()
+        path = extract_cell(cell, Path(arguments.out))
+        print(f"snorc extract: {cell} -> {path} ({time.time() - start:.1f} s)")
+
+
+def command_lib(arguments):
+    from snorc.char import library, liberty
+
+    kit.check_kit(arguments.kit)
+    corner = kit.corner(arguments.corner)
+    cells = kit.read_cell_list(arguments.cells)
+    start = time.time()
+    kit_library, models = library.characterise(
+        cells, corner.name, arguments.netlists, Path(arguments.run_dir), jobs=arguments.jobs
+    )
+    path = Path(arguments.out) / corner.name / f"{liberty.library_name(corner)}.lib"
+    command = "snorc lib --cells " + shlex.quote(str(arguments.cells)) + f" --corner {arguments.corner}"
+    liberty.write_library(path, kit_library, models, command)
+    transients = sum(model.transients for model in models)
+    print(f"snorc lib: {len(models)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
+
+
+def command_not_built(arguments):
+    print(NOT_BUILT[arguments.command], file=sys.stderr)
+    return 2
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="snorc", description="Characterise sky130_fd_sc_hd cells and wires.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    extract = commands.add_parser("extract", help="Magic R+C extraction of kit cells")
+    extract.add_argument("cells", nargs="+")
+    extract.add_argument("--kit", default=kit.KIT)
+    extract.add_argument("--out", default="build/extracted")
+    extract.set_defaults(run=command_extract)
+
+    lib = commands.add_parser("lib", help="characterise cells into Liberty")
+    lib.add_argument("--cells", required=True)
+    lib.add_argument("--corner", required=True)
+    lib.add_argument("--kit", default=kit.KIT)
+    lib.add_argument("--netlists", default="build/extracted")
+    lib.add_argument("--out", default="liberty")
+    lib.add_argument("--run-dir", default="build/runs")
+    lib.add_argument("--jobs", type=int, default=None)
+    lib.set_defaults(run=command_lib)
+
+    for name in NOT_BUILT:
+        stub = commands.add_parser(name, help="not built yet")
+        stub.add_argument("arguments", nargs=argparse.REMAINDER)
+        stub.set_defaults(run=command_not_built)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        result = arguments.run(arguments)
+    except _errors() as error:
+        print(f"snorc {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return result or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+# Command-line refusals
+
+import pytest
+
+from snorc import cli
+
+
+def _one_line_error(capsys, argv, code=1):
+    assert cli.main(argv) == code
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert error and "\n" not in error
+    return error
+
+
+def test_wrong_corner_fails(capsys, tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("a2bb2o_1\n")
+    error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt_125C_9v99"])
+    assert "corner tt_125C_9v99" in error
+
+
+def test_unknown_kit_fails(capsys, tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("a2bb2o_1\n")
+    error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--kit", "nokit"])
+    assert "kit nokit" in error
+    error = _one_line_error(capsys, ["extract", "a2bb2o_1", "--kit", "nokit"])
+    assert "kit nokit" in error
+
+
+def test_missing_cell_fails(capsys, tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("nosuchcell_1\n")
+    error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(tmp_path)])
+    assert "nosuchcell_1" in error
+
+
+def test_missing_netlist_fails(capsys, tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("a2bb2o_1\n")
+    error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(tmp_path)])
+    assert "snorc extract" in error
+
+
+def test_missing_cell_list_fails(capsys, tmp_path):
+    error = _one_line_error(capsys, ["lib", "--cells", str(tmp_path / "none.txt"), "--corner", "tt"])
+    assert "none.txt" in error
+
+
+def test_garbled_cell_name_fails(capsys, tmp_path):
+    cells = tmp_path / "cells.txt"
+    cells.write_text("a2bb2o_1; rm\n")
+    _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt"])
+
+
+@pytest.mark.parametrize("command", ["reduce", "sdf", "plot"])
+def test_unbuilt_commands_refuse(capsys, command):
+    error = _one_line_error(capsys, [command, "anything"], code=2)
+    assert "not built yet" in error

@@ -1,0 +1,76 @@
+# Measurements against hand calculations
+
+import math
+
+import pytest
+
+from snorc.char import library, measure
+from conftest import conditions, follower_state
+
+
+def test_rc_step_delay_and_slew(run_dir):
+    print("single RC pole driven by a near step: delay ln2 RC, 20-80 slew ln4 RC")
+    loads = [1e-18, 10e-15]
+    setup = conditions("rc_pole.spice", [0.1e-12], loads)
+    results = measure.sweep("rc_pole", follower_state(), setup, run_dir)
+    for j, load in enumerate(loads):
+        tau = 10e3 * (10e-15 + load)
+        point = results[f"0_{j}"]
+        for edge in (0, 1):
+            print(f"  load {load * 1e15:.0f} fF edge {edge}: delay {point.delay[edge] * 1e12:.2f} ps, slew {point.transition[edge] * 1e12:.2f} ps")
+            assert point.delay[edge] == pytest.approx(math.log(2) * tau, rel=0.01)
+            assert point.transition[edge] == pytest.approx(math.log(4) * tau, rel=0.01)
+
+
+def test_slew_derate_scales_transition(run_dir):
+    setup = conditions("rc_pole.spice", [0.1e-12], [1e-18])
+    setup.slew_derate = 0.5
+    point = measure.sweep("rc_pole", follower_state(), setup, run_dir)["0_0"]
+    assert point.transition[0] == pytest.approx(2 * math.log(4) * 100e-12, rel=0.01)
+
+
+def test_pin_capacitance_of_plain_capacitor(run_dir):
+    print("10 fF on the input: charge over swing gives 10 fF on both edges")
+    state = follower_state()
+    setup = conditions("cap_pin.spice", [10e-12, 100e-12], [1e-15])
+    swept = {state: measure.sweep("cap_pin", state, setup, run_dir)}
+    pin = library._pin_capacitance("A", [state], swept, setup.corner.vdd)
+    print(f"  rise {pin.rise_capacitance * 1e3:.4f} fF, fall {pin.fall_capacitance * 1e3:.4f} fF")
+    assert pin.rise_capacitance == pytest.approx(0.010, rel=0.01)
+    assert pin.fall_capacitance == pytest.approx(0.010, rel=0.01)
+
+
+def test_internal_energy_excludes_load(run_dir):
+    print("switch to VPWR: the supply gives (10 fF + load) V^2 on the rise, internal energy is 10 fF V^2")
+    state = follower_state()
+    load = 5e-15
+    setup = conditions("switch_pole.spice", [10e-12], [load])
+    swept = {state: measure.sweep("switch_pole", state, setup, run_dir)}
+    vdd = setup.corner.vdd
+    point = swept[state]["0_0"]
+    assert point.energy[0] == pytest.approx((10e-15 + load) * vdd**2, rel=0.01)
+    rise, fall = library._internal_power([state], swept, [10e-3], [load * 1e12], vdd, {"A": 0.0, "!A": 0.0}, ["A"])
+    print(f"  internal rise {rise[0, 0] * 1e3:.3f} fJ, fall {fall[0, 0] * 1e3:.3f} fJ")
+    assert rise[0, 0] == pytest.approx(10e-15 * vdd**2 * 1e12, rel=0.01)
+    assert abs(fall[0, 0]) < 1e-3 * rise[0, 0]
+
+
+def test_missed_window_is_run_again(run_dir):
+    print("a 120 ps pole misses the first window and settles in the second")
+    setup = conditions("slow_pole.spice", [0.1e-12], [1e-18])
+    point = measure.sweep("slow_pole", follower_state(), setup, run_dir)["0_0"]
+    assert (run_dir / "A-X-again.sp").is_file()
+    assert point.delay[0] == pytest.approx(math.log(2) * 120e-12, rel=0.01)
+
+
+def test_missed_twice_fails(run_dir):
+    setup = conditions("slower_pole.spice", [0.1e-12], [1e-18])
+    with pytest.raises(measure.MeasureError, match="twice the window"):
+        measure.sweep("slower_pole", follower_state(), setup, run_dir)
+
+
+def test_negative_unate_state_swaps_edges(run_dir):
+    print("a follower declared negative unate never crosses the way it expects, so the sweep fails")
+    setup = conditions("rc_pole.spice", [0.1e-12], [1e-18])
+    with pytest.raises(measure.MeasureError):
+        measure.sweep("rc_pole", follower_state("negative_unate"), setup, run_dir)
