@@ -180,12 +180,6 @@ class KitLibrary:
     def threshold(self, name):
         return float(self.attributes[name])
 
-    def driver_waveform(self, slew):
-        """Times (s) and shares of swing of the library's driver at one input slew (s)."""
-        slews = self.driver_slews
-        row = np.array([np.interp(slew * 1e9, slews, self.driver_times[:, k]) for k in range(len(self.driver_voltages))])
-        return row * 1e-9, self.driver_voltages.copy()
-
 
 _NUMBER_ATTRIBUTES = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",

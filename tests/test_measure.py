@@ -4,8 +4,9 @@ import math
 
 import pytest
 
-from snorc.char import library, measure
-from conftest import conditions, follower_state
+from snorc import kit
+from snorc.char import leakage, library, measure
+from conftest import CASES, PORTS, conditions, follower_state
 
 
 def test_rc_step_delay_and_slew(run_dir):
@@ -74,3 +75,19 @@ def test_negative_unate_state_swaps_edges(run_dir):
     setup = conditions("rc_pole.spice", [0.1e-12], [1e-18])
     with pytest.raises(measure.MeasureError):
         measure.sweep("rc_pole", follower_state("negative_unate"), setup, run_dir)
+
+
+def test_leakage_of_plain_resistors(run_dir):
+    print("1 Gohm across the rails and 2 Gohm across the wells leak V^2/R in every state")
+    corner = kit.corner("tt")
+    power = leakage.leakage("leak_resistor", ["A"], PORTS, CASES / "measure" / "leak_resistor.spice", corner, run_dir)
+    expected = corner.vdd**2 / 1e9 + corner.vdd**2 / 2e9
+    assert sorted(power) == ["!A", "A"]
+    for state, value in power.items():
+        print(f"  {state}: {value * 1e9:.4f} nW")
+        assert value == pytest.approx(expected, rel=0.01)
+
+
+def test_leakage_into_the_supply_fails(run_dir):
+    with pytest.raises(leakage.LeakageError, match="draws"):
+        leakage.leakage("leak_backwards", ["A"], PORTS, CASES / "measure" / "leak_backwards.spice", kit.corner("tt"), run_dir)

@@ -2,8 +2,8 @@
 ${models}
 .include ${netlist}
 ${options}
-* ngspice's default gmin of 1e-12 S from every node would add more than the cell leaks
-.option gmin=1e-15
+* ngspice's defaults (gmin 1e-12 S from every node, abstol 1 pA) are larger than what the cell leaks
+.option gmin=1e-15 abstol=1e-17
 .temp ${temp}
 
 .param vdd=${vdd}

@@ -1,0 +1,53 @@
+# snorc set-up, library and checks
+
+PYTHON ?= python3.11
+JOBS ?= 2
+
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+SNORC := $(VENV)/bin/snorc
+SPEC_CELLS := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_4 sky130_fd_sc_hd__fa_2 \
+	sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__sdfxtp_1
+
+.PHONY: venv lib test extract ci-sample
+
+# Python environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@echo "== venv: $(VENV) from $(PYTHON)"
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
+		|| { echo "venv: $(PYTHON) is not Python 3.11"; exit 1; }
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --progress-bar off -e '.[test]'
+	@touch $@
+
+# Library at tt
+lib: venv
+	@echo "== snorc extract: cells of cells.txt"
+	$(SNORC) extract $$(sed 's/#.*//' cells.txt)
+	@echo "== snorc lib: cells.txt at tt"
+	$(SNORC) lib --cells cells.txt --corner tt --jobs $(JOBS)
+
+# Extraction of the five cells
+extract: venv
+	@echo "== snorc extract: the five cells"
+	$(SNORC) extract $(SPEC_CELLS)
+
+# CI sample, compared by [[rebuilt]]
+ci-sample: extract
+	@echo "== snorc lib: CI sample into build/rebuilt"
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt --out build/rebuilt --jobs $(JOBS)
+
+# Tests and sign-off
+# pytest's exit code 5 (no test collected) stops make like any other failure.
+test: venv
+	@echo "== pytest"
+	$(VENV_PYTHON) -m pytest -ra
+	@$(MAKE) --no-print-directory ci-sample
+	@echo "== Yosys mapping of every written Liberty"
+	$(VENV_PYTHON) -m snorc.maptest liberty/*/*.lib
+	@echo "== signoff run signoff/snorc.toml"
+	@status=0; signoff run signoff/snorc.toml || status=$$?; \
+		echo "== signoff/pending"; cat signoff/pending; \
+		echo "signoff: exit status $$status"; exit $$status

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan of snorc was worked through concrete failing cases before design work started. Each row below gives
+the case, its severity, the change made to the plan (or the reason for none) and the test or run that covers
+it. Rows O1 to B5 come from the first review of the architecture, where a merged id is one fault found from two
+sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Where the
+cover reads "not yet", the issue and the test that will cover the row are named. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - O1, L2
+     - On a bus7-like net of 118 states the computed observability gramian has 43 eigenvalues near -1e-28, so
+       a plain Cholesky factor stops at the 19th minor and the inverse that the transform needs does not exist.
+     - high
+     - Pivoted Cholesky to the numerical rank, R P R\ :sup:`T` diagonalised through the SVD of R L\ :sub:`P`,
+       only the kept part of the transform formed, the order capped at the numerical rank, and a tolerance
+       beyond it refused with the smallest one that can be met.
+     - not yet: reduce issue, tests/test_reduce.py
+   * - O2, L1
+     - A victim sink never crosses 50%, so with far2 on a victim line of bus7 a fourth-order model passed the
+       delay test at far1 while its glitch peak at far2 was 128 mV against 322 mV for the full net.
+     - high
+     - Sinks are sorted by the full net's DC gain, victims are judged by glitch height and time in the order
+       search and in the bench, and a victim's DC gain is tested in absolute terms.
+     - not yet: reduce issue, tests/test_reduce.py and the signoff bench ``reduce``
+   * - O3, L5
+     - A port-current output made the Hankel singular values depend on an arbitrary reference resistance and
+       broke the single-output sign identity (DC offset 0.467 against -0.386 from the signed tail at k = 1 on
+       the RC tree).
+     - high
+     - The first release reduces the voltage transfer alone, and the written model draws no current and says
+       so. The driving-point admittance becomes its own reduction, with Re Y(jw) >= 0 checked, in release 2.
+     - not yet: reduce issue, tests/test_reduce.py (sign identity on the RC tree)
+   * - O4
+     - Sinks written as B sources ignore a load attached in ngspice, so 10 fF more at far1 of bus7 moves the
+       full net's 50% delay by about 2.2 ps and the model's not at all.
+     - high
+     - Loads belong to the net (``--load``) and are named in the model's header. The unseen-load check
+       reduces again at the chosen order and simulates the written model against the full net.
+     - not yet: reduce issue, the signoff bench ``reduce``
+   * - O5
+     - A three-state disable delay measured at 50% through a 1 kOhm pull grows by 270 ps from 10 fF to 0.39 pF
+       on ebufn_8, so it measures the pull, while the kit's tables are flat.
+     - medium
+     - Disable is the time for the output to leave its rail by a stated share through a stated pull, with the
+       transitions written as the kit writes them, settled against signoff's arcs items on the first run.
+     - not yet: ebufn_8 issue, signoff ``arcs`` on ebufn_8
+   * - L3
+     - A failed measure in a batched ngspice loop prints "failed!" and exits with 0, so a three-point loop with
+       one short stop time gave two values for three points and shifted them.
+     - high
+     - One record per point keyed by its grid indices, exactly one required, a stop time per point, one rerun
+       with twice the window before the run fails, capture judged by the level of Q at a fixed time, and a
+       bracket with one passing and one failing end.
+     - tests/test_records.py (one record per point, garbled, missing and short records fail, the rerun with
+       twice the window)
+   * - L4
+     - With only the slowest side state in the tables, a hold check through fa_2 A to SUM at ff_n40C_1v95 with
+       B = CIN = 0 takes the slowest delay and is optimistic, and case analysis cannot pick a state.
+     - high
+     - A ``when`` arc with ``sdf_cond`` for every sensitising state, a default arc holding the slowest state,
+       ``sta_cond_default_arcs_disabled``, and a hold path at ff_n40C_1v95 in the bench ``paths``.
+     - tests/test_arcs.py (every sensitising state as a when arc, the default arc holds the slowest state,
+       unequal values in both orders)
+   * - B1
+     - The larger cells cost 2.5 to 3.5 times a2bb2o_1 per transient and sdfxtp_1's setup and hold need 2592
+       transients, so a corner costs about 200 core-minutes rather than 10 minutes a cell.
+     - high
+     - Budgets as transient counts times measured costs, bisection in one ``.control`` loop from the
+       neighbour's bracket down to 0.5 ps, and a fixed CI sample rebuilt into its own library.
+     - reports/ci-budget.md and reports/a2bb2o_1-tt.md
+   * - B2
+     - CI was budgeted against 120 minutes although it must end within 60, and no CI step had a measured line.
+     - high
+     - A costed CI table of 50 minutes on 2 cores, kept measured step by step. A step past its transient count
+       fails.
+     - reports/ci-budget.md and reports/a2bb2o_1-tt.md
+   * - B3
+     - One 20 ns transient of 12 extracted cells without routing took 132 s, so several case settings at five
+       corners would take 45 to 75 minutes on 2 cores.
+     - medium
+     - Disjoint paths with their side inputs tied in the netlist, so one transient per corner times them all,
+       with a budget line of its own.
+     - not yet: paths issue, the signoff bench ``paths`` and its line in reports/ci-budget.md
+   * - B4
+     - ``solve_continuous_lyapunov`` takes 56 s at 2000 states, and a 500-point sweep of dense solves about
+       5 minutes, which does not fit block nets of thousands of states.
+     - medium
+     - One ``eigh`` of the symmetric A gives frequency and ramp responses. Gramians come from scipy up to 1000
+       states and from the eigenbasis above, cross-checked, and DBTR reuses the gramians of G.
+     - not yet: reduce issue, tests/test_reduce.py (both gramian solves agree to 1e-9)
+   * - B5
+     - Issues 3 to 5 of the first order of work overran three hours, and the corners issue alone came to 800
+       core-minutes.
+     - medium
+     - The cells are split into three issues and the corners into two, and ``snorc lib --arc`` reruns one arc.
+     - the order of work. ``snorc lib --arc`` is not yet built (mux2i_4 and fa_2 issue)
+   * - S1
+     - A capacitor floating between two nodes that have no capacitance to ground makes C singular, so
+       A = -C\ :sup:`-1` G cannot be formed.
+     - high
+     - Not built yet. The reader must reduce such nodes exactly or refuse the net with the nodes' names, and
+       the RC tree case holds such a capacitor.
+     - not yet: reduce issue, tests/test_reduce.py
+   * - S2
+     - signoff checks setup and hold at one grid point only, where the flop must work at the value and be
+       disturbed 30% short of it, so the other points go unchecked and a value up to about 40% pessimistic
+       passes.
+     - high
+     - Not built yet. Setup and hold get a bound of the project's own against direct bisections, and a
+       second-opinion deck with explicit D edges and the expected Q checks one point.
+     - not yet: sdfxtp_1 issue, tests/test_constraints.py
+   * - S3
+     - A written model whose balanced states swing far from 1 V at full port swing is judged by ngspice with a
+       voltage tolerance meant for signals near 1 V, and a model that is only simulated beside the full net is
+       never shown to run on its own.
+     - medium
+     - Not built yet. Balanced states are scaled so that full port swing gives about 1 V before writing, and
+       the written model is run alone in a deck.
+     - not yet: reduce issue, tests/test_reduce.py
+   * - S4
+     - If OpenSTA times the design without its SPEF, every net has no wire delay and the SDF looks complete but
+       is optimistic.
+     - high
+     - Not built yet. ``snorc sdf`` finds the design's SPEF and stops when it is missing or a signal net is not
+       annotated, and a test checks that one long net has a non-zero SDF delay.
+     - not yet: paths issue, tests/test_sdf.py

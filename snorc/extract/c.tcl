@@ -1,0 +1,15 @@
+# C-only extraction of one cell
+load ${cell}
+select top cell
+extract path .
+extract all
+
+# Write flat ngspice with every coupling capacitor
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice extresist off
+ext2spice -o ${netlist}
+quit -noprompt

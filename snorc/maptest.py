@@ -1,0 +1,196 @@
+# Yosys mapping check
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+DESIGN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "map" / "map_top.v"
+TOP = "map_top"
+TIMEOUT = 300
+
+CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)", re.M)
+FLOP = re.compile(r"^\s*ff\s*\(", re.M)
+PROBLEM = re.compile(r"warning|error", re.I)
+CAUSES = (
+    re.compile(r"cell classes cannot be used"),
+    re.compile(r"Assertion .* failed"),
+    re.compile(r"ERROR"),
+)
+
+
+class MapError(Exception):
+    pass
+
+
+def library_cells(text):
+    return set(CELL.findall(text))
+
+
+def has_flops(text):
+    return bool(FLOP.search(text))
+
+
+def yosys_script(library, design, top, netlist, flops):
+    lines = [
+        f'read_liberty -lib "{library}"',
+        f'read_verilog "{design}"',
+        f"synth -top {top} -flatten",
+    ]
+    if flops:
+        lines.append(f'dfflibmap -liberty "{library}"')
+    lines += [
+        f'abc -liberty "{library}"',
+        "opt_clean",
+        "check -assert",
+        f'write_json "{netlist}"',
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def log_problems(log):
+    return [line.strip() for line in log.splitlines() if PROBLEM.search(line)]
+
+
+def failure_cause(log):
+    lines = [line.strip() for line in log.splitlines() if line.strip()]
+    for cause in CAUSES:
+        for line in lines:
+            if cause.search(line):
+                return line
+    return lines[-1] if lines else "no output"
+
+
+def mapped_cells(netlist, top):
+    modules = netlist.get("modules", {})
+    if top not in modules:
+        raise MapError(f"module {top} is not in the mapped netlist")
+    return [cell["type"] for cell in modules[top].get("cells", {}).values()]
+
+
+def foreign_cells(types, cells):
+    return sorted(set(types) - cells)
+
+
+def map_library(library, design=DESIGN, top=TOP):
+    """Map the test design with one Liberty file and return the cell types used."""
+    library = Path(library).resolve()
+    design = Path(design).resolve()
+
+    # check inputs
+    if shutil.which("yosys") is None:
+        raise MapError("yosys is not on PATH")
+    if not library.is_file():
+        raise MapError("missing")
+    if not design.is_file():
+        raise MapError(f"test design {design} is missing")
+    text = library.read_text(errors="replace")
+    cells = library_cells(text)
+    if not cells:
+        raise MapError("no cell group")
+
+    # run Yosys
+    # A short private TMPDIR is used because yosys-abc hangs when TERM is unset and TMPDIR is long,
+    # and because the Liberty-to-SCL cache in TMPDIR is keyed on the path and mtime only.
+    with tempfile.TemporaryDirectory(prefix="map", dir="/tmp") as work:
+        work = Path(work)
+        netlist_path = work / "mapped.json"
+        script = work / "map.ys"
+        script.write_text(yosys_script(library, design, top, netlist_path, has_flops(text)))
+        environment = dict(os.environ, TMPDIR=str(work))
+        try:
+            result = subprocess.run(
+                ["yosys", "-q", "-s", str(script)],
+                cwd=work, env=environment, stdin=subprocess.DEVNULL,
+                capture_output=True, text=True, timeout=TIMEOUT,
+            )
+        except subprocess.TimeoutExpired:
+            raise MapError(f"Yosys did not finish in {TIMEOUT} s")
+        log = result.stdout + result.stderr
+
+        # judge the run
+        if result.returncode != 0:
+            raise MapError(f"Yosys exited with {result.returncode}: {failure_cause(log)}")
+        problems = log_problems(log)
+        if problems:
+            raise MapError(f"Yosys log: {problems[0]}")
+        try:
+            netlist = json.loads(netlist_path.read_text())
+        except (OSError, ValueError) as error:
+            raise MapError(f"mapped netlist unreadable: {error}")
+
+    # judge the netlist
+    types = mapped_cells(netlist, top)
+    if not types:
+        raise MapError("the mapped netlist holds no cell")
+    foreign = foreign_cells(types, cells)
+    if foreign:
+        raise MapError(f"mapped cells not in the library: {', '.join(foreign)}")
+    return types
+
+
+def listed_key(library):
+    return f"plan:ci:yosys_map:{Path(library).stem}"
+
+
+def judge(outcomes, listed):
+    """Failures that count: an unlisted miss, or a listed library that now maps (its row must go)."""
+    failures = []
+    for library, error in outcomes:
+        key = listed_key(library)
+        if error is not None and key not in listed:
+            failures.append(f"{library}: {error}")
+        elif error is None and key in listed:
+            failures.append(f"{library}: maps cleanly, so its row {key} must be removed")
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m snorc.maptest", description="Map a small design with each Liberty file.")
+    parser.add_argument("libraries", nargs="+", metavar="LIB")
+    parser.add_argument("--design", default=str(DESIGN))
+    parser.add_argument("--top", default=TOP)
+    parser.add_argument("--pending", default="signoff/pending")
+    arguments = parser.parse_args(argv)
+
+    from snorc.pending import PendingError, read_pending
+
+    try:
+        listed = dict(read_pending(arguments.pending))
+    except PendingError as error:
+        print(f"maptest: FAIL {error}", flush=True)
+        return 1
+
+    outcomes = []
+    for library in arguments.libraries:
+        print(f"maptest: mapping {arguments.top} with {library}", flush=True)
+        try:
+            types = map_library(library, arguments.design, arguments.top)
+        except MapError as error:
+            key = listed_key(library)
+            if key in listed:
+                print(f"maptest: listed miss {library}: {error} ({key})", flush=True)
+            else:
+                print(f"maptest: FAIL {library}: {error}", flush=True)
+            outcomes.append((library, error))
+            continue
+        counts = {name: types.count(name) for name in sorted(set(types))}
+        used = ", ".join(f"{count} {name}" for name, count in counts.items())
+        print(f"maptest: pass {library}: {len(types)} cells ({used})", flush=True)
+        outcomes.append((library, None))
+
+    failures = judge(outcomes, listed)
+    for failure in failures:
+        print(f"maptest: FAIL {failure}", flush=True)
+    mapped = sum(error is None for _, error in outcomes)
+    print(f"maptest: {mapped} of {len(outcomes)} libraries mapped, {len(failures)} failures")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

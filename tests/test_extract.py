@@ -1,0 +1,278 @@
+# Magic extraction tests
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from snorc import kit
+from snorc.extract import magic
+from snorc.extract.magic import ExtractError
+
+CELL = "sky130_fd_sc_hd__a2bb2o_1"
+CASES = Path(__file__).parent / "cases" / "extract"
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    root = tmp_path_factory.mktemp("extract")
+    path = magic.extract_cell(CELL, out_dir=root / "extracted", work_dir=root / "work")
+    print(f"extracted {path}")
+    return path, root / "work" / CELL
+
+
+def _written(path):
+    return magic.read_netlist(path.read_text(), CELL, str(path))
+
+
+def _kit_devices():
+    _, lines = kit.kit_subckt(CELL)
+    return [magic.parse_device(line, "kit netlist") for line in lines]
+
+
+# a2bb2o_1 from the kit
+def test_cell_passes_its_checks(extracted):
+    path, run_root = extracted
+    netlist = _written(path)
+    kit_ports, _ = kit.kit_subckt(CELL)
+    assert netlist.ports == kit_ports
+    assert magic.check_devices(CELL, netlist.devices, _kit_devices()) == 12
+    assert len(netlist.resistors) > 0
+
+    # compare every signal net with the C-only run
+    ext = magic.read_ext(run_root / "rc" / f"{CELL}.ext")
+    c_ext = magic.read_ext(run_root / "c" / f"{CELL}.ext")
+    c_text = (run_root / "c" / f"{CELL}.spice").read_text()
+    c_only, _ = magic.fix_ground_capacitors(magic.read_netlist(c_text, CELL), c_ext)
+    ours, theirs = magic.net_totals(netlist, ext.nets), magic.net_totals(c_only, c_ext.nets)
+    nets = magic.signal_nets(ext)
+    assert "X" in nets and "VPWR" not in nets
+    for net in nets:
+        print(f"{net}: R+C {ours[net] * 1e15:.4f} fF, C-only {theirs[net] * 1e15:.4f} fF")
+        assert abs(ours[net] - theirs[net]) <= magic.band_limit(theirs[net])
+    magic.check_band(CELL, ours, theirs, nets)
+
+
+def test_header_names_generator(extracted):
+    path, _ = extracted
+    header = [line for line in path.read_text().splitlines() if line.startswith("*")]
+    assert "* generator: snorc extract" in header
+    assert any(line.startswith("* magic 8.3.") for line in header)
+    assert not list(path.parent.glob(".*.tmp"))
+
+
+def test_netlist_counts_coupling_once(extracted):
+    path, run_root = extracted
+    raw = magic.read_netlist((run_root / "rc" / f"{CELL}.spice").read_text(), CELL)
+    ext = magic.read_ext(run_root / "rc" / f"{CELL}.ext")
+    total_raw = sum(capacitor.value for capacitor in raw.capacitors)
+    total_ours = sum(capacitor.value for capacitor in _written(path).capacitors)
+    expected = sum(ext.ground[net] for net in ext.nets if net != ext.substrate) + sum(value for *_, value in ext.couplings)
+    print(f"all capacitors: Magic {total_raw * 1e15:.3f} fF, snorc {total_ours * 1e15:.3f} fF, .ext {expected * 1e15:.3f} fF")
+    assert total_ours == pytest.approx(expected, rel=1e-4)
+    assert total_raw > 1.5 * total_ours
+
+
+# device check
+def test_device_check_fails_on_changed_width(extracted):
+    path, _ = extracted
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("X") and " w=1 " in line)
+    changed = text.replace(line, line.replace(" w=1 ", " w=1.01 "))
+    with pytest.raises(ExtractError, match="no match in the kit netlist"):
+        magic.check_devices(CELL, magic.read_netlist(changed, CELL).devices, _kit_devices())
+
+
+def test_device_check_fails_on_removed_device(extracted):
+    path, _ = extracted
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("X"))
+    shorter = text.replace(line + "\n", "")
+    with pytest.raises(ExtractError, match="11 devices extracted, 12 in the kit netlist"):
+        magic.check_devices(CELL, magic.read_netlist(shorter, CELL).devices, _kit_devices())
+
+
+def test_device_check_takes_units():
+    kit_line = magic.parse_device("X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u")
+    ours = magic.parse_device("X7 a.t0 b c d sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
+    assert magic.check_devices("cell", [ours], [kit_line]) == 1
+    longer = magic.parse_device("X7 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500002")
+    with pytest.raises(ExtractError, match="X7"):
+        magic.check_devices("cell", [longer], [kit_line])
+
+
+# capacitance band
+def test_band_edges():
+    reference = {"A": 1e-15}
+    inside = {"A": 1e-15 * (1 + magic.BAND * 0.999)}
+    outside = {"A": 1e-15 * (1 + magic.BAND * 1.001)}
+    below = {"A": 1e-15 * (1 - magic.BAND * 1.001)}
+    net, share, _ = magic.check_band("cell", inside, reference, ["A"])
+    assert net == "A" and share == pytest.approx(magic.BAND * 0.999)
+    for totals in (outside, below):
+        with pytest.raises(ExtractError, match="net A"):
+            magic.check_band("cell", totals, reference, ["A"])
+
+
+def test_band_names_worst_in_both_orders():
+    reference = {"A": 1e-15, "B": 1e-15}
+    for small, large in (("A", "B"), ("B", "A")):
+        totals = {small: 1.1e-15, large: 1.3e-15}
+        with pytest.raises(ExtractError, match=f"net {large} .*2 nets out of band"):
+            magic.check_band("cell", totals, reference, ["A", "B"])
+
+
+def test_band_floor_on_tiny_net():
+    reference = {"A": 1e-18}
+    magic.check_band("cell", {"A": 1e-18 + 0.9 * magic.BAND_FLOOR}, reference, ["A"])
+    with pytest.raises(ExtractError):
+        magic.check_band("cell", {"A": 1e-18 + 1.1 * magic.BAND_FLOOR}, reference, ["A"])
+
+
+def test_band_fails_on_missing_net():
+    with pytest.raises(ExtractError, match="net B is missing"):
+        magic.check_band("cell", {"A": 1e-15}, {"A": 1e-15, "B": 1e-15}, ["A", "B"])
+
+
+# ports
+def test_reorder_takes_kit_order():
+    assert magic.reorder_ports("cell", ["X", "A", "VGND"], ["A", "VGND", "X"]) == ["A", "VGND", "X"]
+
+
+def test_reorder_fails_on_missing_port():
+    with pytest.raises(ExtractError, match="port B of the kit netlist is missing"):
+        magic.reorder_ports("cell", ["A", "X"], ["A", "B", "X"])
+    with pytest.raises(ExtractError, match="extracted port B is not in the kit netlist"):
+        magic.reorder_ports("cell", ["A", "B", "X"], ["A", "X"])
+
+
+# failures of the run
+def test_unknown_cell_fails_with_one_line(tmp_path):
+    with pytest.raises(ExtractError) as error:
+        magic.extract_cell("sky130_fd_sc_hd__nosuchcell_1", tmp_path / "out", tmp_path / "work")
+    assert "sky130_fd_sc_hd__nosuchcell_1" in str(error.value) and "\n" not in str(error.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_missing_magic_fails_with_one_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractError) as error:
+        magic.extract_cell(CELL, tmp_path / "out", tmp_path / "work")
+    message = str(error.value)
+    assert CELL in message and "magic: not found on PATH" in message and "\n" not in message
+    assert not (tmp_path / "out").exists()
+
+
+def test_magic_without_layout_fails(tmp_path):
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(ExtractError, match="did not read the kit layout"):
+        magic.run_magic("snorc_li_wire", "c.tcl", tmp_path / "run", layout_dir=tmp_path / "empty")
+
+
+def test_magic_script_error_fails(tmp_path, monkeypatch):
+    scripts = tmp_path / "scripts"
+    scripts.mkdir()
+    (scripts / "c.tcl").write_text("no_such_command\n" + (magic.SCRIPTS / "c.tcl").read_text())
+    monkeypatch.setattr(magic, "SCRIPTS", scripts)
+    with pytest.raises(ExtractError, match='invalid command name "no_such_command"'):
+        magic.run_magic("snorc_li_wire", "c.tcl", tmp_path / "run", layout_dir=CASES)
+
+
+def test_run_folder_with_other_files_is_kept(tmp_path):
+    (tmp_path / "notes.txt").write_text("kept")
+    with pytest.raises(ExtractError, match="not a Magic run folder"):
+        magic.run_magic("snorc_li_wire", "c.tcl", tmp_path, layout_dir=CASES)
+    assert (tmp_path / "notes.txt").read_text() == "kept"
+
+
+# double count on a handwritten case
+def _case():
+    ext = magic.read_ext(CASES / "snorc_double_count.ext")
+    rnodes = magic.read_res_ext(CASES / "snorc_double_count.res.ext")
+    netlist = magic.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
+    return ext, rnodes, netlist
+
+
+def test_double_count_is_in_magic_files():
+    ext, rnodes, netlist = _case()
+    nets = set(ext.nets)
+    ground, _ = magic.split_capacitors(netlist, nets, ext.substrate)
+    on_subnodes = sum(value for name, value in rnodes if magic.net_of(name, nets) == "A")
+    assert on_subnodes == pytest.approx(6.4e-18)
+    assert ground["A"] == pytest.approx(ext.ground["A"] + on_subnodes)
+
+
+def test_double_count_fix_by_hand():
+    ext, _, netlist = _case()
+    fixed, scales = magic.fix_ground_capacitors(netlist, ext)
+    values = {capacitor.name: capacitor.value for capacitor in fixed.capacitors}
+
+    # A: 10 aF of substrate over 11.4 + 2 + 3 aF written
+    assert scales["A"] == pytest.approx(10 / 16.4)
+    assert values["C2"] == pytest.approx(6.951220e-18, rel=1e-6)
+    assert values["C4"] == pytest.approx(1.219512e-18, rel=1e-6)
+    assert values["C5"] == pytest.approx(1.829268e-18, rel=1e-6)
+    assert values["C3"] == pytest.approx(4e-18)
+    assert values["C0"] == pytest.approx(6e-18)
+
+    # restore the capacitors under 1 aF
+    assert values["C1"] == pytest.approx(0.4e-18)
+    original = {capacitor.name for capacitor in netlist.capacitors}
+    added = [capacitor for capacitor in fixed.capacitors if capacitor.name not in original]
+    assert [(capacitor.a, capacitor.b) for capacitor in added] == [("C", "VSUB")]
+    assert added[0].value == pytest.approx(0.3e-18)
+
+    totals = magic.net_totals(fixed, ext.nets)
+    assert totals["A"] == pytest.approx(16.4e-18)
+    assert totals["b_5_5#"] == pytest.approx(10e-18)
+    assert totals["C"] == pytest.approx(0.7e-18)
+    assert magic.net_totals(netlist, ext.nets)["A"] == pytest.approx(22.4e-18)
+    assert [resistor.value for resistor in fixed.resistors] == [100, 50]
+
+
+def test_missing_coupling_fails():
+    ext, _, netlist = _case()
+    netlist.capacitors = [capacitor for capacitor in netlist.capacitors if capacitor.name != "C0"]
+    with pytest.raises(ExtractError, match="coupling A to b_5_5#: 0 capacitors"):
+        magic.fix_ground_capacitors(netlist, ext)
+
+
+def test_negative_capacitor_fails():
+    ext, _, netlist = _case()
+    for capacitor in netlist.capacitors:
+        if capacitor.name == "C4":
+            capacitor.value = -2e-18
+    with pytest.raises(ExtractError, match="C4 from A.t0 to VSUB is negative"):
+        magic.fix_ground_capacitors(netlist, ext)
+
+
+def test_killnode_fails(tmp_path):
+    path = tmp_path / "cell.res.ext"
+    path.write_text((CASES / "snorc_double_count.res.ext").read_text() + 'killnode "b_5_5#"\n')
+    with pytest.raises(ExtractError, match="extresist replaced net"):
+        magic.read_res_ext(path)
+
+
+def test_garbled_inputs_fail(tmp_path):
+    with pytest.raises(ExtractError, match="missing"):
+        magic.read_ext(tmp_path / "none.ext")
+    garbled = tmp_path / "garbled.ext"
+    garbled.write_text((CASES / "snorc_double_count.ext").read_text().replace('cap "A" "C" 0.4', 'cap "A" "C" x'))
+    with pytest.raises(ExtractError, match="garbled line"):
+        magic.read_ext(garbled)
+    text = (CASES / "snorc_double_count.spice").read_text()
+    with pytest.raises(ExtractError, match="unexpected line"):
+        magic.read_netlist(text.replace("R1 A.n0", "L1 A.n0"), "snorc_double_count")
+    with pytest.raises(ExtractError, match="no .ends"):
+        magic.read_netlist(text.replace(".ends", ""), "snorc_double_count")
+
+
+# hand check of the coefficients
+def test_wire_capacitance_by_hand(tmp_path):
+    # 400 by 40 internal units of 0.005 um, and the tech's 36.99 aF/um2 and 40.70 aF/um for local interconnect
+    netlist = magic.run_magic("snorc_li_wire", "c.tcl", tmp_path / "run", layout_dir=CASES)
+    ext = magic.read_ext(netlist.parent / "snorc_li_wire.ext")
+    area, perimeter = 2.0 * 0.2, 2 * (2.0 + 0.2)
+    by_hand = (area * 36.99 + perimeter * 40.70) * 1e-18
+    print(f"wire: Magic {ext.ground['A'] * 1e18:.3f} aF, by hand {by_hand * 1e18:.3f} aF")
+    assert ext.ground["A"] == pytest.approx(by_hand, rel=1e-5)

@@ -1,0 +1,121 @@
+# Yosys mapping check tests
+
+import pytest
+
+from snorc import kit, maptest
+
+PREFIX = "sky130_fd_sc_hd__"
+
+
+def kit_library():
+    return kit.kit_liberty("tt")
+
+
+def sub_library(path, cells):
+    """A copy of the kit's tt library holding only the named cells."""
+    text = kit_library().read_text()
+    first = text.index("cell (")
+    groups = []
+    for cell in cells:
+        start = text.index(f'cell ("{PREFIX}{cell}")')
+        groups.append(text[start:kit._group_end(text, start)])
+    path.write_text(text[:first] + "\n".join(groups) + "\n}\n")
+    return path
+
+
+def no_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    return str(pending)
+
+
+def test_kit_library_maps(capsys, tmp_path):
+    library = kit_library()
+    assert maptest.main([str(library), "--pending", no_rows(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert f"pass {library}" in output
+
+    types = maptest.map_library(library)
+    print(f"cells: {types}")
+    assert types and all(name.startswith(PREFIX) for name in types)
+
+
+def test_missing_library_fails(tmp_path, capsys):
+    missing = tmp_path / "none.lib"
+    assert maptest.main([str(missing), "--pending", no_rows(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert f"FAIL {missing}: missing" in output
+
+
+def test_truncated_library_fails(tmp_path):
+    text = kit_library().read_text()
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(text[: len(text) // 2])
+    with pytest.raises(maptest.MapError) as error:
+        maptest.map_library(truncated)
+    print(error.value)
+    assert "exited with" in str(error.value)
+
+
+def test_library_without_the_function_fails(tmp_path):
+    library = sub_library(tmp_path / "buffer.lib", ["buf_1"])
+    with pytest.raises(maptest.MapError) as error:
+        maptest.map_library(library)
+    print(error.value)
+
+
+def test_design_with_no_cell_fails(tmp_path):
+    design = tmp_path / "wires.v"
+    design.write_text("module wires (input a, output y);\n  assign y = a;\nendmodule\n")
+    with pytest.raises(maptest.MapError, match="no cell") as error:
+        maptest.map_library(kit_library(), design, "wires")
+    print(error.value)
+
+
+def test_cells_outside_the_library_are_named():
+    netlist = {"modules": {"top": {"cells": {"u1": {"type": "and2"}, "u2": {"type": "$_NOT_"}}}}}
+    types = maptest.mapped_cells(netlist, "top")
+    assert maptest.foreign_cells(types, {"and2", "or2"}) == ["$_NOT_"]
+    assert maptest.foreign_cells(types, {"and2", "$_NOT_"}) == []
+    with pytest.raises(maptest.MapError, match="not in the mapped netlist"):
+        maptest.mapped_cells(netlist, "other")
+
+
+def test_log_lines_are_judged():
+    log = "Loading\nWarning: Replacing memory\nABC RESULTS: 2 cells\nERROR: ABC failed\n"
+    assert maptest.log_problems(log) == ["Warning: Replacing memory", "ERROR: ABC failed"]
+    assert maptest.log_problems("ABC RESULTS: 2 cells\n") == []
+
+
+def test_library_text_is_read():
+    text = 'library (x) {\n  cell ("and2") {\n  }\n  cell (dff) {\n    ff ("IQ", "IQN") {\n    }\n  }\n}\n'
+    assert maptest.library_cells(text) == {"and2", "dff"}
+    assert maptest.has_flops(text)
+    assert not maptest.has_flops(text.replace("ff (", "latch ("))
+
+
+def test_listed_miss_does_not_fail_and_a_cleared_row_does(tmp_path, capsys):
+    print("a miss under its own row is printed, not failed; a listed library that maps must lose its row")
+    missing = tmp_path / "gone.lib"
+    pending = tmp_path / "pending"
+    pending.write_text(f"{maptest.listed_key(missing)}  it is gone\n")
+    assert maptest.main([str(missing), "--pending", str(pending)]) == 0
+    assert "listed miss" in capsys.readouterr().out
+
+    pending.write_text(f"{maptest.listed_key(kit_library())}  stale row\n")
+    assert maptest.main([str(kit_library()), "--pending", str(pending)]) == 1
+    assert "must be removed" in capsys.readouterr().out
+
+
+def test_judge_in_both_orders():
+    ok, bad = ("a.lib", None), ("b.lib", "refused")
+    for outcomes in ([ok, bad], [bad, ok]):
+        assert maptest.judge(outcomes, {}) == ["b.lib: refused"]
+        assert maptest.judge(outcomes, {maptest.listed_key("b.lib"): "r"}) == []
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    assert maptest.main([str(kit_library()), "--pending", str(tmp_path / "none")]) == 1
+    assert "missing" in capsys.readouterr().out
