@@ -15,7 +15,7 @@ SPEC_CELLS := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_4 sky130_fd_sc_hd
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: pyproject.toml
-	@echo "== venv: $(VENV) from $(PYTHON)"
+	@echo "== $$(date +%T) venv: $(VENV) from $(PYTHON)"
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
 		|| { echo "venv: $(PYTHON) is not Python 3.11"; exit 1; }
 	$(PYTHON) -m venv $(VENV)
@@ -24,30 +24,30 @@ $(VENV)/.installed: pyproject.toml
 
 # Library at tt
 lib: venv
-	@echo "== snorc extract: cells of cells.txt"
+	@echo "== $$(date +%T) snorc extract: cells of cells.txt"
 	$(SNORC) extract $$(sed 's/#.*//' cells.txt)
-	@echo "== snorc lib: cells.txt at tt"
+	@echo "== $$(date +%T) snorc lib: cells.txt at tt"
 	$(SNORC) lib --cells cells.txt --corner tt --jobs $(JOBS)
 
 # Extraction of the five cells
 extract: venv
-	@echo "== snorc extract: the five cells"
+	@echo "== $$(date +%T) snorc extract: the five cells"
 	$(SNORC) extract $(SPEC_CELLS)
 
 # CI sample, compared by [[rebuilt]]
 ci-sample: extract
-	@echo "== snorc lib: CI sample into build/rebuilt"
+	@echo "== $$(date +%T) snorc lib: CI sample into build/rebuilt"
 	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt --out build/rebuilt --jobs $(JOBS)
 
 # Tests and sign-off
 # pytest's exit code 5 (no test collected) stops make like any other failure.
 test: venv
-	@echo "== pytest"
+	@echo "== $$(date +%T) pytest"
 	$(VENV_PYTHON) -m pytest -ra
 	@$(MAKE) --no-print-directory ci-sample
-	@echo "== Yosys mapping of every written Liberty"
+	@echo "== $$(date +%T) Yosys mapping of every written Liberty"
 	$(VENV_PYTHON) -m snorc.maptest liberty/*/*.lib
-	@echo "== signoff run signoff/snorc.toml"
+	@echo "== $$(date +%T) signoff run signoff/snorc.toml"
 	@status=0; signoff run signoff/snorc.toml || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \
 		echo "signoff: exit status $$status"; exit $$status

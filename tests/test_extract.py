@@ -73,6 +73,16 @@ def test_netlist_counts_coupling_once(extracted):
     assert total_raw > 1.5 * total_ours
 
 
+def test_every_fet_has_layout_resistance(extracted):
+    path, _ = extracted
+    devices = _written(path).devices
+    assert len(devices) == 12
+    for device in devices:
+        print(f"{device.name} {device.model} nrd={device.params.get('nrd')} nrs={device.params.get('nrs')}")
+        assert device.params.get("nrd") == "0" and device.params.get("nrs") == "0"
+    assert any("nrd=0 nrs=0" in line for line in path.read_text().splitlines() if line.startswith("*"))
+
+
 # device check
 def test_device_check_fails_on_changed_width(extracted):
     path, _ = extracted
@@ -99,6 +109,50 @@ def test_device_check_takes_units():
     longer = magic.parse_device("X7 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500002")
     with pytest.raises(ExtractError, match="X7"):
         magic.check_devices("cell", [longer], [kit_line])
+
+
+# source and drain resistance
+def test_layout_resistance_zeroes_fets_only():
+    nfet = magic.parse_device("X0 a b VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
+    pfet = magic.parse_device("X1 a b VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15")
+    diode = magic.parse_device("D0 VNB a sky130_fd_pr__diode_pw2nd_05v5 area=0.4 pj=2.6")
+    magic.layout_resistance([nfet, pfet, diode])
+    for device in (nfet, pfet):
+        assert device.params["nrd"] == "0" and device.params["nrs"] == "0"
+        assert device.params["w"] in ("0.42", "1") and device.params["ad"] == "0.1"
+    assert diode.params == {"area": "0.4", "pj": "2.6"}
+
+
+def test_layout_resistance_fails_on_given_nrd_or_nrs():
+    for given in ("nrd=0.33", "nrs=0.33"):
+        device = magic.parse_device(f"X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {given}")
+        with pytest.raises(ExtractError, match="X0 already has nrd or nrs"):
+            magic.layout_resistance([device])
+
+
+def test_study_copy_takes_models_default():
+    device = magic.parse_device("X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nrd=0 nrs=0")
+    netlist = magic.Netlist("cell", ["a", "b"], [device])
+    copy = magic.models_default_resistance(netlist)
+    assert copy.devices[0].params == {"w": "0.42", "l": "0.15"}
+    assert device.params["nrd"] == "0"
+
+
+# written order
+def test_parasitics_written_in_one_order():
+    resistors = [magic.Element("R0", "A", "A.n0", 100.0), magic.Element("R1", "A.n0", "A.t0", 50.0),
+                 magic.Element("R2", "A", "A.n0", 20.0)]
+    capacitors = [magic.Element("C0", "A", "VSUB", 2e-18), magic.Element("C1", "A", "VSUB", 1e-18),
+                  magic.Element("C2", "A.t0", "B", 3e-18)]
+    texts = set()
+    for order in (slice(None), slice(None, None, -1)):
+        netlist = magic.Netlist("cell", ["A", "B", "VSUB"], [], resistors[order], capacitors[order])
+        texts.add(magic.format_netlist(netlist, ["cell"]))
+    assert len(texts) == 1
+    text = texts.pop()
+    print(text)
+    assert "R0 A A.n0 20\nR1 A A.n0 100\nR2 A.n0 A.t0 50\n" in text
+    assert "C0 A VSUB 0.001f\nC1 A VSUB 0.002f\nC2 A.t0 B 0.003f\n" in text
 
 
 # capacitance band
