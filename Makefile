@@ -2,6 +2,7 @@
 
 PYTHON ?= python3.11
 JOBS ?= 2
+CORNERS ?= ss_n40C_1v60 ss_100C_1v60
 
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
@@ -22,12 +23,14 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV_PYTHON) -m pip install --progress-bar off -e '.[test]'
 	@touch $@
 
-# Library at tt
+# Libraries at the corners that are signed off
 lib: venv
 	@echo "== $$(date +%T) snorc extract: cells of cells.txt"
 	$(SNORC) extract $$(sed 's/#.*//' cells.txt)
-	@echo "== $$(date +%T) snorc lib: cells.txt at tt"
-	$(SNORC) lib --cells cells.txt --corner tt --jobs $(JOBS)
+	@for corner in $(CORNERS); do \
+		echo "== $$(date +%T) snorc lib: cells.txt at $$corner"; \
+		$(SNORC) lib --cells cells.txt --corner $$corner --jobs $(JOBS) || exit 1; \
+	done
 
 # Extraction of the five cells
 extract: venv
@@ -37,7 +40,7 @@ extract: venv
 # CI sample, compared by [[rebuilt]]
 ci-sample: extract
 	@echo "== $$(date +%T) snorc lib: CI sample into build/rebuilt"
-	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt --out build/rebuilt --jobs $(JOBS)
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner ss_100C_1v60 --out build/rebuilt --jobs $(JOBS)
 
 # Tests and sign-off
 # pytest's exit code 5 (no test collected) stops make like any other failure.
@@ -45,8 +48,8 @@ test: venv
 	@echo "== $$(date +%T) pytest"
 	$(VENV_PYTHON) -m pytest -ra
 	@$(MAKE) --no-print-directory ci-sample
-	@echo "== $$(date +%T) Yosys mapping of every written Liberty"
-	$(VENV_PYTHON) -m snorc.maptest liberty/*/*.lib
+	@echo "== $$(date +%T) OpenSTA reading and Yosys mapping of every Liberty written"
+	$(VENV_PYTHON) -m snorc.maptest $$(ls build/rebuilt/*/*.lib liberty/*/*.lib 2>/dev/null)
 	@echo "== $$(date +%T) signoff run signoff/snorc.toml"
 	@status=0; signoff run signoff/snorc.toml || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \

@@ -77,6 +77,32 @@ def foreign_cells(types, cells):
     return sorted(set(types) - cells)
 
 
+def sta_read(library):
+    """OpenSTA reads one Liberty file with no error or warning; returns the number of cells it holds."""
+    library = Path(library).resolve()
+    if shutil.which("sta") is None:
+        raise MapError("sta is not on PATH")
+    if not library.is_file():
+        raise MapError("missing")
+    with tempfile.TemporaryDirectory(prefix="sta", dir="/tmp") as work:
+        script = Path(work) / "read.tcl"
+        script.write_text(f'read_liberty "{library}"\nputs "snorc cells [llength [get_lib_cells */*]]"\nexit\n')
+        result = subprocess.run(
+            ["sta", "-no_init", "-no_splash", "-exit", str(script)],
+            cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT,
+        )
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise MapError(f"OpenSTA exited with {result.returncode}: {failure_cause(log)}")
+    problems = log_problems(log)
+    if problems:
+        raise MapError(f"OpenSTA log: {problems[0]}")
+    counts = re.findall(r"^snorc cells (\d+)$", log, re.M)
+    if len(counts) != 1 or int(counts[0]) == 0:
+        raise MapError("OpenSTA read no cell")
+    return int(counts[0])
+
+
 def map_library(library, design=DESIGN, top=TOP):
     """Map the test design with one Liberty file and return the cell types used."""
     library = Path(library).resolve()
@@ -139,19 +165,24 @@ def listed_key(library):
 
 
 def judge(outcomes, listed):
-    """Failures that count: an unlisted miss, or a listed library that now maps (its row must go)."""
+    """Failures that count: a library OpenSTA cannot read, an unlisted mapping miss, or a listed library that maps.
+
+    Each outcome is (library, read error, map error), an error being None where the step passed.
+    """
     failures = []
-    for library, error in outcomes:
+    for library, read_error, map_error in outcomes:
         key = listed_key(library)
-        if error is not None and key not in listed:
-            failures.append(f"{library}: {error}")
-        elif error is None and key in listed:
+        if read_error is not None:
+            failures.append(f"{library}: OpenSTA: {read_error}")
+        elif map_error is not None and key not in listed:
+            failures.append(f"{library}: {map_error}")
+        elif map_error is None and key in listed:
             failures.append(f"{library}: maps cleanly, so its row {key} must be removed")
     return failures
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m snorc.maptest", description="Map a small design with each Liberty file.")
+    parser = argparse.ArgumentParser(prog="python3 -m snorc.maptest", description="Read each Liberty file with OpenSTA and map a small design with it in Yosys.")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--top", default=TOP)
@@ -168,6 +199,12 @@ def main(argv=None):
 
     outcomes = []
     for library in arguments.libraries:
+        try:
+            cells = sta_read(library)
+        except MapError as error:
+            outcomes.append((library, error, None))
+            continue
+        print(f"maptest: OpenSTA read {cells} cells from {library}", flush=True)
         print(f"maptest: mapping {arguments.top} with {library}", flush=True)
         try:
             types = map_library(library, arguments.design, arguments.top)
@@ -175,20 +212,18 @@ def main(argv=None):
             key = listed_key(library)
             if key in listed:
                 print(f"maptest: listed miss {library}: {error} ({key})", flush=True)
-            else:
-                print(f"maptest: FAIL {library}: {error}", flush=True)
-            outcomes.append((library, error))
+            outcomes.append((library, None, error))
             continue
         counts = {name: types.count(name) for name in sorted(set(types))}
         used = ", ".join(f"{count} {name}" for name, count in counts.items())
         print(f"maptest: pass {library}: {len(types)} cells ({used})", flush=True)
-        outcomes.append((library, None))
+        outcomes.append((library, None, None))
 
     failures = judge(outcomes, listed)
     for failure in failures:
         print(f"maptest: FAIL {failure}", flush=True)
-    mapped = sum(error is None for _, error in outcomes)
-    print(f"maptest: {mapped} of {len(outcomes)} libraries mapped, {len(failures)} failures")
+    mapped = sum(map_error is None and read_error is None for _, read_error, map_error in outcomes)
+    print(f"maptest: {mapped} of {len(outcomes)} libraries read and mapped, {len(failures)} failures")
     return 1 if failures else 0
 
 

@@ -14,6 +14,9 @@ GATE_ROWS = (
     "paths_hold",
 )
 
+# arcs items that signoff compares only roughly, and that the architecture leaves to the project's own tests
+ROUGH_ITEMS = ("leakage", "capacitance", "energy")
+
 ROW = re.compile(r"(?P<key>\S+)\s{2,}(?P<reason>\S.*)")
 KEY = re.compile(r"[^\s:]+(:[^\s:]+)+")
 
@@ -69,6 +72,8 @@ def gate_named(key):
         return None
     check = fields[1]
     hits = _names_any(check, GATE_CHECKS)
+    if hits == ["arcs"] and len(fields) > 2 and set(fields[2].split("/")) & set(ROUGH_ITEMS):
+        return None
     if hits:
         return hits[0]
     if fnmatchcase("spec", check):

@@ -73,14 +73,24 @@ def test_netlist_counts_coupling_once(extracted):
     assert total_raw > 1.5 * total_ours
 
 
-def test_every_fet_has_layout_resistance(extracted):
-    path, _ = extracted
-    devices = _written(path).devices
-    assert len(devices) == 12
-    for device in devices:
-        print(f"{device.name} {device.model} nrd={device.params.get('nrd')} nrs={device.params.get('nrs')}")
-        assert device.params.get("nrd") == "0" and device.params.get("nrs") == "0"
-    assert any("nrd=0 nrs=0" in line for line in path.read_text().splitlines() if line.startswith("*"))
+def test_every_net_is_resolved_and_fets_take_layout_resistance(extracted):
+    print("every net of a2bb2o_1 gets a resistor network, so every source and drain has nrd=0 nrs=0")
+    path, work = extracted
+    written = _written(path)
+    ext = magic.read_ext(work / "rc" / f"{CELL}.ext")
+    resistive = {magic.net_of(node, set(ext.nets)) for resistor in written.resistors for node in (resistor.a, resistor.b)}
+    print(f"nets with resistors: {len(resistive)} of {len(ext.nets)}")
+    assert resistive == set(ext.nets)
+    assert len(written.devices) == 12
+    for device in written.devices:
+        assert device.params.get("nrd") == "0" and device.params.get("nrs") == "0", device.name
+    assert any("nrd=0 or nrs=0" in line for line in path.read_text().splitlines() if line.startswith("*"))
+
+
+def test_terminal_outside_a_network_keeps_the_models_default():
+    device = magic.parse_device("X0 a.t0 b c VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+    written = magic.layout_resistance([device], {"a.t0"})[0]
+    assert written.params["nrd"] == "0" and "nrs" not in written.params
 
 
 # device check
@@ -113,21 +123,22 @@ def test_device_check_takes_units():
 
 # source and drain resistance
 def test_layout_resistance_zeroes_fets_only():
-    nfet = magic.parse_device("X0 a b VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
-    pfet = magic.parse_device("X1 a b VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15")
-    diode = magic.parse_device("D0 VNB a sky130_fd_pr__diode_pw2nd_05v5 area=0.4 pj=2.6")
-    magic.layout_resistance([nfet, pfet, diode])
-    for device in (nfet, pfet):
-        assert device.params["nrd"] == "0" and device.params["nrs"] == "0"
-        assert device.params["w"] in ("0.42", "1") and device.params["ad"] == "0.1"
-    assert diode.params == {"area": "0.4", "pj": "2.6"}
+    nfet = magic.parse_device("X0 a.t0 b VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
+    pfet = magic.parse_device("X1 a.t1 b c VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15")
+    diode = magic.parse_device("D0 VNB a.t2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4 pj=2.6")
+    written = magic.layout_resistance([nfet, pfet, diode], {"a.t0", "VGND.t1", "a.t1", "a.t2"})
+    assert written[0].params["nrd"] == "0" and written[0].params["nrs"] == "0"
+    assert written[1].params["nrd"] == "0" and "nrs" not in written[1].params
+    assert written[1].params["w"] == "1" and written[1].params["ad"] == "0.1"
+    assert written[2].params == {"area": "0.4", "pj": "2.6"}
+    assert "nrd" not in nfet.params, "the devices passed in are left as they were"
 
 
 def test_layout_resistance_fails_on_given_nrd_or_nrs():
     for given in ("nrd=0.33", "nrs=0.33"):
         device = magic.parse_device(f"X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {given}")
         with pytest.raises(ExtractError, match="X0 already has nrd or nrs"):
-            magic.layout_resistance([device])
+            magic.layout_resistance([device], {"a", "VGND"})
 
 
 def test_study_copy_takes_models_default():
@@ -300,11 +311,42 @@ def test_negative_capacitor_fails():
         magic.fix_ground_capacitors(netlist, ext)
 
 
-def test_killnode_fails(tmp_path):
-    path = tmp_path / "cell.res.ext"
-    path.write_text((CASES / "snorc_double_count.res.ext").read_text() + 'killnode "b_5_5#"\n')
-    with pytest.raises(ExtractError, match="extresist replaced net"):
-        magic.read_res_ext(path)
+def _killed_case():
+    """The handwritten case after extresist replaced b_5_5# by two subnodes and ext2spice dropped its coupling."""
+    ext = magic.read_ext(CASES / "snorc_double_count.ext")
+    rnodes = magic.read_res_ext(CASES / "snorc_double_count.res.ext") + [("b_5_5.n0", 4e-18), ("b_5_5.t0", 2e-18)]
+    text = (CASES / "snorc_double_count.spice").read_text()
+    text = text.replace("C0 A b_5_5# 0.006f\n", "").replace("X0 b_5_5# ", "X0 b_5_5.t0 ")
+    text = text.replace("C3 b_5_5# VSUB 0.004f $ **FLOATING", "C3 b_5_5.n0 VSUB 0.004f\nC6 b_5_5.t0 VSUB 0.002f\nR2 b_5_5.n0 b_5_5.t0 20")
+    return ext, rnodes, magic.read_netlist(text, "snorc_double_count")
+
+
+def test_dropped_coupling_is_restored_by_hand():
+    print("A to b_5_5# (6 aF) comes back between A and the largest rnode of b_5_5#, b's ground scales to 4 aF")
+    ext, rnodes, netlist = _killed_case()
+    restored = magic.restore_dropped_couplings(netlist, ext, rnodes)
+    added = [capacitor for capacitor in restored.capacitors if capacitor not in netlist.capacitors]
+    assert [(capacitor.a, capacitor.b) for capacitor in added] == [("A", "b_5_5.n0")]
+    assert added[0].value == pytest.approx(6e-18)
+
+    fixed, scales = magic.fix_ground_capacitors(restored, ext)
+    assert scales["b_5_5#"] == pytest.approx(4 / 6)
+    totals = magic.net_totals(fixed, ext.nets)
+    assert totals["b_5_5#"] == pytest.approx(10e-18)
+    assert totals["A"] == pytest.approx(16.4e-18)
+
+
+def test_dropped_coupling_between_kept_nodes_fails():
+    ext, rnodes, netlist = _case()
+    netlist.capacitors = [capacitor for capacitor in netlist.capacitors if capacitor.name != "C0"]
+    with pytest.raises(ExtractError, match="both nets kept their nodes"):
+        magic.restore_dropped_couplings(netlist, ext, rnodes)
+
+
+def test_killed_net_without_rnode_fails():
+    ext, _, netlist = _killed_case()
+    with pytest.raises(ExtractError, match="no node to carry"):
+        magic.restore_dropped_couplings(netlist, ext, [])
 
 
 def test_garbled_inputs_fail(tmp_path):

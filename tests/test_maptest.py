@@ -46,7 +46,7 @@ def test_missing_library_fails(tmp_path, capsys):
     assert maptest.main([str(missing), "--pending", no_rows(tmp_path)]) == 1
     output = capsys.readouterr().out
     print(output)
-    assert f"FAIL {missing}: missing" in output
+    assert f"FAIL {missing}: OpenSTA: missing" in output
 
 
 def test_truncated_library_fails(tmp_path):
@@ -98,10 +98,10 @@ def test_library_text_is_read():
 
 def test_listed_miss_does_not_fail_and_a_cleared_row_does(tmp_path, capsys):
     print("a miss under its own row is printed, not failed; a listed library that maps must lose its row")
-    missing = tmp_path / "gone.lib"
+    buffer = sub_library(tmp_path / "buffer.lib", ["buf_1"])
     pending = tmp_path / "pending"
-    pending.write_text(f"{maptest.listed_key(missing)}  it is gone\n")
-    assert maptest.main([str(missing), "--pending", str(pending)]) == 0
+    pending.write_text(f"{maptest.listed_key(buffer)}  a buffer cannot map the design\n")
+    assert maptest.main([str(buffer), "--pending", str(pending)]) == 0
     assert "listed miss" in capsys.readouterr().out
 
     pending.write_text(f"{maptest.listed_key(kit_library())}  stale row\n")
@@ -110,10 +110,28 @@ def test_listed_miss_does_not_fail_and_a_cleared_row_does(tmp_path, capsys):
 
 
 def test_judge_in_both_orders():
-    ok, bad = ("a.lib", None), ("b.lib", "refused")
+    ok, bad = ("a.lib", None, None), ("b.lib", None, "refused")
     for outcomes in ([ok, bad], [bad, ok]):
         assert maptest.judge(outcomes, {}) == ["b.lib: refused"]
         assert maptest.judge(outcomes, {maptest.listed_key("b.lib"): "r"}) == []
+
+
+def test_unread_library_fails_even_when_listed():
+    outcomes = [("b.lib", "syntax error", None)]
+    assert maptest.judge(outcomes, {maptest.listed_key("b.lib"): "r"}) == ["b.lib: OpenSTA: syntax error"]
+
+
+def test_opensta_reads_the_kit_library():
+    assert maptest.sta_read(kit_library()) > 100
+
+
+def test_opensta_read_fails_on_truncated_and_missing(tmp_path):
+    truncated = tmp_path / "truncated.lib"
+    truncated.write_text(kit_library().read_text()[:5000])
+    with pytest.raises(maptest.MapError, match="OpenSTA exited"):
+        maptest.sta_read(truncated)
+    with pytest.raises(maptest.MapError, match="missing"):
+        maptest.sta_read(tmp_path / "none.lib")
 
 
 def test_missing_pending_list_fails(tmp_path, capsys):

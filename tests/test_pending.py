@@ -24,6 +24,10 @@ def test_pending_list_holds_no_gate():
     [
         "snorc:arcs",
         "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80/delay/A1_N-X/rise",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80/slew/B1-X/fall/between",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/*/leak*/X",
+        "snorc:*:sky130_fd_sc_hd__a2bb2o_1/ss_n40C_1v60/leakage/X",
         "snorc:reference:tt_025C_1v80",
         "snorc-base:reference",
         "snorc:spec",
@@ -54,6 +58,9 @@ def test_gate_rows_are_refused(key):
         "plan:bench:reduce",
         "plan:gate:constraints",
         "plan:corner:ff_n40C_1v95",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/ss_n40C_1v60/leakage/A1_N&!A2_N&B1&B2",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80/capacitance/A1_N",
+        "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80/energy/X",
     ],
 )
 def test_other_rows_are_allowed(key):

@@ -18,7 +18,8 @@ def number(value):
 
 
 def index(values):
-    return '"' + ", ".join(number(value) for value in values) + '"'
+    # ten digits, because the kit's driver index holds points such as 1.7747680 and 1.7747683
+    return '"' + ", ".join(f"{float(value):.10g}" for value in values) + '"'
 
 
 def table_values(table, indent):

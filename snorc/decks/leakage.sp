@@ -2,7 +2,8 @@
 ${models}
 .include ${netlist}
 ${options}
-* ngspice's defaults (gmin 1e-12 S from every node, abstol 1 pA) are larger than what the cell leaks
+* ngspice's gmin across every junction (1e-12 S by default) and its abstol (1 pA) exceed what a cell leaks.
+* Below 1e-15 S the operating point of floating inner nodes at -40 C moves from state to state, so 1e-15 is kept.
 .option gmin=1e-15 abstol=1e-17
 .temp ${temp}
 

@@ -211,7 +211,7 @@ def read_ext(path):
 
 
 def read_res_ext(path):
-    """Capacitance (F) of every rnode of extresist, by rnode name; killnode lines fail."""
+    """Capacitance (F) of every rnode of extresist, by rnode name."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path}: missing")
@@ -226,10 +226,7 @@ def read_res_ext(path):
                 cscale = float(tokens[2])
             elif tokens[0] == "rnode":
                 rnodes.append((tokens[1].strip('"'), float(tokens[3]) * cscale * 1e-18))
-            elif tokens[0] == "killnode":
-                # ext2spice drops every coupling capacitor of a killed node
-                raise ExtractError(f"{path}:{number}: extresist replaced net {tokens[1]}, whose coupling capacitors ext2spice drops")
-            elif tokens[0] not in ("resist", "device"):
+            elif tokens[0] not in ("resist", "device", "killnode"):
                 raise ExtractError(f"{path}:{number}: unexpected line {line.strip()!r}")
         except (IndexError, ValueError):
             raise ExtractError(f"{path}:{number}: garbled line {line.strip()!r}") from None
@@ -309,6 +306,50 @@ def restore_couplings(netlist, ext):
             order[pair][index] = None
             value = pending[pair][index]
         restored.capacitors.append(Element(capacitor.name, capacitor.a, capacitor.b, value))
+    return restored
+
+
+def restore_dropped_couplings(netlist, ext, rnodes):
+    """Add back every coupling capacitor that ext2spice left out because extresist replaced its net.
+
+    A net that extresist resolves completely loses its own node name (a killnode line), and ext2spice then
+    writes none of its coupling capacitors. Each one is put back between the two nets' anchors: the net's own
+    node where the netlist has it, else the net's rnode of largest capacitance.
+    """
+    nets = set(ext.nets)
+    nodes = set(netlist.ports)
+    nodes |= {node for device in netlist.devices for node in device.nodes}
+    nodes |= {node for element in netlist.resistors + netlist.capacitors for node in (element.a, element.b)}
+    largest = {}
+    for name, value in rnodes:
+        net = net_of(name, nets)
+        if name in nodes and (net not in largest or value > largest[net][0]):
+            largest[net] = (value, name)
+
+    def anchor(net):
+        if net in nodes:
+            return net
+        if net not in largest:
+            raise ExtractError(f"net {net}: no node to carry its coupling capacitors")
+        return largest[net][1]
+
+    expected = defaultdict(list)
+    for first, second, value in ext.couplings:
+        expected[tuple(sorted((first, second)))].append(value)
+    _, written = split_capacitors(netlist, nets, ext.substrate)
+    restored = Netlist(netlist.cell, list(netlist.ports), list(netlist.devices), list(netlist.resistors), list(netlist.capacitors))
+    names = {element.name.upper() for element in netlist.capacitors}
+    index = 0
+    for pair in sorted(expected):
+        if written.get(pair):
+            continue
+        if pair[0] in nodes and pair[1] in nodes:
+            raise ExtractError(f"coupling {pair[0]} to {pair[1]} is missing from Magic's netlist, though both nets kept their nodes")
+        for value in expected[pair]:
+            while f"C{index}" in names:
+                index += 1
+            names.add(f"C{index}")
+            restored.capacitors.append(Element(f"C{index}", anchor(pair[0]), anchor(pair[1]), value))
     return restored
 
 
@@ -464,15 +505,25 @@ def magic_version():
     return version
 
 
-def layout_resistance(devices):
-    """Set nrd and nrs to 0 on every FET, because Magic extracts its source and drain resistance from the layout."""
+def layout_resistance(devices, resistive_nodes):
+    """FET copies with nrd or nrs of 0 on each source or drain whose node lies in one of Magic's resistor networks.
+
+    Such a network runs through the terminal's diffusion and contacts, so the models' default of rsh*nrs would
+    count that resistance twice. A terminal on a net that Magic left without resistors keeps the default.
+    """
+    written = []
     for device in devices:
+        device = Device(device.name, list(device.nodes), device.model, dict(device.params))
         if FET_MODEL.match(device.model):
             if "nrd" in device.params or "nrs" in device.params:
                 raise ExtractError(f"device {device.name} already has nrd or nrs")
-            device.params["nrd"] = "0"
-            device.params["nrs"] = "0"
-    return devices
+            drain, _, source = device.nodes[:3]
+            if drain in resistive_nodes:
+                device.params["nrd"] = "0"
+            if source in resistive_nodes:
+                device.params["nrs"] = "0"
+        written.append(device)
+    return written
 
 
 def run_magic(cell, script_name, run_dir, layout_dir=None):
@@ -574,8 +625,8 @@ def _extract(cell, kit_ports, kit_devices, run_root):
     if sorted(ext.nets) != sorted(c_ext.nets):
         raise ExtractError("the R+C and C-only extractions have different nets")
 
-    # remove the doubled coupling
-    fixed, scales = fix_ground_capacitors(magic_rc, ext)
+    # restore dropped coupling and remove the doubled coupling
+    fixed, scales = fix_ground_capacitors(restore_dropped_couplings(magic_rc, ext, rnodes), ext)
     c_only, c_scales = fix_ground_capacitors(c_only, c_ext)
     for net, scale in c_scales.items():
         if abs(scale - 1.0) > 1e-3 + 0.01e-18 / max(c_ext.ground[net], 1e-30):
@@ -583,7 +634,7 @@ def _extract(cell, kit_ports, kit_devices, run_root):
 
     # check devices, ports and capacitance
     devices = check_devices(cell, fixed.devices, [parse_device(line, "kit netlist") for line in kit_devices])
-    layout_resistance(fixed.devices)
+    fixed.devices = layout_resistance(fixed.devices, {node for resistor in fixed.resistors for node in (resistor.a, resistor.b)})
     fixed.ports = reorder_ports(cell, fixed.ports, kit_ports)
     c_only.ports = reorder_ports(cell, c_only.ports, kit_ports)
     nets = signal_nets(ext)
@@ -598,7 +649,7 @@ def header(extraction):
         "generator: snorc extract",
         f"magic {extraction.version}, {kit.KIT} at {kit.pdk_root()}",
         "ground capacitors scaled to each net's substrate capacitance (coupling counted once)",
-        "source and drain resistance from the layout, so every FET has nrd=0 nrs=0 (the models' default is 0.14/w squares of rsh)",
+        "nrd=0 or nrs=0 where a source or drain lies in a resistor network, which holds its diffusion and contacts",
         f"devices: {extraction.devices}, W and L equal the kit netlist",
         f"signal nets: {len(extraction.signal_nets)}, worst against C-only {net} {share * 100:+.3f}% (band {BAND * 100:g}%)",
     ]
@@ -787,13 +838,6 @@ def study_report(cell=STUDY_CELL, work_dir=Path("build/extract")):
     print(f"devices on the same nets: {_device_nets(extraction.fixed, nets) == _device_nets(extraction.c_only, nets)}")
     print(f"coupling capacitors equal: {_couplings(extraction.fixed, extraction.ext) == _couplings(extraction.c_only, extraction.c_ext)}")
     print(f"resistors: snorc R+C {len(extraction.fixed.resistors)}, C-only {len(extraction.c_only.resistors)}")
-
-    # count nrd and nrs in Magic's file, because extraction.magic_rc shares its devices with snorc's netlist
-    magic_file = read_netlist(extraction.rc_path.read_text(), extraction.cell, str(extraction.rc_path))
-    fets = [device for device in extraction.fixed.devices if FET_MODEL.match(device.model)]
-    zero = [device for device in fets if device.params.get("nrd") == "0" and device.params.get("nrs") == "0"]
-    given = [device for device in magic_file.devices if "nrd" in device.params or "nrs" in device.params]
-    print(f"FETs with nrd=0 nrs=0: snorc R+C {len(zero)} of {len(fets)}, devices with nrd or nrs in Magic's R+C {len(given)}")
 
     # print what the hand check of the well needs
     print()

@@ -2,6 +2,9 @@
 load ${cell}
 select top cell
 extract path .
+
+# Resolve every net, not only those whose delay Magic judges worth it
+extresist all
 extract do resistance
 extract all
 
