@@ -60,8 +60,9 @@ cover reads "not yet", the issue and the test that will cover the row are named.
      - One record per point keyed by its grid indices, exactly one required, a stop time per point, one rerun
        with twice the window before the run fails, capture judged by the level of Q at a fixed time, and a
        bracket with one passing and one failing end.
-     - tests/test_records.py (one record per point, garbled, missing and short records fail, the rerun with
-       twice the window)
+     - tests/test_records.py (one record per point, garbled, missing and short records fail) and
+       tests/test_measure.py (the rerun with twice the window, and the failure after it). Capture and
+       brackets: not yet, sdfxtp_1 issue
    * - L4
      - With only the slowest side state in the tables, a hold check through fa_2 A to SUM at ff_n40C_1v95 with
        B = CIN = 0 takes the slowest delay and is optimistic, and case analysis cannot pick a state.
@@ -76,13 +77,13 @@ cover reads "not yet", the issue and the test that will cover the row are named.
      - high
      - Budgets as transient counts times measured costs, bisection in one ``.control`` loop from the
        neighbour's bracket down to 0.5 ps, and a fixed CI sample rebuilt into its own library.
-     - reports/ci-budget.md and reports/a2bb2o_1-tt.md
+     - reports/ci-budget.md and reports/a2bb2o_1.md
    * - B2
      - CI was budgeted against 120 minutes although it must end within 60, and no CI step had a measured line.
      - high
      - A costed CI table of 50 minutes on 2 cores, kept measured step by step. A step past its transient count
        fails.
-     - reports/ci-budget.md and reports/a2bb2o_1-tt.md
+     - reports/ci-budget.md and reports/a2bb2o_1.md
    * - B3
      - One 20 ns transient of 12 extracted cells without routing took 132 s, so several case settings at five
        corners would take 45 to 75 minutes on 2 cores.
@@ -111,20 +112,21 @@ cover reads "not yet", the issue and the test that will cover the row are named.
        the RC tree case holds such a capacitor.
      - not yet: reduce issue, tests/test_reduce.py
    * - S2
-     - signoff checks setup and hold at one grid point only, where the flop must work at the value and be
-       disturbed 30% short of it, so the other points go unchecked and a value up to about 40% pessimistic
-       passes.
+     - The gates cover delay and slew only, so an interpolated setup time of 80 ps where a direct bisection
+       gives 100 ps fails nothing, and a second bisection that reuses the same deck, edge and label repeats a
+       swapped rise and fall constraint.
      - high
-     - Not built yet. Setup and hold get a bound of the project's own against direct bisections, and a
-       second-opinion deck with explicit D edges and the expected Q checks one point.
+     - Not built yet. Setup and hold get a bound of 5% or 2 ps against direct bisections off the grid in both
+       axes and in the last interval, and the second opinion is a deck of its own with explicit D edges and
+       the expected Q.
      - not yet: sdfxtp_1 issue, tests/test_constraints.py
    * - S3
-     - A written model whose balanced states swing far from 1 V at full port swing is judged by ngspice with a
-       voltage tolerance meant for signals near 1 V, and a model that is only simulated beside the full net is
-       never shown to run on its own.
+     - A balanced state of unity gain and 100 ps settles at 18 uV on its 1 pF node, below what ngspice's
+       charge tolerance resolves, so in a deck that holds only the written model the time steps grow and
+       delays shift without a warning.
      - medium
-     - Not built yet. Balanced states are scaled so that full port swing gives about 1 V before writing, and
-       the written model is run alone in a deck.
+     - Not built yet. Each state is scaled so that full port swing gives about 1 V on its node, and the
+       written model is run alone in a deck.
      - not yet: reduce issue, tests/test_reduce.py
    * - S4
      - If OpenSTA times the design without its SPEF, every net has no wire delay and the SDF looks complete but
@@ -133,3 +135,40 @@ cover reads "not yet", the issue and the test that will cover the row are named.
      - Not built yet. ``snorc sdf`` finds the design's SPEF and stops when it is missing or a signal net is not
        annotated, and a test checks that one long net has a non-zero SDF delay.
      - not yet: paths issue, tests/test_sdf.py
+   * - E1
+     - Magic's ``extract do resistance`` moves every coupling capacitor of a resistive net onto its subnodes as
+       capacitance to the substrate, and ext2spice still writes the coupling capacitor, so a2bb2o_1 held
+       8.69 fF in all against 5.13 fF in a C-only extraction.
+     - high
+     - Each net's ground capacitors are scaled to its substrate capacitance from the .ext file and every
+       coupling capacitor is kept once, within 3% of the C-only total of each signal net.
+     - tests/test_extract.py (the double count by hand, the band, a2bb2o_1 within the band)
+   * - E2
+     - The kit's FET models add rsh*nrs of source and drain resistance by default (nrs = 0.14/w), and Magic
+       extracts the same diffusion and contacts, so the resistance was counted twice and a2bb2o_1 at tt stood
+       15.15% from the kit's tables.
+     - high
+     - nrd or nrs is set to 0 on each terminal that lies in one of Magic's resistor networks. A terminal
+       outside every network keeps the models' default.
+     - tests/test_extract.py (terminals inside and outside a network, a given nrd or nrs fails)
+   * - E3
+     - ``extract do resistance`` resolved 9 of the 14 nets of a2bb2o_1, so inner nets carried no wire
+       resistance, and ``extresist all`` made ext2spice drop every coupling capacitor of the nets it replaced.
+     - medium
+     - ``extresist all`` resolves every net, and the dropped coupling capacitors are put back from the .ext
+       file between the nets' anchor nodes.
+     - tests/test_extract.py (every net of a2bb2o_1 resolved, a dropped capacitor restored by hand)
+   * - E4
+     - Leakage at -40 C is a few fA a state, below ngspice's default gmin and abstol, so the figure followed
+       the simulator's settings.
+     - medium
+     - Leakage is taken at gmin 1e-15 and abstol 1e-17. Below 1e-15 the operating point of floating inner
+       nodes moves from state to state.
+     - tests/test_measure.py (plain resistors give V^2/R), signoff/pending (one state at ss_n40C_1v60)
+   * - E5
+     - The kit's driver index at ss_n40C_1v60 holds 1.7747680 and 1.7747683, which seven digits wrote as one
+       value, and OpenSTA warned of a non-increasing index.
+     - low
+     - Index values are written with ten digits.
+     - tests/test_liberty.py (near-equal points stay increasing, OpenSTA reads the file without warning)
+

@@ -30,7 +30,7 @@ def table_values(table, indent):
 
 def _commit():
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
         return result.stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
