@@ -77,6 +77,24 @@ def foreign_cells(types, cells):
     return sorted(set(types) - cells)
 
 
+def run_tool(label, command, work, environment=None):
+    """Run one tool in its folder; a time-out, a non-zero exit or a warning or error line fails."""
+    try:
+        result = subprocess.run(
+            command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
+            capture_output=True, text=True, timeout=TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        raise MapError(f"{label} did not finish in {TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise MapError(f"{label} exited with {result.returncode}: {failure_cause(log)}")
+    problems = log_problems(log)
+    if problems:
+        raise MapError(f"{label} log: {problems[0]}")
+    return log
+
+
 def sta_read(library):
     """OpenSTA reads one Liberty file with no error or warning; returns the number of cells it holds."""
     library = Path(library).resolve()
@@ -87,16 +105,7 @@ def sta_read(library):
     with tempfile.TemporaryDirectory(prefix="sta", dir="/tmp") as work:
         script = Path(work) / "read.tcl"
         script.write_text(f'read_liberty "{library}"\nputs "snorc cells [llength [get_lib_cells */*]]"\nexit\n')
-        result = subprocess.run(
-            ["sta", "-no_init", "-no_splash", "-exit", str(script)],
-            cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=TIMEOUT,
-        )
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise MapError(f"OpenSTA exited with {result.returncode}: {failure_cause(log)}")
-    problems = log_problems(log)
-    if problems:
-        raise MapError(f"OpenSTA log: {problems[0]}")
+        log = run_tool("OpenSTA", ["sta", "-no_init", "-no_splash", "-exit", str(script)], work)
     counts = re.findall(r"^snorc cells (\d+)$", log, re.M)
     if len(counts) != 1 or int(counts[0]) == 0:
         raise MapError("OpenSTA read no cell")
@@ -129,22 +138,7 @@ def map_library(library, design=DESIGN, top=TOP):
         script = work / "map.ys"
         script.write_text(yosys_script(library, design, top, netlist_path, has_flops(text)))
         environment = dict(os.environ, TMPDIR=str(work))
-        try:
-            result = subprocess.run(
-                ["yosys", "-q", "-s", str(script)],
-                cwd=work, env=environment, stdin=subprocess.DEVNULL,
-                capture_output=True, text=True, timeout=TIMEOUT,
-            )
-        except subprocess.TimeoutExpired:
-            raise MapError(f"Yosys did not finish in {TIMEOUT} s")
-        log = result.stdout + result.stderr
-
-        # judge the run
-        if result.returncode != 0:
-            raise MapError(f"Yosys exited with {result.returncode}: {failure_cause(log)}")
-        problems = log_problems(log)
-        if problems:
-            raise MapError(f"Yosys log: {problems[0]}")
+        run_tool("Yosys", ["yosys", "-q", "-s", str(script)], work, environment)
         try:
             netlist = json.loads(netlist_path.read_text())
         except (OSError, ValueError) as error:
