@@ -32,7 +32,7 @@ def command_extract(arguments):
     for name in arguments.cells:
         cell = kit.full_cell_name(name)
         start = time.time()
-        path = extract_cell(cell, Path(arguments.out))
+        path = extract_cell(cell, Path(arguments.out), Path(arguments.work))
         print(f"snorc extract: {cell} -> {path} ({time.time() - start:.1f} s)")
 
 
@@ -66,6 +66,7 @@ def parser():
     extract.add_argument("cells", nargs="+")
     extract.add_argument("--kit", default=kit.KIT)
     extract.add_argument("--out", default="build/extracted")
+    extract.add_argument("--work", default="build/extract")
     extract.set_defaults(run=command_extract)
 
     lib = commands.add_parser("lib", help="characterise cells into Liberty")

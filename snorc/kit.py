@@ -103,6 +103,12 @@ def model_includes(corner_name, kit=KIT):
         "continuous/models_fet.spice",
     ]
     paths = [base / name for name in names]
+
+    # special FETs of the flops (sdfxtp_1 has sky130_fd_pr__special_nfet_01v8), as the kit's corner file loads them
+    devices = check_kit(kit) / "libs.ref" / "sky130_fd_pr" / "spice"
+    for device in ("special_nfet_01v8", "special_pfet_01v8_hvt"):
+        paths.append(devices / f"sky130_fd_pr__{device}__{process}.pm3.spice")
+        paths.append(devices / f"sky130_fd_pr__{device}__mismatch.corner.spice")
     for path in paths:
         if not path.is_file():
             raise KitError(f"model file {path} is missing")

@@ -58,3 +58,15 @@ def test_garbled_cell_name_fails(capsys, tmp_path):
 def test_unbuilt_commands_refuse(capsys, command):
     error = _one_line_error(capsys, [command, "anything"], code=2)
     assert "not built yet" in error
+
+
+def test_cells_snorc_cannot_characterise_yet_fail_with_one_line(capsys, tmp_path):
+    print("ebufn_8 (three-state tables) and fa_2 (two outputs) are refused with one line, not a crash")
+    netlists = tmp_path / "extracted"
+    assert cli.main(["extract", "ebufn_8", "fa_2", "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
+    capsys.readouterr()
+    for cell, reason in (("ebufn_8", "no index of its own"), ("fa_2", "2 outputs")):
+        cells = tmp_path / f"{cell}.txt"
+        cells.write_text(cell + "\n")
+        error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists)])
+        assert reason in error

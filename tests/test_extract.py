@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from snorc import kit
+from snorc import kit, ngspice
 from snorc.extract import magic
 from snorc.extract.magic import ExtractError
 
@@ -372,3 +372,60 @@ def test_wire_capacitance_by_hand(tmp_path):
     by_hand = (area * 36.99 + perimeter * 40.70) * 1e-18
     print(f"wire: Magic {ext.ground['A'] * 1e18:.3f} aF, by hand {by_hand * 1e18:.3f} aF")
     assert ext.ground["A"] == pytest.approx(by_hand, rel=1e-5)
+
+
+# resistors against extresist's list
+def _resistor_case():
+    netlist = magic.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
+    ext = magic.read_ext(CASES / "snorc_double_count.ext")
+    resistors = magic.read_res_resistors(CASES / "snorc_double_count.res.ext")
+    return netlist, resistors, set(ext.nets)
+
+
+def test_resistors_match_extresist():
+    netlist, resistors, nets = _resistor_case()
+    assert magic.check_resistors(netlist, resistors + [("A", "A", 16.7)], nets) == 2
+
+
+def test_scaled_resistor_fails():
+    print("a resistor written ten times too large, or just past the tolerance, is refused")
+    netlist, resistors, nets = _resistor_case()
+    for scale in (10.0, 1.0 + 1.1e-3):
+        netlist.resistors[1].value = 50 * scale
+        with pytest.raises(ExtractError, match="A.n0 to A.t0 is"):
+            magic.check_resistors(netlist, resistors, nets)
+    netlist.resistors[1].value = 50 * (1.0 + 0.9e-3)
+    assert magic.check_resistors(netlist, resistors, nets) == 2
+
+
+def test_missing_resistor_fails():
+    netlist, resistors, nets = _resistor_case()
+    netlist.resistors = netlist.resistors[:1]
+    with pytest.raises(ExtractError, match="0 written, 1 in the .res.ext file"):
+        magic.check_resistors(netlist, resistors, nets)
+
+
+def test_garbled_resist_line_fails(tmp_path):
+    path = tmp_path / "cell.res.ext"
+    path.write_text((CASES / "snorc_double_count.res.ext").read_text() + 'resist "A" "A.n0"\n')
+    with pytest.raises(ExtractError, match="garbled line"):
+        magic.read_res_resistors(path)
+
+
+# every extracted netlist simulates
+SPEC_CELLS = ["a2bb2o_1", "mux2i_4", "fa_2", "ebufn_8", "sdfxtp_1"]
+
+
+@pytest.mark.parametrize("name", SPEC_CELLS)
+def test_extracted_netlist_runs_in_ngspice(name, tmp_path):
+    print(f"{name}: extract, then one operating point with the tt models")
+    cell = kit.full_cell_name(name)
+    path = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
+    ports, _ = kit.kit_subckt(cell)
+    supplies = {"VPWR": "1.8", "VPB": "1.8", "VGND": "0", "VNB": "0"}
+    lines = [f"* {cell} operating point", kit.model_header("tt"), f".include {path}", ngspice.OPTIONS]
+    lines += [f"v{port.lower()} {port} 0 {supplies[port]}" if port in supplies else f"r{port.lower()} {port} 0 1meg" for port in ports]
+    lines += [f"xdut {' '.join(ports)} {cell}", ".control", "op", "let supply = i(vvpwr)", 'echo "REC op supply=$&supply"', ".endc", ".end"]
+    output = ngspice.run("\n".join(lines) + "\n", tmp_path / "run", "op")
+    records = ngspice.parse_records(output)
+    assert ngspice.check_records(records, ["op"], ["supply"]) == []

@@ -106,8 +106,10 @@ def _grid(kit_cell, output):
     grids = set()
     for timing in pin.get_groups("timing"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            table = timing.get_group(name)
-            grids.add((tuple(np.asarray(table.get_array("index_1")).ravel()), tuple(np.asarray(table.get_array("index_2")).ravel())))
+            tables = timing.get_groups(name)
+            if len(tables) != 1 or any(table.get(axis) is None for table in tables for axis in ("index_1", "index_2")):
+                raise CharacteriseError(f"{kit_cell.args[0]}: kit table {name} of {output} has no index of its own, snorc reads grids from the tables")
+            grids.add(tuple(tuple(np.asarray(tables[0].get_array(axis)).ravel()) for axis in ("index_1", "index_2")))
     if len(grids) != 1:
         raise CharacteriseError(f"{kit_cell.args[0]}: kit tables of {output} use {len(grids)} grids, snorc expects one")
     slews, loads = grids.pop()

@@ -27,6 +27,9 @@ MAGIC_TIMEOUT = 300
 MICRON = 1e-6
 SIZE_TOLERANCE = 1e-6
 
+# ext2spice writes some resistors 0.5 mOhm above extresist's value
+RESISTOR_TOLERANCE = 1e-3
+
 # R+C total of a signal net against the C-only total of the same net
 BAND = 0.03
 BAND_FLOOR = 0.05e-18
@@ -212,11 +215,21 @@ def read_ext(path):
 
 def read_res_ext(path):
     """Capacitance (F) of every rnode of extresist, by rnode name."""
+    return _read_res_file(path)[0]
+
+
+def read_res_resistors(path):
+    """Every resistor of extresist as (node, node, ohms)."""
+    return _read_res_file(path)[1]
+
+
+def _read_res_file(path):
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path}: missing")
     cscale = 1.0
     rnodes = []
+    resistors = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         tokens = line.split()
         if not tokens:
@@ -226,11 +239,40 @@ def read_res_ext(path):
                 cscale = float(tokens[2])
             elif tokens[0] == "rnode":
                 rnodes.append((tokens[1].strip('"'), float(tokens[3]) * cscale * 1e-18))
-            elif tokens[0] not in ("resist", "device", "killnode"):
+            elif tokens[0] == "resist":
+                resistors.append((tokens[1].strip('"'), tokens[2].strip('"'), float(tokens[3])))
+            elif tokens[0] not in ("device", "killnode"):
                 raise ExtractError(f"{path}:{number}: unexpected line {line.strip()!r}")
         except (IndexError, ValueError):
             raise ExtractError(f"{path}:{number}: garbled line {line.strip()!r}") from None
-    return rnodes
+    return rnodes, resistors
+
+
+def check_resistors(netlist, resistors, nets):
+    """The netlist's resistors are extresist's, less those whose two ends are one node, to ext2spice's rounding.
+
+    ext2spice renames a replaced net's subnodes (a_76_199# becomes a_76_199.n0), so nodes are compared with any
+    '#' dropped.
+    """
+    def pairs(items):
+        grouped = defaultdict(list)
+        for first, second, value in items:
+            grouped[tuple(sorted(node.replace("#", "") for node in (first, second)))].append(value)
+        return {pair: sorted(values) for pair, values in grouped.items()}
+
+    expected = pairs((first, second, value) for first, second, value in resistors if first != second)
+    written = pairs((resistor.a, resistor.b, resistor.value) for resistor in netlist.resistors)
+    for pair in sorted(set(expected) | set(written)):
+        ours, theirs = written.get(pair, []), expected.get(pair, [])
+        if len(ours) != len(theirs):
+            raise ExtractError(f"resistors {pair[0]} to {pair[1]}: {len(ours)} written, {len(theirs)} in the .res.ext file")
+        for value, reference in zip(ours, theirs):
+            if abs(value - reference) > RESISTOR_TOLERANCE * max(abs(reference), 1.0):
+                raise ExtractError(f"resistor {pair[0]} to {pair[1]} is {value:g} ohm, {reference:g} ohm in the .res.ext file")
+    for pair in written:
+        for node in pair:
+            net_of(node, nets)
+    return sum(len(values) for values in written.values())
 
 
 def net_of(node, nets):
@@ -624,6 +666,9 @@ def _extract(cell, kit_ports, kit_devices, run_root):
     c_only = read_netlist(c_path.read_text(), cell, str(c_path))
     if sorted(ext.nets) != sorted(c_ext.nets):
         raise ExtractError("the R+C and C-only extractions have different nets")
+
+    # check the resistors against extresist's own list
+    check_resistors(magic_rc, read_res_resistors(rc_path.parent / f"{cell}.res.ext"), set(ext.nets))
 
     # restore dropped coupling and remove the doubled coupling
     fixed, scales = fix_ground_capacitors(restore_dropped_couplings(magic_rc, ext, rnodes), ext)
