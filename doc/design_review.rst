@@ -4,8 +4,10 @@ Design review
 The plan of snorc was worked through concrete failing cases before design work started. Each row below gives
 the case, its severity, the change made to the plan (or the reason for none) and the test or run that covers
 it. Rows O1 to B5 come from the first review of the architecture, where a merged id is one fault found from two
-sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Where the
-cover reads "not yet", the issue and the test that will cover the row are named. No requirement was eased.
+sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Rows E1
+to E5 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
+extraction change. Where the cover reads "not yet", the issue and the test that will cover the row are named.
+No requirement was eased.
 
 .. list-table::
    :header-rows: 1
@@ -171,4 +173,36 @@ cover reads "not yet", the issue and the test that will cover the row are named.
      - low
      - Index values are written with ten digits.
      - tests/test_liberty.py (near-equal points stay increasing, OpenSTA reads the file without warning)
+   * - R1
+     - A review of the extraction change found that setting nrd=nrs=0 on every FET while Magic resolved 9 of
+       14 nets left 13 of the 24 source and drain terminals of a2bb2o_1 with no resistance at all, which made
+       A1_N to X fall 13.7 ps fast and the kit median 8.27% instead of 10.57%.
+     - high
+     - Every net is resolved (E3) and nrd or nrs is set to 0 only on terminals inside a network (E2). The tt
+       library then misses the kit median and is left out.
+     - tests/test_extract.py (every net resolved, terminals inside and outside a network)
+   * - R2
+     - sdfxtp_1 holds four sky130_fd_pr__special_nfet_01v8 devices, which the model files included for a deck
+       did not define, so its extracted netlist passed every extraction check and could not be simulated.
+     - medium
+     - The corner's special FET model files are included as the kit's corner file loads them.
+     - tests/test_extract.py (an operating point of each of the five extracted cells)
+   * - R3
+     - No check looked at the resistors, so a resistor network written ten times too large passed every
+       extraction check.
+     - medium
+     - Every written resistor is compared with extresist's .res.ext list, to 1e-3 or 1 mOhm.
+     - tests/test_extract.py (a resistor ten times or just past the tolerance too large, a missing one)
+   * - R4
+     - ``snorc extract --out`` still worked in build/extract, so two extractions of one cell from one tree
+       overwrote each other's Magic files.
+     - low
+     - ``--work`` names the folder of the Magic runs.
+     - tests/test_cli.py (extraction into a test's own folders)
+   * - R5
+     - ``snorc lib`` stopped on ebufn_8 with a Python TypeError, because its three-state tables take their
+       index from the template.
+     - low
+     - A kit table without its own index is refused with one line, as a cell with two outputs is.
+     - tests/test_cli.py (ebufn_8 and fa_2 refused with one line)
 
