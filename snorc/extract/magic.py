@@ -716,18 +716,10 @@ def extract_cell(cell: str, out_dir=Path("build/extracted"), work_dir=Path("buil
 
 
 def summary(extraction):
-    """One line: devices, the worst signal net against C-only, and how far Magic's own netlist lies above C-only."""
-    nets = set(extraction.ext.nets)
-    resistive = {net_of(name, nets) for name, _ in extraction.rnodes}
-    raw = net_totals(extraction.magic_rc, nets)
-    c_only = net_totals(extraction.c_only, extraction.c_ext.nets)
-    ratios = [raw[net] / c_only[net] for net in extraction.signal_nets if net in resistive]
+    """One line: devices, signal nets and the worst signal net against C-only."""
     net, share, _ = extraction.worst
-    line = (f"{extraction.cell}: {extraction.devices} devices, {len(extraction.signal_nets)} signal nets, "
+    return (f"{extraction.cell}: {extraction.devices} devices, {len(extraction.signal_nets)} signal nets, "
             f"worst {net} {share * 100:+.2f}% against C-only")
-    if ratios:
-        line += f", Magic's R+C {min(ratios):.2f} to {max(ratios):.2f} times C-only on {len(ratios)} resistive signal nets"
-    return line
 
 
 # Capacitance study
