@@ -29,11 +29,13 @@ def table_values(table, indent):
 
 
 def _commit():
+    """Commit of the sources, marked dirty where a tracked file outside liberty/ has changed."""
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, check=True)
-        return result.stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":(exclude)liberty"], capture_output=True)
     except (OSError, subprocess.CalledProcessError):
         return "unknown"
+    return head if changed.returncode == 0 else f"{head}-dirty"
 
 
 def library_name(corner):
