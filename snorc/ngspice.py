@@ -40,15 +40,26 @@ def run(deck, run_dir, name="deck"):
     """Run one deck in its own folder with one thread and return what ngspice printed."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    deck_path = run_dir / f"{name}.sp"
-    deck_path.write_text(deck)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    binary = ngspice_binary()
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(
-        [ngspice_binary(), "-b", deck_path.name],
-        cwd=run_dir, env=environment, capture_output=True, text=True,
-    )
+    # claim the folder, since ngspice reads the .spiceinit of its folder as it starts
+    lock = run_dir / ".running"
+    try:
+        descriptor = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+    except FileExistsError:
+        raise NgspiceError(f"{run_dir}: another ngspice run holds this folder") from None
+    os.close(descriptor)
+    try:
+        deck_path = run_dir / f"{name}.sp"
+        deck_path.write_text(deck)
+        (run_dir / ".spiceinit").write_text(SPICEINIT)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        result = subprocess.run(
+            [binary, "-b", deck_path.name],
+            cwd=run_dir, env=environment, capture_output=True, text=True,
+        )
+    finally:
+        lock.unlink()
     output = result.stdout + "\n" + result.stderr
     (run_dir / f"{name}.out").write_text(output)
     if result.returncode != 0:

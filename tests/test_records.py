@@ -60,3 +60,13 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ngspice.NgspiceError, match="not found"):
         ngspice.run("* nothing\n.end\n", tmp_path, "nothing")
+
+
+def test_folder_in_use_fails(tmp_path):
+    print("a second run in a folder that another run holds is refused, since both would share its .spiceinit")
+    (tmp_path / ".running").write_text("")
+    with pytest.raises(ngspice.NgspiceError, match="another ngspice run holds this folder"):
+        ngspice.run("* nothing\n.end\n", tmp_path, "nothing")
+    (tmp_path / ".running").unlink()
+    ngspice.run("* nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, "nothing")
+    assert not (tmp_path / ".running").exists()

@@ -164,12 +164,14 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             slew_derate=library.threshold("slew_derate_from_library"),
         )
         _check_thresholds(library)
+        # Every ngspice process gets a folder of its own, because each reads the .spiceinit of its folder
+        # while the others start.
         run_dir = Path(run_root) / corner.name / cell
-        sweep_jobs = [(cell, state, conditions, run_dir) for pin in inputs for state in states[pin]]
+        sweep_jobs = [(cell, state, conditions, run_dir / state.label) for pin in inputs for state in states[pin]]
         progress(f"{cell} at {corner.name}: {len(sweep_jobs)} arc states x {len(slews) * len(loads)} points on {jobs} processes")
 
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            leak_future = pool.submit(_leakage_job, (cell, inputs, ports, netlist, corner, run_dir))
+            leak_future = pool.submit(_leakage_job, (cell, inputs, ports, netlist, corner, run_dir / "leakage"))
             swept = {}
             for state, results in pool.map(_sweep_job, sweep_jobs):
                 swept[state] = results
