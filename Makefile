@@ -49,7 +49,7 @@ test: venv
 	$(VENV_PYTHON) -m pytest -ra
 	@$(MAKE) --no-print-directory ci-sample
 	@echo "== $$(date +%T) OpenSTA reading and Yosys mapping of every Liberty written"
-	$(VENV_PYTHON) -m snorc.maptest $$(ls build/rebuilt/*/*.lib liberty/*/*.lib 2>/dev/null)
+	$(VENV_PYTHON) -m snorc.maptest $$(ls build/rebuilt/*/*.lib $(foreach corner,$(CORNERS),liberty/$(corner)/*.lib) 2>/dev/null)
 	@echo "== $$(date +%T) signoff run signoff/snorc.toml"
 	@status=0; signoff run signoff/snorc.toml || status=$$?; \
 		echo "== signoff/pending"; cat signoff/pending; \
