@@ -27,8 +27,10 @@ per input state, at gmin 1e-15.
 ## Results
 
 The figures come from `snorc lib --cells cells.txt --corner CORNER` and `signoff run signoff/snorc.toml`
-(signoff 1.6c), run on 2026-12-19 from commit 08a7e90 and its working tree. The tt and ff libraries were written
-the same way and judged by signoff in a configuration of their own that was not committed.
+(signoff 1.6c), run on 2026-12-19 at commit a7868f5. The tt library was written the same way and judged by signoff
+in a copy of the configuration with a `lib` at tt, which was not committed. The ff figures come from a probe run
+on the same netlist, made from the working tree that became commit 08a7e90, before each ngspice process had a run
+folder of its own.
 
 | corner | kit median (limit 10%) | worst delay or slew against ngspice, on grid / between points (share of 5% or 2 ps) | in the library |
 |--------|----------:|---------------------------|----------------|
