@@ -5,7 +5,7 @@ The plan of snorc was worked through concrete failing cases before design work s
 the case, its severity, the change made to the plan (or the reason for none) and the test or run that covers
 it. Rows O1 to B5 come from the first review of the architecture, where a merged id is one fault found from two
 sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Rows E1
-to E5 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
+to E6 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
 extraction change. Where the cover reads "not yet", the issue and the test that will cover the row are named.
 No requirement was eased.
 
@@ -173,6 +173,12 @@ No requirement was eased.
      - low
      - Index values are written with ten digits.
      - tests/test_liberty.py (near-equal points stay increasing, OpenSTA reads the file without warning)
+   * - E6
+     - The same leakage deck at ss_n40C_1v60 gave 853 fA and 844 fA in one state from two runs, because all the
+       ngspice processes of a cell shared one run folder and rewrote its .spiceinit while others started.
+     - medium
+     - Every process has a run folder of its own, and a run refuses a folder that another run holds.
+     - tests/test_records.py (a folder in use is refused), two runs of ss_n40C_1v60 giving one library
    * - R1
      - A review of the extraction change found that setting nrd=nrs=0 on every FET while Magic resolved 9 of
        14 nets left 13 of the 24 source and drain terminals of a2bb2o_1 with no resistance at all, which made
