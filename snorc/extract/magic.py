@@ -176,21 +176,26 @@ class ExtFile:
     nets: list
 
 
-def read_ext(path):
-    """Substrate node, each node's capacitance to it (F), the coupling capacitors and the area-perimeter pairs."""
+def _lines(path):
+    """Non-empty lines of one of Magic's files as (number, tokens, line); a missing file fails."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path}: missing")
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if tokens:
+            yield number, tokens, line.strip()
+
+
+def read_ext(path):
+    """Substrate node, each node's capacitance to it (F), the coupling capacitors and the area-perimeter pairs."""
     cscale = None
     substrate = None
     ground = {}
     couplings = []
     geometry = {}
     nets = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
+    for number, tokens, line in _lines(path):
         try:
             if tokens[0] == "scale":
                 cscale = float(tokens[2])
@@ -207,7 +212,7 @@ def read_ext(path):
             elif tokens[0] in ("equiv", "killnode", "merge"):
                 raise ExtractError(f"{path}:{number}: {tokens[0]} lines are not handled")
         except (IndexError, ValueError, TypeError):
-            raise ExtractError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+            raise ExtractError(f"{path}:{number}: garbled line {line!r}") from None
     if substrate is None:
         raise ExtractError(f"{path}: no substrate node")
     return ExtFile(substrate, ground, couplings, geometry, nets)
@@ -224,16 +229,10 @@ def read_res_resistors(path):
 
 
 def _read_res_file(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"{path}: missing")
     cscale = 1.0
     rnodes = []
     resistors = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        tokens = line.split()
-        if not tokens:
-            continue
+    for number, tokens, line in _lines(path):
         try:
             if tokens[0] == "scale":
                 cscale = float(tokens[2])
@@ -242,9 +241,9 @@ def _read_res_file(path):
             elif tokens[0] == "resist":
                 resistors.append((tokens[1].strip('"'), tokens[2].strip('"'), float(tokens[3])))
             elif tokens[0] not in ("device", "killnode"):
-                raise ExtractError(f"{path}:{number}: unexpected line {line.strip()!r}")
+                raise ExtractError(f"{path}:{number}: unexpected line {line!r}")
         except (IndexError, ValueError):
-            raise ExtractError(f"{path}:{number}: garbled line {line.strip()!r}") from None
+            raise ExtractError(f"{path}:{number}: garbled line {line!r}") from None
     return rnodes, resistors
 
 
