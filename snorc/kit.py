@@ -272,7 +272,10 @@ def kit_area(cell, kit=KIT):
     path = check_kit(kit) / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
     if not path.is_file():
         raise KitError(f"kit LEF {path} is missing")
-    match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text(), re.M | re.S)
+    text = path.read_text()
+    start = re.search(rf"^MACRO {re.escape(cell)}\s*$", text, re.M)
+    end = re.search(rf"^END {re.escape(cell)}\s*$", text, re.M)
+    match = start and end and re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text[start.end(): end.start()], re.M)
     if not match:
         raise KitError(f"cell {cell}: no SIZE in {path.name}")
     return float(match.group(1)) * float(match.group(2))

@@ -47,7 +47,7 @@ def run(deck, run_dir, name="deck"):
     try:
         descriptor = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
     except FileExistsError:
-        raise NgspiceError(f"{run_dir}: another ngspice run holds this folder") from None
+        raise NgspiceError(f"{run_dir}: another ngspice run holds this folder (remove {lock.name} if none is left)") from None
     os.close(descriptor)
     try:
         deck_path = run_dir / f"{name}.sp"

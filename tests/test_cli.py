@@ -70,3 +70,12 @@ def test_cells_snorc_cannot_characterise_yet_fail_with_one_line(capsys, tmp_path
         cells.write_text(cell + "\n")
         error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists)])
         assert reason in error
+
+
+def test_cell_area_from_the_lef():
+    print("a2bb2o_1 is 3.68 um by 2.72 um in the kit's LEF")
+    from snorc import kit
+
+    assert kit.kit_area("sky130_fd_sc_hd__a2bb2o_1") == pytest.approx(3.68 * 2.72)
+    with pytest.raises(kit.KitError, match="no SIZE"):
+        kit.kit_area("sky130_fd_sc_hd__nosuchcell_1")

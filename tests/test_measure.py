@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from snorc import kit
@@ -91,3 +92,49 @@ def test_leakage_of_plain_resistors(run_dir):
 def test_leakage_into_the_supply_fails(run_dir):
     with pytest.raises(leakage.LeakageError, match="draws"):
         leakage.leakage("leak_backwards", ["A"], PORTS, CASES / "measure" / "leak_backwards.spice", kit.corner("tt"), run_dir)
+
+
+class _Driver:
+    def __init__(self, times):
+        self.driver_slews = np.array([0.01, 0.1, 1.0])
+        self.driver_voltages = np.array([0.0, 0.5, 1.0])
+        self.driver_times = np.array(times, dtype=float)
+
+
+def test_ramp_factor_of_the_kit_driver():
+    library = kit.read_kit_liberty("tt")
+    assert measure.ramp_factor(library) == pytest.approx(1 / 0.6, rel=1e-6)
+
+
+def test_ramp_factor_refuses_other_waveforms():
+    print("a bent waveform and a factor that moves with the slew are refused, each just past its limit")
+    ramp = [[0, 0.5 * f, f] for f in (0.01 / 0.6, 0.1 / 0.6, 1.0 / 0.6)]
+    assert measure.ramp_factor(_Driver(ramp)) == pytest.approx(1 / 0.6)
+    bent = [row[:] for row in ramp]
+    bent[2][1] += 2e-6 * bent[2][2]
+    with pytest.raises(measure.MeasureError, match="not a straight ramp"):
+        measure.ramp_factor(_Driver(bent))
+    bent[2][1] = ramp[2][1] + 0.5e-6 * ramp[2][2]
+    assert measure.ramp_factor(_Driver(bent))
+    stretched = [row[:] for row in ramp]
+    stretched[2] = [value * (1 + 2e-4) for value in stretched[2]]
+    with pytest.raises(measure.MeasureError, match="not proportional"):
+        measure.ramp_factor(_Driver(stretched))
+    shifted = _Driver(ramp)
+    shifted.driver_voltages = np.array([0.1, 0.5, 1.0])
+    with pytest.raises(measure.MeasureError, match="span 0 to 1"):
+        measure.ramp_factor(shifted)
+
+
+def test_thresholds_that_differ_are_refused():
+    class Library:
+        def __init__(self, values):
+            self.values = values
+
+        def threshold(self, name):
+            return self.values.get(name, 50.0)
+
+    library._check_thresholds(Library({}))
+    for name in ("output_threshold_pct_fall", "slew_lower_threshold_pct_fall"):
+        with pytest.raises(library.CharacteriseError):
+            library._check_thresholds(Library({name: 40.0}))

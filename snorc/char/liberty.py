@@ -6,10 +6,10 @@ import subprocess
 import numpy as np
 
 PG_PINS = (
-    ("VGND", "primary_ground", "VGND", None),
-    ("VNB", "pwell", "VNB", None),
-    ("VPB", "nwell", "VPB", None),
-    ("VPWR", "primary_power", "VPWR", None),
+    ("VGND", "primary_ground"),
+    ("VNB", "pwell"),
+    ("VPB", "nwell"),
+    ("VPWR", "primary_power"),
 )
 
 
@@ -145,8 +145,8 @@ def write_cell(model):
     ]
     for when, value in leakage.items():
         lines += ["        leakage_power () {", f'            when : "{when}";', f"            value : {number(value)};", "        }"]
-    for name, pg_type, voltage, _ in PG_PINS:
-        lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{pg_type}";', f'            voltage_name : "{voltage}";', "        }"]
+    for name, pg_type in PG_PINS:
+        lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{pg_type}";', f'            voltage_name : "{name}";', "        }"]
     for pin in model.inputs:
         lines += [
             f'        pin ("{pin.name}") {{',
