@@ -6,7 +6,8 @@ the case, its severity, the change made to the plan (or the reason for none) and
 it. Rows O1 to B5 come from the first review of the architecture, where a merged id is one fault found from two
 sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Rows E1
 to E6 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
-extraction change. Where the cover reads "not yet", the issue and the test that will cover the row are named.
+extraction change, and rows D1 to D4 while the reduction was built. Where the cover reads "not yet", the issue
+and the test that will cover the row are named.
 No requirement was eased.
 
 .. list-table::
@@ -25,14 +26,17 @@ No requirement was eased.
      - Pivoted Cholesky to the numerical rank, R P R\ :sup:`T` diagonalised through the SVD of R L\ :sub:`P`,
        only the kept part of the transform formed, the order capped at the numerical rank, and a tolerance
        beyond it refused with the smallest one that can be met.
-     - not yet: reduce issue, tests/test_reduce.py
+     - tests/test_reduce.py (the numerically indefinite Q of bus7 factored to its rank, an order past the rank
+       refused, an unreachable tolerance refused with the reachable one, the balanced gramians equal to the kept
+       Hankel values to 1e-9 of the largest)
    * - O2, L1
      - A victim sink never crosses 50%, so with far2 on a victim line of bus7 a fourth-order model passed the
        delay test at far1 while its glitch peak at far2 was 128 mV against 322 mV for the full net.
      - high
      - Sinks are sorted by the full net's DC gain, victims are judged by glitch height and time in the order
        search and in the bench, and a victim's DC gain is tested in absolute terms.
-     - not yet: reduce issue, tests/test_reduce.py and the signoff bench ``reduce``
+     - tests/test_reduce.py (victims sort after driven sinks in both orders), tests/test_bench.py, and the
+       signoff bench ``reduce`` with its rows reduce_glitch_height, reduce_glitch_time and reduce_dc_gain
    * - O3, L5
      - A port-current output made the Hankel singular values depend on an arbitrary reference resistance and
        broke the single-output sign identity (DC offset 0.467 against -0.386 from the signed tail at k = 1 on
@@ -40,14 +44,16 @@ No requirement was eased.
      - high
      - The first release reduces the voltage transfer alone, and the written model draws no current and says
        so. The driving-point admittance becomes its own reduction, with Re Y(jw) >= 0 checked, in release 2.
-     - not yet: reduce issue, tests/test_reduce.py (sign identity on the RC tree)
+     - tests/test_reduce.py (plain truncation's DC offset equals twice the signed tail on the RC tree, and the
+       DBTR offset is zero), tests/test_subckt.py (the header says the port draws no current)
    * - O4
      - Sinks written as B sources ignore a load attached in ngspice, so 10 fF more at far1 of bus7 moves the
        full net's 50% delay by about 2.2 ps and the model's not at all.
      - high
      - Loads belong to the net (``--load``) and are named in the model's header. The unseen-load check
        reduces again at the chosen order and simulates the written model against the full net.
-     - not yet: reduce issue, the signoff bench ``reduce``
+     - the signoff bench ``reduce`` (each unseen load set reduced again and simulated as written, row
+       reduce_delay_slew), tests/test_subckt.py (loads are added to the full net)
    * - O5
      - A three-state disable delay measured at 50% through a 1 kOhm pull grows by 270 ps from 10 fF to 0.39 pF
        on ebufn_8, so it measures the pull, while the kit's tables are flat.
@@ -99,7 +105,8 @@ No requirement was eased.
      - medium
      - One ``eigh`` of the symmetric A gives frequency and ramp responses. Gramians come from scipy up to 1000
        states and from the eigenbasis above, cross-checked, and DBTR reuses the gramians of G.
-     - not yet: reduce issue, tests/test_reduce.py (both gramian solves agree to 1e-9)
+     - tests/test_reduce.py (scipy and the eigenbasis agree to 1e-9 on bus7, nets above the limit take the
+       eigenbasis, DBTR equals the singular perturbation of the balanced system to 1e-9)
    * - B5
      - Issues 3 to 5 of the first order of work overran three hours, and the corners issue alone came to 800
        core-minutes.
@@ -110,9 +117,11 @@ No requirement was eased.
      - A capacitor floating between two nodes that have no capacitance to ground makes C singular, so
        A = -C\ :sup:`-1` G cannot be formed.
      - high
-     - Not built yet. The reader must reduce such nodes exactly or refuse the net with the nodes' names, and
-       the RC tree case holds such a capacitor.
-     - not yet: reduce issue, tests/test_reduce.py
+     - Nodes without any capacitance are removed exactly by a Schur complement of G. A capacitance matrix
+       whose least eigenvalue is under 1e-9 of its largest is refused with the nodes of its null space named.
+       The RC tree holds a floating capacitor between two nodes that also have capacitance to ground.
+     - tests/test_reduce.py (a capacitor alone between two nodes refused with both named, a node without
+       capacitance removed exactly)
    * - S2
      - The gates cover delay and slew only, so an interpolated setup time of 80 ps where a direct bisection
        gives 100 ps fails nothing, and a second bisection that reuses the same deck, edge and label repeats a
@@ -127,9 +136,10 @@ No requirement was eased.
        charge tolerance resolves, so in a deck that holds only the written model the time steps grow and
        delays shift without a warning.
      - medium
-     - Not built yet. Each state is scaled so that full port swing gives about 1 V on its node, and the
-       written model is run alone in a deck.
-     - not yet: reduce issue, tests/test_reduce.py
+     - Each state is scaled so that a full port step gives a peak of 1 V on its node, and the written model is
+       run alone in a deck.
+     - tests/test_subckt.py (scaling keeps G(s) to 1e-12 and brings every state to 1 V), tests/test_bench.py
+       (bus7's model alone in a deck matches its own exact figures)
    * - S4
      - If OpenSTA times the design without its SPEF, every net has no wire delay and the SDF looks complete but
        is optimistic.
@@ -211,4 +221,35 @@ No requirement was eased.
      - low
      - A kit table without its own index is refused with one line, as a cell with two outputs is.
      - tests/test_cli.py (ebufn_8 and fa_2 refused with one line)
-
+   * - D1
+     - Two nodes joined only by a floating capacitor give a singular capacitance matrix, yet
+       ``numpy.linalg.cholesky`` factored it, because rounding left a pivot just above zero, so the net went on
+       to a state matrix with entries near 1e28.
+     - high
+     - The least eigenvalue of C is compared with 1e-9 of the largest before the factor is taken, and the net is
+       refused with the nodes named.
+     - tests/test_reduce.py (a capacitor alone between two nodes)
+   * - D2
+     - A bench that stops with an error under a planted fault is no catch, so the skip of the map back from
+       G(1/s), which makes the order search refuse bus7, would have gone uncaught by the bench's rows.
+     - medium
+     - A case that the order search refuses has no model and scores infinite on every gate, and a crossing that
+       the model misses while the full net makes it counts as infinite. The bench still fails for a case it
+       cannot read or a full net that does not settle.
+     - tests/test_bench.py (a refused reduction misses every gate), tests/test_subckt.py (a crossing missed by
+       the model alone), the signoff faults skip_map_back_dc_gain and skip_map_back_delay
+   * - D3
+     - signoff runs a command bench at every corner of the configuration, so the bench ``reduce`` would run five
+       times, and fifteen times with its two planted faults, for figures that no corner changes.
+     - low
+     - The four reduce rows are held at tt_025C_1v80 with that reason. Wire resistance at other temperatures
+       stays on the list of unmet figures.
+     - signoff/snorc.toml, reports/ci-budget.md
+   * - D4
+     - With spec rows in the configuration, signoff no longer makes an item for a corner that has no library,
+       so the pending rows of tt_025C_1v80, ff_n40C_1v95 and ff_100C_1v95 matched nothing and turned the verdict
+       from OPEN to FAIL.
+     - low
+     - The three corners stand in signoff/pending as project rows with their measured medians, and signoff
+       notes them as corners with no library.
+     - ``signoff run signoff/snorc.toml`` (the note "corners with no lib")

@@ -9,7 +9,6 @@ from pathlib import Path
 from snorc import kit, ngspice
 
 NOT_BUILT = {
-    "reduce": "snorc reduce: not built yet",
     "sdf": "snorc sdf: not built yet",
     "plot": "snorc plot: not built yet",
 }
@@ -21,8 +20,13 @@ def _errors():
     from snorc.char.library import CharacteriseError
     from snorc.char.measure import MeasureError
     from snorc.extract.magic import ExtractError
+    from snorc.net.netlist import NetError
+    from snorc.reduce.statespace import ReduceError
 
-    return (kit.KitError, ngspice.NgspiceError, MeasureError, CharacteriseError, LeakageError, FunctionError, ExtractError)
+    return (
+        kit.KitError, ngspice.NgspiceError, MeasureError, CharacteriseError, LeakageError, FunctionError, ExtractError,
+        NetError, ReduceError,
+    )
 
 
 def command_extract(arguments):
@@ -53,6 +57,29 @@ def command_lib(arguments):
     print(f"snorc lib: {len(models)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
 
 
+def command_reduce(arguments):
+    from snorc.net.netlist import parse_loads, read_net
+    from snorc.reduce.net import model_header, reduce_net, report
+    from snorc.reduce.subckt import scaled, write_subckt
+
+    start = time.time()
+    net = read_net(arguments.net)
+    sinks = [sink for sink in arguments.out.split(",") if sink]
+    loads = parse_loads(arguments.load) if arguments.load else {}
+    result = reduce_net(net, arguments.port, sinks, loads, arguments.tol, arguments.method)
+    print(report(result))
+
+    # write the model
+    name = f"{net.path.stem}_{result.method}{result.choice.order}"
+    path = Path(arguments.model) if arguments.model else Path("build/reduced") / f"{net.path.stem}.sp"
+    command = "snorc reduce " + " ".join(shlex.quote(word) for word in arguments.words)
+    write_subckt(
+        path, scaled(result.model, net.swing or 1.0), name, result.system.port, result.system.sinks,
+        model_header(result, command),
+    )
+    print(f"snorc reduce: {name} ({result.choice.order} states) -> {path} ({time.time() - start:.1f} s)")
+
+
 def command_not_built(arguments):
     print(NOT_BUILT[arguments.command], file=sys.stderr)
     return 2
@@ -79,6 +106,16 @@ def parser():
     lib.add_argument("--jobs", type=int, default=None)
     lib.set_defaults(run=command_lib)
 
+    reduce = commands.add_parser("reduce", help="reduce a linear RC net to an ngspice state-space subcircuit")
+    reduce.add_argument("net")
+    reduce.add_argument("--port", required=True)
+    reduce.add_argument("--out", required=True, help="sinks, comma separated")
+    reduce.add_argument("--tol", required=True, help="a time (2ps) or a voltage share (1%%, 5mV)")
+    reduce.add_argument("--load", default="", help="loads built into the model, e.g. far1=2f,far2=1f")
+    reduce.add_argument("--method", default="dbtr", choices=["dbtr", "btr"])
+    reduce.add_argument("--model", default=None, help="subcircuit file (default build/reduced/NET.sp)")
+    reduce.set_defaults(run=command_reduce)
+
     for name in NOT_BUILT:
         stub = commands.add_parser(name, help="not built yet")
         stub.add_argument("arguments", nargs=argparse.REMAINDER)
@@ -88,6 +125,7 @@ def parser():
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
+    arguments.words = list(sys.argv[2:] if argv is None else argv[1:])
     try:
         result = arguments.run(arguments)
     except _errors() as error:

@@ -54,10 +54,40 @@ def test_garbled_cell_name_fails(capsys, tmp_path):
     _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt"])
 
 
-@pytest.mark.parametrize("command", ["reduce", "sdf", "plot"])
+@pytest.mark.parametrize("command", ["sdf", "plot"])
 def test_unbuilt_commands_refuse(capsys, command):
     error = _one_line_error(capsys, [command, "anything"], code=2)
     assert "not built yet" in error
+
+
+def test_reduce_writes_a_model(capsys, tmp_path):
+    print("the README's call on the RC tree writes a model whose header names the method and the order")
+    model = tmp_path / "tree.sp"
+    net = "tests/cases/rc_tree_floating.spice"
+    assert cli.main(["reduce", net, "--port", "in", "--out", "out", "--tol", "2ps", "--model", str(model)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "measured H-infinity error" in printed and "Elmore" in printed
+    text = model.read_text()
+    assert ".subckt rc_tree_floating_dbtr" in text
+    assert "draws no current" in text
+    assert f"snorc reduce {net} --port in --out out --tol 2ps --model {model}" in text
+
+
+@pytest.mark.parametrize(
+    "arguments, named",
+    [
+        (["tests/cases/nosuch.spice", "--port", "in", "--out", "out", "--tol", "2ps"], "nosuch.spice"),
+        (["tests/cases/rc_tree_floating.spice", "--port", "nosuch", "--out", "out", "--tol", "2ps"], "nosuch"),
+        (["tests/cases/rc_tree_floating.spice", "--port", "in", "--out", "nosuch", "--tol", "2ps"], "nosuch"),
+        (["tests/cases/rc_tree_floating.spice", "--port", "in", "--out", "out", "--tol", "2 parsecs"], "2 parsecs"),
+        (["tests/cases/rc_tree_floating.spice", "--port", "in", "--out", "out", "--tol", "2ps", "--load", "out=x"], "out=x"),
+    ],
+)
+def test_reduce_refusals(capsys, tmp_path, arguments, named):
+    error = _one_line_error(capsys, ["reduce", *arguments, "--model", str(tmp_path / "model.sp")])
+    assert named in error
+    assert not (tmp_path / "model.sp").exists()
 
 
 def test_cells_snorc_cannot_characterise_yet_fail_with_one_line(capsys, tmp_path):

@@ -1,0 +1,19 @@
+* snorc playback: ${model_name} against ${net} with loads ${load_set}
+.include ${model}
+${options}
+
+* full net as it is, with the loads of this set
+.subckt full_net ${pins}
+.include ${net}
+${loads}
+.ends full_net
+
+.param ramp=10p t1=${start}
+${source}
+xfull ${pins} full_net
+xmodel ${port} ${model_sinks} ${model_name}
+
+.control
+${points}
+.endc
+.end

@@ -14,14 +14,14 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 | command | what it does |
 |---------|--------------|
 | `make lib` | extracts every cell of cells.txt with `snorc extract`, then runs `snorc lib` at each corner that is signed off (ss_n40C_1v60 and ss_100C_1v60) |
-| `make test` | runs pytest, extracts the five cells, rebuilds the CI sample (a2bb2o_1 at ss_100C_1v60) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` and prints signoff/pending |
+| `make test` | runs pytest, extracts the five cells, rebuilds the CI sample (a2bb2o_1 at ss_100C_1v60) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
 `make lib`. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
-snorc imports numpy and liberty-parser. scipy, spicelib and matplotlib, which the specification names for the
-reduction and the figures, are added when those commands are built.
+snorc imports numpy, scipy and liberty-parser. spicelib and matplotlib, which the specification names for the
+figures, are added when `snorc plot` is built.
 
 ## Commands
 
@@ -29,7 +29,7 @@ reduction and the figures, are added when those commands are built.
 |---------|--------|--------------|
 | `snorc extract sky130_fd_sc_hd__o311ai_2` | built | extracts the kit's layout with Magic (R+C) into build/extracted/CELL.spice |
 | `snorc lib --cells cells.txt --corner tt` | built | characterises the listed cells into liberty/CORNER/snorc_sky130_fd_sc_hd__CORNER.lib |
-| `snorc reduce tests/cases/bus7.spice --port in1 --out far1,far2 --tol 2ps` | not built yet | reduces a linear RC net to an ngspice state-space subcircuit |
+| `snorc reduce tests/cases/bus7.spice --port in1 --out far1,far2 --tol 2ps` | built | reduces a linear RC net to an ngspice state-space subcircuit in build/reduced/NET.sp |
 | `snorc sdf top.v` | not built yet | writes SDF and Verilog models with specify blocks |
 | `snorc plot` | not built yet | draws the figures |
 
@@ -40,6 +40,49 @@ fails names the input and the reason on one line, and writes nothing in place of
 ff_n40C_1v95, ff_100C_1v95). It reads the netlists from build/extracted, so run `snorc extract` on the same
 cells first, and it writes the run folders under build/runs.
 
+## Reducing a net
+
+`snorc reduce` follows section 3 of "An efficient DC-gain matched balanced truncation realization for VLSI
+interconnect circuit order reduction". The port is driven by an ideal voltage and the sinks are node voltages.
+Both gramians come from scipy's Lyapunov solver (from the eigenbasis of the symmetrised state matrix above 1000
+states), the observability gramian is factored by pivoted Cholesky, and the Hankel singular values come from the
+SVD of the two factors' product. The default method maps G(s) to G(1/s), truncates and maps back, so every sink
+keeps its DC gain. `--method btr` gives plain truncation for comparison.
+
+| option | meaning |
+|--------|---------|
+| `--port P` | the driven node |
+| `--out A,B` | the sinks. A sink whose DC gain is under 1e-3 of the port's is a victim and is judged by its glitch peak |
+| `--tol T` | a time (`2ps`) or a share of the swing (`1%`, `5mV`) |
+| `--load A=2f,B=1f` | loads built into the model. Another load needs another reduction |
+| `--method dbtr\|btr` | DC-gain matched (default) or plain balanced truncation |
+| `--model PATH` | the subcircuit file, build/reduced/NET.sp by default |
+
+The order starts at the least k whose bound, twice the tail of the Hankel singular values, meets the tolerance. A
+time tolerance becomes a voltage share through the least 50% slope of the normalised step response, which is an
+estimate and not a bound. k then rises until every driven sink meets the tolerance in 50% delay and 10-90% slew,
+and every victim meets 5% or 2 mV in glitch height and the tolerance in glitch time, at the training slews and
+loads of the net file. k never passes the numerical rank, and a tolerance that the rank cannot meet is refused
+with the smallest one that can. The report prints the Hankel singular values, both orders, the bound, the
+measured H-infinity error, the DC gains of net and model, the Elmore delay of every driven sink and the net's
+total capacitance.
+
+A net file is a flat SPICE netlist of R and C elements whose first line is its title. Lines that start with `*>`
+give the port swing and the stimuli:
+
+    *> swing 1.8
+    *> training slews 20p 80p
+    *> training load far1=1f far2=1f
+    *> unseen slews 35p 140p
+    *> unseen load far1=3f far2=2f
+
+The written model is a subcircuit with the port and the sinks as pins. Each state is a node with 1 pF to ground,
+scaled so that a full port step gives it about 1 V, and the sinks are B sources. The port draws no current, so you
+must drive it from a voltage source. The bench `reduce` (`python -m snorc.reduce.bench
+tests/cases/reduce_bench.txt`) reduces every case of its list at the order chosen from the training stimuli,
+reduces it again with each unseen load set built in, and simulates the written model beside the full net in
+ngspice at the unseen slews. Figures are in reports/reduce.md.
+
 ## Sign-off
 
 Only a run of `signoff run signoff/snorc.toml` whose last line is `SIGNOFF PASS` is signed off. Everything that
@@ -47,6 +90,7 @@ is not met yet stands in signoff/pending, one row a line, as a key and a plain r
 stands there, and tests/test_pending.py fails when a row names one.
 
 A corner whose library misses the kit median is left out of the committed libraries and stands in
-signoff/pending with its measured median. a2bb2o_1 misses at tt (10.57%) and at both fast corners, so
+signoff/pending with its measured median, as a project row because signoff only notes a corner without a
+library once the configuration holds spec rows. a2bb2o_1 misses at tt (10.57%) and at both fast corners, so
 `snorc lib --corner tt` still writes a library, but that library is not committed or signed off
 (reports/a2bb2o_1.md).
