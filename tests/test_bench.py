@@ -158,3 +158,18 @@ def test_model_alone_in_a_deck(tmp_path):
     assert delay == pytest.approx(exact[0].values[0], abs=0.05e-12)
     assert height == pytest.approx(exact[1].values[0], abs=0.5e-3)
     assert when == pytest.approx(exact[1].values[1], abs=0.1e-12)
+
+
+def test_case_without_swing_or_unseen_stimuli_fails(tmp_path, capsys):
+    text = (CASES / "rc_tree_floating.spice").read_text()
+    for name, changed, named in (
+        ("noswing.spice", text.replace("*> swing 1.8\n", ""), "no port swing"),
+        ("nounseen.spice", "\n".join(line for line in text.splitlines() if not line.startswith("*> unseen")) + "\n", "no unseen stimuli"),
+    ):
+        (tmp_path / name).write_text(changed)
+        cases = tmp_path / "cases.txt"
+        cases.write_text(f"{tmp_path / name} --port in --out out --tol 2ps\n")
+        assert bench.main([str(cases), "--run-dir", str(tmp_path / "run")]) == 1
+        error = capsys.readouterr().err
+        print(error)
+        assert named in error

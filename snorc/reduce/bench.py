@@ -70,7 +70,9 @@ def play_case(call, run_dir, progress=print):
     net = read_net(call.net)
     sinks = [sink for sink in call.out.split(",") if sink]
     stimuli = unseen(net)
-    swing = net.swing or 1.0
+    if net.swing is None:
+        raise BenchError(f"{net.path.name}: no port swing ('*> swing' line), so a glitch has no height in volts")
+    swing = net.swing
     # a reduction refused at the training stimuli has no model, so it misses every gate
     try:
         choice, _ = choose(net, call.port, sinks, {}, call.tol, call.method)
