@@ -130,8 +130,12 @@ def test_loads_add_to_c_and_capacitance(tmp_path):
         ("*> training slews 20p\n*> training load\n", 5, "load set names no node"),
         ("*> training slews 20p\n", 4, "training slews but no training load line"),
         ("*> unseen load a=0\n", 4, "unseen load but no unseen slews line"),
-        ("*> training slews 20p 80p\n*> training load a=0\n*> unseen slews 35p 80e-12\n*> unseen load a=0\n",
+        ("*> training slews 20p 80p\n*> training load a=0\n*> unseen slews 35p 80e-12\n*> unseen load a=1f\n",
          6, "unseen slew 8e-11 s is also a training slew"),
+        ("*> training slews 20p\n*> training load a=1f\n*> unseen slews 35p\n*> unseen load a=2f\n*> unseen load a=1e-15\n",
+         8, r"unseen load set is also used to choose the order"),
+        ("*> training slews 20p\n*> training load a=1f\n*> unseen slews 35p\n*> unseen load a=0\n",
+         7, r"unseen load set is also used to choose the order"),
     ],
 )
 def test_garbled_net_fails(tmp_path, text, line, message):
@@ -144,7 +148,7 @@ def test_garbled_net_fails(tmp_path, text, line, message):
 def test_net_just_inside_limits_reads(tmp_path):
     print("a tiny positive value, zero loads and a continuation after a comment all read")
     text = BASE + "c2 a 0 1e-30\nr2 a\n* note\n+ b 1\n*> training slews 1a\n*> training load b=0 a=0\n"
-    text += "*> unseen slews 1.000001a\n*> unseen load b=0\n"
+    text += "*> unseen slews 1.000001a\n*> unseen load b=1e-30\n"
     net = read_net(write(tmp_path, text))
     assert net.elements[-1].value == 1.0
     assert net.stimuli["unseen"].slews == pytest.approx([1.000001e-18])

@@ -241,7 +241,17 @@ def read_net(path):
             if any(math.isclose(value, other, rel_tol=1e-9) for other in slews["training"][1]):
                 raise failure(number, f"unseen slew {value:g} s is also a training slew")
 
+        # the order is also chosen with no load at all, so an unloaded unseen set counts as seen
+        seen = [_nonzero(load_set) for _, load_set in loads["training"]] + [{}]
+        for number, load_set in loads["unseen"]:
+            if _nonzero(load_set) in seen:
+                raise failure(number, "unseen load set is also used to choose the order (a training set, or no load)")
+
     return Net(path, title, elements, nodes, swing, stimuli)
+
+
+def _nonzero(load_set):
+    return {node: value for node, value in load_set.items() if value != 0}
 
 
 @dataclass
