@@ -74,7 +74,7 @@ def command_reduce(arguments):
     path = Path(arguments.model) if arguments.model else Path("build/reduced") / f"{net.path.stem}.sp"
     command = "snorc reduce " + " ".join(shlex.quote(word) for word in arguments.words)
     write_subckt(
-        path, scaled(result.model, net.swing or 1.0), name, result.system.port, result.system.sinks,
+        path, scaled(result.model, net.swing), name, result.system.port, result.system.sinks,
         model_header(result, command),
     )
     print(f"snorc reduce: {name} ({result.choice.order} states) -> {path} ({time.time() - start:.1f} s)")

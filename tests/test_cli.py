@@ -109,3 +109,11 @@ def test_cell_area_from_the_lef():
     assert kit.kit_area("sky130_fd_sc_hd__a2bb2o_1") == pytest.approx(3.68 * 2.72)
     with pytest.raises(kit.KitError, match="no SIZE"):
         kit.kit_area("sky130_fd_sc_hd__nosuchcell_1")
+
+
+def test_reduce_needs_a_swing(capsys, tmp_path):
+    net = tmp_path / "noswing.spice"
+    net.write_text(open("tests/cases/rc_tree_floating.spice").read().replace("*> swing 1.8\n", ""))
+    error = _one_line_error(capsys, ["reduce", str(net), "--port", "in", "--out", "out", "--tol", "2ps",
+                                     "--model", str(tmp_path / "model.sp")])
+    assert "no port swing" in error

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from snorc import ngspice
 from snorc.net.netlist import NetError, read_net
-from snorc.reduce.net import choose, dc_gain_errors, reduce_at
+from snorc.reduce.net import choose, dc_gain_errors, gain_errors, reduce_at
 from snorc.reduce.order import SETTLE_RATES, SinkFigures, gate_ratios, worst
 from snorc.reduce.playback import RAMP_SHARE, START_TIME, PlaybackError, dc_gains, play_back
 from snorc.reduce.statespace import ReduceError
@@ -107,10 +107,7 @@ def play_case(call, run_dir, progress=print):
         # DC gain of the written model
         if index == 0:
             full_gain, model_gain = dc_gains(net.path, system.port, system.sinks, path, name, run_dir / "dc")
-            dc = []
-            for row, victim in enumerate(system.victims):
-                difference = abs(model_gain[row] - full_gain[row])
-                dc.append(difference if victim else difference / abs(full_gain[row]))
+            dc = list(gain_errors(full_gain, model_gain, system.victims))
             python = dc_gain_errors(system, model)
             progress(f"  {net.path.name}: DC gain error in ngspice {max(dc):.3g}, in the model's own arithmetic {python.max():.3g}")
     return rows, dc

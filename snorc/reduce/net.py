@@ -33,6 +33,8 @@ def training_loads(net, loads):
     stimuli = net.stimuli.get("training")
     if stimuli is None or not stimuli.slews:
         raise ReduceError(f"{net.path.name}: no training stimuli ('*> training slews' and '*> training load' lines)")
+    if net.swing is None:
+        raise ReduceError(f"{net.path.name}: no port swing ('*> swing' line) for the training stimuli")
     sets = [dict(load_set) for load_set in stimuli.loads]
     if dict(loads) not in sets:
         sets.append(dict(loads))
@@ -49,7 +51,7 @@ def choose(net, port, sinks, loads, tolerance_text, method="dbtr"):
     for load_set in sets:
         label = ",".join(f"{node}={value:g}" for node, value in sorted(load_set.items())) or "no load"
         training.append(training_set(net_system(net, port, sinks, load_set), label))
-    return choose_order(training, tolerance, slews, net.swing or 1.0, method), tolerance
+    return choose_order(training, tolerance, slews, net.swing, method), tolerance
 
 
 def reduce_at(net, port, sinks, loads, order, method="dbtr"):
@@ -123,12 +125,14 @@ def model_header(result, command):
     ]
 
 
-def dc_gain_errors(system, model):
+def gain_errors(full, reduced, victims):
     """Relative error for driven sinks, error against the port's unit gain for victims."""
-    full = system.gains
-    reduced = model.dc_gain()[:, 0]
     errors = []
-    for row, victim in enumerate(system.victims):
+    for row, victim in enumerate(victims):
         difference = abs(reduced[row] - full[row])
         errors.append(difference if victim else difference / abs(full[row]))
     return np.asarray(errors)
+
+
+def dc_gain_errors(system, model):
+    return gain_errors(system.gains, model.dc_gain()[:, 0], system.victims)

@@ -1,11 +1,11 @@
 # State-space form of an RC net
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 import scipy.linalg
 
-from snorc.net.netlist import NetError, mna
+from snorc.net.netlist import mna
 
 
 class ReduceError(Exception):
@@ -100,18 +100,17 @@ class Modes:
         result[finite] += weights @ self.outputs.T
         return result
 
-    def dc_gain(self):
-        return (self.feedthrough - self.outputs @ (self.inputs / self.poles)).real
-
     def ramp(self, t, ramp_time):
         """Outputs for an input that rises from 0 to 1 in a straight line from t = 0 to ramp_time."""
         t = np.atleast_1d(np.asarray(t, dtype=float))
-        return self._ramp(t, ramp_time, _ramp_state)
+        if ramp_time <= 0:
+            raise ReduceError(f"ramp time {ramp_time:g} s is not positive")
+        states = (_ramp_state(t, self.poles) - _ramp_state(t - ramp_time, self.poles)) / ramp_time
+        held = np.clip(t / ramp_time, 0.0, 1.0)
+        return ((states * self.inputs[None, :]) @ self.outputs.T + held[:, None] * self.feedthrough[None, :]).real
 
-    def ramp_slope(self, t, ramp_time):
-        """Time derivative of ramp()."""
-        t = np.atleast_1d(np.asarray(t, dtype=float))
-        return self._ramp(t, ramp_time, _ramp_state_slope)
+    def dc_gain(self):
+        return (self.feedthrough - self.outputs @ (self.inputs / self.poles)).real
 
     def step(self, t):
         """Outputs for a unit step at t = 0."""
@@ -127,27 +126,12 @@ class Modes:
     def slowest_rate(self):
         return float(np.abs(self.poles.real).min())
 
-    def _ramp(self, t, ramp_time, state):
-        if ramp_time <= 0:
-            raise ReduceError(f"ramp time {ramp_time:g} s is not positive")
-        states = (state(t, self.poles) - state(t - ramp_time, self.poles)) / ramp_time
-        held = np.clip(t / ramp_time, 0.0, 1.0)
-        if state is _ramp_state_slope:
-            held = np.where((t > 0) & (t < ramp_time), 1.0 / ramp_time, 0.0)
-        values = (states * self.inputs[None, :]) @ self.outputs.T + held[:, None] * self.feedthrough[None, :]
-        return values.real
-
 
 def _ramp_state(t, poles):
     """Response of x' = l x + u to u = t (t >= 0): (exp(l t) - 1 - l t) / l^2."""
     t = np.maximum(t, 0.0)[:, None]
     product = poles[None, :] * t
     return (np.expm1(product) - product) / poles[None, :] ** 2
-
-
-def _ramp_state_slope(t, poles):
-    t = np.maximum(t, 0.0)[:, None]
-    return np.expm1(poles[None, :] * t) / poles[None, :]
 
 
 @dataclass
@@ -161,25 +145,10 @@ class NetSystem:
     gains: np.ndarray
     nodes: list
     capacitance: float
-    loads: dict = field(default_factory=dict)
-
-    @property
-    def driven(self):
-        return [sink for sink, victim in zip(self.sinks, self.victims) if not victim]
 
     def modes(self):
         system = self.system
         return Modes.symmetric(system.A, system.B[:, 0], system.C, system.D[:, 0])
-
-    def select(self, sinks):
-        """The same net seen at some of its sinks, in this net's order."""
-        rows = [self.sinks.index(sink) for sink in sinks]
-        rows.sort()
-        system = StateSpace(self.system.A, self.system.B, self.system.C[rows], self.system.D[rows])
-        return NetSystem(
-            system, self.port, [self.sinks[row] for row in rows], [self.victims[row] for row in rows],
-            self.gains[rows], self.nodes, self.capacitance, self.loads,
-        )
 
 
 VICTIM_GAIN = 1e-3
@@ -237,7 +206,7 @@ def net_system(net, port, sinks, loads=None):
     gains = gains[order]
     return NetSystem(
         system, port, [sinks[row] for row in order], [bool(abs(gains[i]) < VICTIM_GAIN) for i in range(len(order))],
-        gains, state_nodes, matrices.capacitance, loads,
+        gains, state_nodes, matrices.capacitance,
     )
 
 

@@ -27,15 +27,12 @@ def step_peaks(model: StateSpace, swing: float) -> np.ndarray:
     poles = modes.poles
     if np.any(poles.real >= 0):
         raise ReduceError(f"model of order {n} has a pole at or right of the origin, no step peak")
-    weights = modes.outputs * modes.inputs[None, :]
 
     def states(t):
-        t = np.atleast_1d(t)[:, None]
-        return swing * (np.expm1(poles[None, :] * t) / poles[None, :] @ weights.T).real
+        return swing * modes.step(t)
 
     def slopes(t):
-        t = np.atleast_1d(t)[:, None]
-        return swing * (np.exp(poles[None, :] * t) @ weights.T).real
+        return swing * modes.step_slope(t)
 
     # sample up to 20 slowest time constants, densely near every pole
     slowest = 1.0 / np.min(-poles.real)
@@ -50,7 +47,7 @@ def step_peaks(model: StateSpace, swing: float) -> np.ndarray:
         )
     )
     values = states(grid)
-    finals = -swing * (weights @ (1.0 / poles)).real
+    finals = swing * modes.dc_gain()
 
     peaks = np.empty(n)
     for i in range(n):
