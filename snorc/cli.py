@@ -45,14 +45,29 @@ def command_lib(arguments):
 
     kit.check_kit(arguments.kit)
     corner = kit.corner(arguments.corner)
+    kit.check_model_set(arguments.models)
     cells = kit.read_cell_list(arguments.cells)
     start = time.time()
+
+    # the kit's own subcircuits, one file per cell, in place of the extracted netlists
+    netlists = Path(arguments.netlists or "build/extracted")
+    if arguments.plain:
+        netlists = Path(arguments.run_dir) / "plain"
+        for cell in cells:
+            kit.write_plain_netlist(cell, netlists, arguments.kit)
+
     kit_library, models = library.characterise(
-        cells, corner.name, arguments.netlists, Path(arguments.run_dir), jobs=arguments.jobs
+        cells, corner.name, netlists, Path(arguments.run_dir), jobs=arguments.jobs, model_set=arguments.models
     )
     path = Path(arguments.out) / corner.name / f"{liberty.library_name(corner)}.lib"
     command = "snorc lib --cells " + shlex.quote(str(arguments.cells)) + f" --corner {arguments.corner}"
-    liberty.write_library(path, kit_library, models, command)
+    if arguments.plain:
+        command += " --plain"
+    elif arguments.netlists:
+        command += " --netlists " + shlex.quote(arguments.netlists)
+    if arguments.models != kit.MODEL_SETS[0]:
+        command += f" --models {arguments.models}"
+    liberty.write_library(path, kit_library, models, command, plain=arguments.plain, model_set=arguments.models)
     transients = sum(model.transients for model in models)
     print(f"snorc lib: {len(models)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
 
@@ -100,7 +115,10 @@ def parser():
     lib.add_argument("--cells", required=True)
     lib.add_argument("--corner", required=True)
     lib.add_argument("--kit", default=kit.KIT)
-    lib.add_argument("--netlists", default="build/extracted")
+    netlists = lib.add_mutually_exclusive_group()
+    netlists.add_argument("--netlists", default=None, help="folder of CELL.spice netlists (default build/extracted)")
+    netlists.add_argument("--plain", action="store_true", help="the kit's SPICE netlist of each cell, as it is")
+    lib.add_argument("--models", default=kit.MODEL_SETS[0], help="device models: combined (default) or discrete")
     lib.add_argument("--out", default="liberty")
     lib.add_argument("--run-dir", default="build/runs")
     lib.add_argument("--jobs", type=int, default=None)

@@ -87,13 +87,34 @@ def read_cell_list(path):
 
 
 # Model files
+MODEL_SETS = ("combined", "discrete")
+DISCRETE_DEVICES = ("nfet_01v8", "pfet_01v8_hvt")
+
+
 def models_dir(kit=KIT):
     return check_kit(kit) / "libs.tech" / "combined"
 
 
-def model_includes(corner_name, kit=KIT):
+def check_model_set(models):
+    if models not in MODEL_SETS:
+        raise KitError(f"model set {models}: unknown, use one of {', '.join(MODEL_SETS)}")
+    return models
+
+
+def model_includes(corner_name, kit=KIT, models="combined"):
     """Model files of a corner, in the order that the kit's .lib section loads them."""
     process = corner(corner_name).process
+    if check_model_set(models) == "discrete":
+        paths = discrete_includes(process, kit)
+    else:
+        paths = combined_includes(process, kit)
+    for path in paths:
+        if not path.is_file():
+            raise KitError(f"model file {path} is missing")
+    return paths
+
+
+def combined_includes(process, kit=KIT):
     base = models_dir(kit)
     names = [
         f"continuous/parameters_fet_{process}.spice",
@@ -109,18 +130,35 @@ def model_includes(corner_name, kit=KIT):
     for device in ("special_nfet_01v8", "special_pfet_01v8_hvt"):
         paths.append(devices / f"sky130_fd_pr__{device}__{process}.pm3.spice")
         paths.append(devices / f"sky130_fd_pr__{device}__mismatch.corner.spice")
-    for path in paths:
-        if not path.is_file():
-            raise KitError(f"model file {path} is missing")
+    return paths
+
+
+def discrete_includes(process, kit=KIT):
+    """Files of the cells' devices that libs.tech/ngspice/corners/PROCESS.spice includes, the file that `.lib PROCESS` loads."""
+    corner_file = check_kit(kit) / "libs.tech" / "ngspice" / "corners" / f"{process}.spice"
+    if not corner_file.is_file():
+        raise KitError(f"model file {corner_file} is missing")
+    names = re.findall(r'^\.include\s+"?([^"\s]+)"?', corner_file.read_text(), re.M)
+
+    # The discrete corner has no special_nfet_01v8 file of its own: the nfet_01v8 file defines it as a plain
+    # nfet_01v8, and the pfet_01v8_hvt file does the same for special_pfet_01v8_hvt.
+    paths = []
+    for device in DISCRETE_DEVICES:
+        found = [name for name in names if Path(name).name.startswith(f"sky130_fd_pr__{device}__")]
+        if not found:
+            raise KitError(f"{corner_file}: includes no model file of {device}")
+        paths += [Path(os.path.normpath(corner_file.parent / name)) for name in found]
     return paths
 
 
 MODEL_PARAMS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+# the discrete .lib takes its scale from libs.tech/ngspice/all.spice, which this set does not include
+DISCRETE_PARAMS = ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0\n.option scale=1.0u"
 
 
-def model_header(corner_name, kit=KIT):
-    lines = [MODEL_PARAMS]
-    lines += [f".include {path}" for path in model_includes(corner_name, kit)]
+def model_header(corner_name, kit=KIT, models="combined"):
+    lines = [DISCRETE_PARAMS if check_model_set(models) == "discrete" else MODEL_PARAMS]
+    lines += [f".include {path}" for path in model_includes(corner_name, kit, models)]
     return "\n".join(lines)
 
 
@@ -156,6 +194,16 @@ def kit_subckt(cell, kit=KIT):
     ports = match.group(1).split()
     devices = [line for line in match.group(2).splitlines() if line.strip() and not line.startswith("*")]
     return ports, devices
+
+
+def write_plain_netlist(cell, folder, kit=KIT):
+    """One cell's subcircuit from the kit's SPICE netlist in a file of its own, device lines unchanged."""
+    ports, devices = kit_subckt(cell, kit)
+    path = Path(folder) / f"{cell}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [f"* {cell} from {kit_spice(kit)}, as the kit writes it", f".subckt {cell} {' '.join(ports)}"]
+    path.write_text("\n".join(lines + devices + [".ends"]) + "\n")
+    return path
 
 
 # Kit Liberty

@@ -20,7 +20,7 @@ def state_when(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items())
 
 
-def leakage_deck(cell, inputs, ports, netlist, corner):
+def leakage_deck(cell, inputs, ports, netlist, corner, model_set="combined"):
     vdd = corner.vdd
     sources = "\n".join(f"v{name.lower()} {name} 0 0" for name in inputs)
     blocks = []
@@ -33,7 +33,7 @@ def leakage_deck(cell, inputs, ports, netlist, corner):
     return template.substitute(
         cell=cell,
         corner=corner.name,
-        models=kit.model_header(corner.name),
+        models=kit.model_header(corner.name, models=model_set),
         netlist=Path(netlist).resolve(),
         options=ngspice.OPTIONS,
         temp=f"{corner.temp:g}",
@@ -45,9 +45,9 @@ def leakage_deck(cell, inputs, ports, netlist, corner):
     )
 
 
-def leakage(cell, inputs, ports, netlist, corner, run_dir):
+def leakage(cell, inputs, ports, netlist, corner, run_dir, model_set="combined"):
     """Static power (W) drawn from VPWR and VPB in each input state, keyed by its when string."""
-    output = ngspice.run(leakage_deck(cell, inputs, ports, netlist, corner), Path(run_dir), "leakage")
+    output = ngspice.run(leakage_deck(cell, inputs, ports, netlist, corner, model_set), Path(run_dir), "leakage")
     states = input_states(inputs)
     keys = [f"s{index}" for index in range(len(states))]
     records = ngspice.parse_records(output, source=f"{cell} leakage")

@@ -96,8 +96,8 @@ def _sweep_job(job):
 
 
 def _leakage_job(job):
-    cell, inputs, ports, netlist, corner, run_dir = job
-    return leakage.leakage(cell, inputs, ports, netlist, corner, run_dir)
+    cell, inputs, ports, netlist, corner, run_dir, model_set = job
+    return leakage.leakage(cell, inputs, ports, netlist, corner, run_dir, model_set)
 
 
 def _grid(kit_cell, output):
@@ -141,8 +141,9 @@ def plan_cell(cell, library):
     return inputs, output, text, ports, states, slews, loads
 
 
-def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=print):
+def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=print, model_set="combined"):
     corner = kit.corner(corner_name)
+    kit.model_includes(corner.name, models=model_set)
     library = kit.read_kit_liberty(corner.name, cells)
     jobs = jobs or os.cpu_count() or 1
     models = []
@@ -162,6 +163,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             slew_low=library.threshold("slew_lower_threshold_pct_rise") / 100,
             slew_high=library.threshold("slew_upper_threshold_pct_rise") / 100,
             slew_derate=library.threshold("slew_derate_from_library"),
+            model_set=model_set,
         )
         _check_thresholds(library)
         # Every ngspice process gets a folder of its own, because each reads the .spiceinit of its folder
@@ -171,7 +173,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         progress(f"{cell} at {corner.name}: {len(sweep_jobs)} arc states x {len(slews) * len(loads)} points on {jobs} processes")
 
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            leak_future = pool.submit(_leakage_job, (cell, inputs, ports, netlist, corner, run_dir / "leakage"))
+            leak_future = pool.submit(_leakage_job, (cell, inputs, ports, netlist, corner, run_dir / "leakage", model_set))
             swept = {}
             for state, results in pool.map(_sweep_job, sweep_jobs):
                 swept[state] = results

@@ -35,6 +35,7 @@ class Conditions:
     slew_low: float
     slew_high: float
     slew_derate: float
+    model_set: str = "combined"
 
 
 def ramp_factor(library):
@@ -126,7 +127,7 @@ def arc_deck(cell, state, conditions, points, stretch):
         output=state.output,
         when=state.when or "always",
         corner=corner.name,
-        models=kit.model_header(corner.name),
+        models=kit.model_header(corner.name, models=conditions.model_set),
         netlist=Path(conditions.netlist).resolve(),
         options=ngspice.OPTIONS,
         temp=f"{corner.temp:g}",

@@ -1,0 +1,560 @@
+# Five-corner study against the kit's tables
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import RegularGridInterpolator
+
+from snorc import kit
+
+
+class CornersError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Configuration:
+    name: str
+    netlist: str
+    models: str
+    plain: bool
+    stress: bool = False
+
+
+CONFIGURATIONS = {
+    configuration.name: configuration
+    for configuration in (
+        Configuration("plain-combined", "kit SPICE netlist, as it is", "combined", True),
+        Configuration("plain-discrete", "kit SPICE netlist, as it is", "discrete", True),
+        Configuration("rc", "`snorc extract` R+C, no stress parameters", "combined", False),
+        Configuration("rc-stress", "`snorc extract` R+C, sa, sb and sd on every transistor", "combined", False, True),
+    )
+}
+CELLS = tuple(f"{kit.LIBRARY}__{name}" for name in ("a2bb2o_1", "inv_1", "nand2_1", "buf_1"))
+CORNERS = tuple(kit.CORNERS)
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+REFERENCE_COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
+ROOT = Path("build/corners")
+PROJECT_CONFIG = Path("signoff/snorc.toml")
+REPORT = Path("reports/corners.md")
+FINDINGS = "## What the figures show"
+# signoff's figures are read from a CSV that holds 4 decimals of a picosecond
+FIGURE_AGREEMENT_PCT = 0.01
+
+
+# Errors against the kit
+def read_reference(path):
+    """(cell, arc, table, own, kit) of every row of signoff's reference CSV."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornersError(f"{path}: missing, signoff's reference wrote no table for this corner")
+    rows = []
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or any(column not in header for column in REFERENCE_COLUMNS):
+            raise CornersError(f"{path}: header {header} lacks one of {', '.join(REFERENCE_COLUMNS)}")
+        columns = {name: header.index(name) for name in REFERENCE_COLUMNS}
+        for number, row in enumerate(reader, start=2):
+            if len(row) != len(header):
+                raise CornersError(f"{path}:{number}: garbled row, {len(row)} fields for {len(header)} columns")
+            cell, arc, table = (row[columns[name]] for name in ("cell", "arc", "table"))
+            if table not in TABLES:
+                raise CornersError(f"{path}:{number}: table {table!r} is none of {', '.join(TABLES)}")
+            try:
+                own, reference = float(row[columns["own_ps"]]), float(row[columns["kit_ps"]])
+            except ValueError:
+                raise CornersError(f"{path}:{number}: garbled row, own_ps or kit_ps is not a number") from None
+            if not (math.isfinite(own) and math.isfinite(reference)) or reference == 0:
+                raise CornersError(f"{path}:{number}: own_ps {own} against kit_ps {reference} gives no error")
+            rows.append((cell, arc, table, own, reference))
+    if not rows:
+        raise CornersError(f"{path}: no entries")
+    return rows
+
+
+def medians(errors):
+    """Signed and absolute median (%) of relative errors (%)."""
+    values = np.asarray(errors, dtype=float)
+    return {"signed": float(np.median(values)), "absolute": float(np.median(np.abs(values))), "entries": len(values)}
+
+
+def error_pct(own, reference):
+    """Relative error as signoff takes it, so a negative kit delay (a slow input edge) keeps the sign of own - kit."""
+    return 100 * (own - reference) / abs(reference)
+
+
+def summarise(rows, cells):
+    """Medians per cell, per cell and table, per cell over its arcs without `when`, and over the whole library."""
+    errors, defaults = {}, {}
+    for cell, arc, table, own, reference in rows:
+        error = error_pct(own, reference)
+        errors.setdefault(cell, {}).setdefault(table, []).append(error)
+        # signoff names a `when` arc PIN-OUT@WHEN and compares it with the kit's arc of the same pins
+        if "@" not in arc:
+            defaults.setdefault(cell, []).append(error)
+    missing = [cell for cell in cells if cell not in errors]
+    if missing:
+        raise CornersError(f"no reference entries for {', '.join(missing)}")
+    summary = {"cells": {}}
+    for cell in cells:
+        tables = errors[cell]
+        absent = [table for table in TABLES if table not in tables]
+        if absent:
+            raise CornersError(f"{cell}: no reference entries for {', '.join(absent)}")
+        summary["cells"][cell] = medians([error for table in TABLES for error in tables[table]])
+        summary["cells"][cell]["tables"] = {table: medians(tables[table]) for table in TABLES}
+        if cell not in defaults:
+            raise CornersError(f"{cell}: no reference entry of an arc without when")
+        summary["cells"][cell]["default"] = medians(defaults[cell])
+    summary["library"] = medians([error for tables in errors.values() for values in tables.values() for error in values])
+    return summary
+
+
+# Spread against tt
+def default_tables(cell_group):
+    """{(pin, table): (slews, loads, values)} of the timing groups without `when`."""
+    name = _unquote(cell_group.args[0])
+    tables = {}
+    for pin in cell_group.get_groups("pin"):
+        if _unquote(pin.get("direction")) != "output":
+            continue
+        for timing in pin.get_groups("timing"):
+            if timing.get("when") is not None:
+                continue
+            related = _unquote(timing.get("related_pin"))
+            for table_name in TABLES:
+                groups = timing.get_groups(table_name)
+                if len(groups) != 1:
+                    raise CornersError(f"{name}: arc {related} has {len(groups)} {table_name} tables")
+                table = _table(groups[0], f"{name} {related} {table_name}")
+                key = (related, table_name)
+                # inv_1 and buf_1 carry their one state as a second arc without `when`, equal to the default
+                if key in tables and not all(np.array_equal(a, b) for a, b in zip(tables[key], table)):
+                    raise CornersError(f"{name}: two arcs from {related} without when differ in {table_name}")
+                tables[key] = table
+    if not tables:
+        raise CornersError(f"{name}: no timing arc without when")
+    return tables
+
+
+def _table(group, source):
+    try:
+        slews = np.asarray(group.get_array("index_1"), dtype=float).ravel()
+        loads = np.asarray(group.get_array("index_2"), dtype=float).ravel()
+        values = np.asarray(group.get_array("values"), dtype=float)
+    except (TypeError, ValueError, KeyError):
+        raise CornersError(f"{source}: table without its own index or with unreadable values") from None
+    if values.shape != (len(slews), len(loads)) or not np.all(np.isfinite(values)):
+        raise CornersError(f"{source}: table of shape {values.shape} on a {len(slews)} x {len(loads)} grid")
+    return slews, loads, values
+
+
+def _unquote(value):
+    return str(value).strip().strip('"')
+
+
+def ratios(corner_tables, typical_tables, cell=""):
+    """value(corner) / value(tt) at tt's grid points, the corner's table interpolated in its own grid."""
+    result = []
+    for key, (slews, loads, typical) in typical_tables.items():
+        if key not in corner_tables:
+            raise CornersError(f"{cell}: arc {key[0]} {key[1]} is at tt but not at the corner")
+        corner_slews, corner_loads, values = corner_tables[key]
+        lookup = RegularGridInterpolator((corner_slews, corner_loads), values, bounds_error=False, fill_value=np.nan)
+        points = np.stack(np.meshgrid(slews, loads, indexing="ij"), axis=-1)
+        ratio = lookup(points) / typical
+        result += [float(value) for value in ratio.ravel() if np.isfinite(value)]
+    missing = set(corner_tables) - set(typical_tables)
+    if missing:
+        raise CornersError(f"{cell}: arcs {sorted(missing)} are at the corner but not at tt")
+    return result
+
+
+def spread(corner_cells, typical_cells, cells):
+    """Median ratio to tt per cell and over the cells, from {cell: liberty-parser cell group} at both corners."""
+    result, every = {}, []
+    for cell in cells:
+        for side, groups in (("corner", corner_cells), ("tt", typical_cells)):
+            if cell not in groups:
+                raise CornersError(f"{cell}: not in the {side} library")
+        values = ratios(default_tables(corner_cells[cell]), default_tables(typical_cells[cell]), cell)
+        if not values:
+            raise CornersError(f"{cell}: no tt grid point lies inside the corner's grid")
+        result[cell] = float(np.median(values))
+        every += values
+    result["all"] = float(np.median(every))
+    return result
+
+
+def liberty_cells(path):
+    from liberty.parser import parse_liberty
+
+    path = Path(path)
+    if not path.is_file():
+        raise CornersError(f"{path}: library is missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise CornersError(f"{path}: unreadable Liberty ({type(error).__name__})") from None
+    return {_unquote(group.args[0]): group for group in library.get_groups("cell")}
+
+
+def kit_cells(corner_name, cells):
+    return kit.read_kit_liberty(corner_name, cells).cells
+
+
+# Scratch sign-off configuration
+def signoff_config(configuration, folder, cells=CELLS, corners=CORNERS, project=PROJECT_CONFIG):
+    """Text of a configuration that judges the study's libraries with the project's corners and locked limits."""
+    project = Path(project)
+    if not project.is_file():
+        raise CornersError(f"{project}: missing, the study copies its corners")
+    with project.open("rb") as handle:
+        settings = tomllib.load(handle)
+    if "include" not in settings:
+        raise CornersError(f"{project}: includes no limits file")
+    known = {corner.get("name"): corner for corner in settings.get("corner", [])}
+    lines = [
+        f"# Scratch sign-off of the five-corner study, configuration {configuration.name}",
+        f"include = {json.dumps(settings['include'])}",
+        f'name = "corners-{configuration.name}"',
+    ]
+    for name in corners:
+        if name not in known:
+            raise CornersError(f"{project}: no corner {name}")
+        lines += ["", "[[corner]]", f'name = "{name}"']
+        for key in ("process", "vdd", "temp"):
+            if key not in known[name]:
+                raise CornersError(f"{project}: corner {name} has no {key}")
+            lines.append(f"{key} = {json.dumps(known[name][key])}")
+        lines.append(f'lib = ["{Path(folder) / "liberty" / name}/*.lib"]')
+    lines += ["", "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
+    if not configuration.plain:
+        lines.append(f'netlist = "{Path(folder) / "extracted"}/{{cell}}.spice"')
+    return "\n".join(lines) + "\n"
+
+
+def signoff_figures(report_path, corners, bar):
+    """signoff's whole-library median of each corner from its report.json."""
+    report_path = Path(report_path)
+    if not report_path.is_file():
+        raise CornersError(f"{report_path}: missing, signoff wrote no report")
+    try:
+        report = json.loads(report_path.read_text())
+        check = report["checks"]["reference"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise CornersError(f"{report_path}: no reference check in the report") from None
+    if check.get("status") not in ("pass", "fail"):
+        raise CornersError(f"{report_path}: reference check ended {check.get('status')!r}")
+    figures = check.get("figures", {})
+    result = {}
+    for corner in corners:
+        name = f"kit_median_error_{corner}_{bar}_pct"
+        if name not in figures or not isinstance(figures[name].get("value"), (int, float)):
+            raise CornersError(f"{report_path}: no figure {name}")
+        result[corner] = float(figures[name]["value"])
+    return result
+
+
+# Netlists
+DEVICE = re.compile(r"^[Xx]\S*\s.*\bsky130_fd_pr__\S*fet\S*\s", re.M)
+
+
+def check_stress(folder, cells, stress):
+    """rc carries no stress parameter on any transistor, rc-stress carries sa, sb and sd on every one."""
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise CornersError(f"{path}: extracted netlist is missing")
+        devices = [line for line in path.read_text().splitlines() if DEVICE.match(line + " ")]
+        if not devices:
+            raise CornersError(f"{path}: no transistor")
+        carrying = [all(re.search(rf"\b{name}=", line) for name in ("sa", "sb", "sd")) for line in devices]
+        touched = [any(re.search(rf"\b{name}=", line) for name in ("sa", "sb", "sd")) for line in devices]
+        if stress and not all(carrying):
+            raise CornersError(f"{path}: {carrying.count(False)} of {len(devices)} transistors lack sa, sb or sd")
+        if not stress and any(touched):
+            raise CornersError(f"{path}: stress parameters on {touched.count(True)} of {len(devices)} transistors, use rc-stress")
+
+
+# Runs
+def _commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        raise CornersError("git: cannot name the commit of this run") from None
+    return head + ("-dirty" if changed.strip() else "")
+
+
+def _snorc(arguments, log):
+    words = [str(argument) for argument in arguments]
+    print("$ snorc " + shlex.join(words), flush=True)
+    with open(log, "a") as handle:
+        result = subprocess.run([sys.executable, "-m", "snorc.cli", *words], stdout=handle, stderr=subprocess.PIPE, text=True)
+    if result.returncode != 0:
+        last = result.stderr.strip().splitlines()
+        raise CornersError(f"snorc {words[0]}: {last[-1] if last else f'exit {result.returncode}'}")
+
+
+def run(name, jobs):
+    if name not in CONFIGURATIONS:
+        raise CornersError(f"configuration {name}: unknown, use one of {', '.join(CONFIGURATIONS)}")
+    configuration = CONFIGURATIONS[name]
+    if shutil.which("signoff") is None:
+        raise CornersError("signoff: not found on PATH")
+    command = f"python -m snorc.compare.corners run {name} --jobs {jobs}"
+    commit = _commit()
+    folder = ROOT / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    cells_file = folder / "cells.txt"
+    cells_file.write_text("\n".join(CELLS) + "\n")
+    log = folder / "snorc.log"
+    seconds = {}
+    start = time.time()
+
+    # netlists
+    lib_options = ["--plain"] if configuration.plain else ["--netlists", folder / "extracted"]
+    lib_options += ["--models", configuration.models]
+    if not configuration.plain:
+        began = time.time()
+        _snorc(["extract", *CELLS, "--out", folder / "extracted", "--work", folder / "extract"], log)
+        check_stress(folder / "extracted", CELLS, configuration.stress)
+        seconds["extract"] = time.time() - began
+
+    # libraries
+    for corner in CORNERS:
+        began = time.time()
+        _snorc(["lib", "--cells", cells_file, "--corner", corner, "--out", folder / "liberty",
+                "--run-dir", folder / "runs", "--jobs", jobs, *lib_options], log)
+        seconds[corner] = time.time() - began
+        print(f"{name} {corner}: {seconds[corner]:.0f} s", flush=True)
+
+    # signoff's reference
+    began = time.time()
+    config = folder / "signoff.toml"
+    config.write_text(signoff_config(configuration, folder))
+    print(f"$ signoff run {config} --only reference", flush=True)
+    result = subprocess.run(["signoff", "run", str(config), "--only", "reference"], capture_output=True, text=True)
+    (folder / "signoff.out").write_text(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        last = (result.stdout + result.stderr).strip().splitlines()
+        raise CornersError(f"signoff run {config}: exit {result.returncode}, {last[-1] if last else 'no output'}")
+    seconds["signoff"] = time.time() - began
+    out = Path("build/signoff") / f"corners-{name}"
+    bar = "plain" if configuration.plain else "extracted"
+    figures = signoff_figures(out / "report.json", CORNERS, bar)
+
+    # medians, checked against signoff's own figure
+    study = {
+        "configuration": name, "netlist": configuration.netlist, "models": configuration.models,
+        "command": command, "commit": commit, "date": datetime.date.today().isoformat(),
+        "cells": list(CELLS), "corners": list(CORNERS), "bar": bar, "medians": {}, "seconds": seconds,
+    }
+    for corner in CORNERS:
+        summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), CELLS)
+        own = summary["library"]["absolute"]
+        if abs(own - figures[corner]) > FIGURE_AGREEMENT_PCT:
+            raise CornersError(f"{corner}: the CSV's median {own:.3f}% differs from signoff's figure {figures[corner]:.3f}%")
+        summary["library"]["signoff"] = figures[corner]
+        study["medians"][corner] = summary
+
+    # spread of the plain netlist
+    if configuration.plain:
+        libraries = {corner: liberty_cells(folder / "liberty" / corner / f"snorc_{kit.LIBRARY}__{corner}.lib") for corner in CORNERS}
+        study["spread"] = {corner: spread(libraries[corner], libraries[CORNERS[0]], CELLS) for corner in CORNERS}
+    seconds["total"] = time.time() - start
+    (folder / "medians.json").write_text(json.dumps(study, indent=1) + "\n")
+    print(f"{name}: {seconds['total']:.0f} s -> {folder / 'medians.json'}")
+
+
+# Report
+def _pair(figures):
+    return f"{figures['signed']:+.1f} / {figures['absolute']:.1f}"
+
+
+def _short(cell):
+    return kit.short_cell_name(cell)
+
+
+def _row(*cells):
+    return "| " + " | ".join(cells) + " |"
+
+
+def _heads(*labels):
+    return [_row(*labels, *CORNERS), "|" + "---|" * len(labels) + "---:|" * len(CORNERS)]
+
+
+def load_studies(root=ROOT):
+    studies = {}
+    for name in CONFIGURATIONS:
+        path = Path(root) / name / "medians.json"
+        if path.is_file():
+            try:
+                studies[name] = json.loads(path.read_text())
+                missing = [corner for corner in CORNERS if corner not in studies[name]["medians"]]
+            except (json.JSONDecodeError, KeyError, TypeError):
+                raise CornersError(f"{path}: not a medians file of this study") from None
+            if missing:
+                raise CornersError(f"{path}: no medians at {', '.join(missing)}")
+    return studies
+
+
+def report_text(studies, kit_spread, findings=""):
+    not_run = ["not run"] * len(CORNERS)
+    lines = [
+        "# Five-corner study",
+        "",
+        "This study shows how far the tables of a2bb2o_1, inv_1, nand2_1 and buf_1 lie from the kit's own at the five",
+        "corners, for four combinations of netlist and device models. snorc characterises each configuration with",
+        "`snorc lib`, and signoff's reference check compares every delay and slew table of every arc, `when` arcs",
+        "included, with the kit's table for the same pins at the same corner. An error is (snorc - kit) / |kit|, so a",
+        "negative kit delay keeps the sign of the difference. You rerun one configuration, and then this report, from",
+        "the project's root:",
+        "",
+        "```",
+        "python -m snorc.compare.corners run plain-combined --jobs 3",
+        "python -m snorc.compare.corners report",
+        "```",
+        "",
+        "Each run empties build/corners/CONFIG/, extracts the cells there for the R+C configurations, writes the",
+        "libraries and a scratch signoff configuration (signoff.toml, which includes the locked limits), runs",
+        "`signoff run ... --only reference`, and saves the medians in medians.json. The report is assembled from every",
+        "medians.json present and keeps its last section as written.",
+        "",
+        "## Configurations",
+        "",
+        "| configuration | netlist | models | command | commit | time |",
+        "|---|---|---|---|---|---:|",
+    ]
+    for name, configuration in CONFIGURATIONS.items():
+        if name in studies:
+            study = studies[name]
+            lines.append(
+                _row(name, configuration.netlist, configuration.models, f"`{study['command']}`", study["commit"],
+                     f"{study['seconds']['total'] / 60:.1f} min")
+            )
+        else:
+            lines.append(_row(name, configuration.netlist, configuration.models, "not run", "", ""))
+
+    # each cell
+    lines += ["", "## Medians per cell", "", "Each entry is the signed and the absolute median error in percent."]
+    for cell in CELLS:
+        lines += ["", f"### {_short(cell)}", ""] + _heads("configuration")
+        for name in CONFIGURATIONS:
+            if name not in studies:
+                lines.append(_row(name, *not_run))
+                continue
+            figures = [studies[name]["medians"][corner]["cells"][cell] for corner in CORNERS]
+            row, default = [_pair(entry) for entry in figures], [_pair(entry["default"]) for entry in figures]
+            lines.append(_row(name, *row))
+            if default != row:
+                lines.append(_row(f"{name}, arcs without when", *default))
+
+    # whole library
+    first = next(iter(studies.values()))["medians"][CORNERS[0]]["cells"]
+    counts = ", ".join(f"{first[cell]['entries']} entries of {_short(cell)}" for cell in CELLS)
+    lines += [
+        "",
+        "## Library median",
+        "",
+        "signoff gates the absolute median over every entry that it compares, at most 10% for R+C netlists and 25% for",
+        "plain ones. The entries are not weighted by cell:",
+        f"{counts}.",
+        "inv_1 and buf_1 write their one arc state as a second arc without `when`, and nand2_1 writes it as a `when`",
+        "arc, so each of their entries counts twice.",
+        "",
+    ] + _heads("configuration")
+    for name in CONFIGURATIONS:
+        if name in studies:
+            lines.append(_row(name, *(f"{studies[name]['medians'][corner]['library']['signoff']:.2f}" for corner in CORNERS)))
+        else:
+            lines.append(_row(name, *not_run))
+
+    # each table
+    lines += ["", "## Medians per table", "", "Signed and absolute median error in percent, per cell and table."]
+    for name, study in studies.items():
+        lines += ["", f"### {name}", ""] + _heads("cell", "table")
+        for cell in CELLS:
+            for table in TABLES:
+                row = [_pair(study["medians"][corner]["cells"][cell]["tables"][table]) for corner in CORNERS]
+                lines.append(_row(_short(cell), table, *row))
+
+    # spread
+    lines += [
+        "",
+        "## Spread against tt",
+        "",
+        "Each entry is the median over the four tables of every arc without `when` of value(corner) / value(tt), at",
+        "tt's grid points. The kit's grids differ between corners (ss corners reach 5 ns, and every corner has its own",
+        "loads), so the corner's table is interpolated bilinearly in its own grid at tt's points. snorc writes the",
+        "kit's grid of each corner, so its tables and the kit's are treated alike.",
+        "",
+    ] + _heads("cells", "tables")
+    for cell in ("all",) + CELLS:
+        label = "all four" if cell == "all" else _short(cell)
+        sources = [("kit", kit_spread)] + [(name, studies.get(name, {}).get("spread")) for name in ("plain-combined", "plain-discrete")]
+        for source, values in sources:
+            row = [f"{values[corner][cell]:.3f}" for corner in CORNERS] if values else not_run
+            lines.append(_row(label, source, *row))
+
+    lines += ["", findings.strip() if findings.strip() else FINDINGS, ""]
+    return "\n".join(lines)
+
+
+def kept_findings(path=REPORT):
+    path = Path(path)
+    if not path.is_file():
+        return ""
+    text = path.read_text()
+    start = text.find(FINDINGS)
+    return text[start:] if start >= 0 else ""
+
+
+def report(root=ROOT, path=REPORT):
+    studies = load_studies(root)
+    if not studies:
+        raise CornersError(f"{root}: no configuration has been run")
+    kits = {corner: kit_cells(corner, CELLS) for corner in CORNERS}
+    kit_spread = {corner: spread(kits[corner], kits[CORNERS[0]], CELLS) for corner in CORNERS}
+    Path(path).write_text(report_text(studies, kit_spread, kept_findings(path)))
+    print(f"report: {', '.join(studies)} -> {path}")
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python -m snorc.compare.corners", description="Five-corner study against the kit's tables.")
+    commands = top.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("run", help="characterise and judge one configuration")
+    one.add_argument("configuration", help=", ".join(CONFIGURATIONS))
+    one.add_argument("--jobs", type=int, default=2)
+    commands.add_parser("report", help=f"assemble {REPORT} from every configuration run")
+    arguments = top.parse_args(argv)
+    try:
+        if arguments.command == "run":
+            run(arguments.configuration, arguments.jobs)
+        else:
+            report()
+    except (CornersError, kit.KitError) as error:
+        print(f"corners: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
