@@ -19,6 +19,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from snorc import kit
+from snorc.char.liberty import library_name
 
 
 class CornersError(Exception):
@@ -264,7 +265,7 @@ def signoff_figures(report_path, corners, bar):
     result = {}
     for corner in corners:
         name = f"kit_median_error_{corner}_{bar}_pct"
-        if name not in figures or not isinstance(figures[name].get("value"), (int, float)):
+        if not isinstance(figures.get(name), dict) or not isinstance(figures[name].get("value"), (int, float)):
             raise CornersError(f"{report_path}: no figure {name}")
         result[corner] = float(figures[name]["value"])
     return result
@@ -377,7 +378,7 @@ def run(name, jobs):
 
     # spread of the plain netlist
     if configuration.plain:
-        libraries = {corner: liberty_cells(folder / "liberty" / corner / f"snorc_{kit.LIBRARY}__{corner}.lib") for corner in CORNERS}
+        libraries = {corner: liberty_cells(folder / "liberty" / corner / f"{library_name(kit.corner(corner))}.lib") for corner in CORNERS}
         study["spread"] = {corner: spread(libraries[corner], libraries[CORNERS[0]], CELLS) for corner in CORNERS}
     seconds["total"] = time.time() - start
     (folder / "medians.json").write_text(json.dumps(study, indent=1) + "\n")
@@ -452,6 +453,15 @@ def report_text(studies, kit_spread, findings=""):
             )
         else:
             lines.append(_row(name, configuration.netlist, configuration.models, "not run", "", ""))
+
+    lines += [
+        "",
+        "The discrete set holds the nfet_01v8 and pfet_01v8_hvt files that libs.tech/ngspice/corners/PROCESS.spice",
+        "includes (each device's .pm3 file and its mismatch file), with `.option scale=1.0u` from all.spice. The",
+        "nfet_01v8 file defines special_nfet_01v8 as a plain nfet_01v8, so that device needs no file of its own. On",
+        "nand2_1 at ss_100C_1v60 these files give the same delays as `.lib sky130.lib.spice ss`",
+        "(tests/test_corners.py), and a deck loads in 0.25 s instead of 16 s.",
+    ]
 
     # each cell
     lines += ["", "## Medians per cell", "", "Each entry is the signed and the absolute median error in percent."]
