@@ -19,7 +19,7 @@ def _errors():
     from snorc.char.leakage import LeakageError
     from snorc.char.library import CharacteriseError
     from snorc.char.measure import MeasureError
-    from snorc.extract.magic import ExtractError
+    from snorc.extract import ExtractError
     from snorc.net.netlist import NetError
     from snorc.reduce.statespace import ReduceError
 

@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 from snorc import kit, ngspice
-from snorc.extract import magic
-from snorc.extract.magic import ExtractError
+from snorc.extract import ExtractError, checks, extfile, magic, parasitics, spice, study
 
 CELL = "sky130_fd_sc_hd__a2bb2o_1"
 CASES = Path(__file__).parent / "cases" / "extract"
@@ -22,12 +21,12 @@ def extracted(tmp_path_factory):
 
 
 def _written(path):
-    return magic.read_netlist(path.read_text(), CELL, str(path))
+    return spice.read_netlist(path.read_text(), CELL, str(path))
 
 
 def _kit_devices():
     _, lines = kit.kit_subckt(CELL)
-    return [magic.parse_device(line, "kit netlist") for line in lines]
+    return [spice.parse_device(line, "kit netlist") for line in lines]
 
 
 # a2bb2o_1 from the kit
@@ -36,21 +35,21 @@ def test_cell_passes_its_checks(extracted):
     netlist = _written(path)
     kit_ports, _ = kit.kit_subckt(CELL)
     assert netlist.ports == kit_ports
-    assert magic.check_devices(CELL, netlist.devices, _kit_devices()) == 12
+    assert checks.check_devices(CELL, netlist.devices, _kit_devices()) == 12
     assert len(netlist.resistors) > 0
 
     # compare every signal net with the C-only run
-    ext = magic.read_ext(run_root / "rc" / f"{CELL}.ext")
-    c_ext = magic.read_ext(run_root / "c" / f"{CELL}.ext")
+    ext = extfile.read_ext(run_root / "rc" / f"{CELL}.ext")
+    c_ext = extfile.read_ext(run_root / "c" / f"{CELL}.ext")
     c_text = (run_root / "c" / f"{CELL}.spice").read_text()
-    c_only, _ = magic.fix_ground_capacitors(magic.read_netlist(c_text, CELL), c_ext)
-    ours, theirs = magic.net_totals(netlist, ext.nets), magic.net_totals(c_only, c_ext.nets)
+    c_only, _ = parasitics.fix_ground_capacitors(spice.read_netlist(c_text, CELL), c_ext)
+    ours, theirs = parasitics.net_totals(netlist, ext.nets), parasitics.net_totals(c_only, c_ext.nets)
     nets = magic.signal_nets(ext)
     assert "X" in nets and "VPWR" not in nets
     for net in nets:
         print(f"{net}: R+C {ours[net] * 1e15:.4f} fF, C-only {theirs[net] * 1e15:.4f} fF")
-        assert abs(ours[net] - theirs[net]) <= magic.band_limit(theirs[net])
-    magic.check_band(CELL, ours, theirs, nets)
+        assert abs(ours[net] - theirs[net]) <= checks.band_limit(theirs[net])
+    checks.check_band(CELL, ours, theirs, nets)
 
 
 def test_header_names_generator(extracted):
@@ -63,8 +62,8 @@ def test_header_names_generator(extracted):
 
 def test_netlist_counts_coupling_once(extracted):
     path, run_root = extracted
-    raw = magic.read_netlist((run_root / "rc" / f"{CELL}.spice").read_text(), CELL)
-    ext = magic.read_ext(run_root / "rc" / f"{CELL}.ext")
+    raw = spice.read_netlist((run_root / "rc" / f"{CELL}.spice").read_text(), CELL)
+    ext = extfile.read_ext(run_root / "rc" / f"{CELL}.ext")
     total_raw = sum(capacitor.value for capacitor in raw.capacitors)
     total_ours = sum(capacitor.value for capacitor in _written(path).capacitors)
     expected = sum(ext.ground[net] for net in ext.nets if net != ext.substrate) + sum(value for *_, value in ext.couplings)
@@ -77,8 +76,8 @@ def test_every_net_is_resolved_and_fets_take_layout_resistance(extracted):
     print("every net of a2bb2o_1 gets a resistor network, so every source and drain has nrd=0 nrs=0")
     path, work = extracted
     written = _written(path)
-    ext = magic.read_ext(work / "rc" / f"{CELL}.ext")
-    resistive = {magic.net_of(node, set(ext.nets)) for resistor in written.resistors for node in (resistor.a, resistor.b)}
+    ext = extfile.read_ext(work / "rc" / f"{CELL}.ext")
+    resistive = {parasitics.net_of(node, set(ext.nets)) for resistor in written.resistors for node in (resistor.a, resistor.b)}
     print(f"nets with resistors: {len(resistive)} of {len(ext.nets)}")
     assert resistive == set(ext.nets)
     assert len(written.devices) == 12
@@ -88,8 +87,8 @@ def test_every_net_is_resolved_and_fets_take_layout_resistance(extracted):
 
 
 def test_terminal_outside_a_network_keeps_the_models_default():
-    device = magic.parse_device("X0 a.t0 b c VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
-    written = magic.layout_resistance([device], {"a.t0"})[0]
+    device = spice.parse_device("X0 a.t0 b c VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
+    written = parasitics.layout_resistance([device], {"a.t0"})[0]
     assert written.params["nrd"] == "0" and "nrs" not in written.params
 
 
@@ -100,7 +99,7 @@ def test_device_check_fails_on_changed_width(extracted):
     line = next(line for line in text.splitlines() if line.startswith("X") and " w=1 " in line)
     changed = text.replace(line, line.replace(" w=1 ", " w=1.01 "))
     with pytest.raises(ExtractError, match="no match in the kit netlist"):
-        magic.check_devices(CELL, magic.read_netlist(changed, CELL).devices, _kit_devices())
+        checks.check_devices(CELL, spice.read_netlist(changed, CELL).devices, _kit_devices())
 
 
 def test_device_check_fails_on_removed_device(extracted):
@@ -109,24 +108,24 @@ def test_device_check_fails_on_removed_device(extracted):
     line = next(line for line in text.splitlines() if line.startswith("X"))
     shorter = text.replace(line + "\n", "")
     with pytest.raises(ExtractError, match="11 devices extracted, 12 in the kit netlist"):
-        magic.check_devices(CELL, magic.read_netlist(shorter, CELL).devices, _kit_devices())
+        checks.check_devices(CELL, spice.read_netlist(shorter, CELL).devices, _kit_devices())
 
 
 def test_device_check_takes_units():
-    kit_line = magic.parse_device("X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u")
-    ours = magic.parse_device("X7 a.t0 b c d sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
-    assert magic.check_devices("cell", [ours], [kit_line]) == 1
-    longer = magic.parse_device("X7 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500002")
+    kit_line = spice.parse_device("X0 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u")
+    ours = spice.parse_device("X7 a.t0 b c d sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
+    assert checks.check_devices("cell", [ours], [kit_line]) == 1
+    longer = spice.parse_device("X7 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=0.1500002")
     with pytest.raises(ExtractError, match="X7"):
-        magic.check_devices("cell", [longer], [kit_line])
+        checks.check_devices("cell", [longer], [kit_line])
 
 
 # source and drain resistance
 def test_layout_resistance_zeroes_fets_only():
-    nfet = magic.parse_device("X0 a.t0 b VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
-    pfet = magic.parse_device("X1 a.t1 b c VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15")
-    diode = magic.parse_device("D0 VNB a.t2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4 pj=2.6")
-    written = magic.layout_resistance([nfet, pfet, diode], {"a.t0", "VGND.t1", "a.t1", "a.t2"})
+    nfet = spice.parse_device("X0 a.t0 b VGND.t1 VNB sky130_fd_pr__nfet_01v8 ad=0.1 w=0.42 l=0.15")
+    pfet = spice.parse_device("X1 a.t1 b c VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 w=1 l=0.15")
+    diode = spice.parse_device("D0 VNB a.t2 sky130_fd_pr__diode_pw2nd_05v5 area=0.4 pj=2.6")
+    written = parasitics.layout_resistance([nfet, pfet, diode], {"a.t0", "VGND.t1", "a.t1", "a.t2"})
     assert written[0].params["nrd"] == "0" and written[0].params["nrs"] == "0"
     assert written[1].params["nrd"] == "0" and "nrs" not in written[1].params
     assert written[1].params["w"] == "1" and written[1].params["ad"] == "0.1"
@@ -136,29 +135,29 @@ def test_layout_resistance_zeroes_fets_only():
 
 def test_layout_resistance_fails_on_given_nrd_or_nrs():
     for given in ("nrd=0.33", "nrs=0.33"):
-        device = magic.parse_device(f"X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {given}")
+        device = spice.parse_device(f"X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 {given}")
         with pytest.raises(ExtractError, match="X0 already has nrd or nrs"):
-            magic.layout_resistance([device], {"a", "VGND"})
+            parasitics.layout_resistance([device], {"a", "VGND"})
 
 
 def test_study_copy_takes_models_default():
-    device = magic.parse_device("X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nrd=0 nrs=0")
-    netlist = magic.Netlist("cell", ["a", "b"], [device])
-    copy = magic.models_default_resistance(netlist)
+    device = spice.parse_device("X0 a b VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nrd=0 nrs=0")
+    netlist = spice.Netlist("cell", ["a", "b"], [device])
+    copy = study.models_default_resistance(netlist)
     assert copy.devices[0].params == {"w": "0.42", "l": "0.15"}
     assert device.params["nrd"] == "0"
 
 
 # written order
 def test_parasitics_written_in_one_order():
-    resistors = [magic.Element("R0", "A", "A.n0", 100.0), magic.Element("R1", "A.n0", "A.t0", 50.0),
-                 magic.Element("R2", "A", "A.n0", 20.0)]
-    capacitors = [magic.Element("C0", "A", "VSUB", 2e-18), magic.Element("C1", "A", "VSUB", 1e-18),
-                  magic.Element("C2", "A.t0", "B", 3e-18)]
+    resistors = [spice.Element("R0", "A", "A.n0", 100.0), spice.Element("R1", "A.n0", "A.t0", 50.0),
+                 spice.Element("R2", "A", "A.n0", 20.0)]
+    capacitors = [spice.Element("C0", "A", "VSUB", 2e-18), spice.Element("C1", "A", "VSUB", 1e-18),
+                  spice.Element("C2", "A.t0", "B", 3e-18)]
     texts = set()
     for order in (slice(None), slice(None, None, -1)):
-        netlist = magic.Netlist("cell", ["A", "B", "VSUB"], [], resistors[order], capacitors[order])
-        texts.add(magic.format_netlist(netlist, ["cell"]))
+        netlist = spice.Netlist("cell", ["A", "B", "VSUB"], [], resistors[order], capacitors[order])
+        texts.add(spice.format_netlist(netlist, ["cell"]))
     assert len(texts) == 1
     text = texts.pop()
     print(text)
@@ -169,14 +168,14 @@ def test_parasitics_written_in_one_order():
 # capacitance band
 def test_band_edges():
     reference = {"A": 1e-15}
-    inside = {"A": 1e-15 * (1 + magic.BAND * 0.999)}
-    outside = {"A": 1e-15 * (1 + magic.BAND * 1.001)}
-    below = {"A": 1e-15 * (1 - magic.BAND * 1.001)}
-    net, share, _ = magic.check_band("cell", inside, reference, ["A"])
-    assert net == "A" and share == pytest.approx(magic.BAND * 0.999)
+    inside = {"A": 1e-15 * (1 + checks.BAND * 0.999)}
+    outside = {"A": 1e-15 * (1 + checks.BAND * 1.001)}
+    below = {"A": 1e-15 * (1 - checks.BAND * 1.001)}
+    net, share, _ = checks.check_band("cell", inside, reference, ["A"])
+    assert net == "A" and share == pytest.approx(checks.BAND * 0.999)
     for totals in (outside, below):
         with pytest.raises(ExtractError, match="net A"):
-            magic.check_band("cell", totals, reference, ["A"])
+            checks.check_band("cell", totals, reference, ["A"])
 
 
 def test_band_names_worst_in_both_orders():
@@ -184,31 +183,31 @@ def test_band_names_worst_in_both_orders():
     for small, large in (("A", "B"), ("B", "A")):
         totals = {small: 1.1e-15, large: 1.3e-15}
         with pytest.raises(ExtractError, match=f"net {large} .*2 nets out of band"):
-            magic.check_band("cell", totals, reference, ["A", "B"])
+            checks.check_band("cell", totals, reference, ["A", "B"])
 
 
 def test_band_floor_on_tiny_net():
     reference = {"A": 1e-18}
-    magic.check_band("cell", {"A": 1e-18 + 0.9 * magic.BAND_FLOOR}, reference, ["A"])
+    checks.check_band("cell", {"A": 1e-18 + 0.9 * checks.BAND_FLOOR}, reference, ["A"])
     with pytest.raises(ExtractError):
-        magic.check_band("cell", {"A": 1e-18 + 1.1 * magic.BAND_FLOOR}, reference, ["A"])
+        checks.check_band("cell", {"A": 1e-18 + 1.1 * checks.BAND_FLOOR}, reference, ["A"])
 
 
 def test_band_fails_on_missing_net():
     with pytest.raises(ExtractError, match="net B is missing"):
-        magic.check_band("cell", {"A": 1e-15}, {"A": 1e-15, "B": 1e-15}, ["A", "B"])
+        checks.check_band("cell", {"A": 1e-15}, {"A": 1e-15, "B": 1e-15}, ["A", "B"])
 
 
 # ports
 def test_reorder_takes_kit_order():
-    assert magic.reorder_ports("cell", ["X", "A", "VGND"], ["A", "VGND", "X"]) == ["A", "VGND", "X"]
+    assert checks.reorder_ports("cell", ["X", "A", "VGND"], ["A", "VGND", "X"]) == ["A", "VGND", "X"]
 
 
 def test_reorder_fails_on_missing_port():
     with pytest.raises(ExtractError, match="port B of the kit netlist is missing"):
-        magic.reorder_ports("cell", ["A", "X"], ["A", "B", "X"])
+        checks.reorder_ports("cell", ["A", "X"], ["A", "B", "X"])
     with pytest.raises(ExtractError, match="extracted port B is not in the kit netlist"):
-        magic.reorder_ports("cell", ["A", "B", "X"], ["A", "X"])
+        checks.reorder_ports("cell", ["A", "B", "X"], ["A", "X"])
 
 
 # failures of the run
@@ -252,24 +251,24 @@ def test_run_folder_with_other_files_is_kept(tmp_path):
 
 # double count on a handwritten case
 def _case():
-    ext = magic.read_ext(CASES / "snorc_double_count.ext")
-    rnodes = magic.read_res_ext(CASES / "snorc_double_count.res.ext")
-    netlist = magic.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
+    ext = extfile.read_ext(CASES / "snorc_double_count.ext")
+    rnodes = extfile.read_res_ext(CASES / "snorc_double_count.res.ext")
+    netlist = spice.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
     return ext, rnodes, netlist
 
 
 def test_double_count_is_in_magic_files():
     ext, rnodes, netlist = _case()
     nets = set(ext.nets)
-    ground, _ = magic.split_capacitors(netlist, nets, ext.substrate)
-    on_subnodes = sum(value for name, value in rnodes if magic.net_of(name, nets) == "A")
+    ground, _ = parasitics.split_capacitors(netlist, nets, ext.substrate)
+    on_subnodes = sum(value for name, value in rnodes if parasitics.net_of(name, nets) == "A")
     assert on_subnodes == pytest.approx(6.4e-18)
     assert ground["A"] == pytest.approx(ext.ground["A"] + on_subnodes)
 
 
 def test_double_count_fix_by_hand():
     ext, _, netlist = _case()
-    fixed, scales = magic.fix_ground_capacitors(netlist, ext)
+    fixed, scales = parasitics.fix_ground_capacitors(netlist, ext)
     values = {capacitor.name: capacitor.value for capacitor in fixed.capacitors}
 
     # A: 10 aF of substrate over 11.4 + 2 + 3 aF written
@@ -287,11 +286,11 @@ def test_double_count_fix_by_hand():
     assert [(capacitor.a, capacitor.b) for capacitor in added] == [("C", "VSUB")]
     assert added[0].value == pytest.approx(0.3e-18)
 
-    totals = magic.net_totals(fixed, ext.nets)
+    totals = parasitics.net_totals(fixed, ext.nets)
     assert totals["A"] == pytest.approx(16.4e-18)
     assert totals["b_5_5#"] == pytest.approx(10e-18)
     assert totals["C"] == pytest.approx(0.7e-18)
-    assert magic.net_totals(netlist, ext.nets)["A"] == pytest.approx(22.4e-18)
+    assert parasitics.net_totals(netlist, ext.nets)["A"] == pytest.approx(22.4e-18)
     assert [resistor.value for resistor in fixed.resistors] == [100, 50]
 
 
@@ -299,7 +298,7 @@ def test_missing_coupling_fails():
     ext, _, netlist = _case()
     netlist.capacitors = [capacitor for capacitor in netlist.capacitors if capacitor.name != "C0"]
     with pytest.raises(ExtractError, match="coupling A to b_5_5#: 0 capacitors"):
-        magic.fix_ground_capacitors(netlist, ext)
+        parasitics.fix_ground_capacitors(netlist, ext)
 
 
 def test_negative_capacitor_fails():
@@ -308,30 +307,30 @@ def test_negative_capacitor_fails():
         if capacitor.name == "C4":
             capacitor.value = -2e-18
     with pytest.raises(ExtractError, match="C4 from A.t0 to VSUB is negative"):
-        magic.fix_ground_capacitors(netlist, ext)
+        parasitics.fix_ground_capacitors(netlist, ext)
 
 
 def _killed_case():
     """The handwritten case after extresist replaced b_5_5# by two subnodes and ext2spice dropped its coupling."""
-    ext = magic.read_ext(CASES / "snorc_double_count.ext")
-    rnodes = magic.read_res_ext(CASES / "snorc_double_count.res.ext") + [("b_5_5.n0", 4e-18), ("b_5_5.t0", 2e-18)]
+    ext = extfile.read_ext(CASES / "snorc_double_count.ext")
+    rnodes = extfile.read_res_ext(CASES / "snorc_double_count.res.ext") + [("b_5_5.n0", 4e-18), ("b_5_5.t0", 2e-18)]
     text = (CASES / "snorc_double_count.spice").read_text()
     text = text.replace("C0 A b_5_5# 0.006f\n", "").replace("X0 b_5_5# ", "X0 b_5_5.t0 ")
     text = text.replace("C3 b_5_5# VSUB 0.004f $ **FLOATING", "C3 b_5_5.n0 VSUB 0.004f\nC6 b_5_5.t0 VSUB 0.002f\nR2 b_5_5.n0 b_5_5.t0 20")
-    return ext, rnodes, magic.read_netlist(text, "snorc_double_count")
+    return ext, rnodes, spice.read_netlist(text, "snorc_double_count")
 
 
 def test_dropped_coupling_is_restored_by_hand():
     print("A to b_5_5# (6 aF) comes back between A and the largest rnode of b_5_5#, b's ground scales to 4 aF")
     ext, rnodes, netlist = _killed_case()
-    restored = magic.restore_dropped_couplings(netlist, ext, rnodes)
+    restored = parasitics.restore_dropped_couplings(netlist, ext, rnodes)
     added = [capacitor for capacitor in restored.capacitors if capacitor not in netlist.capacitors]
     assert [(capacitor.a, capacitor.b) for capacitor in added] == [("A", "b_5_5.n0")]
     assert added[0].value == pytest.approx(6e-18)
 
-    fixed, scales = magic.fix_ground_capacitors(restored, ext)
+    fixed, scales = parasitics.fix_ground_capacitors(restored, ext)
     assert scales["b_5_5#"] == pytest.approx(4 / 6)
-    totals = magic.net_totals(fixed, ext.nets)
+    totals = parasitics.net_totals(fixed, ext.nets)
     assert totals["b_5_5#"] == pytest.approx(10e-18)
     assert totals["A"] == pytest.approx(16.4e-18)
 
@@ -340,34 +339,34 @@ def test_dropped_coupling_between_kept_nodes_fails():
     ext, rnodes, netlist = _case()
     netlist.capacitors = [capacitor for capacitor in netlist.capacitors if capacitor.name != "C0"]
     with pytest.raises(ExtractError, match="both nets kept their nodes"):
-        magic.restore_dropped_couplings(netlist, ext, rnodes)
+        parasitics.restore_dropped_couplings(netlist, ext, rnodes)
 
 
 def test_killed_net_without_rnode_fails():
     ext, _, netlist = _killed_case()
     with pytest.raises(ExtractError, match="no node to carry"):
-        magic.restore_dropped_couplings(netlist, ext, [])
+        parasitics.restore_dropped_couplings(netlist, ext, [])
 
 
 def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(ExtractError, match="missing"):
-        magic.read_ext(tmp_path / "none.ext")
+        extfile.read_ext(tmp_path / "none.ext")
     garbled = tmp_path / "garbled.ext"
     garbled.write_text((CASES / "snorc_double_count.ext").read_text().replace('cap "A" "C" 0.4', 'cap "A" "C" x'))
     with pytest.raises(ExtractError, match="garbled line"):
-        magic.read_ext(garbled)
+        extfile.read_ext(garbled)
     text = (CASES / "snorc_double_count.spice").read_text()
     with pytest.raises(ExtractError, match="unexpected line"):
-        magic.read_netlist(text.replace("R1 A.n0", "L1 A.n0"), "snorc_double_count")
+        spice.read_netlist(text.replace("R1 A.n0", "L1 A.n0"), "snorc_double_count")
     with pytest.raises(ExtractError, match="no .ends"):
-        magic.read_netlist(text.replace(".ends", ""), "snorc_double_count")
+        spice.read_netlist(text.replace(".ends", ""), "snorc_double_count")
 
 
 # hand check of the coefficients
 def test_wire_capacitance_by_hand(tmp_path):
     # 400 by 40 internal units of 0.005 um, and the tech's 36.99 aF/um2 and 40.70 aF/um for local interconnect
     netlist = magic.run_magic("snorc_li_wire", "c.tcl", tmp_path / "run", layout_dir=CASES)
-    ext = magic.read_ext(netlist.parent / "snorc_li_wire.ext")
+    ext = extfile.read_ext(netlist.parent / "snorc_li_wire.ext")
     area, perimeter = 2.0 * 0.2, 2 * (2.0 + 0.2)
     by_hand = (area * 36.99 + perimeter * 40.70) * 1e-18
     print(f"wire: Magic {ext.ground['A'] * 1e18:.3f} aF, by hand {by_hand * 1e18:.3f} aF")
@@ -376,15 +375,15 @@ def test_wire_capacitance_by_hand(tmp_path):
 
 # resistors against extresist's list
 def _resistor_case():
-    netlist = magic.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
-    ext = magic.read_ext(CASES / "snorc_double_count.ext")
-    resistors = magic.read_res_resistors(CASES / "snorc_double_count.res.ext")
+    netlist = spice.read_netlist((CASES / "snorc_double_count.spice").read_text(), "snorc_double_count")
+    ext = extfile.read_ext(CASES / "snorc_double_count.ext")
+    resistors = extfile.read_res_resistors(CASES / "snorc_double_count.res.ext")
     return netlist, resistors, set(ext.nets)
 
 
 def test_resistors_match_extresist():
     netlist, resistors, nets = _resistor_case()
-    assert magic.check_resistors(netlist, resistors + [("A", "A", 16.7)], nets) == 2
+    assert checks.check_resistors(netlist, resistors + [("A", "A", 16.7)], nets) == 2
 
 
 def test_scaled_resistor_fails():
@@ -393,23 +392,23 @@ def test_scaled_resistor_fails():
     for scale in (10.0, 1.0 + 1.1e-3):
         netlist.resistors[1].value = 50 * scale
         with pytest.raises(ExtractError, match="A.n0 to A.t0 is"):
-            magic.check_resistors(netlist, resistors, nets)
+            checks.check_resistors(netlist, resistors, nets)
     netlist.resistors[1].value = 50 * (1.0 + 0.9e-3)
-    assert magic.check_resistors(netlist, resistors, nets) == 2
+    assert checks.check_resistors(netlist, resistors, nets) == 2
 
 
 def test_missing_resistor_fails():
     netlist, resistors, nets = _resistor_case()
     netlist.resistors = netlist.resistors[:1]
     with pytest.raises(ExtractError, match="0 written, 1 in the .res.ext file"):
-        magic.check_resistors(netlist, resistors, nets)
+        checks.check_resistors(netlist, resistors, nets)
 
 
 def test_garbled_resist_line_fails(tmp_path):
     path = tmp_path / "cell.res.ext"
     path.write_text((CASES / "snorc_double_count.res.ext").read_text() + 'resist "A" "A.n0"\n')
     with pytest.raises(ExtractError, match="garbled line"):
-        magic.read_res_resistors(path)
+        extfile.read_res_resistors(path)
 
 
 # every extracted netlist simulates

@@ -1,0 +1,5 @@
+# Magic extraction
+
+
+class ExtractError(Exception):
+    pass

@@ -300,7 +300,7 @@ repository's root:
 
 | figures | command |
 |---------|---------|
-| capacitance study, delays, coupling counts, terminal counts, Magic's R+C against C-only | `python3 -m snorc.extract.magic --study a2bb2o_1 mux2i_4 fa_2 ebufn_8 sdfxtp_1 o311ai_2 --work build/study/work` |
+| capacitance study, delays, coupling counts, terminal counts, Magic's R+C against C-only | `python3 -m snorc.extract.study a2bb2o_1 mux2i_4 fa_2 ebufn_8 sdfxtp_1 o311ai_2 --work build/study/work` |
 | the band, and the netlists compared with build/extracted | `python3 -m snorc.extract.magic a2bb2o_1 mux2i_4 fa_2 ebufn_8 sdfxtp_1 o311ai_2 --out build/study/extracted --work build/study/work` |
 | repeated runs | the band command 111 more times (one of them is the failed run under the open points), and `python3 -m snorc.extract.magic a2bb2o_1` 150 times, each with its own `--out` folder under build/study |
 | kit medians | `snorc lib --cells cells.txt --corner CORNER`, then `signoff run signoff/snorc.toml --only arcs,reference` |
