@@ -139,6 +139,13 @@ def kit_layout(cell, kit=KIT):
     return path
 
 
+def kit_gds(kit=KIT):
+    path = check_kit(kit) / "libs.ref" / LIBRARY / "gds" / f"{LIBRARY}.gds"
+    if not path.is_file():
+        raise KitError(f"kit GDS {path} is missing")
+    return path
+
+
 def kit_liberty(corner_name, kit=KIT):
     name = corner(corner_name).name
     path = check_kit(kit) / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{name}.lib"

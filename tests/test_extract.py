@@ -1,6 +1,5 @@
 # Magic extraction tests
 
-import shutil
 from pathlib import Path
 
 import pytest
@@ -414,6 +413,9 @@ def test_garbled_resist_line_fails(tmp_path):
 # every extracted netlist simulates
 SPEC_CELLS = ["a2bb2o_1", "mux2i_4", "fa_2", "ebufn_8", "sdfxtp_1"]
 
+# gates over stepped diffusion, counted on the kit's GDS at review
+STEPPED = {"a2bb2o_1": 2, "mux2i_4": 0, "fa_2": 13, "ebufn_8": 8, "sdfxtp_1": 4}
+
 
 @pytest.mark.parametrize("name", SPEC_CELLS)
 def test_extracted_netlist_runs_in_ngspice(name, tmp_path):
@@ -428,3 +430,12 @@ def test_extracted_netlist_runs_in_ngspice(name, tmp_path):
     output = ngspice.run("\n".join(lines) + "\n", tmp_path / "run", "op")
     records = ngspice.parse_records(output)
     assert ngspice.check_records(records, ["op"], ["supply"]) == []
+
+    # every transistor carries its stress parameters, and the header says so
+    netlist = spice.read_netlist(path.read_text(), cell, str(path))
+    for device in netlist.devices:
+        assert {"sa", "sb", "sd"} <= set(device.params), device.name
+        assert float(device.params["sa"]) > 0 and float(device.params["sb"]) > 0
+    stepped = [line for line in path.read_text().splitlines() if line.startswith("* gates over stepped diffusion:")]
+    print(f"{name}: {len(netlist.devices)} transistors with sa, sb and sd; {stepped[0][2:]}")
+    assert stepped and stepped[0].endswith(f": {STEPPED[name]} of {len(netlist.devices)}")

@@ -84,3 +84,64 @@ def _read_res_file(path):
         except (IndexError, ValueError):
             raise ExtractError(f"{path}:{number}: garbled line {line!r}") from None
     return rnodes, resistors
+
+
+# Device lines
+@dataclass
+class ExtDevice:
+    model: str
+    x: float  # lower-left corner of the gate, um
+    y: float
+    length: float
+    width: float
+    bulk: str
+    gate: str
+    terminals: list
+    line: int
+
+    def label(self):
+        return f"{self.model} gate {self.gate} at ({self.x:.3f}, {self.y:.3f}) um"
+
+
+def _quoted(text):
+    return text.strip('"')
+
+
+def _parse_device_line(line, unit, source="device line"):
+    tokens = line.split()
+    try:
+        if tokens[0] != "device":
+            raise ValueError
+        x, y = int(tokens[3]) * unit, int(tokens[4]) * unit
+        params = dict(token.split("=", 1) for token in tokens[7:] if "=" in token and not token.startswith('"'))
+        quoted = [token for token in tokens[7:] if token.startswith('"')]
+        if len(quoted) < 4 or any(len(token) < 2 or not token.endswith('"') for token in quoted):
+            raise ValueError
+        names = [_quoted(token) for token in quoted]
+        length = int(params["l"]) * unit if "l" in params else None
+        width = int(params["w"]) * unit if "w" in params else None
+    except (IndexError, ValueError, KeyError):
+        raise ExtractError(f"{source}: garbled device line {line.strip()!r}") from None
+    return ExtDevice(tokens[2], x, y, length, width, names[0], names[1], names[2:], 0)
+
+
+def read_ext_devices(path, unit):
+    """Device lines of a .ext or .res.ext file; lengths in the file are multiples of unit (um)."""
+    devices = []
+    for number, tokens, line in _lines(path):
+        if tokens[0] == "device":
+            device = _parse_device_line(line, unit, f"{path}:{number}")
+            device.line = number
+            devices.append(device)
+    return devices
+
+
+def ext_unit(path):
+    """Length unit (um) of a .ext file from its scale line (lscale 500000 is 0.005 um)."""
+    for number, tokens, line in _lines(path):
+        if tokens[0] == "scale":
+            try:
+                return int(tokens[3]) * 1e-8
+            except (IndexError, ValueError):
+                raise ExtractError(f"{path}:{number}: garbled scale line {line!r}") from None
+    raise ExtractError(f"{path}: no scale line")

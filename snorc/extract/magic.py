@@ -16,6 +16,7 @@ from snorc.extract.checks import BAND, check_band, check_devices, check_resistor
 from snorc.extract.extfile import ExtFile, read_ext, read_res_ext, read_res_resistors
 from snorc.extract.parasitics import fix_ground_capacitors, layout_resistance, net_totals, restore_dropped_couplings
 from snorc.extract.spice import Netlist, format_netlist, parse_device, read_netlist
+from snorc.extract.stress import add_stress
 
 
 SCRIPTS = Path(__file__).resolve().parent
@@ -105,6 +106,7 @@ class Extraction:
     worst: tuple
     rc_path: Path
     c_only_path: Path
+    stresses: dict
 
 
 def signal_nets(ext):
@@ -154,15 +156,26 @@ def _extract(cell, kit_ports, kit_devices, run_root):
     # check devices, ports and capacitance
     devices = check_devices(cell, fixed.devices, [parse_device(line, "kit netlist") for line in kit_devices])
     fixed.devices = layout_resistance(fixed.devices, {node for resistor in fixed.resistors for node in (resistor.a, resistor.b)})
+
+    # set sa, sb and sd of every transistor from the kit's GDS
+    try:
+        gds = kit.kit_gds()
+    except kit.KitError as error:
+        raise ExtractError(str(error)) from None
+    stresses = add_stress(fixed.devices, gds, cell, rc_path.parent / f"{cell}.ext", rc_path.parent / f"{cell}.res.ext")
+
     fixed.ports = reorder_ports(cell, fixed.ports, kit_ports)
     c_only.ports = reorder_ports(cell, c_only.ports, kit_ports)
     nets = signal_nets(ext)
     worst = check_band(cell, net_totals(fixed, ext.nets), net_totals(c_only, c_ext.nets), nets)
-    return Extraction(cell, version, ext, c_ext, rnodes, magic_rc, fixed, c_only, scales, devices, nets, worst, rc_path, c_path)
+    return Extraction(
+        cell, version, ext, c_ext, rnodes, magic_rc, fixed, c_only, scales, devices, nets, worst, rc_path, c_path, stresses
+    )
 
 
 def header(extraction):
     net, share, _ = extraction.worst
+    stepped = sum(len(stress.slices) > 1 for stress in extraction.stresses.values())
     return [
         f"{extraction.cell}, extracted R+C",
         "generator: snorc extract",
@@ -170,6 +183,10 @@ def header(extraction):
         "ground capacitors scaled to each net's substrate capacitance (coupling counted once)",
         "nrd=0 or nrs=0 where a source or drain lies in a resistor network, which holds its diffusion and contacts",
         f"devices: {extraction.devices}, W and L equal the kit netlist",
+        "sa, sb and sd (um) on every transistor from the kit's GDS: sa and sb run along the channel to the outer",
+        "diffusion edge through other gates, stepped diffusion is combined by width in 1/(S + L/2), and sd is the",
+        "spacing to a finger of the same transistor (0 where there is none; BSIM4 reads sd only when nf > 1)",
+        f"gates over stepped diffusion: {stepped} of {extraction.devices}",
         f"signal nets: {len(extraction.signal_nets)}, worst against C-only {net} {share * 100:+.3f}% (band {BAND * 100:g}%)",
     ]
 
