@@ -86,6 +86,34 @@ def _read_res_file(path):
     return rnodes, resistors
 
 
+def sort_couplings(path):
+    """Rewrite a .ext file with its coupling lines in the order of their two nets and value; returns their count."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+
+    # Magic writes these lines in the order of a hash keyed by memory addresses, and extresist adds them up in
+    # file order in single precision, so an unsorted file can change the last printed digit of an rnode.
+    places = []
+    keys = []
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or tokens[0] != "cap":
+            continue
+        try:
+            if len(tokens) != 4:
+                raise ValueError
+            keys.append((tuple(sorted(token.strip('"') for token in tokens[1:3])), float(tokens[3]), line))
+        except ValueError:
+            raise ExtractError(f"{path}:{index + 1}: garbled line {line.strip()!r}") from None
+        places.append(index)
+    for index, (*_, line) in zip(places, sorted(keys)):
+        lines[index] = line
+    path.write_text("\n".join(lines) + "\n")
+    return len(places)
+
+
 # Device lines
 @dataclass
 class ExtDevice:

@@ -13,7 +13,7 @@ from pathlib import Path
 from snorc import kit
 from snorc.extract import ExtractError
 from snorc.extract.checks import BAND, check_band, check_devices, check_resistors, reorder_ports
-from snorc.extract.extfile import ExtFile, read_ext, read_res_ext, read_res_resistors
+from snorc.extract.extfile import ExtFile, read_ext, read_res_ext, read_res_resistors, sort_couplings
 from snorc.extract.parasitics import fix_ground_capacitors, layout_resistance, net_totals, restore_dropped_couplings
 from snorc.extract.spice import Netlist, format_netlist, parse_device, read_netlist
 from snorc.extract.stress import add_stress
@@ -43,14 +43,19 @@ def magic_version():
     return version
 
 
-def run_magic(cell, script_name, run_dir, layout_dir=None):
-    """Run one Magic script on a cell in a fresh folder and return the path of the netlist that it wrote."""
+def run_magic(cell, script_name, run_dir, layout_dir=None, fresh=True):
+    """Run one Magic script on a cell and return the path of the netlist that it wrote.
+
+    The folder is emptied first, or with fresh=False it must hold an earlier run, whose files stay.
+    """
     run_dir = Path(run_dir)
-    if run_dir.exists():
-        if any(run_dir.iterdir()) and not (run_dir / ".magicrc").is_file():
-            raise ExtractError(f"cell {cell}: {run_dir} holds files and is not a Magic run folder")
+    if run_dir.exists() and any(run_dir.iterdir()) and not (run_dir / ".magicrc").is_file():
+        raise ExtractError(f"cell {cell}: {run_dir} holds files and is not a Magic run folder")
+    if not fresh and not (run_dir / ".magicrc").is_file():
+        raise ExtractError(f"cell {cell}: {run_dir} holds no earlier Magic run")
+    if fresh and run_dir.exists():
         shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir.mkdir(parents=True, exist_ok=not fresh)
     root = kit.pdk_root()
     magicrc = root / kit.KIT / "libs.tech" / "magic" / f"{kit.KIT}.magicrc"
     if not magicrc.is_file():
@@ -88,6 +93,20 @@ def run_magic(cell, script_name, run_dir, layout_dir=None):
         if not (run_dir / name).is_file():
             raise ExtractError(f"cell {cell}: magic {script_name} wrote no {name}, see {run_dir / 'magic.log'}")
     return run_dir / netlist
+
+
+def resolve_sorted(cell, run_dir):
+    """Sort the coupling lines of an R+C run's .ext file and run extresist and ext2spice again on it."""
+    run_dir = Path(run_dir)
+    sort_couplings(run_dir / f"{cell}.ext")
+
+    # remove the first pass's results, so a second pass that writes nothing fails
+    for name in (f"{cell}.res.ext", f"{cell}.spice"):
+        (run_dir / name).unlink(missing_ok=True)
+    netlist = run_magic(cell, "resolve.tcl", run_dir, fresh=False)
+    if not (run_dir / f"{cell}.res.ext").is_file():
+        raise ExtractError(f"cell {cell}: magic resolve.tcl wrote no {cell}.res.ext, see {run_dir / 'magic.log'}")
+    return netlist
 
 
 @dataclass
@@ -133,7 +152,8 @@ def _extract(cell, kit_ports, kit_devices, run_root):
     version = magic_version()
 
     # extract R+C and C only
-    rc_path = run_magic(cell, "rc.tcl", run_root / "rc")
+    run_magic(cell, "rc.tcl", run_root / "rc")
+    rc_path = resolve_sorted(cell, run_root / "rc")
     c_path = run_magic(cell, "c.tcl", run_root / "c")
     ext = read_ext(rc_path.parent / f"{cell}.ext")
     c_ext = read_ext(c_path.parent / f"{cell}.ext")

@@ -122,13 +122,13 @@ def format_netlist(netlist, header_lines):
         params = " ".join(f"{key}={value}" for key, value in device.params.items())
         lines.append(f"{device.name} {' '.join(device.nodes)} {device.model} {params}".rstrip())
 
-    # Magic writes parasitics in an order that changes from run to run, so they are sorted and renumbered
+    # Magic writes parasitics and their two nodes in an order that changes from run to run, so both are sorted
     def order(element):
         return (*sorted((element.a, element.b)), element.value)
 
     for index, resistor in enumerate(sorted(netlist.resistors, key=order)):
-        lines.append(f"R{index} {resistor.a} {resistor.b} {resistor.value:.6g}")
+        lines.append(f"R{index} {' '.join(sorted((resistor.a, resistor.b)))} {resistor.value:.6g}")
     for index, capacitor in enumerate(sorted(netlist.capacitors, key=order)):
-        lines.append(f"C{index} {capacitor.a} {capacitor.b} {capacitor.value * 1e15:.6g}f")
+        lines.append(f"C{index} {' '.join(sorted((capacitor.a, capacitor.b)))} {capacitor.value * 1e15:.6g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -1,10 +1,11 @@
 # Extraction
 
-`snorc extract CELL` runs Magic 8.3 twice on the kit's layout of a cell and writes one flat ngspice subcircuit to
-build/extracted/CELL.spice. Every net of the cell has Magic's resistor network. snorc corrects Magic's netlist in
-three ways: every coupling capacitor is counted exactly once, the source and drain resistance of each FET terminal
-is counted once, and the parasitics are written in a fixed order. You run it as `snorc extract CELL...`, whose
-`--out` and `--work` options move the netlist and the run folders away from build/extracted and build/extract.
+`snorc extract CELL` runs Magic 8.3 on the kit's layout of a cell, once for R+C and once for capacitance alone,
+and writes one flat ngspice subcircuit to build/extracted/CELL.spice. Every net of the cell has Magic's resistor
+network. snorc corrects Magic's netlist in three ways: every coupling capacitor is counted exactly once, the
+source and drain resistance of each FET terminal is counted once, and the parasitics are written in a fixed
+order. You run it as `snorc extract CELL...`, whose `--out` and `--work` options move the netlist and the run
+folders away from build/extracted and build/extract.
 `python3 -m snorc.extract.magic CELL...` does the same and prints each cell's check figures.
 Code calls `snorc.extract.magic.extract_cell(cell, out_dir, work_dir)`. It returns the path of the netlist, or it
 raises `ExtractError` with one line that names the cell and the reason.
@@ -16,10 +17,12 @@ Each run has its own folder under build/extract/CELL/. The folder holds a copy o
 
 | run | script | Magic settings | used for |
 |-----|--------|----------------|----------|
-| R+C | snorc/extract/rc.tcl | `extresist all`, `extract do resistance`, `ext2spice extresist on`, `cthresh 0` | the written netlist |
+| R+C | snorc/extract/rc.tcl, then snorc/extract/resolve.tcl | `extresist all`, `extract do resistance`, `ext2spice extresist on`, `cthresh 0` | the written netlist |
 | C-only | snorc/extract/c.tcl | plain `extract all`, `ext2spice extresist off`, `cthresh 0` | the capacitance check |
 
-Both runs write flat ngspice (`ext2spice lvs`, then `hierarchy off` and `subcircuit top on`). snorc reads Magic's
+The R+C run takes two Magic sessions in one folder. The second one reads the first one's .ext file with its
+coupling lines sorted, resolves the nets again and writes the netlist (see the written order below). Both runs
+write flat ngspice (`ext2spice lvs`, then `hierarchy off` and `subcircuit top on`). snorc reads Magic's
 netlist together with the .ext and .res.ext files, makes the corrections below and checks the result. The ports
 are put in the kit's SPICE order. The netlist is written under a temporary name and renamed at the end, so a
 failed extraction leaves no file. The header names the generator (`snorc extract`), the Magic version, the kit,
@@ -104,11 +107,113 @@ The layout's values are of the same size. Magic's network on a2bb2o_1 gives 157 
 the terminals of the 0.42 µm nfets, and 675 Ω to 751 Ω from the VPWR port to the terminals of the 0.42 µm pfets.
 These figures also contain the local interconnect and metal of each path.
 
+## Stress parameters
+
+Magic writes no SA, SB or SD, and the kit's BSIM4 cards for these devices carry a length-of-diffusion stress
+model (saref 1.1 um or 1.75 um, non-zero ku0 and kvth0). A transistor written without them is simulated at the
+reference stress, whatever its layout. snorc/extract/stress.py therefore reads the cell from the kit's GDS
+(libs.ref/sky130_fd_sc_hd/gds) with KLayout's Python module and sets sa, sb and sd on every transistor.
+
+| parameter | how it is measured |
+|-----------|--------------------|
+| sa, sb | along the channel from each gate edge to the outer edge of the diffusion on that side, through any other gate in the same diffusion, sa toward the lower coordinate |
+| stepped diffusion | the gate is cut into slices of constant sa and sb, and the slices are combined by width as 1/(S + L/2) = sum (w_i / W) / (s_i + L/2) |
+| sd | the spacing to a finger of the same transistor (same model and gate net) in the same diffusion, the mean of both sides where there are two, and 0 where there is none |
+
+A gate is poly (66/20) over diffusion (65/20), and it must be a rectangle. Each gate is matched to Magic's device
+by the device's location in the .ext file, which is the lower-left corner of its gate, because the .mag and the
+GDS share origin and units. The device's W must equal the gate's width. Each transistor of the netlist is then
+matched to its .ext device by model, nets, W and L. Fingers of one transistor, which share all of these, are told
+apart by the subnodes that extresist gives each device in the .res.ext file. Extraction fails with one line that
+names the device when a device has no gate, a gate has no device, or a netlist transistor matches no device or
+more than one. Every ngspice netlist gets sa, sb and sd in microns, which the models' `.option scale=1.0u`
+scales as it does W and L. A probe of an nfet at tt (W 0.42 um, Vgs = Vds = 1.8 V) gave the same drain current for sa = sb = 1.1 um as for
+sa = sb = 0, which is the reference stress of that bin, and 3.6% less for 0.265e-6 (a value read as picometres).
+
+BSIM4 reads sd only for a device with nf > 1. Magic writes every finger as a device of its own with nf = 1, so
+sd has no effect in these netlists and is written for completeness.
+
+Gates over stepped diffusion, as the header of each netlist counts them:
+
+| cell | transistors | stepped gates |
+|------|----:|----:|
+| a2bb2o_1 | 12 | 2 |
+| mux2i_4 | 34 | 0 |
+| fa_2 | 32 | 13 |
+| ebufn_8 | 38 | 8 |
+| sdfxtp_1 | 32 | 4 |
+
+The distances of a2bb2o_1, in um, with the stepped gates' slices:
+
+| device | gate net | W | sa | sb | slices (width: sa, sb) |
+|--------|----------|--:|---:|---:|------------------------|
+| nfet | A1_N | 0.42 | 0.845 | 2.33 | |
+| nfet | A2_N | 0.42 | 1.265 | 1.91 | |
+| nfet | B1 | 0.42 | 2.915 | 0.26 | |
+| nfet | B2 | 0.42 | 2.495 | 0.68 | |
+| nfet | a_226_47# | 0.42 | 2.075 | 1.1 | |
+| nfet | a_76_199# (output) | 0.65 | 0.26 | 0.6914 | 0.42: 0.26, 2.915; 0.23: 0.26, 0.25 |
+| pfet_hvt | A1_N | 0.42 | 0.845 | 0.625 | |
+| pfet_hvt | A2_N | 0.42 | 1.205 | 0.265 | |
+| pfet_hvt | B1 | 0.42 | 1.1 | 0.26 | |
+| pfet_hvt | B2 | 0.42 | 0.68 | 0.68 | |
+| pfet_hvt | a_226_47# | 0.42 | 0.26 | 1.1 | |
+| pfet_hvt | a_76_199# (output) | 1 | 0.26 | 0.4109 | 0.42: 0.26, 1.21; 0.58: 0.26, 0.26 |
+
+tests/test_stress.py checks the method on a layout that tests/cases/stress/make_stress.py writes with KLayout (a
+lone contacted gate, two gates sharing one diffusion, a gate over stepped diffusion and a gate with its channel
+along y), each to 0.001 um, and on kit devices worked by hand from their drawn coordinates. The A1_N nfet of
+a2bb2o_1 has its gate from x = 0.98 to 1.13 um in a diffusion from 0.135 to 3.46 um, so sa = 0.845 um and
+sb = 2.33 um. The output nfet's diffusion ends at 3.46 um up to y = 0.655 um and at 0.795 um above, which gives the
+slices of the table. inv_1's nfet, alone in its diffusion and contacted on both sides, has sa = sb = 0.26 um,
+within 0.01 um of the 0.265 um that the kit's schematic netlist gives every device. nand2_1's B nfet shares its
+diffusion with A's and has sa = 0.68 um, the pitch.
+
+The stress parameters are kept because the devices have them. Their effect on the kit median of each corner is
+in reports/corners.md.
+
 ## Written order
 
 Magic writes resistors and capacitors in an order that changes from run to run. snorc sorts them by their two
-node names and then by value, and numbers them again from R0 and C0. Two runs on the same layout therefore give
-the same file, with one exception on sdfxtp_1 that is listed under the open points.
+node names and then by value, writes the two nodes of each in name order, and numbers them again from R0 and C0.
+
+The values could change as well. Magic writes the coupling lines of the .ext file in the order of a hash keyed by
+memory addresses, which moves with address-space randomisation. extresist adds each coupling capacitor to the
+capacitance of both its nets in file order and in single precision, and it writes the rnode capacitances with six
+digits. On sdfxtp_1 the rnode VPWR.n25 came out as 18.7449 aF or 18.745 aF, which ext2spice wrote as 0.01874 fF or
+0.01875 fF. After the first session snorc therefore sorts the coupling lines of the .ext file by their two net
+names and then by value, deletes the .res.ext file and the netlist, and runs snorc/extract/resolve.tcl in the
+same folder. Its `extresist all` resolves the sorted file at once, without extracting again, and ext2spice then
+writes the netlist. The run fails if the second session writes no .res.ext file. Two runs on the same layout
+therefore give the same file.
+
+The runs below were made on sdfxtp_1, each with its own `--out` and `--work` folder.
+
+| runs | count | netlists unlike the most common one |
+|------|----:|----:|
+| before the sort, sdfxtp_1 alone | 40 | 6 |
+| before the sort, under `env LC_ALL=C` | 30 | 12 |
+| before the sort, the band command (sdfxtp_1 after four other cells) | 30 | 8 |
+| before the sort, under `setarch "$(uname -m)" -R` | 40 | 0 |
+| after the sort, sdfxtp_1 alone | 40 | 0 |
+| after the sort, the band command | 30 | 0 |
+| after the sort, five `--work` path lengths, two environment sizes, `env LC_ALL=C` | 10 | 0 |
+
+Before the sort every run wrote the coupling lines in another order, and two runs gave the same .res.ext file in
+about one case in eleven. The locale and the order of the cells made no difference. Without address-space
+randomisation all 40 runs agreed, but the order then followed the length of the `--work` path and the size of the
+environment, and the path length also decided the value of VPWR.n25, so `setarch -R` is no fix. The largest
+relative difference between the two netlists of sdfxtp_1 was 5.3e-4, on the capacitor of VPWR.n25.
+
+The sort changes no value in the other cells. Before the two nodes of each element were written in name order,
+mux2i_4, fa_2 and ebufn_8 had a few coupling capacitors (8, 13 and 3) whose two nodes came out the other way round
+after the sort, because ext2spice orders the two nodes of a capacitor by their addresses in its own session. The
+writer now puts them in name order, so that order no longer reaches the file. The second session adds about 0.3 s
+to sdfxtp_1 (1.35 s against 1.06 s).
+
+tests/test_extract_repeat.py extracts sdfxtp_1 eight times and compares the netlists and the .res.ext files.
+Before the sort, eight netlists would all have agreed with a chance of 0.74^8 + 0.26^8 = 0.09, but eight .res.ext
+files with a chance of no more than about 1e-5.
 
 ## Checks
 
@@ -147,6 +252,34 @@ The band of 3% is nearly twice the largest difference between the two Magic runs
 double count, which adds 10% to 75% on the nets that keep their node, and it catches the loss of up to 24% on the
 replaced nets. The band also fails a netlist that has lost a coupling capacitor larger than 3% of a net's total.
 The floor of 0.05 aF covers the rounding of the scaled ground capacitors on the smallest nets.
+
+### Resistance by hand
+
+The gate of inv_1 is checked by hand. Its input A arrives on local interconnect, goes down one licon cut
+(polycont, 0.17 µm square) into a poly pad, and runs on as a 0.15 µm poly line down to the nfet and up to the pfet.
+extresist gives the net four nodes: the port A, the contact A.n0 and the gates A.t0 and A.t1.
+
+extresist counts squares tile by tile. Within a tile, a resistor joins two successive breakpoints and has the
+sheet resistance times their distance along the current, divided by the tile's width across it. The contact's
+node sits at the centre of the contact, and the contact adds the tech file's resistance for one cut divided by the
+number of cuts. A gate's node sits at the centre of its device tile, so half of the gate's width along the poly is
+counted. The path runs straight through every tile, and neither poly nor local interconnect has a corner fraction
+on its `resist` line. The ngspice() style of sky130A.tech gives poly 48.2 Ω/sq (`resist (allpolynonres)/active
+48200`), local interconnect 12.8 Ω/sq (`resist (allli)/locali 12800`) and 152 Ω for each poly contact cut
+(`contact pc,xpc 152000`). Coordinates are the drawn rectangles of sky130_fd_sc_hd__inv_1.mag in internal units
+of 0.005 µm. extresist dissolves the contact into the pad, which is then one poly tile (64 199 150 265).
+
+| resistor | path | squares | by hand (Ω) | .res.ext (Ω) | snorc's netlist (Ω) |
+|----------|------|--------:|----:|----:|----:|
+| A.n0 to A.t0 | pad from the contact centre (y = 232) to y = 199, 86 wide, then poly 120 177 150 199, then scnmos 120 47 150 177 to its centre (y = 112) | 33/86 + 22/30 + 65/30 = 3.2837 | 158.2753 | 158.275 | 158.275 |
+| A.n0 to A.t1 | pad from the contact centre to y = 265, then poly 120 265 150 297, then scpmoshvt 120 297 150 497 to its centre (y = 397) | 33/86 + 32/30 + 100/30 = 4.7837 | 230.5753 | 230.575 | 230.576 |
+| A to A.n0 | local interconnect 64 215 130 263 (48 high) from the port's rnode (x = 72) to the contact centre (x = 97), then one cut | 25/48 = 0.5208, and 152 Ω | 158.6667 | 158.667 | 158.667 |
+
+tests/test_extract_resistor.py repeats the three comparisons with a relative tolerance of 1e-4. Magic writes six
+digits and ext2spice adds up to 0.5 mΩ, a few parts in a million here. One internal unit more or less in the pad
+moves the nfet figure by 0.35%, and leaving out the half gate would give 53.8 Ω, so the tolerance catches both
+and any factor of 2. The figures were made on 2026-12-20 with Magic 8.3.629 by
+`python3 -m snorc.extract.magic sky130_fd_sc_hd__inv_1 --out build/study/extracted --work build/study/work`.
 
 ## Capacitance study on a2bb2o_1
 
@@ -273,7 +406,7 @@ a2bb2o_1 are signed off and which stand on signoff/pending.
 
 ## Open points
 
-These stay on the list of unmet figures:
+These are weaknesses of the method that no figure gates yet:
 
 - The cause of the difference of up to 1.6% in substrate capacitance between the two Magic runs is not known.
   A probe on a copy of the a2bb2o_1 layout with the n-diffusion erased showed no difference on X. That probe was
@@ -284,11 +417,6 @@ These stay on the list of unmet figures:
   coupling. The effect on delay was not measured.
 - Restored coupling sits at one anchor node per replaced net, and Magic likewise writes the coupling of a net
   that keeps its node on that node alone. The effect on delay was not measured.
-- sdfxtp_1 is not written identically on every run. In 31 of 111 runs of the band command, extresist gave the
-  rnode VPWR.n25 18.745 aF instead of 18.7449 aF, and ext2spice rounded it to 0.01875 fF instead of 0.01874 fF.
-  In the 50 runs whose Magic files were kept, this rnode alone decided which file was written. After the scale
-  that capacitor differs by 0.05% and the other ground capacitors of VPWR by about 4e-6, with the net's total
-  unchanged. The other five cells gave identical files in all 111 runs, and a2bb2o_1 in 150 more runs of its own.
 - One further run of the band command exited with an error on a2bb2o_1, its first cell, and its message was
   not kept. It ran while snorc/extract/magic.py was being changed in the working tree, and the 252 runs after it
   passed.
@@ -304,6 +432,8 @@ repository's root:
 | the band, and the netlists compared with build/extracted | `python3 -m snorc.extract.magic a2bb2o_1 mux2i_4 fa_2 ebufn_8 sdfxtp_1 o311ai_2 --out build/study/extracted --work build/study/work` |
 | repeated runs | the band command 111 more times (one of them is the failed run under the open points), and `python3 -m snorc.extract.magic a2bb2o_1` 150 times, each with its own `--out` folder under build/study |
 | kit medians | `snorc lib --cells cells.txt --corner CORNER`, then `signoff run signoff/snorc.toml --only arcs,reference` |
+| repeatability of sdfxtp_1 (2026-12-20) | `python3 -m snorc.extract.magic sky130_fd_sc_hd__sdfxtp_1 --out /tmp/magic/NAME/runN --work /tmp/magic/NAME/workN` under the settings of the table under the written order, and the band command with `--out /tmp/magic/band/runN --work /tmp/magic/band/workN`, before and after the sort |
+| resistance by hand (2026-12-20) | the command under the resistance by hand |
 
 The single-device check of rsh × nrs and the port-to-terminal resistances (effective resistance of the VGND and
 VPWR networks of the written netlist) came from short scripts on `snorc.kit`, `snorc.ngspice` and
@@ -311,3 +441,5 @@ VPWR networks of the written netlist) came from short scripts on `snorc.kit`, `s
 of the band run. The 9-net figures (74 resistors, 13 of 24 terminals)
 were measured on the extraction before `extresist all`, on the same day, and were not repeated.
 `python3 -m pytest tests/test_extract.py -q` runs the tests (41 passed in 8.1 s on 2026-12-19).
+`python3 -m pytest tests/test_extract.py tests/test_extract_repeat.py tests/test_extract_resistor.py -q` adds the
+repeated extraction and the resistance by hand (55 passed in 23.4 s on 2026-12-20).
