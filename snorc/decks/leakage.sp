@@ -1,10 +1,9 @@
 * snorc leakage: ${cell} at ${corner}
 ${models}
-.include ${netlist}
+${netlist}
 ${options}
-* ngspice's gmin across every junction (1e-12 S by default) and its abstol (1 pA) exceed what a cell leaks.
-* Below 1e-15 S the operating point of floating inner nodes at -40 C moves from state to state, so 1e-15 is kept.
-.option gmin=1e-15 abstol=1e-17
+* ngspice's abstol (1 pA) exceeds what a cold cell leaks
+.option abstol=1e-17
 .temp ${temp}
 
 .param vdd=${vdd}
@@ -13,6 +12,12 @@ ${inputs}
 xdut ${ports} ${cell}
 
 .control
+* An op that fails its gmin and source stepping would otherwise end in a transient op, whose end point is read as
+* if it had converged. The zero step turns optran off and the first three fields keep ngspice's own stepping.
+optran 1 1 1 0 1e-6 0
+
+* Every op starts from fresh junction voltages, so no reset is needed between them. A reset would also read the
+* deck again and drop every alter and option gmin made above.
 ${states}
 .endc
 .end

@@ -1,0 +1,167 @@
+# Leakage stepped down in gmin
+
+import pytest
+
+from snorc import kit, ngspice
+from snorc.char import leakage
+from snorc.extract import magic
+from conftest import CASES, PORTS
+
+LEAKAGE = CASES / "leakage"
+TT = kit.corner("tt")
+GMINS = leakage.GMINS
+
+
+def _steps(name, run_dir):
+    return leakage.stepped_leakage(name, ["A"], PORTS, LEAKAGE / f"{name}.spice", TT, run_dir)
+
+
+def _show(steps):
+    for when, powers in steps.items():
+        print(f"  {when}: " + ", ".join(f"{power * 1e15:.5g} fW at {gmin:g}" for gmin, power in powers))
+
+
+# cells of plain elements
+def test_resistors_read_v2_over_r_at_every_gmin(run_dir):
+    print("resistors across the rails, the wells and from A to either rail leak V^2/R, which gmin does not touch")
+    vdd = TT.vdd
+    expected = {
+        "!A": vdd**2 * (1 / 1e9 + 1 / 2e9 + 1 / 8e9),
+        "A": vdd**2 * (1 / 1e9 + 1 / 2e9 + 1 / 4e9),
+    }
+    steps = _steps("resistors", run_dir)
+    _show(steps)
+    assert sorted(steps) == ["!A", "A"]
+    for when, powers in steps.items():
+        assert [gmin for gmin, _ in powers] == [1e-15, 1e-16]
+        for _, power in powers:
+            assert power == pytest.approx(expected[when], rel=1e-6)
+
+    power = leakage.leakage("resistors", ["A"], PORTS, LEAKAGE / "resistors.spice", TT, run_dir.parent / "again")
+    assert power["!A"] == pytest.approx(expected["!A"], rel=1e-6)
+    assert power["A"] == pytest.approx(expected["A"], rel=1e-6)
+
+
+def test_diode_settles_at_the_last_gmin(run_dir):
+    print("a reverse diode carries gmin x vdd beside 1.6e-16 S, so the share 0.1 g / (1.6e-16 + 0.1 g) first drops under 2% at 1e-18")
+    conductance = 1 / 6.25e15
+    expected = [(gmin, TT.vdd**2 * (conductance + gmin)) for gmin in GMINS]
+    shares = [0.1 * gmin / (conductance + 0.1 * gmin) for gmin in GMINS[:-1]]
+    print("  shares by hand: " + ", ".join(f"{share:.2%}" for share in shares))
+    assert [share >= 0.02 for share in shares] == [True, True, False]
+
+    steps = _steps("diode_settles", run_dir)
+    _show(steps)
+    for powers in steps.values():
+        assert [gmin for gmin, _ in powers] == list(GMINS)
+        for (gmin, power), (_, value) in zip(powers, expected):
+            assert power == pytest.approx(value, rel=1e-4), f"gmin {gmin:g}"
+
+    power = leakage.leakage("diode_settles", ["A"], PORTS, LEAKAGE / "diode_settles.spice", TT, run_dir.parent / "again")
+    assert power["A"] == pytest.approx(expected[-1][1], rel=1e-4)
+    assert power["!A"] == pytest.approx(expected[-1][1], rel=1e-4)
+
+
+def test_diode_still_moving_past_the_last_gmin_fails(run_dir):
+    print("beside 1e-17 S the share at 1e-18 is 1e-18 / 1.1e-17 = 9.1%, so the cell fails and names its figures")
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.leakage("diode_moves", ["A"], PORTS, LEAKAGE / "diode_moves.spice", TT, run_dir)
+    message = str(failure.value)
+    print(f"  {message}")
+    for part in ("diode_moves", "tt_025C_1v80", "state !A", "3.272 fW at 1e-15", "0.03564 fW at 1e-18", "2% or more", "9.1%"):
+        assert part in message
+
+
+def test_cell_without_operating_point_fails(run_dir):
+    print("1 pA into a node that only a capacitor holds has no operating point, and the run fails")
+    with pytest.raises(leakage.LeakageError, match="floating at tt_025C_1v80"):
+        _steps("floating", run_dir)
+
+
+# the stopping rule
+@pytest.mark.parametrize("share", [0.0199, -0.0199])
+def test_share_just_under_the_limit_settles(share):
+    print(f"share {share:+.2%}: settles on the lower reading")
+    powers = [(1e-15, 2e-15 * (1 + 9 * share)), (1e-16, 2e-15)]
+    gmin, power, found = leakage.settle(powers)
+    assert (gmin, power) == (1e-16, 2e-15)
+    assert found == pytest.approx(share)
+
+
+@pytest.mark.parametrize("share", [0.0201, -0.0201])
+def test_share_just_over_the_limit_steps_on(share):
+    print(f"share {share:+.2%}: not settled")
+    assert leakage.settle([(1e-15, 2e-15 * (1 + 9 * share)), (1e-16, 2e-15)]) is None
+
+
+def test_first_settled_reading_is_written():
+    print("the rule stops at the first reading under the limit, not at a later one")
+    powers = [(1e-15, 4e-15), (1e-16, 1.01e-15), (1e-17, 1.0e-15), (1e-18, 0.99e-15)]
+    assert leakage.settle(powers)[:2] == (1e-17, 1.0e-15)
+    assert leakage.settle(powers[:2]) is None
+
+
+# records of the deck
+RECORDS = "\n".join(
+    [
+        "REC s0_g15 ireturn=1.1E-15",
+        "REC s0_g16 ireturn=1E-15",
+        "REC s1_g15 ireturn=3E-15",
+        "REC s1_g16 ireturn=2E-15",
+        "REC s1_g17 ireturn=1.9E-15",
+    ]
+)
+
+
+def test_records_follow_the_stepping():
+    print("!A settles at 1e-16 and A at 1e-17, exactly the records that the deck writes")
+    steps = leakage.read_steps(RECORDS, "cell", ["A"], TT)
+    _show(steps)
+    assert [gmin for gmin, _ in steps["!A"]] == [1e-15, 1e-16]
+    assert [gmin for gmin, _ in steps["A"]] == [1e-15, 1e-16, 1e-17]
+    assert steps["A"][-1][1] == pytest.approx(TT.vdd * 1.9e-15)
+
+
+def test_missing_record_fails():
+    output = RECORDS.replace("REC s1_g17 ireturn=1.9E-15", "")
+    with pytest.raises(ngspice.NgspiceError, match="no record for points s1_g17"):
+        leakage.read_steps(output, "cell", ["A"], TT)
+
+
+def test_garbled_record_fails():
+    output = RECORDS.replace("ireturn=2E-15", "ireturn=2E-1.5")
+    with pytest.raises(ngspice.NgspiceError, match="garbled"):
+        leakage.read_steps(output, "cell", ["A"], TT)
+
+
+def test_empty_record_fails():
+    output = RECORDS.replace("ireturn=2E-15", "ireturn=")
+    with pytest.raises(leakage.LeakageError, match="no current at points s1_g16"):
+        leakage.read_steps(output, "cell", ["A"], TT)
+
+
+def test_record_past_the_stop_fails():
+    output = RECORDS + "\nREC s0_g17 ireturn=1E-15"
+    with pytest.raises(ngspice.NgspiceError, match="unknown points s0_g17"):
+        leakage.read_steps(output, "cell", ["A"], TT)
+
+
+# a2bb2o_1 cold
+def test_a2bb2o_1_cold_state_repeats(tmp_path):
+    print("a2bb2o_1 at ss_n40C_1v60, state A1_N&!A2_N&B1&B2: two runs in fresh processes agree to 2%")
+    cell = "sky130_fd_sc_hd__a2bb2o_1"
+    netlist = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
+    ports, _ = kit.kit_subckt(cell)
+    inputs = ["A1_N", "A2_N", "B1", "B2"]
+    corner = kit.corner("ss_n40C_1v60")
+    when = "A1_N&!A2_N&B1&B2"
+
+    steps = leakage.stepped_leakage(cell, inputs, ports, netlist, corner, tmp_path / "first")
+    _show({when: steps[when]})
+    gmin, first, share = leakage.settle(steps[when])
+    print(f"  settled at {gmin:g} with a share of {share:.2%}")
+    assert gmin == 1e-18
+
+    second = leakage.leakage(cell, inputs, ports, netlist, corner, tmp_path / "second")[when]
+    print(f"  first run {first * 1e15:.4f} fW, second run {second * 1e15:.4f} fW")
+    assert second == pytest.approx(first, rel=0.02)

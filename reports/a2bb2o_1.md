@@ -21,8 +21,8 @@ has 12 arc states and 16 timing groups (four default arcs and twelve `when` arcs
 One transient per grid point gives the rise and the fall of the output, its delay (50% to 50%), its transition
 (20% to 80%), the charge into the input pin and the energy drawn from VPWR and VPB. Pin capacitance is the mean
 charge over swing of every point of every state. Internal power is the energy per output edge less leakage and,
-for a rising output, less the load's C V^2, averaged over the states. Leakage comes from 16 operating points, one
-per input state, at gmin 1e-15.
+for a rising output, less the load's C V^2, averaged over the states. Leakage comes from the operating point of each of
+the 16 input states, stepped down in gmin as the section on leakage below describes.
 
 ## Results
 
@@ -71,7 +71,7 @@ netlist was chosen for its median.
 
 ## Cost
 
-588 transients and 16 operating points make one corner. With two ngspice processes on this machine the runs took
+588 transients and 32 to 34 operating points make one corner. With two ngspice processes on this machine the runs took
 the time below, measured with `/usr/bin/time` on 2026-12-19.
 
 | corner | wall time (s) | core-minutes |
@@ -81,3 +81,63 @@ the time below, measured with `/usr/bin/time` on 2026-12-19.
 | ss_100C_1v60 | 60 | 2.0 |
 
 A transient costs about 0.2 core-seconds, against the 0.9 s that the plan assumed for this cell.
+
+## Leakage and gmin
+
+ngspice puts gmin across every junction, and at 1e-15 S a junction reverse-biased by 1.6 V carries 1.6 fA, as much as
+a cold state of this cell leaks. snorc therefore runs each input state at gmin 1e-15 and steps down by decades while
+the extrapolated gmin share, (P(g) - P(g/10)) / 9, is 2% of P(g/10) or more. It writes the first P(g/10) under that
+limit. A state still at the limit or above at 1e-18 fails the cell, and the error gives the figure at each gmin. All
+states of a cell and corner run in one ngspice process, and each state takes only the steps it needs.
+
+Three parts of the deck matter at a few femtowatts.
+
+| part | why |
+|------|-----|
+| the nets of the extracted netlist are joined, and their resistors dropped | They carry picoamperes and drop nanovolts, but their sub-ohm values put 47 S beside 1e-18 S of gmin in one matrix. With them, ngspice found no operating point in 6 of this cell's 64 at ss_n40C_1v60 (every state at every gmin), and at tt it read one state 4.7 pA apart at VGND and at VPWR. |
+| the current is read at the sources at 0 V (VGND, VNB and the inputs held low) | By KCL it equals what the sources at vdd deliver. A current read at 1.6 V is resolved only to the conductance at that node times 2.2e-16 V, the spacing of doubles near 1.6, which is 10 fA across the 0.021 ohm pin resistor of VPWR. Even with the nets joined, the sources at vdd read up to 3 fA (or 1e-5 of a larger current) apart from those at 0 V in the seven combinational cells of the plan. |
+| ngspice's transient op is off | An op that fails is then an error. With it on, signoff's deck at gmin 1e-19 returned the end of a transient as its operating point, -332 nW. |
+
+Every `op` starts from fresh junction voltages, so a state reads the same alone, in any order and after other states.
+Note that `reset` between the ops would be wrong, because it reads the deck again and drops every `alter` and
+`option gmin` made before it. A later state read up to 1.1% lower only after an op that had failed, and a failed op now
+fails the run.
+
+At ss_n40C_1v60 the state A1_N&!A2_N&B1&B2 settles at 1e-18. Its share is 30% from 1e-15 to 1e-16, 3.9% to 1e-17 and
+0.40% to 1e-18, so snorc writes 3.48 fW. Every other state settles at 1e-16 with a share of at most 0.42%, 0.9% to
+3.7% below the figures of the library built before this change. At ss_100C_1v60 the figures move by at most 0.37%,
+and every other figure of the library by less than 1e-7 of itself.
+
+### signoff's 17.55 fW against snorc's 24.22 fW
+
+signoff simulates its own copy of the netlist, in which every resistor under 1 ohm is raised to 1 ohm, and snorc's deck
+used the extracted 0.021 ohm and 0.157 ohm at the VPWR pin. The VPWR current is resolved to about 10 fA across 47 S but
+to 0.2 fA across 1 S, so snorc's figure carried 4 to 5 fA of rounding and signoff's less than 0.7 fA. Raising only those
+two resistors to 1 ohm brings snorc's deck to 17.45 fW, and snorc's netlist takes signoff's deck to 24.31 fW.
+
+The table gives the state A1_N&!A2_N&B1&B2 at ss_n40C_1v60 in fW. signoff's deck is the one that
+`signoff run signoff/snorc.toml --only arcs -v` (signoff 1.6c) wrote to
+build/signoff/snorc/models/sky130_fd_sc_hd__a2bb2o_1/ss_n40C_1v60/leakage.sp, and snorc's before this change is the
+deck of commit 7473097. Each was run with `ngspice -b` (ngspice-45) on a copy with `option gmin` stepped in its control
+section, and the last row comes from `build/venv/bin/python -m pytest -s tests/test_leakage.py -k a2bb2o_1`. All runs
+were made on 2026-12-20.
+
+| deck | 1e-15 | 1e-16 | 1e-17 | 1e-18 |
+|------|------:|------:|------:|------:|
+| signoff's, all sources | 17.55 | 4.03 | 3.06 | 2.95 |
+| signoff's, VPWR and VPB only | 17.37 | 3.85 | 2.88 | 2.78 |
+| signoff's with snorc's netlist | 24.31 | 13.07 | 12.10 | 11.99 |
+| snorc's before, VPWR and VPB | 24.22 | 12.91 | 11.98 | 11.81 |
+| snorc's before, VPWR pin resistors at 1 ohm | 17.45 | 3.86 | 2.88 | 2.78 |
+| snorc's before, read at the sources at 0 V | 18.12 | 4.86 | 3.61 | 3.48 |
+| snorc's before, referenced to VPWR and read there | 18.11 | 4.85 | 3.60 | 3.48 |
+| snorc's now | 18.11 | 4.85 | 3.60 | 3.48 |
+
+Each other change to signoff's deck on its own moves its figure at 1e-15 by 0.61 fW at most: snorc's model files, its
+options (18.15 fW with abstol 1e-17), no nodesets, the state alone in the circuit, and a first op at 1e-15 rather than
+at the default gmin. In signoff's deck the op at 1e-18 converged only through gmin stepping, and at 1e-19 it has no
+solution. The architecture gives 18.2 fW for signoff's deck at 1e-15, which this run did not reproduce.
+
+signoff's rough comparison reads leakage at gmin 1e-15, 5.0 times the 3.48 fW that snorc writes for this state, so
+the state stands in signoff/pending as a `tool:` row with both figures, and tests/test_leakage.py stands in for it.
+The library of ss_n40C_1v60 in Results above was built before this change and still holds 24.22 fW.
