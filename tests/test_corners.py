@@ -110,6 +110,16 @@ def test_discrete_files_equal_the_kit_lib(tmp_path):
         assert delays["files"][edge] == pytest.approx(delays["lib"][edge], rel=1e-9)
 
 
+def test_header_names_the_netlists_and_models():
+    from snorc.char import liberty
+
+    for plain, model_set in ((False, "combined"), (True, "combined"), (True, "discrete")):
+        line = liberty.source_line(plain, model_set)
+        print(line)
+        assert ("kit's SPICE netlists" in line) == plain and ("Magic R+C" in line) != plain
+        assert ("discrete corner models" in line) == (model_set == "discrete")
+
+
 # Plain netlists
 def test_plain_netlist_keeps_the_kit_lines(tmp_path):
     cell = "sky130_fd_sc_hd__nand2_1"
