@@ -71,3 +71,14 @@ def test_slowest_state_in_both_orders():
 def test_slowest_of_nothing_fails():
     with pytest.raises(library.CharacteriseError):
         library.slowest("A", "positive_unate", [])
+
+
+def test_lone_state_is_the_default_arc_alone():
+    print("a pin with one state and no side input writes one arc; states with a condition add a when arc each")
+    lone = _tables([[1.0, 5.0]], [[10.0, 50.0]])
+    arcs = library.pin_arcs("A", "positive_unate", [lone])
+    assert len(arcs) == 1 and arcs[0].when == ""
+    first, second = _tables([[1.0, 5.0]], [[10.0, 50.0]]), _tables([[2.0, 4.0]], [[20.0, 40.0]])
+    first.when, second.when = "B", "!B"
+    arcs = library.pin_arcs("A", "positive_unate", [first, second])
+    assert [arc.when for arc in arcs] == ["", "B", "!B"]

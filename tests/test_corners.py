@@ -384,3 +384,34 @@ def test_stress_parameters_match_the_configuration(tmp_path):
             corners.check_stress(tmp_path, [cell], stress)
     with pytest.raises(corners.CornersError, match="extracted netlist is missing"):
         corners.check_stress(tmp_path, ["sky130_fd_sc_hd__buf_1"], False)
+
+
+def test_strip_stress_leaves_the_netlist_without_them(tmp_path):
+    cell = "sky130_fd_sc_hd__inv_1"
+    plain = "X0 Y.t0 A.t0 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0\nR0 A A.t0 12\n"
+    stressed = plain.replace("nrs=0", "nrs=0 sa=0.26 sb=0.6914 sd=0")
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(f".subckt {cell} A VGND VNB VPB VPWR Y\n{stressed}.ends\n")
+    corners.strip_stress(tmp_path, [cell])
+    print(path.read_text())
+    assert path.read_text() == f".subckt {cell} A VGND VNB VPB VPWR Y\n{plain}.ends\n"
+    corners.check_stress(tmp_path, [cell], False)
+
+    # a transistor without all three is refused, as is a missing netlist
+    path.write_text(f".subckt {cell} A VGND VNB VPB VPWR Y\n{plain.replace('nrs=0', 'nrs=0 sa=0.26')}.ends\n")
+    with pytest.raises(corners.CornersError, match="expected sa, sb and sd"):
+        corners.strip_stress(tmp_path, [cell])
+    with pytest.raises(corners.CornersError, match="extracted netlist is missing"):
+        corners.strip_stress(tmp_path, ["sky130_fd_sc_hd__buf_1"])
+
+
+def test_report_lists_a_missed_cell():
+    study = _study("rc-stress", 4.0)
+    inv = "sky130_fd_sc_hd__inv_1"
+    del study["medians"]["ss_n40C_1v60"]["cells"][inv]
+    study["missed"] = {corner: {} for corner in corners.CORNERS}
+    study["missed"]["ss_n40C_1v60"][inv] = "snorc lib: leakage of state !A does not settle"
+    text = corners.report_text({"rc-stress": study}, {corner: {c: 1.25 for c in corners.CELLS + ("all",)} for corner in corners.CORNERS})
+    print(text[text.index("### inv_1"):][:600])
+    assert "| rc-stress | +4.0 / 5.0 | missed | +4.0 / 5.0 |" in text
+    assert "- rc-stress, inv_1 at ss_n40C_1v60: snorc lib: leakage of state !A does not settle" in text

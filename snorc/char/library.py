@@ -90,6 +90,11 @@ def slowest(pin, sense, tables):
     return default
 
 
+def pin_arcs(pin, sense, tables):
+    """Default arc first, then a `when` arc for each state that has a condition; a lone state is the default alone."""
+    return [slowest(pin, sense, tables)] + [table for table in tables if table.when]
+
+
 def _sweep_job(job):
     cell, state, conditions, run_dir = job
     return state, measure.sweep(cell, state, conditions, run_dir)
@@ -186,7 +191,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         for pin in inputs:
             pin_states = states[pin]
             tables = [tables_of_state(state, swept[state], slews, loads) for state in pin_states]
-            model.arcs[pin] = [slowest(pin, function.timing_sense(pin_states), tables)] + tables
+            model.arcs[pin] = pin_arcs(pin, function.timing_sense(pin_states), tables)
             model.inputs.append(_pin_capacitance(pin, pin_states, swept, corner.vdd))
             model.power[pin] = _internal_power(pin_states, swept, slews, loads, corner.vdd, leak, inputs)
         models.append(model)

@@ -242,7 +242,7 @@ def signoff_config(configuration, folder, cells=CELLS, corners=CORNERS, project=
             if key not in known[name]:
                 raise CornersError(f"{project}: corner {name} has no {key}")
             lines.append(f"{key} = {json.dumps(known[name][key])}")
-        lines.append(f'lib = ["{Path(folder) / "liberty" / name}/*.lib"]')
+        lines.append(f'lib = ["{Path(folder) / "liberty"}/*/{name}/*.lib"]')
     lines += ["", "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
     if not configuration.plain:
         lines.append(f'netlist = "{Path(folder) / "extracted"}/{{cell}}.spice"')
@@ -273,6 +273,26 @@ def signoff_figures(report_path, corners, bar):
 
 # Netlists
 DEVICE = re.compile(r"^[Xx]\S*\s.*\bsky130_fd_pr__\S*fet\S*\s", re.M)
+
+
+STRESS = re.compile(r" (sa|sb|sd)=\S+")
+
+
+def strip_stress(folder, cells):
+    """Remove sa, sb and sd from every transistor, which leaves the netlist that snorc wrote before it had them."""
+    for cell in cells:
+        path = Path(folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise CornersError(f"{path}: extracted netlist is missing")
+        lines = []
+        for line in path.read_text().splitlines():
+            if DEVICE.match(line + " "):
+                found = STRESS.findall(line)
+                if sorted(found) != ["sa", "sb", "sd"]:
+                    raise CornersError(f"{path}: transistor {line.split()[0]} carries {found or 'no'} stress parameters, expected sa, sb and sd")
+                line = STRESS.sub("", line)
+            lines.append(line)
+        path.write_text("\n".join(lines) + "\n")
 
 
 def check_stress(folder, cells, stress):
@@ -324,8 +344,6 @@ def run(name, jobs):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    cells_file = folder / "cells.txt"
-    cells_file.write_text("\n".join(CELLS) + "\n")
     log = folder / "snorc.log"
     seconds = {}
     start = time.time()
@@ -336,14 +354,28 @@ def run(name, jobs):
     if not configuration.plain:
         began = time.time()
         _snorc(["extract", *CELLS, "--out", folder / "extracted", "--work", folder / "extract"], log)
+        if not configuration.stress:
+            strip_stress(folder / "extracted", CELLS)
         check_stress(folder / "extracted", CELLS, configuration.stress)
         seconds["extract"] = time.time() - began
 
-    # libraries
+    # Characterise each cell on its own, so a cell that fails at a corner is listed as a miss and the others
+    # are still judged there.
+    missed = {corner: {} for corner in CORNERS}
     for corner in CORNERS:
         began = time.time()
-        _snorc(["lib", "--cells", cells_file, "--corner", corner, "--out", folder / "liberty",
-                "--run-dir", folder / "runs", "--jobs", jobs, *lib_options], log)
+        for cell in CELLS:
+            cells_file = folder / "cells" / f"{cell}.txt"
+            cells_file.parent.mkdir(exist_ok=True)
+            cells_file.write_text(cell + "\n")
+            try:
+                _snorc(["lib", "--cells", cells_file, "--corner", corner, "--out", folder / "liberty" / cell,
+                        "--run-dir", folder / "runs" / cell, "--jobs", jobs, *lib_options], log)
+            except CornersError as error:
+                missed[corner][cell] = str(error)
+                print(f"{name} {corner}: {_short(cell)} missed: {error}", flush=True)
+        if len(missed[corner]) == len(CELLS):
+            raise CornersError(f"{corner}: no cell was characterised")
         seconds[corner] = time.time() - began
         print(f"{name} {corner}: {seconds[corner]:.0f} s", flush=True)
 
@@ -367,9 +399,11 @@ def run(name, jobs):
         "configuration": name, "netlist": configuration.netlist, "models": configuration.models,
         "command": command, "commit": commit, "date": datetime.date.today().isoformat(),
         "cells": list(CELLS), "corners": list(CORNERS), "bar": bar, "medians": {}, "seconds": seconds,
+        "missed": missed,
     }
     for corner in CORNERS:
-        summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), CELLS)
+        judged = [cell for cell in CELLS if cell not in missed[corner]]
+        summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), judged)
         own = summary["library"]["absolute"]
         if abs(own - figures[corner]) > FIGURE_AGREEMENT_PCT:
             raise CornersError(f"{corner}: the CSV's median {own:.3f}% differs from signoff's figure {figures[corner]:.3f}%")
@@ -378,7 +412,13 @@ def run(name, jobs):
 
     # spread of the plain netlist
     if configuration.plain:
-        libraries = {corner: liberty_cells(folder / "liberty" / corner / f"{library_name(kit.corner(corner))}.lib") for corner in CORNERS}
+        if any(missed.values()):
+            raise CornersError(f"{name}: the spread needs every cell at every corner, missed {missed}")
+        libraries = {}
+        for corner in CORNERS:
+            libraries[corner] = {}
+            for cell in CELLS:
+                libraries[corner].update(liberty_cells(folder / "liberty" / cell / corner / f"{library_name(kit.corner(corner))}.lib"))
         study["spread"] = {corner: spread(libraries[corner], libraries[CORNERS[0]], CELLS) for corner in CORNERS}
     seconds["total"] = time.time() - start
     (folder / "medians.json").write_text(json.dumps(study, indent=1) + "\n")
@@ -471,8 +511,9 @@ def report_text(studies, kit_spread, findings=""):
             if name not in studies:
                 lines.append(_row(name, *not_run))
                 continue
-            figures = [studies[name]["medians"][corner]["cells"][cell] for corner in CORNERS]
-            row, default = [_pair(entry) for entry in figures], [_pair(entry["default"]) for entry in figures]
+            figures = [studies[name]["medians"][corner]["cells"].get(cell) for corner in CORNERS]
+            row = [_pair(entry) if entry else "missed" for entry in figures]
+            default = [_pair(entry["default"]) if entry else "missed" for entry in figures]
             lines.append(_row(name, *row))
             if default != row:
                 lines.append(_row(f"{name}, arcs without when", *default))
@@ -487,8 +528,6 @@ def report_text(studies, kit_spread, findings=""):
         "signoff gates the absolute median over every entry that it compares, at most 10% for R+C netlists and 25% for",
         "plain ones. The entries are not weighted by cell:",
         f"{counts}.",
-        "inv_1 and buf_1 write their one arc state as a second arc without `when`, and nand2_1 writes it as a `when`",
-        "arc, so each of their entries counts twice.",
         "",
     ] + _heads("configuration")
     for name in CONFIGURATIONS:
@@ -497,13 +536,22 @@ def report_text(studies, kit_spread, findings=""):
         else:
             lines.append(_row(name, *not_run))
 
+    # misses
+    misses = [(name, corner, cell, reason) for name, study in studies.items()
+              for corner, cells in study.get("missed", {}).items() for cell, reason in cells.items()]
+    if misses:
+        lines += ["", "A cell that `snorc lib` could not characterise at a corner is missed there, and the library",
+                  "median of that corner is taken over the other cells:", ""]
+        lines += [f"- {name}, {_short(cell)} at {corner}: {reason}" for name, corner, cell, reason in misses]
+
     # each table
     lines += ["", "## Medians per table", "", "Signed and absolute median error in percent, per cell and table."]
     for name, study in studies.items():
         lines += ["", f"### {name}", ""] + _heads("cell", "table")
         for cell in CELLS:
             for table in TABLES:
-                row = [_pair(study["medians"][corner]["cells"][cell]["tables"][table]) for corner in CORNERS]
+                entries = [study["medians"][corner]["cells"].get(cell) for corner in CORNERS]
+                row = [_pair(entry["tables"][table]) if entry else "missed" for entry in entries]
                 lines.append(_row(_short(cell), table, *row))
 
     # spread
