@@ -2,7 +2,7 @@
 
 PYTHON ?= python3.11
 JOBS ?= 2
-CORNERS ?= ss_n40C_1v60 ss_100C_1v60
+CORNERS ?= tt_025C_1v80 ss_n40C_1v60
 
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
@@ -40,7 +40,7 @@ extract: venv
 # CI sample, compared by [[rebuilt]]
 ci-sample: extract
 	@echo "== $$(date +%T) snorc lib: CI sample into build/rebuilt"
-	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner ss_100C_1v60 --out build/rebuilt --jobs $(JOBS)
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --out build/rebuilt --jobs $(JOBS)
 
 # Tests and sign-off
 # pytest's exit code 5 (no test collected) stops make like any other failure.

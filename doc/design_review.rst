@@ -6,7 +6,9 @@ the case, its severity, the change made to the plan (or the reason for none) and
 it. Rows O1 to B5 come from the first review of the architecture, where a merged id is one fault found from two
 sides. Rows S1 to S4 come from a second review of the plan and belong to parts that are not built yet. Rows E1
 to E6 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
-extraction change, and rows D1 to D4 while the reduction was built. Where the cover reads "not yet", the issue
+extraction change, and rows D1 to D4 while the reduction was built. Rows R2-1 to R2-5 come from the second round
+of the design review (extraction to the transistor, corners, leakage and the added cells), and rows T1 to T4 were
+found while that part was built. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -253,3 +255,77 @@ No requirement was eased.
      - The three corners stand in signoff/pending as project rows with their measured medians, and signoff
        notes them as corners with no library.
      - ``signoff run signoff/snorc.toml`` (the note "corners with no lib")
+   * - R2-1
+     - Stepping gmin until two readings agree within 2% fails the plan's own example. a2bb2o_1 at ss_n40C_1v60 in
+       state A1_N&!A2_N&B1&B2 read 18, 4.0, 3.06 and 2.96 fW from gmin 1e-15 to 1e-18 (last step 3.3%), and
+       1e-19 has no solution.
+     - high
+     - Each state steps down by decades from 1e-15 and stops once the extrapolated gmin share
+       (P(g) - P(g/10)) / 9 is under 2% of P(g/10), and P(g/10) is written. A state that needs a step past 1e-18
+       fails. signoff's reference at gmin 1e-15 stands in signoff/pending as a ``tool:`` row with both figures.
+     - tests/test_leakage.py (the rule at 1.99% and 2.01% on both sides, a resistor cell unchanged, a diode cell
+       that settles at 1e-18 and one that does not, a2bb2o_1's state equal in a second run to 2%)
+   * - R2-2
+     - Comparing every single-finger device contacted on both sides with the schematic's sa = sb = 0.265 um
+       contradicts the definition through other gates. Seven of the eight such devices of a2bb2o_1 sit at
+       0.625 um to 2.915 um.
+     - high
+     - Only a device alone in its diffusion is compared with 0.265 um. A device in a shared run is compared with
+       the pitch (0.68 um on nand2_1).
+     - tests/test_stress.py (inv_1's nfet within 0.01 um of 0.265 um, nand2_1's B nfet at the pitch, a2bb2o_1's
+       A1_N nfet at 0.845 um and 2.33 um from its drawn coordinates)
+   * - R2-3
+     - SA and SB have no single value on stepped diffusion. a2bb2o_1's 0.65 um output nfet sees SB of 2.915 um
+       over 0.42 um of its width and 0.25 um over the rest, and the choice moves its mobility factor from 0.938
+       to 0.862.
+     - medium
+     - The gate is cut into slices of constant SA and SB, and the slices are combined by width in
+       1/(S + L/2).
+     - tests/test_stress.py (a stepped gate of the test layout, a2bb2o_1's output nfet by hand),
+       tests/test_extract.py (the stepped-gate count of each of the five cells: 2, 0, 13, 8 and 4)
+   * - R2-4
+     - signoff fails a library that holds a cell missing from its ``[library] cells``, and yosys-abc cannot map
+       without an inverter and a buffer, so inv_1, buf_1 and nand2_1 need a place in the configuration.
+     - medium
+     - Not yet: the three cells are characterised and added to ``[library] cells`` with the mux2i_4 and fa_2
+       issue. Until then they stand in signoff/pending as ``plan:cell`` rows, and each corner's Yosys mapping as
+       a ``plan:ci:yosys_map`` row.
+     - signoff/pending, tests/test_maptest.py
+   * - R2-5
+     - Stated figures were wrong (saref, the range of distances, the gmin figure of signoff's deck against
+       snorc's, and "signed off" for a corner that ends OPEN).
+     - low
+     - The figures were corrected in the plan. The 18 against 24.2 fW difference comes from two sub-ohm
+       resistors at the VPWR pin: signoff raises every resistor under 1 Ohm to 1 Ohm, and a current read
+       across 47 S carried about 5 fA of rounding.
+     - reports/a2bb2o_1.md ("Leakage and gmin", one change at a time)
+   * - T1
+     - sdfxtp_1's netlist differed from run to run in one VPWR capacitor (0.01874 fF against 0.01875 fF), in 6
+       of 40 runs. Magic writes the coupling lines of the .ext file in the order of a hash keyed by memory
+       addresses, and extresist adds them up in that order in single precision.
+     - low
+     - The coupling lines are sorted and extresist runs again on the sorted file in a second Magic session. The
+       writer puts the two nodes of each parasitic in name order.
+     - tests/test_extract_repeat.py (eight extractions of sdfxtp_1 with identical netlists and .res.ext files)
+   * - T2
+     - Leakage read at the supplies held at vdd carried a few femtoamperes of rounding, and sub-ohm extracted
+       resistors beside gmin 1e-18 left ngspice without an operating point in 6 of the 64 states and gmins of
+       a2bb2o_1 at ss_n40C_1v60. A failed op then fell back to a transient op that was read as converged.
+     - high
+     - The operating points run on the netlist with each net's subnodes joined, leakage is read at the sources
+       held at 0 V, and ngspice's transient op is turned off, so a failed op fails the run.
+     - tests/test_leakage.py (resistor cells to 1e-6, a cell without an operating point fails)
+   * - T3
+     - A pin with one sensitising state and no side input (inv_1, buf_1) was written twice, as the default arc
+       and again as a state arc without ``when``, so signoff counted its entries twice in the library median.
+     - low
+     - A state arc is written only where it has a ``when``.
+     - tests/test_arcs.py (a lone state gives the default arc alone)
+   * - T4
+     - With stress parameters, inv_1's state !A at ss_n40C_1v60 leaks 0.025 fW, and its reading still holds
+       9.2% gmin current at gmin 1e-18 (2.585, 0.281, 0.0508 and 0.0277 fW from 1e-15), so the rule of R2-1
+       fails the state and no inv_1 library can be written at that corner.
+     - medium
+     - None in this issue. The rule is kept, and the miss is listed with inv_1's row in signoff/pending and in
+       reports/corners.md.
+     - ``python -m snorc.compare.corners run rc-stress`` (inv_1 missed at ss_n40C_1v60)

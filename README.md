@@ -13,15 +13,16 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 | command | what it does |
 |---------|--------------|
-| `make lib` | extracts every cell of cells.txt with `snorc extract`, then runs `snorc lib` at each corner that is signed off (ss_n40C_1v60 and ss_100C_1v60) |
-| `make test` | runs pytest, extracts the five cells, rebuilds the CI sample (a2bb2o_1 at ss_100C_1v60) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
+| `make lib` | extracts every cell of cells.txt with `snorc extract`, then runs `snorc lib` at each corner that is signed off (tt_025C_1v80 and ss_n40C_1v60) |
+| `make test` | runs pytest, extracts the five cells, rebuilds the CI sample (a2bb2o_1 at tt_025C_1v80) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
 `make lib`. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
-snorc imports numpy, scipy and liberty-parser. spicelib and matplotlib, which the specification names for the
-figures, are added when `snorc plot` is built.
+snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's
+GDS for the stress parameters). spicelib and matplotlib, which the specification names for the figures, are
+added when `snorc plot` is built.
 
 ## Commands
 
@@ -38,7 +39,14 @@ fails names the input and the reason on one line, and writes nothing in place of
 
 `snorc lib` takes `--corner` as tt or a full corner name (tt_025C_1v80, ss_n40C_1v60, ss_100C_1v60,
 ff_n40C_1v95, ff_100C_1v95). It reads the netlists from build/extracted, so run `snorc extract` on the same
-cells first, and it writes the run folders under build/runs.
+cells first, and it writes the run folders under build/runs. `--plain` characterises the kit's own SPICE netlist
+of each cell instead, and `--models discrete` simulates with the kit's older discrete corner models
+(libs.tech/ngspice) instead of the combined ones that signoff uses. Both serve the five-corner study
+(`python -m snorc.compare.corners run CONFIGURATION`, then `python -m snorc.compare.corners report`, see
+reports/corners.md), and no committed library is made with them.
+
+`snorc extract` writes every transistor with sa, sb and sd from the kit's GDS, and leakage is written once it has
+settled in gmin (reports/extraction.md and reports/a2bb2o_1.md).
 
 ## Reducing a net
 
@@ -91,6 +99,6 @@ stands there, and tests/test_pending.py fails when a row names one.
 
 A corner whose library misses the kit median is left out of the committed libraries and stands in
 signoff/pending with its measured median, as a project row because signoff only notes a corner without a
-library once the configuration holds spec rows. a2bb2o_1 misses at tt (10.57%) and at both fast corners, so
-`snorc lib --corner tt` still writes a library, but that library is not committed or signed off
-(reports/a2bb2o_1.md).
+library once the configuration holds spec rows. a2bb2o_1 misses at ss_100C_1v60 (10.71%) and at both fast
+corners (21.4% and 22.5%), so `snorc lib` still writes a library there, but that library is not committed or
+signed off (reports/a2bb2o_1.md and reports/corners.md).
