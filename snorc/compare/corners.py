@@ -329,7 +329,8 @@ def _snorc(arguments, log):
         result = subprocess.run([sys.executable, "-m", "snorc.cli", *words], stdout=handle, stderr=subprocess.PIPE, text=True)
     if result.returncode != 0:
         last = result.stderr.strip().splitlines()
-        raise CornersError(f"snorc {words[0]}: {last[-1] if last else f'exit {result.returncode}'}")
+        line = last[-1] if last else f"exit {result.returncode}"
+        raise CornersError(line if line.startswith(f"snorc {words[0]}:") else f"snorc {words[0]}: {line}")
 
 
 def run(name, jobs):
