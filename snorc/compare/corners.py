@@ -412,9 +412,9 @@ def run(name, jobs):
         study["medians"][corner] = summary
 
     # spread of the plain netlist
-    if configuration.plain:
-        if any(missed.values()):
-            raise CornersError(f"{name}: the spread needs every cell at every corner, missed {missed}")
+    if configuration.plain and any(missed.values()):
+        print(f"{name}: no spread, because it needs every cell at every corner", flush=True)
+    elif configuration.plain:
         libraries = {}
         for corner in CORNERS:
             libraries[corner] = {}
