@@ -26,53 +26,58 @@ the 16 input states, stepped down in gmin as the section on leakage below descri
 
 ## Results
 
-The figures come from `snorc lib --cells cells.txt --corner CORNER` and `signoff run signoff/snorc.toml`
-(signoff 1.6c), run on 2026-12-19 at commit a7868f5. The tt library was written the same way and judged by signoff
-in a copy of the configuration with a `lib` at tt, which was not committed. The ff figures come from a probe run
-on the same netlist, made from the working tree that became commit 08a7e90, before each ngspice process had a run
-folder of its own.
+The netlist is `snorc extract`'s R+C netlist with sa, sb and sd on every transistor (reports/extraction.md), and
+leakage is written once it has settled in gmin. All five corners were characterised with
+`snorc lib --cells cells.txt --corner CORNER --jobs 4` at commit 119483a on 2026-12-20 and judged by
+`signoff run --only logic,liberty,arcs,reference` (signoff 1.6c) in a scratch copy of signoff/snorc.toml with a
+`lib` at every corner. The committed libraries of tt_025C_1v80 and ss_n40C_1v60 were written again by `make lib`
+at commits 9497a41 and dbf4d0c, with the same tables. The "before" column is the library of the last issue,
+whose netlist had no stress parameters (the fast corners from a probe run on that netlist).
 
-| corner | kit median (limit 10%) | worst delay or slew against ngspice, on grid / between points (share of 5% or 2 ps) | in the library |
-|--------|----------:|---------------------------|----------------|
-| tt_025C_1v80 | 10.57% | 0.45 / 0.59 | no, listed in signoff/pending |
-| ss_n40C_1v60 | 9.63% | 0.56 / 0.54 | yes |
-| ss_100C_1v60 | 7.37% | 0.70 / 0.90 | yes, and the CI sample |
-| ff_n40C_1v95 | 26.06% | not judged | no, listed |
-| ff_100C_1v95 | 25.58% | not judged | no, listed |
+| corner | kit median before | kit median now (limit 10%) | signed median now | worst delay or slew against ngspice, on grid / between points (share of 5% or 2 ps) | in the library |
+|--------|------:|------:|------:|------|----------------|
+| tt_025C_1v80 | 10.57% | 6.86% | +6.2% | 0.44 / 0.58 | yes, and the CI sample |
+| ss_n40C_1v60 | 9.63% | 9.10% | -9.1% | 0.55 / 0.54 | yes |
+| ss_100C_1v60 | 7.37% | 10.71% | -10.7% | 0.70 / 0.91 | no, listed in signoff/pending |
+| ff_n40C_1v95 | 26.06% | 21.38% | +21.4% | 0.52 / 0.59 | no, listed |
+| ff_100C_1v95 | 25.58% | 22.49% | +22.5% | 0.44 / 0.44 | no, listed |
 
-signoff ends SIGNOFF OPEN. logic, liberty, arcs and reference pass for a2bb2o_1 at both slow corners, and
-[[rebuilt]] finds the CI sample equal to the committed ss_100C_1v60 library. The open items are the cells and
-corners that are not built or are left out, and one leakage state at ss_n40C_1v60. That state leaks about 15 fA,
-and signoff's reference for it lies 1.38 times below snorc's figure, where its rough comparison allows 1.35. The
-row in signoff/pending gives the runs behind this. The capacitance of the four inputs, the other leakage states
-that signoff samples and the energy of X lie within its factor of 1.35 at both corners.
+The kit median is signoff's figure, the median absolute error of all 3136 delay and slew entries, `when` arcs
+included, against the kit's tables. The share is the distance of each sampled table entry from ngspice's figure
+of the slowest allowed state, taken from report.json. signoff's arcs check passes at all five corners, so the
+libraries agree with ngspice on this netlist everywhere. The corners that stay out miss only the kit median.
 
-The largest error between grid points is 4.5% at ss_100C_1v60 (B2 to X rise, state !A1_N&A2_N&B1, at 1075 ps and
-42 fF). signoff samples one point between grid points for each table, and no other point between the grid points
-was simulated. The grids are the kit's, and the refinement that adds points where the error between points needs
-them is not built yet.
+The stress parameters move every corner the same way. With them the cell is 3 to 6 points faster against the
+kit than before, and most of the change is in the rise tables, which the pull-ups drive (at tt the signed
+rise_transition median went from +21.3% to +9.8%, and fall_transition from +4.3% to +5.6%). That brings tt inside
+the bar and pushes ss_100C_1v60 out of it. The kit's own tables spread wider between corners than the combined models that
+signoff simulates (reports/corners.md), so one netlist cannot meet 10% at every corner, and no netlist was chosen
+for its median.
 
-### tt against the kit
+Signed median error per table, in percent:
 
-At tt the library misses the kit median by 0.57 points, so the tt library is left out until it passes. The
-tables agree with ngspice on the same netlist (worst 0.59 of the allowed error), so the gap lies between this
-netlist with the kit's device models and the kit's own characterisation. The rise transition carries most of it.
+| table | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|-------|----:|----:|----:|----:|----:|
+| cell_rise | +5.7 | -8.8 | -7.9 | +20.3 | +22.5 |
+| cell_fall | +4.6 | -13.4 | -15.3 | +16.9 | +18.5 |
+| rise_transition | +9.8 | -7.9 | -4.9 | +27.7 | +33.8 |
+| fall_transition | +5.6 | -9.5 | -15.1 | +12.8 | +13.1 |
 
-| table | median error against the kit | range |
-|-------|-----:|------:|
-| cell_rise | +11.3% | -1.1% to +20.3% |
-| cell_fall | +5.8% | -22.1% to +13.8% |
-| rise_transition | +21.3% | +3.3% to +22.6% |
-| fall_transition | +4.3% | -12.9% to +19.1% |
+signoff on the committed configuration ends SIGNOFF OPEN. logic, liberty, arcs and reference pass for a2bb2o_1
+at tt_025C_1v80 and ss_n40C_1v60, and [[rebuilt]] compares the CI sample with the committed tt_025C_1v80 library.
+The open items are the cells and corners that are not built or are left out, and one leakage state at
+ss_n40C_1v60 whose converged figure lies 3.8 times below signoff's reading at gmin 1e-15 (Leakage and gmin, below).
 
-A C-only netlist of the same layout gives 9.37% at tt, and a netlist that counts the source and drain resistance
-twice gives 15.15%. These and the other netlists that were tried are compared in reports/extraction.md. No
-netlist was chosen for its median.
+The grids are the kit's. The largest error between grid points is 0.91 of the allowed at ss_100C_1v60 (A2_N to X,
+rise transition). signoff samples one point between grid points for each table, and no other point between the
+grid points was simulated. The refinement that adds points where the error between points needs them is not
+built yet.
 
 ## Cost
 
 588 transients and 32 to 34 operating points make one corner. With two ngspice processes on this machine the runs took
-the time below, measured with `/usr/bin/time` on 2026-12-19.
+the time below, measured with `/usr/bin/time` on 2026-12-19 on the netlist without stress parameters. With four
+processes a corner took 41 s to 48 s on 2026-12-20.
 
 | corner | wall time (s) | core-minutes |
 |--------|----:|----:|
@@ -103,8 +108,8 @@ Note that `reset` between the ops would be wrong, because it reads the deck agai
 `option gmin` made before it. A later state read up to 1.1% lower only after an op that had failed, and a failed op now
 fails the run.
 
-At ss_n40C_1v60 the state A1_N&!A2_N&B1&B2 settles at 1e-18. Its share is 30% from 1e-15 to 1e-16, 3.9% to 1e-17 and
-0.40% to 1e-18, so snorc writes 3.48 fW. Every other state settles at 1e-16 with a share of at most 0.42%, 0.9% to
+On the netlist without stress parameters, the state A1_N&!A2_N&B1&B2 at ss_n40C_1v60 settles at 1e-18. Its share is
+30% from 1e-15 to 1e-16, 3.9% to 1e-17 and 0.40% to 1e-18, so snorc writes 3.48 fW. Every other state settles at 1e-16 with a share of at most 0.42%, 0.9% to
 3.7% below the figures of the library built before this change. At ss_100C_1v60 the figures move by at most 0.37%,
 and every other figure of the library by less than 1e-7 of itself.
 
@@ -138,6 +143,9 @@ options (18.15 fW with abstol 1e-17), no nodesets, the state alone in the circui
 at the default gmin. In signoff's deck the op at 1e-18 converged only through gmin stepping, and at 1e-19 it has no
 solution. The architecture gives 18.2 fW for signoff's deck at 1e-15, which this run did not reproduce.
 
-signoff's rough comparison reads leakage at gmin 1e-15, 5.0 times the 3.48 fW that snorc writes for this state, so
-the state stands in signoff/pending as a `tool:` row with both figures, and tests/test_leakage.py stands in for it.
-The library of ss_n40C_1v60 in Results above was built before this change and still holds 24.22 fW.
+With stress parameters, as committed, the same state reads 19.67, 6.41, 5.14 and 5.017 fW from 1e-15 to 1e-18, with
+shares of 23%, 2.7% and 0.28%, and snorc writes 5.017 fW. The four figures stay the same to four digits with
+reltol 1e-6, with abstol 1e-19 and with abstol 1e-15 in place of the deck's 1e-4 and 1e-17 (a script on
+`snorc.char.leakage.leakage_deck`, run on 2026-12-20 and not committed). signoff's rough comparison reads
+19.23 fW at gmin 1e-15, 3.8 times the figure that snorc writes, where it allows 1.35, so the state stands in
+signoff/pending as a `tool:` row with both figures, and tests/test_leakage.py stands in for it.
