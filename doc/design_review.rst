@@ -325,9 +325,10 @@ No requirement was eased.
      - With stress parameters, inv_1's state !A at ss_n40C_1v60 leaks 0.025 fW, and its reading still holds
        9.2% gmin current at gmin 1e-18 (2.585, 0.281, 0.0508 and 0.0277 fW from 1e-15), so the rule of R2-1
        fails the state and no inv_1 library can be written at that corner. nand2_1's state !A&!B fails the
-       same way (0.0048 fW at 1e-18).
+       same way at ss_n40C_1v60 (0.0048 fW at 1e-18) and at ff_n40C_1v95 (0.097 fW).
      - medium
      - None in this issue. The rule is kept, and the misses are listed with the cells' rows in signoff/pending
        and in reports/corners.md. A state whose leakage lies below the gmin current of 1e-18 S needs a rule of
        its own before these cells can be written at that corner.
-     - ``python -m snorc.compare.corners run rc-stress`` (inv_1 and nand2_1 missed at ss_n40C_1v60)
+     - ``python -m snorc.compare.corners run rc-stress`` (inv_1 and nand2_1 missed at ss_n40C_1v60, nand2_1 at
+       ff_n40C_1v95)

@@ -21,10 +21,10 @@ medians.json present and keeps its last section as written.
 
 | configuration | netlist | models | command | commit | time |
 |---|---|---|---|---|---:|
-| plain-combined | kit SPICE netlist, as it is | combined | `python -m snorc.compare.corners run plain-combined --jobs 3` | 74b73cf | 3.4 min |
+| plain-combined | kit SPICE netlist, as it is | combined | `python -m snorc.compare.corners run plain-combined --jobs 3` | c1f8882 | 4.5 min |
 | plain-discrete | kit SPICE netlist, as it is | discrete | `python -m snorc.compare.corners run plain-discrete --jobs 3` | 74b73cf | 4.0 min |
-| rc | `snorc extract` R+C, no stress parameters | combined | `python -m snorc.compare.corners run rc --jobs 3` | 74b73cf | 5.6 min |
-| rc-stress | `snorc extract` R+C, sa, sb and sd on every transistor | combined | not run |  |  |
+| rc | `snorc extract` R+C, no stress parameters | combined | `python -m snorc.compare.corners run rc --jobs 3` | c1f8882 | 6.6 min |
+| rc-stress | `snorc extract` R+C, sa, sb and sd on every transistor | combined | `python -m snorc.compare.corners run rc-stress --jobs 3` | c1f8882 | 6.5 min |
 
 The discrete set holds the nfet_01v8 and pfet_01v8_hvt files that libs.tech/ngspice/corners/PROCESS.spice
 includes (each device's .pm3 file and its mismatch file), with `.option scale=1.0u` from all.spice. The
@@ -46,7 +46,8 @@ Each entry is the signed and the absolute median error in percent.
 | plain-discrete, arcs without when | -21.8 / 21.8 | -19.4 / 19.4 | -19.1 / 19.1 | -15.8 / 15.8 | -16.5 / 16.5 |
 | rc | +9.6 / 10.6 | -2.9 / 9.6 | -7.4 / 7.4 | +26.0 / 26.0 | +25.6 / 25.6 |
 | rc, arcs without when | +11.1 / 11.1 | -1.9 / 9.0 | -6.0 / 6.7 | +31.0 / 31.0 | +30.2 / 30.2 |
-| rc-stress | not run | not run | not run | not run | not run |
+| rc-stress | +6.2 / 6.9 | -9.1 / 9.1 | -10.7 / 10.7 | +21.4 / 21.4 | +22.5 / 22.5 |
+| rc-stress, arcs without when | +7.7 / 7.7 | -9.0 / 9.0 | -9.7 / 9.7 | +23.6 / 23.6 | +28.0 / 28.0 |
 
 ### inv_1
 
@@ -54,8 +55,8 @@ Each entry is the signed and the absolute median error in percent.
 |---|---:|---:|---:|---:|---:|
 | plain-combined | -4.1 / 12.9 | -9.9 / 16.1 | -15.8 / 19.2 | +2.8 / 11.8 | +0.9 / 14.0 |
 | plain-discrete | -11.4 / 14.8 | -9.0 / 17.4 | -10.5 / 18.0 | -10.8 / 12.5 | -11.9 / 13.6 |
-| rc | +6.1 / 8.8 | -1.0 / 13.5 | -3.4 / 18.8 | +22.9 / 22.9 | +15.0 / 16.2 |
-| rc-stress | not run | not run | not run | not run | not run |
+| rc | +6.1 / 8.8 | missed | -3.4 / 18.8 | +22.9 / 22.9 | +15.0 / 16.2 |
+| rc-stress | +6.8 / 6.8 | missed | -4.4 / 6.2 | +16.1 / 16.1 | +17.8 / 17.8 |
 
 ### nand2_1
 
@@ -63,8 +64,8 @@ Each entry is the signed and the absolute median error in percent.
 |---|---:|---:|---:|---:|---:|
 | plain-combined | +1.9 / 7.9 | -13.2 / 13.2 | -16.6 / 18.3 | +13.0 / 13.5 | +13.9 / 14.3 |
 | plain-discrete | -10.9 / 11.2 | -9.1 / 13.7 | -10.2 / 11.6 | -9.9 / 10.2 | -10.8 / 11.2 |
-| rc | +7.7 / 8.2 | -1.7 / 8.5 | -4.0 / 10.0 | +19.6 / 19.6 | +21.8 / 21.8 |
-| rc-stress | not run | not run | not run | not run | not run |
+| rc | +7.7 / 8.2 | missed | -4.0 / 10.0 | +19.6 / 19.6 | +21.8 / 21.8 |
+| rc-stress | +8.1 / 8.1 | missed | -6.5 / 6.8 | missed | +20.5 / 20.5 |
 
 ### buf_1
 
@@ -73,22 +74,29 @@ Each entry is the signed and the absolute median error in percent.
 | plain-combined | -6.8 / 12.1 | -17.9 / 17.9 | -21.3 / 21.3 | -0.7 / 10.8 | +1.9 / 8.9 |
 | plain-discrete | -15.6 / 15.6 | -15.7 / 16.2 | -15.8 / 15.8 | -13.8 / 13.8 | -14.8 / 14.8 |
 | rc | +11.1 / 11.1 | -3.7 / 4.8 | -5.9 / 6.4 | +22.7 / 22.7 | +23.8 / 23.8 |
-| rc-stress | not run | not run | not run | not run | not run |
+| rc-stress | +7.6 / 7.6 | -10.9 / 10.9 | -9.0 / 9.0 | +19.1 / 19.1 | +21.9 / 21.9 |
 
 ## Library median
 
 signoff gates the absolute median over every entry that it compares, at most 10% for R+C netlists and 25% for
 plain ones. The entries are not weighted by cell:
-3136 entries of a2bb2o_1, 392 entries of inv_1, 784 entries of nand2_1, 392 entries of buf_1.
-inv_1 and buf_1 write their one arc state as a second arc without `when`, and nand2_1 writes it as a `when`
-arc, so each of their entries counts twice.
+3136 entries of a2bb2o_1, 196 entries of inv_1, 784 entries of nand2_1, 196 entries of buf_1.
 
 | configuration | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---:|---:|---:|---:|---:|
-| plain-combined | 13.48 | 19.94 | 23.87 | 11.93 | 11.77 |
+| plain-combined | 13.76 | 20.19 | 24.05 | 11.96 | 11.79 |
 | plain-discrete | 19.36 | 17.58 | 17.58 | 15.68 | 16.42 |
-| rc | 10.30 | 9.63 | 8.69 | 23.62 | 24.08 |
-| rc-stress | not run | not run | not run | not run | not run |
+| rc | 10.26 | 9.56 | 8.49 | 23.70 | 24.17 |
+| rc-stress | 7.36 | 9.14 | 9.85 | 20.64 | 21.98 |
+
+A cell that `snorc lib` could not characterise at a corner is missed there, and the library
+median of that corner is taken over the other cells:
+
+- rc, inv_1 at ss_n40C_1v60: snorc lib: sky130_fd_sc_hd__inv_1 at ss_n40C_1v60: state !A reads 2.648 fW at 1e-15, 0.3438 fW at 1e-16, 0.1134 fW at 1e-17, 0.09036 fW at 1e-18; its extrapolated gmin share stays at 2% or more down to gmin 1e-18 (74.5%, 22.6%, 2.8%)
+- rc, nand2_1 at ss_n40C_1v60: snorc lib: sky130_fd_sc_hd__nand2_1 at ss_n40C_1v60: state !A&!B reads 2.607 fW at 1e-15, 0.272 fW at 1e-16, 0.03212 fW at 1e-17, 0.007593 fW at 1e-18; its extrapolated gmin share stays at 2% or more down to gmin 1e-18 (95.4%, 83.0%, 35.9%)
+- rc-stress, inv_1 at ss_n40C_1v60: snorc lib: sky130_fd_sc_hd__inv_1 at ss_n40C_1v60: state !A reads 2.585 fW at 1e-15, 0.2812 fW at 1e-16, 0.05075 fW at 1e-17, 0.02771 fW at 1e-18; its extrapolated gmin share stays at 2% or more down to gmin 1e-18 (91.1%, 50.4%, 9.2%)
+- rc-stress, nand2_1 at ss_n40C_1v60: snorc lib: sky130_fd_sc_hd__nand2_1 at ss_n40C_1v60: state !A&!B reads 2.587 fW at 1e-15, 0.2666 fW at 1e-16, 0.02923 fW at 1e-17, 0.004837 fW at 1e-18; its extrapolated gmin share stays at 2% or more down to gmin 1e-18 (96.7%, 90.3%, 56.0%)
+- rc-stress, nand2_1 at ff_n40C_1v95: snorc lib: sky130_fd_sc_hd__nand2_1 at ff_n40C_1v95: state !A&!B reads 4.094 fW at 1e-15, 0.4993 fW at 1e-16, 0.1333 fW at 1e-17, 0.09658 fW at 1e-18; its extrapolated gmin share stays at 2% or more down to gmin 1e-18 (80.0%, 30.5%, 4.2%)
 
 ## Medians per table
 
@@ -144,18 +152,39 @@ Signed and absolute median error in percent, per cell and table.
 | a2bb2o_1 | cell_fall | +5.8 / 6.9 | -10.3 / 10.3 | -14.8 / 14.8 | +18.4 / 18.4 | +19.0 / 19.0 |
 | a2bb2o_1 | rise_transition | +21.3 / 21.3 | +10.4 / 10.4 | +6.1 / 6.1 | +41.0 / 41.0 | +43.1 / 43.1 |
 | a2bb2o_1 | fall_transition | +4.3 / 5.9 | -11.0 / 11.0 | -17.0 / 17.0 | +13.1 / 13.1 | +11.9 / 11.9 |
-| inv_1 | cell_rise | +26.5 / 26.5 | +21.3 / 21.3 | +18.8 / 18.8 | +32.0 / 32.0 | +39.8 / 39.8 |
-| inv_1 | cell_fall | -1.9 / 1.9 | -12.1 / 12.1 | -20.0 / 20.0 | +7.7 / 7.7 | +4.9 / 6.2 |
-| inv_1 | rise_transition | +29.7 / 29.7 | +23.6 / 23.6 | +18.0 / 18.0 | +47.5 / 47.5 | +48.2 / 48.2 |
-| inv_1 | fall_transition | +0.3 / 2.1 | -5.7 / 5.7 | -15.8 / 15.8 | +1.9 / 2.0 | +0.8 / 1.7 |
-| nand2_1 | cell_rise | +18.3 / 18.3 | +6.3 / 6.3 | +4.8 / 4.8 | +26.9 / 26.9 | +35.0 / 35.0 |
-| nand2_1 | cell_fall | +2.8 / 3.1 | -18.1 / 18.1 | -23.7 / 23.7 | +14.2 / 14.2 | +15.3 / 15.3 |
-| nand2_1 | rise_transition | +19.7 / 19.7 | +5.1 / 5.4 | +3.2 / 3.6 | +41.6 / 41.6 | +44.0 / 44.0 |
-| nand2_1 | fall_transition | +4.2 / 4.2 | -13.9 / 13.9 | -21.0 / 21.0 | +9.8 / 9.8 | +12.2 / 12.2 |
+| inv_1 | cell_rise | +26.5 / 26.5 | missed | +18.8 / 18.8 | +32.0 / 32.0 | +39.8 / 39.8 |
+| inv_1 | cell_fall | -1.9 / 1.9 | missed | -20.0 / 20.0 | +7.7 / 7.7 | +4.9 / 6.2 |
+| inv_1 | rise_transition | +29.7 / 29.7 | missed | +18.0 / 18.0 | +47.5 / 47.5 | +48.2 / 48.2 |
+| inv_1 | fall_transition | +0.3 / 2.1 | missed | -15.8 / 15.8 | +1.9 / 2.0 | +0.8 / 1.7 |
+| nand2_1 | cell_rise | +18.3 / 18.3 | missed | +4.8 / 4.8 | +26.9 / 26.9 | +35.0 / 35.0 |
+| nand2_1 | cell_fall | +2.8 / 3.1 | missed | -23.7 / 23.7 | +14.2 / 14.2 | +15.3 / 15.3 |
+| nand2_1 | rise_transition | +19.7 / 19.7 | missed | +3.2 / 3.6 | +41.6 / 41.6 | +44.0 / 44.0 |
+| nand2_1 | fall_transition | +4.2 / 4.2 | missed | -21.0 / 21.0 | +9.8 / 9.8 | +12.2 / 12.2 |
 | buf_1 | cell_rise | +12.4 / 12.4 | -5.5 / 5.5 | -6.5 / 6.5 | +31.5 / 31.5 | +36.2 / 36.2 |
 | buf_1 | cell_fall | +10.5 / 10.5 | -3.9 / 5.2 | -6.1 / 7.3 | +14.1 / 14.1 | +13.8 / 13.8 |
 | buf_1 | rise_transition | +16.3 / 16.3 | +0.9 / 0.9 | +1.6 / 1.8 | +29.8 / 29.8 | +31.0 / 31.0 |
 | buf_1 | fall_transition | +4.2 / 4.2 | -12.4 / 12.4 | -16.6 / 16.6 | +10.1 / 10.1 | +12.1 / 12.1 |
+
+### rc-stress
+
+| cell | table | tt_025C_1v80 | ss_n40C_1v60 | ss_100C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---:|---:|---:|---:|---:|
+| a2bb2o_1 | cell_rise | +5.7 / 5.7 | -8.8 / 8.8 | -7.9 / 7.9 | +20.3 / 20.3 | +22.5 / 22.5 |
+| a2bb2o_1 | cell_fall | +4.6 / 5.6 | -13.4 / 13.4 | -15.3 / 15.3 | +16.9 / 16.9 | +18.5 / 18.5 |
+| a2bb2o_1 | rise_transition | +9.8 / 9.8 | -7.9 / 7.9 | -4.9 / 4.9 | +27.7 / 27.7 | +33.8 / 33.8 |
+| a2bb2o_1 | fall_transition | +5.6 / 6.0 | -9.5 / 9.5 | -15.1 / 15.1 | +12.8 / 12.8 | +13.1 / 13.1 |
+| inv_1 | cell_rise | +10.3 / 10.3 | missed | +1.8 / 1.8 | +18.3 / 18.3 | +27.6 / 27.6 |
+| inv_1 | cell_fall | +4.6 / 4.6 | missed | -13.8 / 13.8 | +16.2 / 16.2 | +13.0 / 13.0 |
+| inv_1 | rise_transition | +12.9 / 12.9 | missed | +1.9 / 2.4 | +31.3 / 31.3 | +35.7 / 35.7 |
+| inv_1 | fall_transition | +3.7 / 3.7 | missed | -12.0 / 12.0 | +4.1 / 4.1 | +3.2 / 3.2 |
+| nand2_1 | cell_rise | +8.0 / 8.0 | missed | -3.1 / 4.5 | missed | +27.5 / 27.5 |
+| nand2_1 | cell_fall | +8.1 / 8.1 | missed | -19.1 / 19.1 | missed | +19.9 / 19.9 |
+| nand2_1 | rise_transition | +9.9 / 9.9 | missed | -5.2 / 5.3 | missed | +36.0 / 36.0 |
+| nand2_1 | fall_transition | +7.4 / 7.4 | missed | -17.1 / 17.1 | missed | +15.6 / 15.6 |
+| buf_1 | cell_rise | +8.5 / 8.5 | -14.0 / 14.0 | -10.1 / 10.1 | +24.3 / 24.3 | +30.3 / 30.3 |
+| buf_1 | cell_fall | +5.5 / 5.5 | -7.7 / 7.7 | -9.3 / 9.3 | +10.5 / 10.5 | +11.6 / 11.6 |
+| buf_1 | rise_transition | +7.7 / 7.7 | -12.2 / 12.2 | -6.6 / 6.6 | +20.4 / 20.4 | +24.0 / 24.0 |
+| buf_1 | fall_transition | +5.5 / 5.5 | -10.5 / 10.5 | -14.0 / 14.0 | +11.0 / 11.0 | +13.4 / 13.4 |
 
 ## Spread against tt
 
@@ -198,8 +227,28 @@ kit could absorb a ratio of at most 1.1 / 0.9 = 1.22. With the combined models, 
 netlist can therefore bring these cells within a 10% median at every corner. Note that tt against ff_100C_1v95
 (1.40 for the kit against 1.16 for the combined models, a ratio of 1.20) stays just inside that bound.
 
-The R+C netlist moves a2bb2o_1 by +21 to +31 points against the plain netlist on the same models, at every corner.
-This brings both slow corners inside the bar (library medians of 9.6% and 8.7%) and pushes both fast corners out
-(23.6% and 24.1%), while tt stands at 10.3%. The largest errors of the R+C netlist are in cell_rise and
-rise_transition (inv_1 at +26.5% and +29.7% at tt), so the pull-up is slow, which is what the missing stress
-parameters were expected to cause. rc-stress will show how much of this they account for.
+The R+C netlist without stress parameters moves a2bb2o_1 by +21 to +31 points against the plain netlist on the
+same models, at every corner, and its largest errors are in the rise tables (inv_1's cell_rise at +26.5% and
+rise_transition at +29.7% at tt). The stress parameters take 2 to 7 points of this back from a2bb2o_1 at every
+corner (arcs without `when`). The rise tables move down and the fall tables up: at tt inv_1's cell_rise goes from
++26.5% to +10.3% and its cell_fall from -1.9% to +4.6%. At tt the four cells stand at +7.7% (a2bb2o_1, arcs
+without `when`), +6.8%, +8.1% and +7.6%. These are the figures that the architecture gives for its probe of the
+same method, to the tenth of a point.
+
+With stress parameters, one netlist per cell serves every corner. tt (library median 7.36%) and ss_n40C_1v60
+(9.14% over a2bb2o_1 and buf_1) lie inside the bar, and ss_100C_1v60 (9.85%) inside it only as a whole: a2bb2o_1
+alone stands at 10.71% there and stays out of the committed library (reports/a2bb2o_1.md). The fast corners stand
+16% to 23% off for every cell, as the spread above requires. The stress parameters are kept because the devices
+have them, and no netlist was chosen for its median.
+
+inv_1 and nand2_1 are missed at ss_n40C_1v60 on both R+C netlists, and nand2_1 also at ff_n40C_1v95 with stress
+parameters. One input state of each leaks so little (0.005 fW to 0.1 fW at the last step) that its reading still
+holds more than 2% gmin current at gmin 1e-18, and snorc fails the cell there as the leakage rule requires. Their timing at those corners was therefore not judged. The three cells come with the mux2i_4 and fa_2
+issue, and the miss stands with their rows in signoff/pending.
+
+The figures of plain-discrete come from its run at commit 74b73cf, before leakage was stepped in gmin and before a
+lone arc state was written once, so that run counted each entry of inv_1 and buf_1 twice in its library median
+(its per-cell medians are not affected). A run of plain-discrete at commit 3208a40 stopped at a2bb2o_1 at tt:
+the input state A1_N&!A2_N&!B1&B2 read +1.09 pA at gmin 1e-15 and -7.1 pA at 1e-16, which snorc refuses as a
+negative leakage. Run alone at 1e-16, the currents of that operating point's sources add up to -8.2 pA instead of
+zero, so ngspice's operating point with the discrete models leaves picoamperes unbalanced. The discrete models serve this study only, and no library is made with them.
