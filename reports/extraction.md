@@ -386,7 +386,8 @@ fresh ngspice on the same netlist) passed on every variant.
 | R+C, 9 nets, Magic's diffusion and diffusion-contact resistance set to 1 mΩ in a copy of the tech file (probe) | 9.85% |
 | R+C, 9 nets, nrd=0 nrs=0 on every FET (probe) | 8.27% |
 | R+C, 9 nets, nrd or nrs 0 only where the terminal lies in a network | 11.14% |
-| R+C, every net resolved, dropped coupling restored, nrd=0 nrs=0 (what snorc writes) | 10.57% |
+| R+C, every net resolved, dropped coupling restored, nrd=0 nrs=0 (what snorc wrote before the stress parameters) | 10.57% |
+| the same with sa, sb and sd from the GDS (what snorc writes, 2026-12-20) | 6.86% |
 
 Neither probe was adopted. The milliohm resistors made the leakage currents numerically noisy. The second probe
 is the first version described under source and drain resistance, and its lower median does not come from a more
@@ -401,8 +402,10 @@ With the adopted netlist the other corners gave these medians (the ff figures fr
 | ff_n40C_1v95 | 26.06% |
 | ff_100C_1v95 | 25.58% |
 
-The specification's bar for extracted netlists is 10%, and reports/a2bb2o_1.md describes which corners of
-a2bb2o_1 are signed off and which stand on signoff/pending.
+With the stress parameters the five corners stand at 6.86%, 9.10%, 10.71%, 21.38% and 22.49% (tt, ss_n40C_1v60,
+ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95). The specification's bar for extracted netlists is 10%, and
+reports/a2bb2o_1.md describes which corners of a2bb2o_1 are signed off and which stand on signoff/pending.
+reports/corners.md compares the netlists of four cells at every corner.
 
 ## Open points
 
@@ -434,6 +437,8 @@ repository's root:
 | kit medians | `snorc lib --cells cells.txt --corner CORNER`, then `signoff run signoff/snorc.toml --only arcs,reference` |
 | repeatability of sdfxtp_1 (2026-12-20) | `python3 -m snorc.extract.magic sky130_fd_sc_hd__sdfxtp_1 --out /tmp/magic/NAME/runN --work /tmp/magic/NAME/workN` under the settings of the table under the written order, and the band command with `--out /tmp/magic/band/runN --work /tmp/magic/band/workN`, before and after the sort |
 | resistance by hand (2026-12-20) | the command under the resistance by hand |
+| stress parameters and stepped-gate counts (2026-12-20, commit 45303e6) | `snorc extract` of the five cells and inv_1, nand2_1, buf_1, the header of each netlist, and `python -m pytest -s tests/test_stress.py` |
+| drain current against sa (2026-12-20) | a deck of an nfet_01v8 and a pfet_01v8_hvt that is off (both W 0.42 um, L 0.15 um) at tt with sa = sb of 0, 0.265, 1.1, 100 and 0.265e-6, run with `ngspice -b`, not committed |
 
 The single-device check of rsh × nrs and the port-to-terminal resistances (effective resistance of the VGND and
 VPWR networks of the written netlist) came from short scripts on `snorc.kit`, `snorc.ngspice` and
