@@ -304,8 +304,9 @@ No requirement was eased.
        of 40 runs. Magic writes the coupling lines of the .ext file in the order of a hash keyed by memory
        addresses, and extresist adds them up in that order in single precision.
      - low
-     - The coupling lines are sorted and extresist runs again on the sorted file in a second Magic session. The
-       writer puts the two nodes of each parasitic in name order.
+     - The first Magic session only extracts, the coupling lines of its .ext file are sorted, and a second
+       session runs extresist and ext2spice on the sorted file. The writer puts the two nodes of each parasitic
+       in name order.
      - tests/test_extract_repeat.py (eight extractions of sdfxtp_1 with identical netlists and .res.ext files)
    * - T2
      - Leakage read at the supplies held at vdd carried a few femtoamperes of rounding, and sub-ohm extracted

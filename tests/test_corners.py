@@ -292,6 +292,10 @@ def test_spread_refuses_missing_arcs_and_garbled_liberty(tmp_path):
     print(error.value)
     with pytest.raises(corners.CornersError, match="not in the corner library"):
         corners.spread(_cells(tmp_path, "other", _liberty(typical, name="cell_b")), tt_cells, ["cell_a"])
+    # the same arc twice without `when`
+    timing = _liberty(typical).split("direction : output; ")[1].rsplit(" } } }", 1)[0]
+    with pytest.raises(corners.CornersError, match="two arcs from A without when"):
+        corners.spread(_cells(tmp_path, "doubled", _liberty(typical, extra=timing)), tt_cells, ["cell_a"])
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(_liberty(typical)[:-40])
     with pytest.raises(corners.CornersError, match="unreadable Liberty") as error:

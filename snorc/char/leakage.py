@@ -2,16 +2,15 @@
 
 import itertools
 import math
-import re
 from pathlib import Path
 from string import Template
 
 from snorc import kit, ngspice
 from snorc.char.measure import DECKS, supply_lines
+from snorc.extract.spice import node_net
 
 GMINS = (1e-15, 1e-16, 1e-17, 1e-18)
 GMIN_SHARE = 0.02
-SUBNODE = re.compile(r"(.+)\.[nt]\d+")
 
 
 class LeakageError(Exception):
@@ -84,8 +83,7 @@ def state_block(index, state, vdd):
 
 
 def net_name(token):
-    match = SUBNODE.fullmatch(token)
-    return match.group(1) if match and "=" not in token else token
+    return token if "=" in token else node_net(token)
 
 
 def joined_nets(text):

@@ -19,7 +19,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from snorc import kit
-from snorc.char.liberty import library_name
+from snorc.char.liberty import library_name, source_commit
 
 
 class CornersError(Exception):
@@ -143,9 +143,8 @@ def default_tables(cell_group):
                     raise CornersError(f"{name}: arc {related} has {len(groups)} {table_name} tables")
                 table = _table(groups[0], f"{name} {related} {table_name}")
                 key = (related, table_name)
-                # inv_1 and buf_1 carry their one state as a second arc without `when`, equal to the default
-                if key in tables and not all(np.array_equal(a, b) for a, b in zip(tables[key], table)):
-                    raise CornersError(f"{name}: two arcs from {related} without when differ in {table_name}")
+                if key in tables:
+                    raise CornersError(f"{name}: two arcs from {related} without when")
                 tables[key] = table
     if not tables:
         raise CornersError(f"{name}: no timing arc without when")
@@ -314,12 +313,10 @@ def check_stress(folder, cells, stress):
 
 # Runs
 def _commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        raise CornersError("git: cannot name the commit of this run") from None
-    return head + ("-dirty" if changed.strip() else "")
+    commit = source_commit()
+    if commit == "unknown":
+        raise CornersError("git: cannot name the commit of this run")
+    return commit
 
 
 def _snorc(arguments, log):

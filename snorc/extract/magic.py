@@ -43,8 +43,8 @@ def magic_version():
     return version
 
 
-def run_magic(cell, script_name, run_dir, layout_dir=None, fresh=True):
-    """Run one Magic script on a cell and return the path of the netlist that it wrote.
+def run_magic(cell, script_name, run_dir, layout_dir=None, fresh=True, writes_netlist=True):
+    """Run one Magic script on a cell and return the path of the netlist that it wrote, or of its .ext file.
 
     The folder is emptied first, or with fresh=False it must hold an earlier run, whose files stay.
     """
@@ -89,10 +89,10 @@ def run_magic(cell, script_name, run_dir, layout_dir=None, fresh=True):
         raise ExtractError(f"cell {cell}: magic {script_name}: {errors[0]}")
     if f"Cell {cell} read from path" not in log:
         raise ExtractError(f"cell {cell}: magic {script_name} did not read the kit layout, see {run_dir / 'magic.log'}")
-    for name in (f"{cell}.ext", netlist):
+    for name in (f"{cell}.ext", netlist) if writes_netlist else (f"{cell}.ext",):
         if not (run_dir / name).is_file():
             raise ExtractError(f"cell {cell}: magic {script_name} wrote no {name}, see {run_dir / 'magic.log'}")
-    return run_dir / netlist
+    return run_dir / (netlist if writes_netlist else f"{cell}.ext")
 
 
 def resolve_sorted(cell, run_dir):
@@ -152,7 +152,7 @@ def _extract(cell, kit_ports, kit_devices, run_root):
     version = magic_version()
 
     # extract R+C and C only
-    run_magic(cell, "rc.tcl", run_root / "rc")
+    run_magic(cell, "rc.tcl", run_root / "rc", writes_netlist=False)
     rc_path = resolve_sorted(cell, run_root / "rc")
     c_path = run_magic(cell, "c.tcl", run_root / "c")
     ext = read_ext(rc_path.parent / f"{cell}.ext")

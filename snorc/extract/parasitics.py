@@ -4,10 +4,7 @@ import re
 from collections import defaultdict
 
 from snorc.extract import ExtractError
-from snorc.extract.spice import Device, Element, Netlist
-
-
-_SUBNODE = re.compile(r"(.+)\.[nt]\d+")
+from snorc.extract.spice import Device, Element, Netlist, node_net
 
 # FETs whose models add rsh*nrs of source and drain resistance unless nrd and nrs are given
 FET_MODEL = re.compile(r"sky130_fd_pr__[np]fet_")
@@ -17,8 +14,7 @@ def net_of(node, nets):
     """The net of a node of Magic's netlist: the name itself, or NET.n0, NET.t1 for extresist's subnodes."""
     if node in nets:
         return node
-    match = _SUBNODE.fullmatch(node)
-    base = match.group(1) if match else node
+    base = node_net(node)
     for name in (base, base + "#"):
         if name in nets:
             return name

@@ -3,17 +3,9 @@ load ${cell}
 select top cell
 extract path .
 
-# Resolve every net, not only those whose delay Magic judges worth it
-extresist all
+# Extract with resistance classes
 extract do resistance
 extract all
 
-# Write flat ngspice with every coupling capacitor
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice format ngspice
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o ${netlist}
+# resolve.tcl resolves the nets and writes the netlist once the coupling lines are sorted
 quit -noprompt

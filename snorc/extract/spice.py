@@ -9,6 +9,9 @@ from snorc.extract import ExtractError
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 _NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 
+# extresist's subnodes of a net: NET.n0, NET.t1
+SUBNODE = re.compile(r"(.+)\.[nt]\d+")
+
 
 def spice_number(text):
     match = _NUMBER.fullmatch(text.strip())
@@ -18,6 +21,12 @@ def spice_number(text):
     if match.group(2):
         value *= _SUFFIX[match.group(2).lower()]
     return value
+
+
+def node_net(node):
+    """Name of the net that a node of Magic's netlist belongs to, without extresist's .nK or .tK."""
+    match = SUBNODE.fullmatch(node)
+    return match.group(1) if match else node
 
 
 # Netlists

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from snorc.extract import ExtractError
 from snorc.extract.extfile import ext_unit, read_ext_devices
+from snorc.extract.spice import node_net
 
 DIFF = (65, 20)
 POLY = (66, 20)
@@ -215,7 +216,7 @@ def stress_of_devices(gates, devices, unit):
 
 
 def _base(node):
-    return re.sub(r"\.[nt]\d+$", "", node).rstrip("#")
+    return node_net(node).rstrip("#")
 
 
 def match_netlist(netlist_devices, ext_devices, res_devices=()):

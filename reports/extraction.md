@@ -17,11 +17,11 @@ Each run has its own folder under build/extract/CELL/. The folder holds a copy o
 
 | run | script | Magic settings | used for |
 |-----|--------|----------------|----------|
-| R+C | snorc/extract/rc.tcl, then snorc/extract/resolve.tcl | `extresist all`, `extract do resistance`, `ext2spice extresist on`, `cthresh 0` | the written netlist |
+| R+C | snorc/extract/rc.tcl (`extract do resistance`, the .ext file), then snorc/extract/resolve.tcl | `extresist all`, `ext2spice extresist on`, `cthresh 0` | the written netlist |
 | C-only | snorc/extract/c.tcl | plain `extract all`, `ext2spice extresist off`, `cthresh 0` | the capacitance check |
 
-The R+C run takes two Magic sessions in one folder. The second one reads the first one's .ext file with its
-coupling lines sorted, resolves the nets again and writes the netlist (see the written order below). Both runs
+The R+C run takes two Magic sessions in one folder. The first one extracts the .ext file. The second one reads it
+with its coupling lines sorted, resolves the nets and writes the netlist (see the written order below). Both runs
 write flat ngspice (`ext2spice lvs`, then `hierarchy off` and `subcircuit top on`). snorc reads Magic's
 netlist together with the .ext and .res.ext files, makes the corrections below and checks the result. The ports
 are put in the kit's SPICE order. The netlist is written under a temporary name and renamed at the end, so a
@@ -181,10 +181,10 @@ The values could change as well. Magic writes the coupling lines of the .ext fil
 memory addresses, which moves with address-space randomisation. extresist adds each coupling capacitor to the
 capacitance of both its nets in file order and in single precision, and it writes the rnode capacitances with six
 digits. On sdfxtp_1 the rnode VPWR.n25 came out as 18.7449 aF or 18.745 aF, which ext2spice wrote as 0.01874 fF or
-0.01875 fF. After the first session snorc therefore sorts the coupling lines of the .ext file by their two net
-names and then by value, deletes the .res.ext file and the netlist, and runs snorc/extract/resolve.tcl in the
-same folder. Its `extresist all` resolves the sorted file at once, without extracting again, and ext2spice then
-writes the netlist. The run fails if the second session writes no .res.ext file. Two runs on the same layout
+0.01875 fF. snorc therefore splits the R+C run in two. rc.tcl only extracts the .ext file, snorc sorts its
+coupling lines by their two net names and then by value, and snorc/extract/resolve.tcl runs in the same folder.
+Its `extresist all` resolves the sorted file at once, without extracting again, and ext2spice then writes the
+netlist. The run fails if the second session writes no .res.ext file. Two runs on the same layout
 therefore give the same file.
 
 The runs below were made on sdfxtp_1, each with its own `--out` and `--work` folder.
@@ -208,8 +208,10 @@ relative difference between the two netlists of sdfxtp_1 was 5.3e-4, on the capa
 The sort changes no value in the other cells. Before the two nodes of each element were written in name order,
 mux2i_4, fa_2 and ebufn_8 had a few coupling capacitors (8, 13 and 3) whose two nodes came out the other way round
 after the sort, because ext2spice orders the two nodes of a capacitor by their addresses in its own session. The
-writer now puts them in name order, so that order no longer reaches the file. The second session adds about 0.3 s
-to sdfxtp_1 (1.35 s against 1.06 s).
+writer now puts them in name order, so that order no longer reaches the file. The runs in the table were made
+while rc.tcl still resolved the nets and wrote a netlist of its own, which the second session replaced. rc.tcl
+now only extracts, and the nine cells that snorc extracts (the five of the specification, o311ai_2, inv_1,
+nand2_1 and buf_1) gave byte-identical netlists before and after that change (2026-12-20).
 
 tests/test_extract_repeat.py extracts sdfxtp_1 eight times and compares the netlists and the .res.ext files.
 Before the sort, eight netlists would all have agreed with a chance of 0.74^8 + 0.26^8 = 0.09, but eight .res.ext
