@@ -11,11 +11,11 @@ import tempfile
 from pathlib import Path
 
 DESIGN = Path(__file__).resolve().parent.parent / "tests" / "cases" / "map" / "map_top.v"
-TOP = "map_top"
 TIMEOUT = 300
 
 CELL = re.compile(r"^\s*cell\s*\(\s*\"?([^\"\s)]+)\"?\s*\)", re.M)
 FLOP = re.compile(r"^\s*ff\s*\(", re.M)
+YOSYS_FLOP = re.compile(r"^\$_(FF|SR|DFF\w*|SDFF\w*|ALDFF\w*|DLATCH\w*)_")
 PROBLEM = re.compile(r"warning|error", re.I)
 CAUSES = (
     re.compile(r"cell classes cannot be used"),
@@ -77,6 +77,17 @@ def foreign_cells(types, cells):
     return sorted(set(types) - cells)
 
 
+def foreign_message(foreign, library_flops):
+    flops = [name for name in foreign if YOSYS_FLOP.match(name)]
+    others = [name for name in foreign if name not in flops]
+    if not flops or library_flops:
+        return f"mapped cells not in the library: {', '.join(foreign)}"
+    message = f"the design needs a flop and the library has none, so Yosys left {', '.join(flops)} unmapped"
+    if others:
+        message += f" (also not in the library: {', '.join(others)})"
+    return message
+
+
 def run_tool(label, command, work, environment=None):
     """Run one tool in its folder; a time-out, a non-zero exit or a warning or error line fails."""
     try:
@@ -112,10 +123,11 @@ def sta_read(library):
     return int(counts[0])
 
 
-def map_library(library, design=DESIGN, top=TOP):
-    """Map the test design with one Liberty file and return the cell types used."""
+def map_library(library, design=DESIGN, top=None):
+    """Map a test design with one Liberty file and return the cell types used; the top defaults to the file's stem."""
     library = Path(library).resolve()
     design = Path(design).resolve()
+    top = top or design.stem
 
     # check inputs
     if shutil.which("yosys") is None:
@@ -128,6 +140,7 @@ def map_library(library, design=DESIGN, top=TOP):
     cells = library_cells(text)
     if not cells:
         raise MapError("no cell group")
+    flops = has_flops(text)
 
     # run Yosys
     # A short private TMPDIR is used because yosys-abc hangs when TERM is unset and TMPDIR is long,
@@ -136,7 +149,7 @@ def map_library(library, design=DESIGN, top=TOP):
         work = Path(work)
         netlist_path = work / "mapped.json"
         script = work / "map.ys"
-        script.write_text(yosys_script(library, design, top, netlist_path, has_flops(text)))
+        script.write_text(yosys_script(library, design, top, netlist_path, flops))
         environment = dict(os.environ, TMPDIR=str(work))
         run_tool("Yosys", ["yosys", "-q", "-s", str(script)], work, environment)
         try:
@@ -150,7 +163,7 @@ def map_library(library, design=DESIGN, top=TOP):
         raise MapError("the mapped netlist holds no cell")
     foreign = foreign_cells(types, cells)
     if foreign:
-        raise MapError(f"mapped cells not in the library: {', '.join(foreign)}")
+        raise MapError(foreign_message(foreign, flops))
     return types
 
 
@@ -179,7 +192,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m snorc.maptest", description="Read each Liberty file with OpenSTA and map a small design with it in Yosys.")
     parser.add_argument("libraries", nargs="+", metavar="LIB")
     parser.add_argument("--design", default=str(DESIGN))
-    parser.add_argument("--top", default=TOP)
+    parser.add_argument("--top", help="top module, by default the design file's stem")
     parser.add_argument("--pending", default="signoff/pending")
     arguments = parser.parse_args(argv)
 
@@ -199,7 +212,7 @@ def main(argv=None):
             outcomes.append((library, error, None))
             continue
         print(f"maptest: OpenSTA read {cells} cells from {library}", flush=True)
-        print(f"maptest: mapping {arguments.top} with {library}", flush=True)
+        print(f"maptest: mapping {arguments.top or Path(arguments.design).stem} with {library}", flush=True)
         try:
             types = map_library(library, arguments.design, arguments.top)
         except MapError as error:

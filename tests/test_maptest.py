@@ -1,10 +1,14 @@
 # Yosys mapping check tests
 
+from pathlib import Path
+
 import pytest
 
 from snorc import kit, maptest
 
 PREFIX = "sky130_fd_sc_hd__"
+FLOP_DESIGN = Path(__file__).resolve().parent / "cases" / "map" / "map_flop.v"
+SIX = ["a2bb2o_1", "mux2i_4", "fa_2", "inv_1", "buf_1", "nand2_1"]
 
 
 def kit_library():
@@ -137,3 +141,109 @@ def test_opensta_read_fails_on_truncated_and_missing(tmp_path):
 def test_missing_pending_list_fails(tmp_path, capsys):
     assert maptest.main([str(kit_library()), "--pending", str(tmp_path / "none")]) == 1
     assert "missing" in capsys.readouterr().out
+
+
+def fake_yosys(tmp_path, monkeypatch, body):
+    """Put a stand-in yosys first on PATH."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "yosys"
+    tool.write_text(f"#!/bin/sh\n{body}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+def test_six_cells_map_the_top_design(tmp_path):
+    print("the six-cell set maps map_top with its own cells only")
+    library = sub_library(tmp_path / "six.lib", SIX)
+    types = maptest.map_library(library)
+    print(f"cells: {types}")
+    assert set(types) <= {PREFIX + cell for cell in SIX}
+    assert PREFIX + "nand2_1" in types
+
+
+@pytest.mark.parametrize("missing, message", [
+    ("buf_1", "ERROR: ABC failed"),
+    ("inv_1", "ERROR: ABC failed"),
+    ("nand2_1", "Assertion"),
+])
+def test_library_short_of_a_basic_cell_fails(tmp_path, capsys, missing, message):
+    library = sub_library(tmp_path / f"no_{missing}.lib", [cell for cell in SIX if cell != missing])
+    assert maptest.main([str(library), "--pending", no_rows(tmp_path)]) == 1
+    output = capsys.readouterr().out
+    print(output)
+    failures = [line for line in output.splitlines() if line.startswith(f"maptest: FAIL {library}: Yosys exited with")]
+    assert len(failures) == 1 and message in failures[0]
+
+
+def test_flop_design_without_a_flop_fails(tmp_path, capsys):
+    library = sub_library(tmp_path / "six.lib", SIX)
+    arguments = [str(library), "--design", str(FLOP_DESIGN), "--pending", no_rows(tmp_path)]
+    assert maptest.main(arguments) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert f"FAIL {library}: the design needs a flop and the library has none, so Yosys left $_DFF_P_ unmapped\n" in output
+
+
+def test_kit_library_maps_the_flop_design():
+    print("dfflibmap places a kit flop")
+    types = maptest.map_library(kit_library(), FLOP_DESIGN)
+    print(f"cells: {types}")
+    assert any(name.startswith(PREFIX + "df") for name in types)
+    assert all(name.startswith(PREFIX) for name in types)
+
+
+# Yosys 0.69 dfflibmap finds no D flop in sdfxtp_1, whose next_state is "(D&!SCE) | (SCD&SCE)", and stops with
+# "ERROR: FF map_flop.$auto$ff.cc:337:slice$82 (type $_DFF_P_) cannot be legalized: D flip-flops are not supported".
+@pytest.mark.xfail(raises=maptest.MapError, strict=True, reason="dfflibmap cannot use the scan flop sdfxtp_1")
+def test_flop_design_maps_with_sdfxtp_1(tmp_path):
+    library = sub_library(tmp_path / "seven.lib", SIX + ["sdfxtp_1"])
+    try:
+        types = maptest.map_library(library, FLOP_DESIGN)
+    except maptest.MapError as error:
+        print(f"expected failure: {error}")
+        raise
+    print(f"cells: {types}")
+    assert PREFIX + "sdfxtp_1" in types
+
+
+def test_flop_cells_left_by_yosys_are_named():
+    assert maptest.foreign_message(["$_DFF_P_"], False) == (
+        "the design needs a flop and the library has none, so Yosys left $_DFF_P_ unmapped")
+    assert maptest.foreign_message(["$_DFF_P_", "$_NOT_"], False).endswith("(also not in the library: $_NOT_)")
+    assert maptest.foreign_message(["$_DFF_P_"], True) == "mapped cells not in the library: $_DFF_P_"
+    assert maptest.foreign_message(["$_NOT_"], False) == "mapped cells not in the library: $_NOT_"
+    for name in ("$_DFF_P_", "$_DFFE_PP_", "$_SDFF_PP0_", "$_DLATCH_P_", "$_ALDFF_PP_", "$_SR_PP_", "$_FF_"):
+        assert maptest.YOSYS_FLOP.match(name), name
+    for name in ("$_NOT_", "$_MUX_", "$_NAND_", "sky130_fd_sc_hd__dfxtp_1"):
+        assert not maptest.YOSYS_FLOP.match(name), name
+
+
+def test_missing_design_fails(tmp_path, capsys):
+    arguments = [str(kit_library()), "--design", str(tmp_path / "none.v"), "--pending", no_rows(tmp_path)]
+    assert maptest.main(arguments) == 1
+    output = capsys.readouterr().out
+    print(output)
+    assert "none.v is missing" in output
+
+
+def test_missing_yosys_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(maptest.MapError, match="yosys is not on PATH") as error:
+        maptest.map_library(kit_library())
+    print(error.value)
+
+
+def test_yosys_time_out_fails(tmp_path, monkeypatch):
+    fake_yosys(tmp_path, monkeypatch, "exec sleep 5")
+    monkeypatch.setattr(maptest, "TIMEOUT", 0.5)
+    with pytest.raises(maptest.MapError, match="did not finish in 0.5 s") as error:
+        maptest.map_library(kit_library())
+    print(error.value)
+
+
+def test_unwritten_netlist_fails(tmp_path, monkeypatch):
+    fake_yosys(tmp_path, monkeypatch, "exit 0")
+    with pytest.raises(maptest.MapError, match="mapped netlist unreadable") as error:
+        maptest.map_library(kit_library())
+    print(error.value)

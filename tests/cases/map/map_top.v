@@ -6,8 +6,11 @@ module map_top (
     input  wire b1,
     input  wire b2,
     input  wire c,
+    input  wire d1,
+    input  wire d2,
     output wire y,
-    output wire z
+    output wire z,
+    output wire w
 );
 
   // and-or with inverted inputs
@@ -15,5 +18,8 @@ module map_top (
 
   // inverter
   assign z = ~c;
+
+  // two-input nand
+  assign w = ~(d1 & d2);
 
 endmodule
