@@ -1,5 +1,7 @@
 # Leakage stepped down in gmin
 
+import time
+
 import pytest
 
 from snorc import kit, ngspice
@@ -101,6 +103,85 @@ def test_first_settled_reading_is_written():
     assert leakage.settle(powers[:2]) is None
 
 
+# the cell floor
+SETTLED = [(1e-15, 100.9e-15), (1e-16, 100e-15)]
+
+
+def _moving(last, excess):
+    upper = last + 9 * excess
+    return [(1e-15, 100 * upper), (1e-16, 10 * upper), (1e-17, upper), (1e-18, last)]
+
+
+def _show_figures(figures):
+    for when, (gmin, power, rule) in figures.items():
+        print(f"  {when}: {power * 1e15:.5g} fW at {gmin:g} by {rule}")
+
+
+@pytest.mark.parametrize("share", [0.0199, -0.0199])
+def test_gmin_power_just_under_the_cell_floor_settles(share):
+    print(f"gmin power {share:+.2%} of the cell's 60 fW at 1e-18: !A writes its last reading")
+    steps = {"!A": _moving(20e-15, share * 60e-15), "A": SETTLED}
+    assert leakage.settle(steps["!A"]) is None
+    figures = leakage.settle_states("cell", TT, steps)
+    _show_figures(figures)
+    assert figures == {"!A": (1e-18, 20e-15, "cell floor"), "A": (1e-16, 100e-15, "own share")}
+
+
+@pytest.mark.parametrize("share", [0.0201, -0.0201])
+def test_gmin_power_just_over_the_cell_floor_fails(share):
+    print(f"gmin power {share:+.2%} of the cell's 60 fW at 1e-18: !A fails and names its readings")
+    steps = {"!A": _moving(20e-15, share * 60e-15), "A": SETTLED}
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.settle_states("cell", TT, steps)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "\n" not in message
+    for part in ("cell at tt_025C_1v80: state !A reads", "20 fW at 1e-18", "2.01% of the cell's leakage of 60 fW"):
+        assert part in message
+
+
+ORDERS = [("big", "small", "cold"), ("cold", "small", "big"), ("small", "cold", "big")]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("excess, settles", [(0.6e-15, True), (0.9e-15, False)])
+def test_cell_floor_is_the_mean_of_unequal_states(order, excess, settles):
+    print(f"states {', '.join(order)}: the floor is 2% of the mean 33.83 fW, 0.677 fW, so {excess * 1e15:g} fW "
+          f"{'settles' if settles else 'fails'} (2% of the largest would be 2 fW, of the smallest 0.02 fW)")
+    states = {"big": SETTLED, "small": [(1e-15, 1.009e-15), (1e-16, 1e-15)], "cold": _moving(0.5e-15, excess)}
+    steps = {when: states[when] for when in order}
+    if settles:
+        figures = leakage.settle_states("cell", TT, steps)
+        _show_figures(figures)
+        assert list(figures) == list(order)
+        assert figures["cold"] == (1e-18, 0.5e-15, "cell floor")
+        assert [figures[when][2] for when in ("big", "small")] == ["own share", "own share"]
+    else:
+        with pytest.raises(leakage.LeakageError, match="state cold reads .* 33.83 fW") as failure:
+            leakage.settle_states("cell", TT, steps)
+        print(f"  {failure.value}")
+
+
+@pytest.mark.parametrize("order", [("hot", "cold"), ("cold", "hot")])
+def test_cell_of_moving_states_alone_fails(order):
+    print(f"states {', '.join(order)} both still move at 1e-18: the larger holds 2.2% against its own 10 fW, "
+          "so it also holds 2% or more of the mean and fails, while the smaller would pass")
+    states = {"hot": _moving(10e-15, 0.222e-15), "cold": _moving(0.05e-15, 0.0056e-15)}
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.settle_states("cell", TT, {when: states[when] for when in order})
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "state hot reads" in message
+    assert "state cold" not in message
+
+
+def test_state_cut_short_fails():
+    print("a moving state whose readings stop at 1e-17 fails rather than taking the floor")
+    steps = {"!A": _moving(20e-15, 1e-18)[:3], "A": SETTLED}
+    with pytest.raises(leakage.LeakageError, match="state !A reads .* down to gmin 1e-17"):
+        leakage.settle_states("cell", TT, steps)
+
+
 # records of the deck
 RECORDS = "\n".join(
     [
@@ -165,3 +246,29 @@ def test_a2bb2o_1_cold_state_repeats(tmp_path):
     second = leakage.leakage(cell, inputs, ports, netlist, corner, tmp_path / "second")[when]
     print(f"  first run {first * 1e15:.4f} fW, second run {second * 1e15:.4f} fW")
     assert second == pytest.approx(first, rel=0.02)
+
+
+# cold states of small cells
+COLD = {
+    "sky130_fd_sc_hd__inv_1": (["A"], {"!A"}),
+    "sky130_fd_sc_hd__nand2_1": (["A", "B"], {"!A&!B", "!A&B", "A&!B"}),
+}
+
+
+@pytest.mark.parametrize("cell", COLD)
+def test_cold_states_settle_on_the_cell_floor(cell, tmp_path):
+    inputs, floored = COLD[cell]
+    print(f"{cell} at ss_n40C_1v60: {', '.join(sorted(floored))} leak attowatts and settle on the cell floor")
+    start = time.time()
+    netlist = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
+    ports, _ = kit.kit_subckt(cell)
+    corner = kit.corner("ss_n40C_1v60")
+    steps = leakage.stepped_leakage(cell, inputs, ports, netlist, corner, tmp_path / "run")
+    _show(steps)
+    figures = leakage.settle_states(cell, corner, steps)
+    _show_figures(figures)
+    print(f"  extraction and run took {time.time() - start:.1f} s")
+    assert set(figures) == {leakage.state_when(state) for state in leakage.input_states(inputs)}
+    assert {when for when, (_, _, rule) in figures.items() if rule == "cell floor"} == floored
+    for when in floored:
+        assert figures[when] == (1e-18, steps[when][-1][1], "cell floor")

@@ -11,6 +11,7 @@ from snorc.extract.spice import node_net
 
 GMINS = (1e-15, 1e-16, 1e-17, 1e-18)
 GMIN_SHARE = 0.02
+CELL_SHARE = 0.02
 
 
 class LeakageError(Exception):
@@ -29,12 +30,16 @@ def point_key(index, gmin):
     return f"s{index}_g{-round(math.log10(gmin))}"
 
 
-def gmin_share(upper, lower):
-    """Share of gmin current left in the lower of two readings a decade of gmin apart.
+def gmin_power(upper, lower):
+    """Gmin power left in the lower of two readings a decade of gmin apart.
 
     The gmin current falls tenfold with each decade, so (P(g) - P(g/10)) / 9 is what remains of it in P(g/10).
     """
-    return (upper - lower) / 9 / lower
+    return (upper - lower) / 9
+
+
+def gmin_share(upper, lower):
+    return gmin_power(upper, lower) / lower
 
 
 def settle(powers):
@@ -166,17 +171,38 @@ def stepped_leakage(cell, inputs, ports, netlist, corner, run_dir, model_set="co
     return read_steps(output, cell, inputs, corner)
 
 
-def leakage(cell, inputs, ports, netlist, corner, run_dir, model_set="combined"):
-    """Static power (W) of each input state, keyed by its when string, once its gmin share has settled."""
-    result = {}
-    for when, powers in stepped_leakage(cell, inputs, ports, netlist, corner, run_dir, model_set).items():
-        settled = settle(powers)
-        if settled is None:
-            figures = ", ".join(f"{power * 1e15:.4g} fW at {gmin:g}" for gmin, power in powers)
-            shares = ", ".join(f"{gmin_share(upper, lower):.1%}" for (_, upper), (_, lower) in zip(powers, powers[1:]))
-            raise LeakageError(
-                f"{cell} at {corner.name}: state {when} reads {figures}; its extrapolated gmin share stays at "
-                f"{GMIN_SHARE:.0%} or more down to gmin {GMINS[-1]:g} ({shares})"
-            )
-        result[when] = settled[1]
+def settle_states(cell, corner, steps):
+    """(gmin, power, rule) written for every state, keyed by its when string."""
+    own = {when: settle(powers) for when, powers in steps.items()}
+    figures = {when: own[when][1] if own[when] else powers[-1][1] for when, powers in steps.items()}
+    cell_power = sum(figures.values()) / len(figures)
+
+    # Accept a state still moving at the last gmin when its gmin power there is under 2% of the cell's leakage.
+    # A cold state can leak as little as the 2.6 aW that 1e-18 S draws across one junction reversed by 1.6 V, so
+    # its own share never settles, but its error is still small against the mean of all states.
+    result, failures = {}, []
+    for when, powers in steps.items():
+        if own[when]:
+            result[when] = (*own[when][:2], "own share")
+            continue
+        excess = gmin_power(powers[-2][1], powers[-1][1])
+        if powers[-1][0] == GMINS[-1] and abs(excess) < CELL_SHARE * cell_power:
+            result[when] = (*powers[-1], "cell floor")
+            continue
+        readings = ", ".join(f"{power * 1e15:.4g} fW at {gmin:g}" for gmin, power in powers)
+        shares = ", ".join(f"{gmin_share(upper, lower):.1%}" for (_, upper), (_, lower) in zip(powers, powers[1:]))
+        failures.append(
+            f"{cell} at {corner.name}: state {when} reads {readings}; its extrapolated gmin share stays at "
+            f"{GMIN_SHARE:.0%} or more down to gmin {powers[-1][0]:g} ({shares}), and its gmin power there, "
+            f"{excess * 1e15:.4g} fW, is {abs(excess) / cell_power:.2%} of the cell's leakage of "
+            f"{cell_power * 1e15:.4g} fW, against the {CELL_SHARE:.0%} allowed"
+        )
+    if failures:
+        raise LeakageError("\n".join(failures))
     return result
+
+
+def leakage(cell, inputs, ports, netlist, corner, run_dir, model_set="combined"):
+    """Static power (W) of each input state, keyed by its when string, as settle_states writes it."""
+    steps = stepped_leakage(cell, inputs, ports, netlist, corner, run_dir, model_set)
+    return {when: power for when, (_, power, _) in settle_states(cell, corner, steps).items()}

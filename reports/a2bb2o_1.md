@@ -92,8 +92,13 @@ A transient costs about 0.2 core-seconds, against the 0.9 s that the plan assume
 ngspice puts gmin across every junction, and at 1e-15 S a junction reverse-biased by 1.6 V carries 1.6 fA, as much as
 a cold state of this cell leaks. snorc therefore runs each input state at gmin 1e-15 and steps down by decades while
 the extrapolated gmin share, (P(g) - P(g/10)) / 9, is 2% of P(g/10) or more. It writes the first P(g/10) under that
-limit. A state still at the limit or above at 1e-18 fails the cell, and the error gives the figure at each gmin. All
-states of a cell and corner run in one ngspice process, and each state takes only the steps it needs.
+limit. All states of a cell and corner run in one ngspice process, and each state takes only the steps it needs.
+
+A state still at the limit or above at 1e-18 is accepted when its gmin power there, (P(1e-17) - P(1e-18)) / 9, is
+under 2% of the cell's leakage, the mean of every state's written figure, and snorc then writes P(1e-18). This
+covers cold states that leak as little as 1e-18 S draws across one reverse junction (2.6 aW at 1.6 V). A state above
+that floor fails the cell, and the error gives the figure at each gmin. A cell whose states all still move at 1e-18
+always fails, because its largest state then holds 2% or more of the mean.
 
 Three parts of the deck matter at a few femtowatts.
 
