@@ -2,13 +2,15 @@
 
 PYTHON ?= python3.11
 JOBS ?= 2
-CORNERS ?= tt_025C_1v80 ss_n40C_1v60
+# corners that hold a library, each with the list of its cells
+CORNERS ?= $(patsubst liberty/%/cells.txt,%,$(wildcard liberty/*_*/cells.txt))
 
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 SNORC := $(VENV)/bin/snorc
 SPEC_CELLS := sky130_fd_sc_hd__a2bb2o_1 sky130_fd_sc_hd__mux2i_4 sky130_fd_sc_hd__fa_2 \
-	sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__sdfxtp_1
+	sky130_fd_sc_hd__ebufn_8 sky130_fd_sc_hd__sdfxtp_1 \
+	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__nand2_1
 
 .PHONY: venv lib test extract ci-sample
 
@@ -23,18 +25,20 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV_PYTHON) -m pip install --progress-bar off -e '.[test]'
 	@touch $@
 
-# Libraries at the corners that are signed off
+# Libraries at the corners that are signed off, and the CI sample
 lib: venv
 	@echo "== $$(date +%T) snorc extract: cells of cells.txt"
 	$(SNORC) extract $$(sed 's/#.*//' cells.txt)
 	@for corner in $(CORNERS); do \
-		echo "== $$(date +%T) snorc lib: cells.txt at $$corner"; \
-		$(SNORC) lib --cells cells.txt --corner $$corner --jobs $(JOBS) || exit 1; \
+		echo "== $$(date +%T) snorc lib: liberty/$$corner/cells.txt at $$corner"; \
+		$(SNORC) lib --cells liberty/$$corner/cells.txt --corner $$corner --jobs $(JOBS) || exit 1; \
 	done
+	@echo "== $$(date +%T) snorc lib: CI sample into liberty/sample"
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --out liberty/sample --jobs $(JOBS)
 
-# Extraction of the five cells
+# Extraction of the eight cells
 extract: venv
-	@echo "== $$(date +%T) snorc extract: the five cells"
+	@echo "== $$(date +%T) snorc extract: the eight cells"
 	$(SNORC) extract $(SPEC_CELLS)
 
 # CI sample, compared by [[rebuilt]]

@@ -41,7 +41,7 @@ def command_extract(arguments):
 
 
 def command_lib(arguments):
-    from snorc.char import library, liberty
+    from snorc.char import liberty, runs
 
     kit.check_kit(arguments.kit)
     corner = kit.corner(arguments.corner)
@@ -56,8 +56,9 @@ def command_lib(arguments):
         for cell in cells:
             kit.write_plain_netlist(cell, netlists, arguments.kit)
 
-    kit_library, models = library.characterise(
-        cells, corner.name, netlists, Path(arguments.run_dir), jobs=arguments.jobs, model_set=arguments.models
+    kit_library, models = runs.characterise(
+        cells, corner.name, netlists, Path(arguments.run_dir), jobs=arguments.jobs, model_set=arguments.models,
+        arc=arguments.arc, from_runs=arguments.from_runs,
     )
     path = Path(arguments.out) / corner.name / f"{liberty.library_name(corner)}.lib"
     command = "snorc lib --cells " + shlex.quote(str(arguments.cells)) + f" --corner {arguments.corner}"
@@ -67,6 +68,12 @@ def command_lib(arguments):
         command += " --netlists " + shlex.quote(arguments.netlists)
     if arguments.models != kit.MODEL_SETS[0]:
         command += f" --models {arguments.models}"
+    if arguments.arc:
+        command += f" --arc {arguments.arc}"
+    if arguments.from_runs:
+        command += " --from-runs"
+    if arguments.arc or arguments.from_runs:
+        command += " --run-dir " + shlex.quote(arguments.run_dir)
     liberty.write_library(path, kit_library, models, command, plain=arguments.plain, model_set=arguments.models)
     transients = sum(model.transients for model in models)
     print(f"snorc lib: {len(models)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
@@ -122,6 +129,9 @@ def parser():
     lib.add_argument("--out", default="liberty")
     lib.add_argument("--run-dir", default="build/runs")
     lib.add_argument("--jobs", type=int, default=None)
+    rerun = lib.add_mutually_exclusive_group()
+    rerun.add_argument("--arc", default=None, help="run one arc again (PIN-OUT or CELL:PIN-OUT) and take the rest from --run-dir")
+    rerun.add_argument("--from-runs", action="store_true", help="run nothing, take every result from --run-dir")
     lib.set_defaults(run=command_lib)
 
     reduce = commands.add_parser("reduce", help="reduce a linear RC net to an ngspice state-space subcircuit")

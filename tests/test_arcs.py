@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from snorc.char import function, library
+from snorc import kit
+from snorc.char import function, library, measure
 
 A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
 INPUTS = ["A1_N", "A2_N", "B1", "B2"]
@@ -82,3 +83,85 @@ def test_lone_state_is_the_default_arc_alone():
     first.when, second.when = "B", "!B"
     arcs = library.pin_arcs("A", "positive_unate", [first, second])
     assert [arc.when for arc in arcs] == ["", "B", "!B"]
+
+
+# Full adder on its truth table
+FA_INPUTS = ["A", "B", "CIN"]
+COUT = "(A&B) | (A&CIN) | (B&CIN)"
+SUM = "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"
+
+
+def test_full_adder_states():
+    print("SUM from A follows A when B = CIN and inverts it otherwise; COUT from A needs B != CIN")
+    cout, total = function.Function(COUT), function.Function(SUM)
+    sum_states = {state.when: state.sense for state in function.sensitising_states(total, "A", "SUM", FA_INPUTS)}
+    cout_states = {state.when: state.sense for state in function.sensitising_states(cout, "A", "COUT", FA_INPUTS)}
+    print(f"  SUM: {sum_states}")
+    print(f"  COUT: {cout_states}")
+    assert sum_states == {
+        "!B&!CIN": "positive_unate", "!B&CIN": "negative_unate", "B&!CIN": "negative_unate", "B&CIN": "positive_unate",
+    }
+    assert cout_states == {"!B&CIN": "positive_unate", "B&!CIN": "positive_unate"}
+    assert function.timing_sense(function.sensitising_states(total, "A", "SUM", FA_INPUTS)) == "non_unate"
+
+    # the hand truth table
+    for levels in range(8):
+        values = {pin: bool(levels >> index & 1) for index, pin in enumerate(FA_INPUTS)}
+        ones = sum(values.values())
+        assert cout(values) == (ones >= 2) and total(values) == (ones % 2 == 1)
+
+
+def test_full_adder_outputs_switching_and_holding():
+    functions = {"COUT": function.Function(COUT), "SUM": function.Function(SUM)}
+    assert function.outputs_switching(functions, "A", (("B", 1), ("CIN", 0))) == ["COUT", "SUM"]
+    assert function.outputs_switching(functions, "A", (("B", 1), ("CIN", 1))) == ["SUM"]
+    assert function.holding_sides(functions, "A", FA_INPUTS) == []
+    mux = {"Y": function.Function("(!A0&!S) | (!A1&S)")}
+    print(f"mux2i A0 holds Y for {function.holding_sides(mux, 'A0', ['A0', 'A1', 'S'])}")
+    assert function.holding_sides(mux, "A0", ["A0", "A1", "S"]) == [(("A1", 0), ("S", 1)), (("A1", 1), ("S", 1))]
+    assert function.holding_sides(mux, "S", ["A0", "A1", "S"]) == [(("A0", 0), ("A1", 0)), (("A0", 1), ("A1", 1))]
+
+
+def _point(first, second):
+    return measure.PointResult((first, second), (2 * first, 2 * second), (0.0, 0.0), (0.0, 0.0), (1e-9, 1e-9))
+
+
+def test_default_non_unate_arc_takes_the_slowest_per_output_edge():
+    print("a positive state gives its rising output from the input rise, a negative one from the input fall")
+    positive = function.ArcState("A", "SUM", (("B", 0),), "positive_unate")
+    negative = function.ArcState("A", "SUM", (("B", 1),), "negative_unate")
+    grid = [0.1], [0.01]
+    # positive: input rise 30 ps (output rises), input fall 10 ps; negative: input rise 20 ps (output falls), fall 40 ps
+    first = library.tables_of_state(positive, {"0_0": _point(30e-12, 10e-12)}, *grid)
+    second = library.tables_of_state(negative, {"0_0": _point(20e-12, 40e-12)}, *grid)
+    for order in ([first, second], [second, first]):
+        default = library.slowest("A", "non_unate", order)
+        print(f"  cell_rise {default.cell_rise[0, 0] * 1e3:.0f} ps, cell_fall {default.cell_fall[0, 0] * 1e3:.0f} ps")
+        assert default.sense == "non_unate"
+        assert default.cell_rise[0, 0] == pytest.approx(0.040)
+        assert default.rise_transition[0, 0] == pytest.approx(0.080)
+        assert default.cell_fall[0, 0] == pytest.approx(0.020)
+        assert default.fall_transition[0, 0] == pytest.approx(0.040)
+
+    # the when arcs keep their own sense and edges
+    assert first.cell_rise[0, 0] == pytest.approx(0.030) and first.sense == "positive_unate"
+    assert second.cell_rise[0, 0] == pytest.approx(0.040) and second.sense == "negative_unate"
+
+
+def test_garbled_function_of_a_cell_fails_with_its_name():
+    cell = "sky130_fd_sc_hd__fa_2"
+    kit_library = kit.read_kit_liberty("tt", [cell])
+    kit_library.cells[cell].get_group("pin", "SUM")["function"] = '"(A&B"'
+    with pytest.raises(library.CharacteriseError) as error:
+        library.plan_cell(cell, kit_library)
+    print(error.value)
+    assert f"cell {cell}: output SUM" in str(error.value) and "\n" not in str(error.value)
+
+
+def test_full_adder_plan_from_the_kit():
+    plan = library.plan_cell("sky130_fd_sc_hd__fa_2", kit.read_kit_liberty("tt", ["sky130_fd_sc_hd__fa_2"]))
+    counts = {f"{pin}-{output}": len(states) for (pin, output), states in plan.states.items()}
+    print(f"fa_2 arcs and their states: {counts}")
+    assert [name for name, _ in plan.outputs] == ["COUT", "SUM"]
+    assert counts == {"A-COUT": 2, "A-SUM": 4, "B-COUT": 2, "B-SUM": 4, "CIN-COUT": 2, "CIN-SUM": 4}
+    assert plan.holds == {}

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from snorc import kit, ngspice
-from snorc.char import inputpower, leakage, library, measure
+from snorc.char import inputpower, leakage, library, measure, runs
 from snorc.extract import magic
 from conftest import PORTS, conditions
 
@@ -136,7 +136,8 @@ def test_mux2i_4_a0_with_s_high(tmp_path):
     print(f"{cell} at tt, A0 toggling with S=1 and A1 at either level, beside the kit's A0 internal power")
     netlist = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
     kit_library = kit.read_kit_liberty("tt", [cell])
-    inputs, output, _, ports, _, _, loads = library.plan_cell(cell, kit_library)
+    plan = library.plan_cell(cell, kit_library)
+    setup = runs.conditions_of(plan, "Y", TT, kit_library, netlist, "combined")
 
     power = kit_library.cells[cell].get_group("pin", "A0").get_groups("internal_power")
     assert len(power) == 1
@@ -145,22 +146,13 @@ def test_mux2i_4_a0_with_s_high(tmp_path):
         table = power[0].get_groups(name)[0]
         kit_tables[name] = np.asarray(table.get_array("values")).ravel()
         slews = np.asarray(table.get_array("index_1")).ravel()
+    assert slews == pytest.approx(plan.slews)
 
-    setup = measure.Conditions(
-        corner=TT,
-        netlist=netlist,
-        ports=ports,
-        slews=slews * 1e-9,
-        loads=loads * 1e-12,
-        ramp_factor=measure.ramp_factor(kit_library),
-        input_threshold=kit_library.threshold("input_threshold_pct_rise") / 100,
-        slew_low=kit_library.threshold("slew_lower_threshold_pct_rise") / 100,
-        slew_high=kit_library.threshold("slew_upper_threshold_pct_rise") / 100,
-        slew_derate=kit_library.threshold("slew_derate_from_library"),
-    )
-    leak = leakage.leakage(cell, inputs, ports, netlist, TT, tmp_path / "leakage")
+    leak = leakage.leakage(cell, plan.inputs, plan.ports, netlist, TT, tmp_path / "leakage")
     sides = [(("A1", 0), ("S", 1)), (("A1", 1), ("S", 1))]
-    rise, fall = inputpower.input_power(cell, "A0", sides, [output], setup, tmp_path / "run", leak, inputs)
+    assert plan.holds["A0"] == sides
+    rise, fall = inputpower.input_power(cell, "A0", sides, ["Y"], setup, tmp_path / "run", leak, plan.inputs)
+    output, loads = "Y", plan.loads["Y"]
 
     print(f"  load {loads[0]:.4g} pF on {output}")
     print("  slew (ns)   rise snorc   rise kit   fall snorc   fall kit   (pJ)")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from snorc import kit
-from snorc.char import leakage, library, measure
+from snorc.char import leakage, library, measure, runs
 from conftest import CASES, PORTS, conditions, follower_state
 
 
@@ -36,7 +36,7 @@ def test_pin_capacitance_of_plain_capacitor(run_dir):
     state = follower_state()
     setup = conditions("cap_pin.spice", [10e-12, 100e-12], [1e-15])
     swept = {state: measure.sweep("cap_pin", state, setup, run_dir)}
-    pin = library._pin_capacitance("A", [state], swept, setup.corner.vdd)
+    pin = library.pin_capacitance("A", [state], swept, setup.corner.vdd)
     print(f"  rise {pin.rise_capacitance * 1e3:.4f} fF, fall {pin.fall_capacitance * 1e3:.4f} fF")
     assert pin.rise_capacitance == pytest.approx(0.010, rel=0.01)
     assert pin.fall_capacitance == pytest.approx(0.010, rel=0.01)
@@ -51,7 +51,7 @@ def test_internal_energy_excludes_load(run_dir):
     vdd = setup.corner.vdd
     point = swept[state]["0_0"]
     assert point.energy[0] == pytest.approx((10e-15 + load) * vdd**2, rel=0.01)
-    rise, fall = library._internal_power([state], swept, [10e-3], [load * 1e12], vdd, {"A": 0.0, "!A": 0.0}, ["A"])
+    rise, fall = library.internal_power([state], swept, [10e-3], [load * 1e12], vdd, {"A": 0.0, "!A": 0.0}, ["A"])
     print(f"  internal rise {rise[0, 0] * 1e3:.3f} fJ, fall {fall[0, 0] * 1e3:.3f} fJ")
     assert rise[0, 0] == pytest.approx(10e-15 * vdd**2 * 1e12, rel=0.01)
     assert abs(fall[0, 0]) < 1e-3 * rise[0, 0]
@@ -134,7 +134,7 @@ def test_thresholds_that_differ_are_refused():
         def threshold(self, name):
             return self.values.get(name, 50.0)
 
-    library._check_thresholds(Library({}))
+    runs.check_thresholds(Library({}))
     for name in ("output_threshold_pct_fall", "slew_lower_threshold_pct_fall"):
         with pytest.raises(library.CharacteriseError):
-            library._check_thresholds(Library({name: 40.0}))
+            runs.check_thresholds(Library({name: 40.0}))

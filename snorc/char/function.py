@@ -168,6 +168,28 @@ def sensitising_states(function, pin, output, inputs):
     return unique
 
 
+def outputs_switching(functions, pin, side):
+    """Outputs whose level follows a change of pin with the other inputs at side ((pin, level), ...)."""
+    values = {name: bool(level) for name, level in side}
+    names = []
+    for output, logic in functions.items():
+        values_used = {name: values.get(name, False) for name in logic.pins}
+        if logic({**values_used, pin: False}) != logic({**values_used, pin: True}):
+            names.append(output)
+    return names
+
+
+def holding_sides(functions, pin, inputs):
+    """Every state of the other inputs in which a change of pin leaves every output where it is."""
+    others = [name for name in inputs if name != pin]
+    sides = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = tuple(zip(others, levels))
+        if not outputs_switching(functions, pin, side):
+            sides.append(side)
+    return sides
+
+
 def timing_sense(states):
     senses = {state.sense for state in states}
     if not senses:

@@ -42,9 +42,9 @@ def library_name(corner):
     return f"snorc_sky130_fd_sc_hd__{corner.name}"
 
 
-def template_names(model):
-    size = f"{len(model.slews)}_{len(model.loads)}"
-    return f"del_1_{size}", f"power_outputs_{size}"
+def template_names(slews, loads):
+    size = f"{len(slews)}_{len(loads)}"
+    return f"del_1_{size}", f"power_outputs_{size}", f"power_inputs_{len(slews)}"
 
 
 def source_line(plain=False, model_set="combined"):
@@ -94,24 +94,34 @@ def write_header(library, models, command, plain=False, model_set="combined"):
     ]
     written = set()
     for model in models:
-        delay_name, power_name = template_names(model)
-        if delay_name in written:
-            continue
-        written.add(delay_name)
-        lines += [
-            f'    lu_table_template ("{delay_name}") {{',
-            '        variable_1 : "input_net_transition";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f"        index_1({index(model.slews)});",
-            f"        index_2({index(model.loads)});",
-            "    }",
-            f'    power_lut_template ("{power_name}") {{',
-            '        variable_1 : "input_transition_time";',
-            '        variable_2 : "total_output_net_capacitance";',
-            f"        index_1({index(model.slews)});",
-            f"        index_2({index(model.loads)});",
-            "    }",
-        ]
+        for output in model.outputs:
+            delay_name, power_name, _ = template_names(model.slews, output.loads)
+            if delay_name in written:
+                continue
+            written.add(delay_name)
+            lines += [
+                f'    lu_table_template ("{delay_name}") {{',
+                '        variable_1 : "input_net_transition";',
+                '        variable_2 : "total_output_net_capacitance";',
+                f"        index_1({index(model.slews)});",
+                f"        index_2({index(output.loads)});",
+                "    }",
+                f'    power_lut_template ("{power_name}") {{',
+                '        variable_1 : "input_transition_time";',
+                '        variable_2 : "total_output_net_capacitance";',
+                f"        index_1({index(model.slews)});",
+                f"        index_2({index(output.loads)});",
+                "    }",
+            ]
+        input_power_name = f"power_inputs_{len(model.slews)}"
+        if input_power_name not in written and any(pin.power is not None for pin in model.inputs):
+            written.add(input_power_name)
+            lines += [
+                f'    power_lut_template ("{input_power_name}") {{',
+                '        variable_1 : "input_transition_time";',
+                f"        index_1({index(model.slews)});",
+                "    }",
+            ]
     lines += [
         '    lu_table_template ("driver_waveform_template") {',
         '        variable_1 : "input_net_transition";',
@@ -129,19 +139,17 @@ def write_header(library, models, command, plain=False, model_set="combined"):
     return lines
 
 
-def _table(name, template, model, values, indent):
+def _table(name, template, values, indent, slews, loads=None):
     pad = " " * indent
-    return [
-        f'{pad}{name} ("{template}") {{',
-        f"{pad}    index_1({index(model.slews)});",
-        f"{pad}    index_2({index(model.loads)});",
-        f"{pad}    values({table_values(values, indent + 11)});",
-        f"{pad}}}",
-    ]
+    lines = [f'{pad}{name} ("{template}") {{', f"{pad}    index_1({index(slews)});"]
+    if loads is not None:
+        lines.append(f"{pad}    index_2({index(loads)});")
+    lines += [f"{pad}    values({table_values(values, indent + 11)});", f"{pad}}}"]
+    return lines
 
 
 def write_cell(model):
-    delay_name, power_name = template_names(model)
+    input_power_name = f"power_inputs_{len(model.slews)}"
     leakage = model.leakage
     lines = [
         f'    cell ("{model.name}") {{',
@@ -164,17 +172,38 @@ def write_cell(model):
             f"            max_transition : {number(model.slews[-1])};",
             '            related_power_pin : "VPWR";',
             '            related_ground_pin : "VGND";',
-            "        }",
         ]
-    lines += [
-        f'        pin ("{model.output}") {{',
+        if pin.power is not None:
+            lines += _power_group(None, pin.power, input_power_name, model.slews)
+        lines.append("        }")
+    for output in model.outputs:
+        lines += _output_pin(output, model.slews)
+    lines.append("    }")
+    return lines
+
+
+def _power_group(related, power, template, slews, loads=None):
+    rise, fall = power
+    lines = ["            internal_power () {"]
+    if related:
+        lines.append(f'                related_pin : "{related}";')
+    lines += _table("rise_power", template, rise, 16, slews, loads)
+    lines += _table("fall_power", template, fall, 16, slews, loads)
+    lines.append("            }")
+    return lines
+
+
+def _output_pin(output, slews):
+    delay_name, power_name, _ = template_names(slews, output.loads)
+    lines = [
+        f'        pin ("{output.name}") {{',
         '            direction : "output";',
-        f'            function : "{model.function}";',
-        f"            max_capacitance : {number(model.loads[-1])};",
+        f'            function : "{output.function}";',
+        f"            max_capacitance : {number(output.loads[-1])};",
         '            related_power_pin : "VPWR";',
         '            related_ground_pin : "VGND";',
     ]
-    for pin, arcs in model.arcs.items():
+    for pin, arcs in output.arcs.items():
         for arc in arcs:
             lines += [
                 "            timing () {",
@@ -185,14 +214,11 @@ def write_cell(model):
             if arc.when:
                 lines += [f'                when : "{arc.when}";', f'                sdf_cond : "{arc.sdf_cond}";']
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += _table(name, delay_name, model, getattr(arc, name), 16)
+                lines += _table(name, delay_name, getattr(arc, name), 16, slews, output.loads)
             lines.append("            }")
-    for pin, (rise, fall) in model.power.items():
-        lines += ["            internal_power () {", f'                related_pin : "{pin}";']
-        lines += _table("rise_power", power_name, model, rise, 16)
-        lines += _table("fall_power", power_name, model, fall, 16)
-        lines.append("            }")
-    lines += ["        }", "    }"]
+    for pin, power in output.power.items():
+        lines += _power_group(pin, power, power_name, slews, output.loads)
+    lines.append("        }")
     return lines
 
 

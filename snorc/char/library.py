@@ -1,14 +1,11 @@
-# Cell characterisation into NLDM tables
+# Cell models and their tables
 
-import os
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from snorc import kit
-from snorc.char import function, leakage, measure
+from snorc.char import function, leakage
 
 
 class CharacteriseError(Exception):
@@ -32,6 +29,7 @@ class InputPin:
     name: str
     rise_capacitance: float  # pF
     fall_capacitance: float
+    power: tuple = None  # (rise_power, fall_power) in pJ over the slews, where the pin toggles with every output held
 
     @property
     def capacitance(self):
@@ -39,18 +37,44 @@ class InputPin:
 
 
 @dataclass
+class OutputPin:
+    name: str
+    function: str
+    loads: np.ndarray  # pF, the index of this pin's tables
+    arcs: dict = field(default_factory=dict)  # pin -> [default ArcTables, when ArcTables ...]
+    power: dict = field(default_factory=dict)  # pin -> (rise_power, fall_power) in pJ
+
+
+@dataclass
 class CellModel:
     name: str
     area: float
-    output: str
-    function: str
     slews: np.ndarray  # ns
-    loads: np.ndarray  # pF
     inputs: list = field(default_factory=list)
-    arcs: dict = field(default_factory=dict)  # pin -> [default ArcTables, when ArcTables ...]
-    power: dict = field(default_factory=dict)  # pin -> (rise_power, fall_power) in pJ
+    outputs: list = field(default_factory=list)
     leakage: dict = field(default_factory=dict)  # when -> nW
     transients: int = 0
+
+
+@dataclass
+class CellPlan:
+    """Pins, functions, grid and arc states of one cell, as the kit's Liberty gives them."""
+
+    name: str
+    ports: list
+    inputs: list
+    outputs: list  # [(name, function text)] in the kit's order
+    slews: np.ndarray  # ns
+    loads: dict  # output -> pF
+    states: dict = field(default_factory=dict)  # (pin, output) -> [ArcState]
+    holds: dict = field(default_factory=dict)  # pin -> [side], states where every output holds
+
+    @property
+    def functions(self):
+        return {name: function.Function(text) for name, text in self.outputs}
+
+    def arc_states(self):
+        return [state for states in self.states.values() for state in states]
 
 
 def tables_of_state(state, results, slews, loads):
@@ -77,7 +101,11 @@ def tables_of_state(state, results, slews, loads):
 
 
 def slowest(pin, sense, tables):
-    """Default arc: at each entry, the delay and transition of the state whose delay is largest there."""
+    """Default arc: at each entry and output edge, the delay and transition of the state whose delay is largest.
+
+    A non-unate pin's states give each output edge from either input edge, so the default takes the slowest state
+    and input edge for each output edge.
+    """
     if not tables:
         raise CharacteriseError(f"pin {pin}: no arc state to take the slowest of")
     default = ArcTables(pin=pin, sense=sense)
@@ -95,21 +123,14 @@ def pin_arcs(pin, sense, tables):
     return [slowest(pin, sense, tables)] + [table for table in tables if table.when]
 
 
-def _sweep_job(job):
-    cell, state, conditions, run_dir = job
-    return state, measure.sweep(cell, state, conditions, run_dir)
-
-
-def _leakage_job(job):
-    cell, inputs, ports, netlist, corner, run_dir, model_set = job
-    return leakage.leakage(cell, inputs, ports, netlist, corner, run_dir, model_set)
+def _unquote(value):
+    return str(value).strip().strip('"')
 
 
 def _grid(kit_cell, output):
-    """Index grid of the kit's delay tables for this cell; every table of the cell must share it."""
-    pin = kit_cell.get_group("pin", output)
+    """Index grid of the kit's delay tables of one output; every table of the pin must share it."""
     grids = set()
-    for timing in pin.get_groups("timing"):
+    for timing in kit_cell.get_group("pin", output).get_groups("timing"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             tables = timing.get_groups(name)
             if len(tables) != 1 or any(table.get(axis) is None for table in tables for axis in ("index_1", "index_2")):
@@ -121,93 +142,58 @@ def _grid(kit_cell, output):
     return np.array(slews), np.array(loads)
 
 
-def _unquote(value):
-    return str(value).strip().strip('"')
-
-
 def plan_cell(cell, library):
-    """Pins, function, grid and arc states of one cell."""
+    """Pins, functions, grid and arc states of one cell."""
     if cell not in library.cells:
         raise CharacteriseError(f"cell {cell}: not in the kit Liberty of {library.corner.name}")
     kit_cell = library.cells[cell]
+    if any(kit_cell.get_groups(kind) for kind in ("ff", "latch", "statetable")):
+        raise CharacteriseError(f"cell {cell}: a sequential cell, which snorc does not characterise yet")
     ports, _ = kit.kit_subckt(cell)
     inputs, outputs = [], []
     for pin in kit_cell.get_groups("pin"):
+        name = _unquote(pin.args[0])
         direction = _unquote(pin["direction"])
-        (inputs if direction == "input" else outputs).append(_unquote(pin.args[0]))
-    if len(outputs) != 1:
-        raise CharacteriseError(f"cell {cell}: {len(outputs)} outputs, snorc characterises one")
-    output = outputs[0]
-    text = _unquote(kit_cell.get_group("pin", output)["function"])
-    logic = function.Function(text)
+        if direction == "input":
+            inputs.append(name)
+        elif direction != "output":
+            raise CharacteriseError(f"cell {cell}: pin {name} is an {direction} pin, which snorc does not characterise")
+        elif pin.get("three_state") is not None:
+            raise CharacteriseError(f"cell {cell}: output {name} is three-state, which snorc does not characterise yet")
+        else:
+            outputs.append((name, _unquote(pin["function"])))
+    if not outputs:
+        raise CharacteriseError(f"cell {cell}: no output pin")
     inputs = [port for port in ports if port in inputs]
-    states = {pin: function.sensitising_states(logic, pin, output, inputs) for pin in inputs}
-    slews, loads = _grid(kit_cell, output)
-    return inputs, output, text, ports, states, slews, loads
+
+    # functions and the states that sensitise each arc
+    functions = {}
+    for name, text in outputs:
+        try:
+            functions[name] = function.Function(text)
+        except function.FunctionError as error:
+            raise CharacteriseError(f"cell {cell}: output {name}: {error}") from None
+        unknown = sorted(set(functions[name].pins) - set(inputs))
+        if unknown:
+            raise CharacteriseError(f"cell {cell}: function of {name} names {', '.join(unknown)}, which is no input")
+    # one slew index for the cell, a load index per output
+    grids = {name: _grid(kit_cell, name) for name, _ in outputs}
+    slews = grids[outputs[0][0]][0]
+    if any(not np.array_equal(grid[0], slews) for grid in grids.values()):
+        raise CharacteriseError(f"cell {cell}: the kit's outputs use different slew indices, snorc expects one")
+    plan = CellPlan(cell, ports, inputs, outputs, slews, {name: grid[1] for name, grid in grids.items()})
+    for pin in inputs:
+        for name, _ in outputs:
+            states = function.sensitising_states(functions[name], pin, name, inputs)
+            if states:
+                plan.states[(pin, name)] = states
+        sides = function.holding_sides(functions, pin, inputs)
+        if sides:
+            plan.holds[pin] = sides
+    return plan
 
 
-def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=print, model_set="combined"):
-    corner = kit.corner(corner_name)
-    kit.model_includes(corner.name, models=model_set)
-    library = kit.read_kit_liberty(corner.name, cells)
-    jobs = jobs or os.cpu_count() or 1
-    models = []
-    for cell in cells:
-        netlist = Path(netlist_dir) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise CharacteriseError(f"cell {cell}: no extracted netlist {netlist}, run snorc extract first")
-        inputs, output, text, ports, states, slews, loads = plan_cell(cell, library)
-        conditions = measure.Conditions(
-            corner=corner,
-            netlist=netlist,
-            ports=ports,
-            slews=slews * 1e-9,
-            loads=loads * 1e-12,
-            ramp_factor=measure.ramp_factor(library),
-            input_threshold=library.threshold("input_threshold_pct_rise") / 100,
-            slew_low=library.threshold("slew_lower_threshold_pct_rise") / 100,
-            slew_high=library.threshold("slew_upper_threshold_pct_rise") / 100,
-            slew_derate=library.threshold("slew_derate_from_library"),
-            model_set=model_set,
-        )
-        _check_thresholds(library)
-        # Every ngspice process gets a folder of its own, because each reads the .spiceinit of its folder
-        # while the others start.
-        run_dir = Path(run_root) / corner.name / cell
-        sweep_jobs = [(cell, state, conditions, run_dir / state.label) for pin in inputs for state in states[pin]]
-        progress(f"{cell} at {corner.name}: {len(sweep_jobs)} arc states x {len(slews) * len(loads)} points on {jobs} processes")
-
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            leak_future = pool.submit(_leakage_job, (cell, inputs, ports, netlist, corner, run_dir / "leakage", model_set))
-            swept = {}
-            for state, results in pool.map(_sweep_job, sweep_jobs):
-                swept[state] = results
-                progress(f"  {state.label} ({state.when}) done")
-            leak = leak_future.result()
-
-        model = CellModel(cell, kit.kit_area(cell), output, text, slews, loads)
-        model.leakage = {when: power * 1e9 for when, power in leak.items()}
-        model.transients = sum(len(results) for results in swept.values())
-        for pin in inputs:
-            pin_states = states[pin]
-            tables = [tables_of_state(state, swept[state], slews, loads) for state in pin_states]
-            model.arcs[pin] = pin_arcs(pin, function.timing_sense(pin_states), tables)
-            model.inputs.append(_pin_capacitance(pin, pin_states, swept, corner.vdd))
-            model.power[pin] = _internal_power(pin_states, swept, slews, loads, corner.vdd, leak, inputs)
-        models.append(model)
-    return library, models
-
-
-def _check_thresholds(library):
-    for edge in ("rise", "fall"):
-        if library.threshold(f"input_threshold_pct_{edge}") != library.threshold(f"output_threshold_pct_{edge}"):
-            raise CharacteriseError("input and output delay thresholds differ, snorc measures one threshold")
-        for name in ("input_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
-            if library.threshold(f"{name}_rise") != library.threshold(f"{name}_fall"):
-                raise CharacteriseError(f"{name} differs between rise and fall, snorc measures one")
-
-
-def _pin_capacitance(pin, states, swept, vdd):
+def pin_capacitance(pin, states, swept, vdd):
     """Charge over swing, averaged over every point of every sensitising state (pF)."""
     rise = [point.charge[0] for state in states for point in swept[state].values()]
     fall = [point.charge[1] for state in states for point in swept[state].values()]
@@ -217,14 +203,20 @@ def _pin_capacitance(pin, states, swept, vdd):
     return InputPin(pin, rise_cap, fall_cap)
 
 
-def _after_state(state, pin_level, inputs):
-    levels = dict(state.side)
+def after_state(state, pin_level, inputs):
+    """When string of every input once the pin has moved; inputs outside the state's side sit at 0."""
+    levels = {name: 0 for name in inputs}
+    levels.update(dict(state.side))
     levels[state.pin] = pin_level
-    return leakage.state_when({name: levels[name] for name in inputs})
+    return leakage.state_when(levels)
 
 
-def _internal_power(states, swept, slews, loads, vdd, leak, inputs):
-    """Energy (pJ) drawn from the supplies per output edge, less leakage and the load's C V^2, averaged over states."""
+def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None):
+    """Energy (pJ) drawn from the supplies per output edge, less leakage and the load's C V^2, averaged over states.
+
+    shares gives each state's part of that energy, 1 over the number of outputs that switch with it.
+    """
+    shares = shares or {state: 1.0 for state in states}
     rise = np.zeros((len(states), len(slews), len(loads)))
     fall = np.zeros_like(rise)
     for index, state in enumerate(states):
@@ -233,10 +225,41 @@ def _internal_power(states, swept, slews, loads, vdd, leak, inputs):
             for j, load in enumerate(loads):
                 point = swept[state][f"{i}_{j}"]
                 for edge, pin_level in ((0, 1), (1, 0)):
-                    energy = point.energy[edge] - leak[_after_state(state, pin_level, inputs)] * point.span[edge]
+                    energy = point.energy[edge] - leak[after_state(state, pin_level, inputs)] * point.span[edge]
                     output_rises = positive == (edge == 0)
                     if output_rises:
-                        rise[index, i, j] = (energy - load * 1e-12 * vdd**2) * 1e12
+                        rise[index, i, j] = (energy - load * 1e-12 * vdd**2) * 1e12 * shares[state]
                     else:
-                        fall[index, i, j] = energy * 1e12
+                        fall[index, i, j] = energy * 1e12 * shares[state]
     return rise.mean(axis=0), fall.mean(axis=0)
+
+
+def build_model(plan, area, swept, leak, input_power, vdd):
+    """Cell model from the sweeps of every arc state, the leakage of every input state and the input-pin power.
+
+    swept maps each ArcState to its grid results, leak each when string to W, and input_power each pin that has
+    holding states to its (rise, fall) energy in pJ.
+    """
+    model = CellModel(plan.name, area, plan.slews)
+    model.leakage = {when: power * 1e9 for when, power in leak.items()}
+    model.transients = sum(len(swept[state]) for state in plan.arc_states())
+    functions = plan.functions
+    for pin in plan.inputs:
+        states = [state for (name, _), found in plan.states.items() if name == pin for state in found]
+        if not states:
+            raise CharacteriseError(f"cell {plan.name}: input {pin} sensitises no output")
+        entry = pin_capacitance(pin, states, swept, vdd)
+        entry.power = input_power.get(pin)
+        model.inputs.append(entry)
+    for name, text in plan.outputs:
+        output = OutputPin(name, text, plan.loads[name])
+        for pin in plan.inputs:
+            states = plan.states.get((pin, name))
+            if not states:
+                continue
+            tables = [tables_of_state(state, swept[state], plan.slews, output.loads) for state in states]
+            output.arcs[pin] = pin_arcs(pin, function.timing_sense(states), tables)
+            shares = {state: 1 / len(function.outputs_switching(functions, pin, state.side)) for state in states}
+            output.power[pin] = internal_power(states, swept, plan.slews, output.loads, vdd, leak, plan.inputs, shares)
+        model.outputs.append(output)
+    return model

@@ -36,6 +36,7 @@ class Conditions:
     slew_high: float
     slew_derate: float
     model_set: str = "combined"
+    inputs: tuple = ()  # every input of the cell; those outside a state's side are held at 0
 
 
 def ramp_factor(library):
@@ -116,9 +117,9 @@ def point_block(key, slew, load, stretch, state, conditions):
 def arc_deck(cell, state, conditions, points, stretch):
     """Deck for a list of (key, slew, load) points of one arc state."""
     corner = conditions.corner
-    side = "\n".join(
-        f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in state.side
-    )
+    levels = dict(state.side)
+    levels.update({name: 0 for name in conditions.inputs if name != state.pin and name not in levels})
+    side = "\n".join(f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items())
     blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
     template = Template((DECKS / "arc.sp").read_text())
     return template.substitute(

@@ -1,0 +1,292 @@
+# Library cells at each corner
+
+import argparse
+import datetime
+import json
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from snorc import kit
+from snorc.compare.corners import CornersError, _commit, _snorc, read_reference, signoff_figures, summarise
+
+ROOT = Path("build/cells")
+RUNS = ROOT / "runs"
+CELL_LIST = Path("cells.txt")
+PROJECT_CONFIG = Path("signoff/snorc.toml")
+REPORT = Path("reports/cells.md")
+LIBRARY_ROOT = Path("liberty")
+SAMPLE_CELLS = Path("tests/cases/ci_cells.txt")
+SAMPLE_CORNER = "tt_025C_1v80"
+SAMPLE_ROOT = LIBRARY_ROOT / "sample"
+MEDIAN_LIMIT_PCT = 10.0
+# signoff's arcs bound for a delay or slew
+ARC_PCT, ARC_PS = 5.0, 2.0
+TIMING_KINDS = ("delay", "slew")
+
+
+def arc_share(item):
+    """Distance of a table entry from ngspice, over the bound (5% or 2 ps).
+
+    A delay is taken against the slowest allowed state. A default arc's slew belongs to whichever state is
+    slowest in delay there, so a slew is taken against the range of the allowed states.
+    """
+    try:
+        table, (fastest, slowest) = float(item["table_ps"]), item["ngspice_ps"]
+        fastest, slowest = float(fastest), float(slowest)
+        kind = item["name"].split("/")[2]
+    except (KeyError, IndexError, TypeError, ValueError):
+        raise CornersError(f"arcs item {item.get('name', '?')}: no table_ps and ngspice_ps figures") from None
+    if kind == "slew":
+        nearest = min(max(table, fastest), slowest)
+    else:
+        nearest = slowest
+    return abs(table - nearest) / max(ARC_PCT / 100 * abs(nearest), ARC_PS)
+
+
+def arcs_by_cell(report, cells):
+    """Worst delay or slew item and the failed items of every cell, from signoff's report.json."""
+    try:
+        check = report["checks"]["arcs"]
+        items = check["items"]
+    except (KeyError, TypeError):
+        raise CornersError("report.json: no arcs check") from None
+    if check.get("status") not in ("pass", "fail"):
+        raise CornersError(f"report.json: arcs check ended {check.get('status')!r}")
+    result = {cell: {"worst": None, "timing_failed": [], "other_failed": []} for cell in cells}
+    for item in items:
+        parts = item.get("name", "").split("/")
+        if len(parts) < 3 or parts[0] not in result:
+            raise CornersError(f"arcs item {item.get('name')!r}: no cell of this run")
+        entry = result[parts[0]]
+        failed = item.get("status") != "pass"
+        if parts[2] in TIMING_KINDS:
+            share = arc_share(item)
+            if entry["worst"] is None or share > entry["worst"][0]:
+                entry["worst"] = (share, "/".join(parts[2:]))
+            if failed:
+                entry["timing_failed"].append(item["name"])
+        elif failed:
+            entry["other_failed"].append(f"{item['name']}: {item.get('text', '')}")
+    absent = [cell for cell, entry in result.items() if entry["worst"] is None]
+    if absent:
+        raise CornersError(f"report.json: no delay or slew item of {', '.join(absent)}")
+    return result
+
+
+def verdict(median, arcs):
+    """A cell enters the corner's library when it meets the kit median and every delay and slew item passes."""
+    reasons = []
+    if median > MEDIAN_LIMIT_PCT:
+        reasons.append(f"kit median {median:.2f}% (limit {MEDIAN_LIMIT_PCT:g}%)")
+    if arcs["timing_failed"]:
+        reasons.append(f"{len(arcs['timing_failed'])} delay or slew items fail, first {arcs['timing_failed'][0]}")
+    return reasons
+
+
+def signoff_config(corner, cells, folder, project=PROJECT_CONFIG):
+    import tomllib
+
+    with Path(project).open("rb") as handle:
+        settings = tomllib.load(handle)
+    known = {entry.get("name"): entry for entry in settings.get("corner", [])}
+    if corner not in known:
+        raise CornersError(f"{project}: no corner {corner}")
+    lines = [
+        f"# Scratch sign-off of the cell study at {corner}",
+        f"include = {json.dumps(settings['include'])}",
+        f'name = "cells-{corner}"',
+        "",
+        "[[corner]]",
+        f'name = "{corner}"',
+    ]
+    lines += [f"{key} = {json.dumps(known[corner][key])}" for key in ("process", "vdd", "temp")]
+    lines.append(f'lib = ["{folder}/liberty/*/{corner}/*.lib"]')
+    lines += ["", "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
+    lines.append(f'netlist = "{settings["library"]["netlist"]}"')
+    return "\n".join(lines) + "\n"
+
+
+def run_records(corner, cell, runs=RUNS):
+    """Transients and core-seconds of one cell from the records its jobs left."""
+    transients, seconds = 0, 0.0
+    paths = sorted((Path(runs) / corner / cell).glob("*/results.json"))
+    if not paths:
+        raise CornersError(f"{cell} at {corner}: no run records in {Path(runs) / corner / cell}")
+    for path in paths:
+        content = json.loads(path.read_text())
+        if "seconds" not in content:
+            raise CornersError(f"{path}: no seconds")
+        seconds += content["seconds"]
+        transients += len(content.get("points", {})) + content.get("transients", 0)
+    return transients, seconds
+
+
+def run(corners, jobs, cell_list=CELL_LIST):
+    if shutil.which("signoff") is None:
+        raise CornersError("signoff: not found on PATH")
+    cells = kit.read_cell_list(cell_list)
+    commit = _commit()
+    for corner in corners:
+        corner = kit.corner(corner).name
+        folder = ROOT / corner
+        if folder.exists():
+            shutil.rmtree(folder)
+        if (RUNS / corner).exists():
+            shutil.rmtree(RUNS / corner)
+        folder.mkdir(parents=True)
+        log = folder / "snorc.log"
+        study = {"corner": corner, "commit": commit, "date": datetime.date.today().isoformat(), "jobs": jobs,
+                 "command": f"python -m snorc.compare.cells run {corner} --jobs {jobs}", "cells": {}}
+
+        # Characterise each cell on its own, so a cell that fails is listed and the others are still judged.
+        for cell in cells:
+            one = folder / "lists" / f"{cell}.txt"
+            one.parent.mkdir(exist_ok=True)
+            one.write_text(cell + "\n")
+            began = time.time()
+            try:
+                _snorc(["lib", "--cells", one, "--corner", corner, "--out", folder / "liberty" / cell,
+                        "--run-dir", RUNS, "--jobs", jobs], log)
+                transients, seconds = run_records(corner, cell)
+                study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60,
+                                        "minutes": (time.time() - began) / 60}
+            except CornersError as error:
+                study["cells"][cell] = {"failed": str(error)}
+                print(f"{corner}: {kit.short_cell_name(cell)} failed: {error}", flush=True)
+        judged = [cell for cell in cells if "failed" not in study["cells"][cell]]
+
+        # signoff's reference and arcs
+        if judged:
+            config = folder / "signoff.toml"
+            config.write_text(signoff_config(corner, judged, folder))
+            words = ["signoff", "run", str(config), "--only", "logic,liberty,arcs,reference"]
+            print("$ " + " ".join(words), flush=True)
+            result = subprocess.run(words, capture_output=True, text=True)
+            (folder / "signoff.out").write_text(result.stdout + result.stderr)
+            if result.returncode not in (0, 1):
+                raise CornersError(f"signoff run {config}: exit {result.returncode}")
+            out = Path("build/signoff") / f"cells-{corner}"
+            figure = signoff_figures(out / "report.json", [corner], "extracted")[corner]
+            summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), judged)
+            arcs = arcs_by_cell(json.loads((out / "report.json").read_text()), judged)
+            study["signoff_median"] = figure
+            for cell in judged:
+                entry = study["cells"][cell]
+                entry["median"] = summary["cells"][cell]["absolute"]
+                entry["signed"] = summary["cells"][cell]["signed"]
+                entry["entries"] = summary["cells"][cell]["entries"]
+                entry["worst"] = arcs[cell]["worst"]
+                entry["other_failed"] = arcs[cell]["other_failed"]
+                entry["out"] = verdict(entry["median"], arcs[cell])
+
+        # the corner's library from the records of the cells that pass
+        passing = [cell for cell in judged if not study["cells"][cell]["out"]]
+        study["library"] = passing
+        write_library(corner, passing, commit)
+        if corner == SAMPLE_CORNER:
+            _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], log)
+        (folder / "study.json").write_text(json.dumps(study, indent=1) + "\n")
+        print(f"{corner}: {len(passing)} of {len(cells)} cells in the library", flush=True)
+
+
+def write_library(corner, cells, commit, root=LIBRARY_ROOT):
+    target = Path(root) / corner
+    if not cells:
+        if target.exists():
+            shutil.rmtree(target)
+        return
+    target.mkdir(parents=True, exist_ok=True)
+    lines = [f"# Cells of the {corner} library, written by python -m snorc.compare.cells at commit {commit}"]
+    (target / "cells.txt").write_text("\n".join(lines + cells) + "\n")
+    log = ROOT / corner / "snorc.log"
+    _snorc(["lib", "--cells", target / "cells.txt", "--corner", corner, "--out", root, "--run-dir", RUNS, "--from-runs"], log)
+
+
+def report_text(studies):
+    lines = [
+        "# Cells at each corner",
+        "",
+        "Each cell of cells.txt is characterised on its own at every corner on the R+C netlist with stress",
+        "parameters, and signoff judges it (`--only logic,liberty,arcs,reference`, signoff 1.6c) in a scratch",
+        "configuration of that corner. A cell enters the corner's library, liberty/CORNER/, when its median error",
+        "against the kit's tables is at most 10% and every delay and slew item of signoff's arcs check passes. The",
+        "library is then written from the same run records (`snorc lib --from-runs`), and liberty/CORNER/cells.txt",
+        "lists its cells. You rerun one corner, and then this report, from the project's root:",
+        "",
+        "```",
+        "python -m snorc.compare.cells run CORNER --jobs 8",
+        "python -m snorc.compare.cells report",
+        "```",
+        "",
+        "Core-minutes are the summed run time of the cell's ngspice jobs, each one process on one thread. The kit",
+        "median is the median absolute error of every delay and slew entry of the cell, `when` arcs included,",
+        "from signoff's reference table, with the signed median beside it. The worst item is the delay or slew",
+        "entry of signoff's arcs check furthest from ngspice's slowest allowed state, as a share of 5% or 2 ps.",
+    ]
+    for corner in kit.CORNERS:
+        if corner not in studies:
+            lines += ["", f"## {corner}", "", "Not run."]
+            continue
+        study = studies[corner]
+        lines += [
+            "", f"## {corner}", "",
+            f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}. signoff's median over the",
+            f"cells it judged: {study.get('signoff_median', float('nan')):.2f}%.",
+            "",
+            "| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | in the library |",
+            "|---|---:|---:|---:|---|---|",
+        ]
+        for cell, entry in study["cells"].items():
+            name = kit.short_cell_name(cell)
+            if "failed" in entry:
+                lines.append(f"| {name} | | | | | no, `snorc lib` failed: {entry['failed']} |")
+                continue
+            share, item = entry["worst"]
+            place = "yes" if not entry["out"] else "no, " + "; ".join(entry["out"])
+            lines.append(
+                f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {entry['median']:.2f}% "
+                f"({entry['signed']:+.1f}%) | {share:.2f} ({item}) | {place} |"
+            )
+        others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
+        if others:
+            lines += ["", "Rough comparisons that failed (listed in signoff/pending):", ""]
+            lines += [f"- {text}" for _, text in others]
+    return "\n".join(lines) + "\n"
+
+
+def report(root=ROOT, path=REPORT):
+    studies = {}
+    for corner in kit.CORNERS:
+        study = Path(root) / corner / "study.json"
+        if study.is_file():
+            studies[corner] = json.loads(study.read_text())
+    if not studies:
+        raise CornersError(f"{root}: no study.json, run a corner first")
+    Path(path).write_text(report_text(studies))
+    print(f"report -> {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m snorc.compare.cells")
+    commands = parser.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("run", help="characterise, judge and write the libraries of some corners")
+    one.add_argument("corners", nargs="+")
+    one.add_argument("--jobs", type=int, default=2)
+    commands.add_parser("report", help="write reports/cells.md")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "run":
+            run(arguments.corners, arguments.jobs)
+        else:
+            report()
+    except (CornersError, kit.KitError) as error:
+        print(f"cells: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+# Cell study: shares, worst items and the verdict
+
+import pytest
+
+from snorc.compare import cells
+from snorc.compare.corners import CornersError
+
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def _item(name, table, slowest, status="pass"):
+    return {"name": f"{INV}/tt_025C_1v80/{name}", "status": status, "table_ps": table, "ngspice_ps": [slowest * 0.9, slowest]}
+
+
+def test_share_of_the_bound():
+    print("5% of 100 ps is 5 ps, so 104 ps is a share of 0.8; under 40 ps the 2 ps floor holds; a slew may lie anywhere in the range")
+    assert cells.arc_share(_item("delay/A-Y/rise", 104.0, 100.0)) == pytest.approx(0.8)
+    assert cells.arc_share(_item("delay/A-Y/rise", 11.0, 10.0)) == pytest.approx(0.5)
+    assert cells.arc_share(_item("slew/A-Y/fall", 96.0, 100.0)) == 0.0
+    assert cells.arc_share(_item("slew/A-Y/fall", 86.0, 100.0)) == pytest.approx(4 / 4.5)
+    assert cells.arc_share(_item("delay/A-Y/fall", 96.0, 100.0)) == pytest.approx(0.8)
+
+
+def test_item_without_figures_fails():
+    with pytest.raises(CornersError, match="no table_ps"):
+        cells.arc_share({"name": "x", "table_ps": 1.0})
+
+
+def test_worst_item_in_both_orders():
+    first, second = _item("delay/A-Y/rise", 103.0, 100.0), _item("slew/A-Y/fall", 104.5, 100.0)
+    for order in ([first, second], [second, first]):
+        report = {"checks": {"arcs": {"status": "pass", "items": order}}}
+        worst = cells.arcs_by_cell(report, [INV])[INV]["worst"]
+        print(f"  worst {worst}")
+        assert worst[1] == "slew/A-Y/fall" and worst[0] == pytest.approx(0.9)
+    assert first["ngspice_ps"][0] < first["table_ps"]
+
+
+def test_failed_items_are_sorted_by_kind():
+    items = [
+        _item("delay/A-Y/rise", 110.0, 100.0, "fail"),
+        {"name": f"{INV}/tt_025C_1v80/leakage/A", "status": "fail", "text": "ratio 3"},
+        {"name": f"{INV}/tt_025C_1v80/energy/Y", "status": "pass", "text": ""},
+    ]
+    result = cells.arcs_by_cell({"checks": {"arcs": {"status": "fail", "items": items}}}, [INV])[INV]
+    assert result["timing_failed"] == [f"{INV}/tt_025C_1v80/delay/A-Y/rise"]
+    assert result["other_failed"] == [f"{INV}/tt_025C_1v80/leakage/A: ratio 3"]
+    assert cells.verdict(5.0, result)[0].startswith("1 delay or slew items fail")
+
+
+@pytest.mark.parametrize("report, says", [
+    ({}, "no arcs check"),
+    ({"checks": {"arcs": {"status": "error", "items": []}}}, "ended"),
+    ({"checks": {"arcs": {"status": "pass", "items": [{"name": "nand2_1/tt/delay/A-Y"}]}}}, "no cell of this run"),
+    ({"checks": {"arcs": {"status": "pass", "items": []}}}, "no delay or slew item"),
+])
+def test_garbled_or_short_reports_fail(report, says):
+    with pytest.raises(CornersError, match=says):
+        cells.arcs_by_cell(report, [INV])
+
+
+def test_median_just_past_the_limit_leaves_the_cell_out():
+    clean = {"timing_failed": []}
+    assert cells.verdict(9.99, clean) == []
+    assert cells.verdict(10.01, clean) == ["kit median 10.01% (limit 10%)"]

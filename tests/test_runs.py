@@ -1,0 +1,105 @@
+# Characterisation runs, their records and the rerun of one arc
+
+import json
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from snorc import cli, kit
+from snorc.char import runs
+from snorc.char.library import CharacteriseError, plan_cell
+from conftest import CASES
+
+SWITCHES = CASES / "arc"
+INV, BUF = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1"
+
+
+def _plans(*cells):
+    kit_library = kit.read_kit_liberty("tt", cells)
+    return [plan_cell(cell, kit_library) for cell in cells]
+
+
+@pytest.mark.parametrize("text, found", [("A-Y", INV), ("inv_1:A-Y", INV), (f"{BUF}:A-X", BUF), ("A-X", BUF)])
+def test_arc_names_one_arc(text, found):
+    assert runs.parse_arc(text, _plans(INV, BUF)) == (found, "A", text.rpartition(":")[2].split("-")[1])
+
+
+@pytest.mark.parametrize("text, says", [
+    ("A-Y", "in sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1"),
+    ("B-X", "in no cell"),
+    ("buf_1:A-Y", "in no cell"),
+    ("AY", "PIN-OUT"),
+    ("A-", "PIN-OUT"),
+])
+def test_arc_that_names_no_single_arc_fails(text, says):
+    with pytest.raises(CharacteriseError) as error:
+        runs.parse_arc(text, _plans(INV, "sky130_fd_sc_hd__nand2_1"))
+    print(error.value)
+    assert says in str(error.value)
+
+
+def test_missing_garbled_or_stale_results_fail(tmp_path):
+    cases = ((None, "no results"), ("{", "no results"), (json.dumps({"fingerprint": "old"}), "another netlist"))
+    for number, (content, says) in enumerate(cases):
+        folder = tmp_path / f"case{number}"
+        folder.mkdir()
+        if content is not None:
+            (folder / runs.RESULTS).write_text(content)
+        with pytest.raises(CharacteriseError, match=says):
+            runs.load(folder, "new", "inv_1 A-Y")
+    runs.save(tmp_path / "garbled", "new", {"points": {"0_0": {"delay": [1.0]}}})
+    with pytest.raises(CharacteriseError, match="garbled"):
+        runs._points(runs.load(tmp_path / "garbled", "new", "x"), "x")
+
+
+def _tables(path, cell):
+    group = parse_liberty(path.read_text()).get_group("cell", cell)
+    tables = {}
+    for pin in group.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for name in ("cell_rise", "cell_fall"):
+                tables[(pin.args[0], str(timing["related_pin"]), name)] = np.array(timing.get_group(name).get_array("values"))
+    return tables
+
+
+def test_one_arc_runs_again_and_the_rest_is_read_back(tmp_path, capsys):
+    print("switch inverter and buffer: a full run, then --arc A-Y runs the inverter's arc alone")
+    cells = tmp_path / "cells.txt"
+    cells.write_text(f"{INV}\n{BUF}\n")
+    common = ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(SWITCHES), "--run-dir", str(tmp_path / "runs"), "--jobs", "2"]
+    assert cli.main(common + ["--out", str(tmp_path / "full")]) == 0
+    full = capsys.readouterr().out
+    print(full)
+    assert "98 transients" in full
+
+    assert cli.main(common + ["--out", str(tmp_path / "arc"), "--arc", "A-Y"]) == 0
+    again = capsys.readouterr().out
+    print(again)
+    assert "49 transients" in again
+    name = "snorc_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    for cell in (INV, BUF):
+        before, after = _tables(tmp_path / "full" / "tt_025C_1v80" / name, cell), _tables(tmp_path / "arc" / "tt_025C_1v80" / name, cell)
+        assert before.keys() == after.keys() and before
+        for key in before:
+            assert after[key] == pytest.approx(before[key], rel=1e-6)
+    assert "--arc A-Y" in (tmp_path / "arc" / "tt_025C_1v80" / name).read_text()
+
+    # the same library again from the records alone
+    assert cli.main(common + ["--out", str(tmp_path / "records"), "--from-runs"]) == 0
+    assert "0 transients" in capsys.readouterr().out
+    before, after = (tmp_path / "full" / "tt_025C_1v80" / name).read_text(), (tmp_path / "records" / "tt_025C_1v80" / name).read_text()
+    assert before.split("*/", 1)[1] == after.split("*/", 1)[1]
+
+    # a changed netlist makes every record stale
+    changed = tmp_path / "changed"
+    changed.mkdir()
+    for cell in (INV, BUF):
+        text = (SWITCHES / f"{cell}.spice").read_text()
+        (changed / f"{cell}.spice").write_text(text.replace("2f", "3f"))
+    arguments = common + ["--out", str(tmp_path / "stale"), "--arc", "A-Y"]
+    arguments[arguments.index(str(SWITCHES))] = str(changed)
+    assert cli.main(arguments) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "another netlist" in error and error.count("\n") == 1
