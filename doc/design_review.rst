@@ -8,7 +8,8 @@ sides. Rows S1 to S4 come from a second review of the plan and belong to parts t
 to E6 were found while the extraction and the first library were built, and rows R1 to R5 by a review of that
 extraction change, and rows D1 to D4 while the reduction was built. Rows R2-1 to R2-5 come from the second round
 of the design review (extraction to the transistor, corners, leakage and the added cells), and rows T1 to T4 were
-found while that part was built. Where the cover reads "not yet", the issue
+found while that part was built, and rows T5 to T8 while the cells with several outputs and input-pin power were
+built. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -79,8 +80,10 @@ No requirement was eased.
      - high
      - A ``when`` arc with ``sdf_cond`` for every sensitising state, a default arc holding the slowest state,
        ``sta_cond_default_arcs_disabled``, and a hold path at ff_n40C_1v95 in the bench ``paths``.
-     - tests/test_arcs.py (every sensitising state as a when arc, the default arc holds the slowest state,
-       unequal values in both orders)
+     - tests/test_arcs.py (every sensitising state as a when arc, fa_2's states on its truth table, the
+       default arc holds the slowest state and input edge for each output edge, unequal values in both orders)
+       and signoff ``arcs`` on the when arcs of every committed cell. ``sta_cond_default_arcs_disabled`` and the
+       hold path: not yet, paths issue
    * - B1
      - The larger cells cost 2.5 to 3.5 times a2bb2o_1 per transient and sdfxtp_1's setup and hold need 2592
        transients, so a corner costs about 200 core-minutes rather than 10 minutes a cell.
@@ -287,10 +290,12 @@ No requirement was eased.
      - signoff fails a library that holds a cell missing from its ``[library] cells``, and yosys-abc cannot map
        without an inverter and a buffer, so inv_1, buf_1 and nand2_1 need a place in the configuration.
      - medium
-     - Not yet: the three cells are characterised and added to ``[library] cells`` with the mux2i_4 and fa_2
-       issue. Until then they stand in signoff/pending as ``plan:cell`` rows, and each corner's Yosys mapping as
-       a ``plan:ci:yosys_map`` row.
-     - signoff/pending, tests/test_maptest.py
+     - The three cells are characterised like the others, and all eight cells stand in ``[library] cells``. A
+       cell missing at a corner stands in signoff/pending as its own row, and a library without inv_1, buf_1 or
+       nand2_1 lists its mapping as a ``plan:ci:yosys_map`` row. The CI sample holds a2bb2o_1 with the three
+       cells, so the library that CI writes is mapped as well.
+     - tests/test_maptest.py (the six cells map, each of buf_1, inv_1 and nand2_1 left out fails with Yosys's
+       message), the mapping step of ``make test``
    * - R2-5
      - Stated figures were wrong (saref, the range of distances, the gmin figure of signoff's deck against
        snorc's, and "signed off" for a corner that ends OPEN).
@@ -336,3 +341,36 @@ No requirement was eased.
      - tests/test_leakage.py (the floor at 1.99% and 2.01% of the mean, the mean of unequal states in three
        orders, a cell of moving states alone fails in both orders, inv_1 and nand2_1 at ss_n40C_1v60 with every
        state settled)
+   * - T5
+     - fa_2's COUT and SUM use different load indices (0.2930 pF and 0.2884 pF at the top), so a single grid per
+       cell refused the cell.
+     - medium
+     - One slew index for the cell, checked equal across outputs, and a load index per output, which its
+       tables, templates and max_capacitance follow.
+     - tests/test_arcs.py (fa_2's plan from the kit), tests/test_liberty.py (two outputs, each with its own
+       index, read back and read by OpenSTA)
+   * - T6
+     - A of fa_2 with B != CIN moves COUT and SUM at once. With the whole energy in both outputs' power groups,
+       a power tool counts it twice (at tt, 10 ps and 0.5 fF, about 80 fJ from the supplies against 37 and 39
+       fJ written for COUT and SUM).
+     - medium
+     - The energy of a state is shared equally between the outputs that switch with it, and only the output
+       under test carries the load.
+     - tests/test_arcs.py (half the energy for two outputs), signoff ``arcs`` energy items of fa_2
+   * - T7
+     - The input-pin power of mux2i_4's A0 moves by about 2% on the rise and 0.6% on the fall when every window
+       is tripled, because an internal node that S turns off settles slowly. Only the output levels are checked
+       at the end of a window, not the supply energy.
+     - low
+     - None yet. signoff's rough energy comparison passes, and a settling check on the supply current is left
+       for the power work.
+     - named here and in reports/cells.md
+   * - T8
+     - fa_2's SUM falls about 1 ns after A at ss_n40C_1v60 (B = CIN = 0, 10 ps and 0.5 fF), so the point's
+       window of 0.53 ns missed, twice the window still ended 5.6 mV from the rail, and the cell could not be
+       characterised at that corner.
+     - medium
+     - A point that misses twice runs a third time with four times its window, and fails after that. Points
+       that settle within twice their window are unchanged.
+     - tests/test_measure.py (a 200 ps pole kept from the third run, a 400 ps pole failing after it),
+       tests/test_inputpower.py

@@ -165,3 +165,16 @@ def test_full_adder_plan_from_the_kit():
     assert [name for name, _ in plan.outputs] == ["COUT", "SUM"]
     assert counts == {"A-COUT": 2, "A-SUM": 4, "B-COUT": 2, "B-SUM": 4, "CIN-COUT": 2, "CIN-SUM": 4}
     assert plan.holds == {}
+
+
+def test_energy_of_outputs_that_switch_together_is_shared():
+    print("fa_2 A with B != CIN moves COUT and SUM, so each output's power group carries half the energy")
+    state = function.ArcState("A", "SUM", (("B", 1), ("CIN", 0)), "negative_unate")
+    point = measure.PointResult((1e-11, 1e-11), (2e-11, 2e-11), (0.0, 0.0), (80e-15, 60e-15), (1e-9, 1e-9))
+    swept = {state: {"0_0": point}}
+    leak = {"A&B&!CIN": 0.0, "!A&B&!CIN": 0.0}
+    whole = library.internal_power([state], swept, [0.01], [0.0], 1.8, leak, FA_INPUTS)
+    half = library.internal_power([state], swept, [0.01], [0.0], 1.8, leak, FA_INPUTS, {state: 0.5})
+    print(f"  fall {whole[1][0, 0] * 1e3:.1f} fJ whole, {half[1][0, 0] * 1e3:.1f} fJ shared")
+    assert whole[1][0, 0] == pytest.approx(80e-3) and whole[0][0, 0] == pytest.approx(60e-3)
+    assert half[1][0, 0] == pytest.approx(40e-3) and half[0][0, 0] == pytest.approx(30e-3)

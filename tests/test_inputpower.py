@@ -124,9 +124,9 @@ def test_missed_measure_is_run_again(run_dir, monkeypatch):
     assert rise[1] == pytest.approx(hand, rel=1e-6)
 
 
-def test_missed_measure_twice_fails(run_dir, monkeypatch):
+def test_missed_measure_in_every_window_fails(run_dir, monkeypatch):
     _patch_output(monkeypatch, lambda output, call: re.sub(r"(REC 1 .*epb2=)\S+", r"\1", output))
-    with pytest.raises(measure.MeasureError, match="no full record at points 1 with twice the window"):
+    with pytest.raises(measure.MeasureError, match="no full record at points 1 with 4 times the window"):
         _resistor_power(run_dir)
 
 

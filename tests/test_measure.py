@@ -65,10 +65,20 @@ def test_missed_window_is_run_again(run_dir):
     assert point.delay[0] == pytest.approx(math.log(2) * 120e-12, rel=0.01)
 
 
-def test_missed_twice_fails(run_dir):
+def test_missed_in_every_window_fails(run_dir):
+    print("a 400 ps pole needs 2.5 ns to settle to 0.2%, more than four times the 0.5 ns window")
     setup = conditions("slower_pole.spice", [0.1e-12], [1e-18])
-    with pytest.raises(measure.MeasureError, match="twice the window"):
+    with pytest.raises(measure.MeasureError, match="4 times the window"):
         measure.sweep("slower_pole", follower_state(), setup, run_dir)
+    assert (run_dir / "A-X-again4.sp").is_file()
+
+
+def test_point_that_settles_in_four_windows_is_kept(run_dir):
+    print("a 200 ps pole settles to 0.2% in 1.25 ns, so it misses twice and is kept from the third run")
+    setup = conditions("slowest_kept_pole.spice", [0.1e-12], [1e-18])
+    point = measure.sweep("slowest_kept_pole", follower_state(), setup, run_dir)["0_0"]
+    assert (run_dir / "A-X-again4.sp").is_file()
+    assert point.delay[0] == pytest.approx(math.log(2) * 200e-12, rel=0.01)
 
 
 def test_negative_unate_state_swaps_edges(run_dir):

@@ -97,14 +97,14 @@ def check_hold(record, outputs, vdd, source):
 
 
 def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
-    """Record and edge times of every slew for one side state; a missed measure is run once more with twice the window."""
+    """Record and edge times of every slew for one side state; a missed measure runs again with a longer window."""
     source = f"{cell} {pin} with {side_text(side)}"
     points = [(str(index), slew) for index, slew in enumerate(conditions.slews)]
     fields = record_fields(outputs)
     results = {}
     pending = points
-    for attempt, stretch in enumerate((1.0, 2.0)):
-        name = side_label(pin, side) + ("" if attempt == 0 else "-again")
+    for attempt, stretch in enumerate(measure.STRETCHES):
+        name = measure.attempt_name(side_label(pin, side), attempt)
         deck = hold_deck(cell, pin, side, outputs, conditions, pending, stretch)
         output = ngspice.run(deck, Path(run_dir), name)
         records = ngspice.parse_records(output, source=source)
@@ -119,7 +119,7 @@ def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
         if not pending:
             break
     if pending:
-        raise MeasureError(f"{source}: no full record at points {', '.join(key for key, _ in pending)} with twice the window")
+        raise MeasureError(f"{source}: no full record at points {', '.join(key for key, _ in pending)} with {measure.STRETCHES[-1]:g} times the window")
     return [results[key] for key, _ in points]
 
 

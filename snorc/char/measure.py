@@ -14,6 +14,13 @@ EDGE_FIELDS = ("tin", "tout", "tlo", "thi", "vend", "q", "epwr", "epb")
 FIELDS = tuple(f"{name}{edge}" for edge in (1, 2) for name in EDGE_FIELDS)
 # the next edge starts from where this one stopped, so 0.2% of swing left moves its delay by about 0.3%
 SETTLED_SHARE = 0.002
+# A missed point runs again with twice and then four times its window. fa_2's SUM falls about 1 ns after A at
+# ss_n40C_1v60 even at the least load, and settles only in 2.3 times the window of the smallest point.
+STRETCHES = (1.0, 2.0, 4.0)
+
+
+def attempt_name(label, attempt):
+    return label + ("", "-again", "-again4")[attempt]
 START_TIME = 50e-12
 
 
@@ -185,7 +192,7 @@ def reduce_record(record, window_record, state, conditions):
 
 
 def sweep(cell, state, conditions, run_dir, points=None):
-    """Every grid point of one arc state, each with exactly one record; a miss is run once more with twice the window."""
+    """Every grid point of one arc state, each with exactly one record; a miss runs again with a longer window."""
     if points is None:
         points = [
             (f"{i}_{j}", slew, load)
@@ -195,8 +202,8 @@ def sweep(cell, state, conditions, run_dir, points=None):
     keys = [key for key, _, _ in points]
     results = {}
     pending = points
-    for attempt, stretch in enumerate((1.0, 2.0)):
-        name = f"{state.label}" + ("" if attempt == 0 else "-again")
+    for attempt, stretch in enumerate(STRETCHES):
+        name = attempt_name(state.label, attempt)
         output = ngspice.run(arc_deck(cell, state, conditions, pending, stretch), Path(run_dir), name)
         records = ngspice.parse_records(output, source=f"{cell} {state.label}")
         missed = set(ngspice.check_records(records, [key for key, _, _ in pending], FIELDS, source=f"{cell} {state.label}"))
@@ -211,6 +218,6 @@ def sweep(cell, state, conditions, run_dir, points=None):
             break
     if pending:
         raise MeasureError(
-            f"{cell} {state.label}: no clean crossing at points {', '.join(key for key, _, _ in pending)} with twice the window"
+            f"{cell} {state.label}: no clean crossing at points {', '.join(key for key, _, _ in pending)} with {STRETCHES[-1]:g} times the window"
         )
     return {key: results[key] for key in keys}

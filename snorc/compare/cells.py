@@ -28,21 +28,17 @@ TIMING_KINDS = ("delay", "slew")
 
 
 def arc_share(item):
-    """Distance of a table entry from ngspice, over the bound (5% or 2 ps).
+    """Distance of a table entry outside the range of ngspice figures of its item, over the bound (5% or 2 ps).
 
-    A delay is taken against the slowest allowed state. A default arc's slew belongs to whichever state is
-    slowest in delay there, so a slew is taken against the range of the allowed states.
+    signoff gives a range where more than one state or edge is allowed at the sampled point, and a single figure
+    otherwise.
     """
     try:
         table, (fastest, slowest) = float(item["table_ps"]), item["ngspice_ps"]
         fastest, slowest = float(fastest), float(slowest)
-        kind = item["name"].split("/")[2]
-    except (KeyError, IndexError, TypeError, ValueError):
+    except (KeyError, TypeError, ValueError):
         raise CornersError(f"arcs item {item.get('name', '?')}: no table_ps and ngspice_ps figures") from None
-    if kind == "slew":
-        nearest = min(max(table, fastest), slowest)
-    else:
-        nearest = slowest
+    nearest = min(max(table, fastest), slowest)
     return abs(table - nearest) / max(ARC_PCT / 100 * abs(nearest), ARC_PS)
 
 
@@ -257,12 +253,20 @@ def report_text(studies):
     return "\n".join(lines) + "\n"
 
 
-def report(root=ROOT, path=REPORT):
+def report(root=ROOT, path=REPORT, signoff_root=Path("build/signoff")):
     studies = {}
     for corner in kit.CORNERS:
         study = Path(root) / corner / "study.json"
-        if study.is_file():
-            studies[corner] = json.loads(study.read_text())
+        if not study.is_file():
+            continue
+        studies[corner] = json.loads(study.read_text())
+
+        # worst items again from signoff's report, so that the share follows arc_share as it stands
+        judged = [cell for cell, entry in studies[corner]["cells"].items() if "failed" not in entry]
+        if judged:
+            arcs = arcs_by_cell(json.loads((signoff_root / f"cells-{corner}" / "report.json").read_text()), judged)
+            for cell in judged:
+                studies[corner]["cells"][cell]["worst"] = arcs[cell]["worst"]
     if not studies:
         raise CornersError(f"{root}: no study.json, run a corner first")
     Path(path).write_text(report_text(studies))

@@ -13,12 +13,12 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 | command | what it does |
 |---------|--------------|
-| `make lib` | extracts every cell of cells.txt with `snorc extract`, then runs `snorc lib` at each corner that is signed off (tt_025C_1v80 and ss_n40C_1v60) |
-| `make test` | runs pytest, extracts the five cells, rebuilds the CI sample (a2bb2o_1 at tt_025C_1v80) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
+| `make lib` | extracts every cell of cells.txt with `snorc extract`, runs `snorc lib` with liberty/CORNER/cells.txt at each corner that holds a library, and writes the CI sample into liberty/sample |
+| `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
-`make lib`. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
+`make lib`. A full `make lib` runs about 45 core-minutes of ngspice a corner. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
 snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's
 GDS for the stress parameters). spicelib and matplotlib, which the specification names for the figures, are
@@ -30,6 +30,7 @@ added when `snorc plot` is built.
 |---------|--------|--------------|
 | `snorc extract sky130_fd_sc_hd__o311ai_2` | built | extracts the kit's layout with Magic (R+C) into build/extracted/CELL.spice |
 | `snorc lib --cells cells.txt --corner tt` | built | characterises the listed cells into liberty/CORNER/snorc_sky130_fd_sc_hd__CORNER.lib |
+| `snorc lib ... --arc PIN-OUT` | built | runs one arc again and writes the library with every other table from the earlier run's records |
 | `snorc reduce tests/cases/bus7.spice --port in1 --out far1,far2 --tol 2ps` | built | reduces a linear RC net to an ngspice state-space subcircuit in build/reduced/NET.sp |
 | `snorc sdf top.v` | not built yet | writes SDF and Verilog models with specify blocks |
 | `snorc plot` | not built yet | draws the figures |
@@ -47,6 +48,37 @@ reports/corners.md), and no committed library is made with them.
 
 `snorc extract` writes every transistor with sa, sb and sd from the kit's GDS, and leakage is written once it has
 settled in gmin (reports/extraction.md and reports/a2bb2o_1.md).
+
+## Characterising a cell
+
+The pins, functions and index grids come from the kit's Liberty of the corner. For each input and each output
+whose function depends on it, every state of the other inputs that lets the input move the output is swept over
+the grid, one ngspice process per state. Each state becomes a `when` arc with its `sdf_cond` and its own
+timing_sense. The arc without `when` holds, entry by entry and for each output edge, the state with the largest
+delay, so an input whose states differ in sense (S of mux2i_4, every input to SUM of fa_2) gets a non_unate
+default arc. A cell may have several outputs, each with the kit's load index of its own (COUT and SUM of fa_2).
+
+| figure | how it is measured |
+|--------|--------------------|
+| delay | 50% of the input to 50% of the output, along the kit's driver ramp |
+| transition | 20% to 80% of the output, over slew_derate_from_library |
+| pin capacitance | charge into the pin over the swing, averaged over every state |
+| output internal power | energy from VPWR and VPB over the edge, less leakage and the load's C V^2 on a rising output, shared equally between outputs that switch together |
+| input internal power | the same energy while the input toggles and every output holds, over the input slew |
+| leakage | an operating point for each input state, stepped down in gmin until it settles |
+
+Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
+folder. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
+arc again and takes every other table from those records, so a miss costs one arc. `--from-runs` runs nothing.
+A record that is missing or was made from another netlist, corner or deck stops the command.
+
+## Libraries at each corner
+
+`python -m snorc.compare.cells run CORNER --jobs N` characterises each cell of cells.txt on its own at that
+corner, has signoff judge them in a scratch configuration, and writes liberty/CORNER/cells.txt and the library
+with the cells that pass (`snorc lib --from-runs`). At tt_025C_1v80 it also writes the CI sample into
+liberty/sample. `python -m snorc.compare.cells report` writes reports/cells.md, with each cell's transients,
+core-minutes, kit median and worst arcs item at every corner.
 
 ## Reducing a net
 

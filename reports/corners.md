@@ -243,8 +243,10 @@ have them, and no netlist was chosen for its median.
 
 inv_1 and nand2_1 are missed at ss_n40C_1v60 on both R+C netlists, and nand2_1 also at ff_n40C_1v95 with stress
 parameters. One input state of each leaks so little (0.005 fW to 0.1 fW at the last step) that its reading still
-holds more than 2% gmin current at gmin 1e-18, and snorc fails the cell there as the leakage rule requires. Their timing at those corners was therefore not judged. The three cells come with the mux2i_4 and fa_2
-issue, and the miss stands with their rows in signoff/pending.
+holds more than 2% gmin current at gmin 1e-18, and snorc failed the cell there under the leakage rule of those
+runs. Their timing at those corners was therefore not judged in this study. Since then a state whose gmin power at
+1e-18 is under 2% of the cell's leakage is accepted (doc/design_review.rst, row T4), and reports/cells.md judges
+the three cells at every corner.
 
 The figures of plain-discrete come from its run at commit 74b73cf, before leakage was stepped in gmin and before a
 lone arc state was written once, so that run counted each entry of inv_1 and buf_1 twice in its library median
