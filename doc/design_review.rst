@@ -364,7 +364,7 @@ No requirement was eased.
      - low
      - None yet. signoff's rough energy comparison passes, and a settling check on the supply current is left
        for the power work.
-     - named here and in reports/cells.md
+     - named here
    * - T8
      - fa_2's SUM falls about 1 ns after A at ss_n40C_1v60 (B = CIN = 0, 10 ps and 0.5 fF), so the point's
        window of 0.53 ns missed, twice the window still ended 5.6 mV from the rail, and the cell could not be

@@ -1,13 +1,15 @@
 # Characterisation runs, their records and the rerun of one arc
 
 import json
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
 from snorc import cli, kit
-from snorc.char import runs
+from snorc.char import measure, runs
+from snorc.extract import magic
 from snorc.char.library import CharacteriseError, plan_cell
 from conftest import CASES
 
@@ -103,3 +105,28 @@ def test_one_arc_runs_again_and_the_rest_is_read_back(tmp_path, capsys):
     error = capsys.readouterr().err
     print(error)
     assert "another netlist" in error and error.count("\n") == 1
+
+
+def _fa2_state(job):
+    cell, state, setup, run_dir = job
+    point = [("0_0", setup.slews[0], setup.loads[0])]
+    return state, measure.sweep(cell, state, setup, run_dir, point)["0_0"]
+
+
+def test_full_adder_measures_both_output_edges_of_every_state(tmp_path):
+    print("fa_2 at tt: every state of every arc, at the least slew and load, gives both output edges")
+    cell = "sky130_fd_sc_hd__fa_2"
+    netlist = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
+    kit_library = kit.read_kit_liberty("tt", [cell])
+    plan = plan_cell(cell, kit_library)
+    jobs = []
+    for (pin, output), states in plan.states.items():
+        setup = runs.conditions_of(plan, output, kit.corner("tt"), kit_library, netlist, "combined")
+        jobs += [(cell, state, setup, tmp_path / "runs" / state.label) for state in states]
+    assert len(jobs) == 18
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        for state, point in pool.map(_fa2_state, jobs):
+            first, second = ("rise", "fall") if state.sense == "positive_unate" else ("fall", "rise")
+            print(f"  {state.label:12s} {state.sense:15s} output {first} {point.delay[0] * 1e12:6.1f} ps, {second} {point.delay[1] * 1e12:6.1f} ps")
+            assert 0 < point.delay[0] < 1e-9 and 0 < point.delay[1] < 1e-9
+            assert point.transition[0] > 0 and point.transition[1] > 0

@@ -217,10 +217,12 @@ def report_text(studies):
         "python -m snorc.compare.cells report",
         "```",
         "",
-        "Core-minutes are the summed run time of the cell's ngspice jobs, each one process on one thread. The kit",
-        "median is the median absolute error of every delay and slew entry of the cell, `when` arcs included,",
-        "from signoff's reference table, with the signed median beside it. The worst item is the delay or slew",
-        "entry of signoff's arcs check furthest from ngspice's slowest allowed state, as a share of 5% or 2 ps.",
+        "Transients count the grid points of every arc state and the slews of every state in which an input",
+        "toggles while the outputs hold. Core-minutes are the summed run time of the cell's ngspice jobs, each one",
+        "process on one thread. The kit median is the median absolute error of every delay and slew entry of the",
+        "cell, `when` arcs included, from signoff's reference table, with the signed median beside it. The worst",
+        "item is the delay or slew entry of signoff's arcs check that lies furthest outside the range of ngspice",
+        "figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails.",
     ]
     for corner in kit.CORNERS:
         if corner not in studies:
@@ -229,8 +231,8 @@ def report_text(studies):
         study = studies[corner]
         lines += [
             "", f"## {corner}", "",
-            f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}. signoff's median over the",
-            f"cells it judged: {study.get('signoff_median', float('nan')):.2f}%.",
+            f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}.",
+            f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
             "",
             "| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | in the library |",
             "|---|---:|---:|---:|---|---|",
@@ -248,7 +250,8 @@ def report_text(studies):
             )
         others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
         if others:
-            lines += ["", "Rough comparisons that failed (listed in signoff/pending):", ""]
+            lines += ["", "Rough comparisons that failed in the scratch run (those of cells in the library stand in",
+                      "signoff/pending):", ""]
             lines += [f"- {text}" for _, text in others]
     return "\n".join(lines) + "\n"
 

@@ -129,8 +129,23 @@ Only a run of `signoff run signoff/snorc.toml` whose last line is `SIGNOFF PASS`
 is not met yet stands in signoff/pending, one row a line, as a key and a plain reason. An accuracy gate never
 stands there, and tests/test_pending.py fails when a row names one.
 
-A corner whose library misses the kit median is left out of the committed libraries and stands in
-signoff/pending with its measured median, as a project row because signoff only notes a corner without a
-library once the configuration holds spec rows. a2bb2o_1 misses at ss_100C_1v60 (10.71%) and at both fast
-corners (21.4% and 22.5%), so `snorc lib` still writes a library there, but that library is not committed or
-signed off (reports/a2bb2o_1.md and reports/corners.md).
+A cell that misses the kit median at a corner, or whose delay or slew disagrees with ngspice there, is left out of
+that corner's library and stands in signoff/pending with its measured figure. The libraries now hold these
+cells (reports/cells.md):
+
+| corner | cells in the library | kit median of the library |
+|--------|----------------------|--------------------------:|
+| tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.41% |
+| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | see reports/cells.md |
+| ss_100C_1v60 | buf_1 | 9.01% |
+| ff_n40C_1v95 | none | |
+| ff_100C_1v95 | none | |
+
+The fast corners stand 11% to 22% off the kit for every cell, because the kit's tables spread wider between
+corners than the combined models that signoff simulates (reports/corners.md). A corner without a library stands
+as a project row, because signoff only notes a corner without a library once the configuration holds spec rows.
+
+Yosys maps tests/cases/map/map_top.v with every library written, through `read_liberty -lib`, `synth`,
+`dfflibmap` where the library has a flop, and `abc -liberty`. yosys-abc needs an inverter, a buffer and a
+two-input gate, so a library without inv_1, buf_1 or nand2_1 cannot be mapped, and its mapping stands in
+signoff/pending as a `plan:ci:yosys_map` row.

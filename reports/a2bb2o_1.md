@@ -30,8 +30,9 @@ The netlist is `snorc extract`'s R+C netlist with sa, sb and sd on every transis
 leakage is written once it has settled in gmin. All five corners were characterised with
 `snorc lib --cells cells.txt --corner CORNER --jobs 4` at commit 119483a on 2026-12-20 and judged by
 `signoff run --only logic,liberty,arcs,reference` (signoff 1.6c) in a scratch copy of signoff/snorc.toml with a
-`lib` at every corner. The committed libraries of tt_025C_1v80 and ss_n40C_1v60 were written again by `make lib`
-at commits 9497a41 and dbf4d0c, with the same tables. The "before" column is the library of the last issue,
+`lib` at every corner. The libraries of tt_025C_1v80 and ss_n40C_1v60 that held a2bb2o_1 alone were written again by
+`make lib` at commits 9497a41 and dbf4d0c, with the same tables. The libraries now committed hold the cells of
+reports/cells.md, where a2bb2o_1's figures at every corner agree with this table. The "before" column is the library of the last issue,
 whose netlist had no stress parameters (the fast corners from a probe run on that netlist).
 
 | corner | kit median before | kit median now (limit 10%) | signed median now | worst delay or slew against ngspice, on grid / between points (share of 5% or 2 ps) | in the library |
@@ -63,8 +64,8 @@ Signed median error per table, in percent:
 | rise_transition | +9.8 | -7.9 | -4.9 | +27.7 | +33.8 |
 | fall_transition | +5.6 | -9.5 | -15.1 | +12.8 | +13.1 |
 
-signoff on the committed configuration ends SIGNOFF OPEN. logic, liberty, arcs and reference pass for a2bb2o_1
-at tt_025C_1v80 and ss_n40C_1v60, and [[rebuilt]] compares the CI sample with the committed tt_025C_1v80 library.
+signoff on the configuration of that issue ended SIGNOFF OPEN. logic, liberty, arcs and reference passed for
+a2bb2o_1 at tt_025C_1v80 and ss_n40C_1v60, and [[rebuilt]] compared the CI sample with the tt_025C_1v80 library.
 The open items are the cells and corners that are not built or are left out, and one leakage state at
 ss_n40C_1v60 whose converged figure lies 3.8 times below signoff's reading at gmin 1e-15 (Leakage and gmin, below).
 
