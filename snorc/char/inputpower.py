@@ -5,7 +5,7 @@ from string import Template
 
 import numpy as np
 
-from snorc import kit, ngspice
+from snorc import ngspice
 from snorc.char import leakage, measure
 from snorc.char.measure import DECKS, MeasureError
 
@@ -62,7 +62,6 @@ def point_block(key, slew, stretch, outputs, conditions):
 
 def hold_deck(cell, pin, side, outputs, conditions, points, stretch):
     """Deck for a list of (key, slew) points of one side state."""
-    corner = conditions.corner
     blocks = [point_block(key, slew, stretch, outputs, conditions) for key, slew in points]
     template = Template((DECKS / "hold.sp").read_text())
     return template.substitute(
@@ -70,15 +69,9 @@ def hold_deck(cell, pin, side, outputs, conditions, points, stretch):
         pin=pin,
         when=side_text(side),
         outputs=" ".join(outputs),
-        corner=corner.name,
-        models=kit.model_header(corner.name, models=conditions.model_set),
-        netlist=Path(conditions.netlist).resolve(),
-        options=ngspice.OPTIONS,
-        temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}",
         load=f"{conditions.loads[0]:.9g}",
-        supplies=measure.supply_lines(),
-        side="\n".join(f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in side),
+        side=measure.source_lines(side),
+        **measure.deck_settings(conditions),
         ports=" ".join(conditions.ports),
         loads="\n".join(f"cload{index} {output} 0 {{load}}" for index, output in enumerate(outputs)),
         points="\n\n".join(blocks),

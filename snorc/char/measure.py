@@ -77,6 +77,25 @@ def supply_lines(vdd_name="vdd"):
     )
 
 
+def source_lines(levels):
+    """A source for each input held at a level, 0 or 1."""
+    return "\n".join(f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels)
+
+
+def deck_settings(conditions):
+    """Template fields that every deck of a cell at one corner shares."""
+    corner = conditions.corner
+    return {
+        "corner": corner.name,
+        "models": kit.model_header(corner.name, models=conditions.model_set),
+        "netlist": Path(conditions.netlist).resolve(),
+        "options": ngspice.OPTIONS,
+        "temp": f"{corner.temp:g}",
+        "vdd": f"{corner.vdd:g}",
+        "supplies": supply_lines(),
+    }
+
+
 def _edge_measures(edge, pin, output, vdd, conditions, in_rises, out_rises, start, stop):
     direction_in = "rise" if in_rises else "fall"
     direction_out = "rise" if out_rises else "fall"
@@ -123,10 +142,8 @@ def point_block(key, slew, load, stretch, state, conditions):
 
 def arc_deck(cell, state, conditions, points, stretch):
     """Deck for a list of (key, slew, load) points of one arc state."""
-    corner = conditions.corner
     levels = dict(state.side)
     levels.update({name: 0 for name in conditions.inputs if name != state.pin and name not in levels})
-    side = "\n".join(f"v{name.lower()} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items())
     blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
     template = Template((DECKS / "arc.sp").read_text())
     return template.substitute(
@@ -134,14 +151,8 @@ def arc_deck(cell, state, conditions, points, stretch):
         pin=state.pin,
         output=state.output,
         when=state.when or "always",
-        corner=corner.name,
-        models=kit.model_header(corner.name, models=conditions.model_set),
-        netlist=Path(conditions.netlist).resolve(),
-        options=ngspice.OPTIONS,
-        temp=f"{corner.temp:g}",
-        vdd=f"{corner.vdd:g}",
-        supplies=supply_lines(),
-        side=side,
+        side=source_lines(levels.items()),
+        **deck_settings(conditions),
         start="0",
         finish="{vdd}",
         ports=" ".join(conditions.ports),
