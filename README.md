@@ -131,12 +131,12 @@ stands there, and tests/test_pending.py fails when a row names one.
 
 A cell that misses the kit median at a corner, or whose delay or slew disagrees with ngspice there, is left out of
 that corner's library and stands in signoff/pending with its measured figure. The libraries now hold these
-cells (reports/cells.md):
+cells (reports/cells.md), with the median that signoff's reference check gives over each library:
 
 | corner | cells in the library | kit median of the library |
 |--------|----------------------|--------------------------:|
 | tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.41% |
-| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | see reports/cells.md |
+| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | 9.26% |
 | ss_100C_1v60 | buf_1 | 9.01% |
 | ff_n40C_1v95 | none | |
 | ff_100C_1v95 | none | |
