@@ -62,3 +62,21 @@ def test_median_just_past_the_limit_leaves_the_cell_out():
     clean = {"timing_failed": []}
     assert cells.verdict(9.99, clean) == []
     assert cells.verdict(10.01, clean) == ["kit median 10.01% (limit 10%)"]
+
+
+def test_run_records_count_and_refuse(tmp_path):
+    folder = tmp_path / "tt_025C_1v80" / INV
+    with pytest.raises(CornersError, match="no run records"):
+        cells.run_records("tt_025C_1v80", INV, tmp_path)
+    (folder / "A-Y").mkdir(parents=True)
+    (folder / "A-Y" / "results.json").write_text('{"points": {"0_0": {}, "0_1": {}}, "seconds": 30}')
+    (folder / "A-hold-1").mkdir()
+    (folder / "A-hold-1" / "results.json").write_text('{"transients": 7, "seconds": 12}')
+    assert cells.run_records("tt_025C_1v80", INV, tmp_path) == (9, 42.0)
+    (folder / "leakage").mkdir()
+    (folder / "leakage" / "results.json").write_text('{"leakage": {}}')
+    with pytest.raises(CornersError, match="no seconds"):
+        cells.run_records("tt_025C_1v80", INV, tmp_path)
+    (folder / "leakage" / "results.json").write_text('{"leakage": ')
+    with pytest.raises(CornersError, match="not a run record"):
+        cells.run_records("tt_025C_1v80", INV, tmp_path)

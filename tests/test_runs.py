@@ -52,7 +52,18 @@ def test_missing_garbled_or_stale_results_fail(tmp_path):
             runs.load(folder, "new", "inv_1 A-Y")
     runs.save(tmp_path / "garbled", "new", {"points": {"0_0": {"delay": [1.0]}}})
     with pytest.raises(CharacteriseError, match="garbled"):
-        runs._points(runs.load(tmp_path / "garbled", "new", "x"), "x")
+        runs._points(runs.load(tmp_path / "garbled", "new", "x"), "x", ["0_0"])
+
+
+def test_results_short_of_the_grid_or_the_states_fail():
+    point = {"delay": [1, 2], "transition": [1, 2], "charge": [0, 0], "energy": [0, 0], "span": [1, 1]}
+    with pytest.raises(CharacteriseError, match="1 points, the grid 2"):
+        runs._points({"points": {"0_0": point}}, "x", ["0_0", "0_1"])
+    assert runs._points({"points": {"0_0": point}}, "x", ["0_0"])["0_0"].delay == (1, 2)
+    with pytest.raises(CharacteriseError, match="every input state"):
+        runs._leakage({"leakage": {"A": 1e-12}}, "x", ["A", "!A"])
+    with pytest.raises(CharacteriseError, match="each of 7 slews"):
+        runs._input_power({"rise": [0.0] * 7, "fall": [0.0] * 6}, "x", 7)
 
 
 def _tables(path, cell):

@@ -15,10 +15,11 @@ from snorc.char import inputpower, leakage, library, measure
 from snorc.char.library import CharacteriseError
 
 RESULTS = "results.json"
+AGAIN = "run snorc lib without --arc or --from-runs first"
 
 
 def fingerprint(conditions):
-    """Digest of everything a run depends on: the netlist, the corner, the models, the grid and the decks."""
+    """Digest of the netlist, the deck templates and the settings of a run; snorc's code and the kit are not in it."""
     digest = hashlib.sha256()
     digest.update(Path(conditions.netlist).read_bytes())
     for name in sorted(measure.DECKS.glob("*.sp")):
@@ -41,17 +42,38 @@ def load(run_dir, stamp, what):
     try:
         content = json.loads(path.read_text())
     except (OSError, ValueError) as error:
-        raise CharacteriseError(f"{what}: no results from an earlier run ({path}: {error.__class__.__name__}); run snorc lib without --arc first") from None
+        raise CharacteriseError(f"{what}: no results from an earlier run ({path}: {error.__class__.__name__}); {AGAIN}") from None
     if content.get("fingerprint") != stamp:
-        raise CharacteriseError(f"{what}: the results in {path} were made from another netlist, corner or deck; run snorc lib without --arc first")
+        raise CharacteriseError(f"{what}: the results in {path} were made from another netlist, corner or deck; {AGAIN}")
     return content
 
 
-def _points(content, what):
+def _points(content, what, keys):
+    """Grid results of one arc state, which must hold exactly the grid's points."""
     try:
-        return {key: measure.PointResult(*(tuple(value[name]) for name in ("delay", "transition", "charge", "energy", "span"))) for key, value in content["points"].items()}
-    except (KeyError, TypeError) as error:
+        points = {
+            key: measure.PointResult(*(tuple(value[name]) for name in ("delay", "transition", "charge", "energy", "span")))
+            for key, value in content["points"].items()
+        }
+    except (KeyError, TypeError, AttributeError) as error:
         raise CharacteriseError(f"{what}: garbled results ({error})") from None
+    if sorted(points) != sorted(keys):
+        raise CharacteriseError(f"{what}: the results hold {len(points)} points, the grid {len(keys)}")
+    return points
+
+
+def _leakage(content, what, whens):
+    leak = content.get("leakage")
+    if not isinstance(leak, dict) or sorted(leak) != sorted(whens):
+        raise CharacteriseError(f"{what}: the results do not hold every input state")
+    return leak
+
+
+def _input_power(content, what, count):
+    figures = content.get("rise"), content.get("fall")
+    if any(not isinstance(edge, list) or len(edge) != count for edge in figures):
+        raise CharacteriseError(f"{what}: the results do not hold a figure for each of {count} slews")
+    return figures
 
 
 # Each job records its own seconds, which are core-seconds because every ngspice process runs one thread.
@@ -164,7 +186,9 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             if rerun is None:
                 leak_futures[plan.name] = pool.submit(_leakage_job, (plan, conditions, corner, folder / "leakage", stamp))
             else:
-                leaks[plan.name] = load(folder / "leakage", stamp, f"{plan.name} leakage")["leakage"]
+                whens = [leakage.state_when(state) for state in leakage.input_states(plan.inputs)]
+                what = f"{plan.name} leakage"
+                leaks[plan.name] = _leakage(load(folder / "leakage", stamp, what), what, whens)
 
         # arc sweeps
         for plan in plans:
@@ -179,7 +203,8 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                         count += 1
                     else:
                         what = f"{plan.name} {state.label}"
-                        swept[(plan.name, state)] = _points(load(folder / state.label, stamp, what), what)
+                        keys = [f"{i}_{j}" for i in range(len(plan.slews)) for j in range(len(plan.loads[key[1]]))]
+                        swept[(plan.name, state)] = _points(load(folder / state.label, stamp, what), what, keys)
             points = len(plan.slews) * len(plan.loads[plan.outputs[0][0]])
             progress(f"{plan.name} at {corner.name}: {count} arc states x {points} points on {jobs} processes")
 
@@ -197,8 +222,8 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                         job = (plan, pin, side, conditions, folder, stamp, leaks[plan.name])
                         power_futures[(plan.name, pin, side)] = pool.submit(_input_power_job, job)
                     else:
-                        content = load(folder / label, stamp, f"{plan.name} {label}")
-                        powers[(plan.name, pin, side)] = (content["rise"], content["fall"])
+                        what = f"{plan.name} {label}"
+                        powers[(plan.name, pin, side)] = _input_power(load(folder / label, stamp, what), what, len(plan.slews))
         for (cell, state), future in sweep_futures.items():
             swept[(cell, state)] = future.result()
             progress(f"  {cell} {state.label} ({state.when or 'always'}) done")

@@ -112,7 +112,10 @@ def run_records(corner, cell, runs=RUNS):
     if not paths:
         raise CornersError(f"{cell} at {corner}: no run records in {Path(runs) / corner / cell}")
     for path in paths:
-        content = json.loads(path.read_text())
+        try:
+            content = json.loads(path.read_text())
+        except ValueError:
+            raise CornersError(f"{path}: not a run record") from None
         if "seconds" not in content:
             raise CornersError(f"{path}: no seconds")
         seconds += content["seconds"]
