@@ -272,3 +272,19 @@ def test_cold_states_settle_on_the_cell_floor(cell, tmp_path):
     assert {when for when, (_, _, rule) in figures.items() if rule == "cell floor"} == floored
     for when in floored:
         assert figures[when] == (1e-18, steps[when][-1][1], "cell floor")
+
+
+def test_every_failing_state_is_named_on_one_line():
+    print("two states that fail, one big enough to carry the mean, are named together on one line")
+    steps = {"hot": _moving(10e-15, 0.222e-15), "warm": _moving(8e-15, 0.2e-15)}
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.settle_states("cell", TT, steps)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "state hot reads" in message and "state warm reads" in message and "\n" not in message
+
+
+def test_state_after_an_edge():
+    print("the state after a move of A: side inputs as given, the others at 0")
+    assert leakage.when_after("A", 1, (("B", 1),), ["A", "B", "C"]) == "A&B&!C"
+    assert leakage.when_after("A", 0, (("C", 1), ("B", 0)), ["A", "B", "C"]) == "!A&!B&C"

@@ -116,16 +116,6 @@ def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
     return [results[key] for key, _ in points]
 
 
-def _after_edge(pin, side, inputs):
-    """When strings of the whole input state after the input's rise and after its fall."""
-    levels = dict(side)
-    whens = []
-    for level in (1, 0):
-        levels[pin] = level
-        whens.append(leakage.state_when({name: levels[name] for name in inputs}))
-    return whens
-
-
 def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs):
     if pin not in inputs:
         raise MeasureError(f"{cell} {pin}: not one of the inputs {', '.join(inputs)}")
@@ -140,7 +130,7 @@ def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs):
         names = [name for name, _ in side]
         if sorted(names) != others or any(level not in (0, 1) for _, level in side):
             raise MeasureError(f"{cell} {pin}: side state {side!r} does not set each of {', '.join(others) or 'no input'} to 0 or 1")
-        for when in _after_edge(pin, side, inputs):
+        for when in (leakage.when_after(pin, level, side, inputs) for level in (1, 0)):
             if when not in leak:
                 raise MeasureError(f"{cell} {pin}: no leakage for state {when}")
 
@@ -154,7 +144,7 @@ def input_power(cell, pin, sides, outputs, conditions, run_dir, leak, inputs):
     rise = np.zeros((len(sides), len(conditions.slews)))
     fall = np.zeros_like(rise)
     for row, side in enumerate(sides):
-        after = _after_edge(pin, side, inputs)
+        after = [leakage.when_after(pin, level, side, inputs) for level in (1, 0)]
         results = hold_sweep(cell, pin, side, outputs, conditions, Path(run_dir) / side_label(pin, side))
         for column, (record, (t1, t2, stop)) in enumerate(results):
             # subtract the leakage of the state that the edge leads to over the whole window

@@ -26,6 +26,14 @@ def state_when(state):
     return "&".join(name if level else f"!{name}" for name, level in state.items())
 
 
+def when_after(pin, level, side, inputs):
+    """When string of every input once pin has moved to level; inputs outside side sit at 0."""
+    levels = {name: 0 for name in inputs}
+    levels.update(dict(side))
+    levels[pin] = level
+    return state_when(levels)
+
+
 def point_key(index, gmin):
     return f"s{index}_g{-round(math.log10(gmin))}"
 
@@ -198,7 +206,7 @@ def settle_states(cell, corner, steps):
             f"{cell_power * 1e15:.4g} fW, against the {CELL_SHARE:.0%} allowed"
         )
     if failures:
-        raise LeakageError("\n".join(failures))
+        raise LeakageError("; ".join(failures))
     return result
 
 

@@ -44,7 +44,11 @@ def library_name(corner):
 
 def template_names(slews, loads):
     size = f"{len(slews)}_{len(loads)}"
-    return f"del_1_{size}", f"power_outputs_{size}", f"power_inputs_{len(slews)}"
+    return f"del_1_{size}", f"power_outputs_{size}"
+
+
+def input_power_template(slews):
+    return f"power_inputs_{len(slews)}"
 
 
 def source_line(plain=False, model_set="combined"):
@@ -95,7 +99,7 @@ def write_header(library, models, command, plain=False, model_set="combined"):
     written = set()
     for model in models:
         for output in model.outputs:
-            delay_name, power_name, _ = template_names(model.slews, output.loads)
+            delay_name, power_name = template_names(model.slews, output.loads)
             if delay_name in written:
                 continue
             written.add(delay_name)
@@ -113,7 +117,7 @@ def write_header(library, models, command, plain=False, model_set="combined"):
                 f"        index_2({index(output.loads)});",
                 "    }",
             ]
-        input_power_name = f"power_inputs_{len(model.slews)}"
+        input_power_name = input_power_template(model.slews)
         if input_power_name not in written and any(pin.power is not None for pin in model.inputs):
             written.add(input_power_name)
             lines += [
@@ -149,7 +153,6 @@ def _table(name, template, values, indent, slews, loads=None):
 
 
 def write_cell(model):
-    input_power_name = f"power_inputs_{len(model.slews)}"
     leakage = model.leakage
     lines = [
         f'    cell ("{model.name}") {{',
@@ -174,7 +177,7 @@ def write_cell(model):
             '            related_ground_pin : "VGND";',
         ]
         if pin.power is not None:
-            lines += _power_group(None, pin.power, input_power_name, model.slews)
+            lines += _power_group(None, pin.power, input_power_template(model.slews), model.slews)
         lines.append("        }")
     for output in model.outputs:
         lines += _output_pin(output, model.slews)
@@ -194,7 +197,7 @@ def _power_group(related, power, template, slews, loads=None):
 
 
 def _output_pin(output, slews):
-    delay_name, power_name, _ = template_names(slews, output.loads)
+    delay_name, power_name = template_names(slews, output.loads)
     lines = [
         f'        pin ("{output.name}") {{',
         '            direction : "output";',

@@ -203,14 +203,6 @@ def pin_capacitance(pin, states, swept, vdd):
     return InputPin(pin, rise_cap, fall_cap)
 
 
-def after_state(state, pin_level, inputs):
-    """When string of every input once the pin has moved; inputs outside the state's side sit at 0."""
-    levels = {name: 0 for name in inputs}
-    levels.update(dict(state.side))
-    levels[state.pin] = pin_level
-    return leakage.state_when(levels)
-
-
 def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None):
     """Energy (pJ) drawn from the supplies per output edge, less leakage and the load's C V^2, averaged over states.
 
@@ -225,7 +217,7 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None):
             for j, load in enumerate(loads):
                 point = swept[state][f"{i}_{j}"]
                 for edge, pin_level in ((0, 1), (1, 0)):
-                    energy = point.energy[edge] - leak[after_state(state, pin_level, inputs)] * point.span[edge]
+                    energy = point.energy[edge] - leak[leakage.when_after(state.pin, pin_level, state.side, inputs)] * point.span[edge]
                     output_rises = positive == (edge == 0)
                     if output_rises:
                         rise[index, i, j] = (energy - load * 1e-12 * vdd**2) * 1e12 * shares[state]

@@ -17,11 +17,11 @@ SETTLED_SHARE = 0.002
 # A missed point runs again with twice and then four times its window. fa_2's SUM falls about 1 ns after A at
 # ss_n40C_1v60 even at the least load, and settles only in 2.3 times the window of the smallest point.
 STRETCHES = (1.0, 2.0, 4.0)
+START_TIME = 50e-12
 
 
 def attempt_name(label, attempt):
     return label + ("", "-again", "-again4")[attempt]
-START_TIME = 50e-12
 
 
 class MeasureError(Exception):

@@ -169,10 +169,11 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         for output, _ in plan.outputs:
             conditions = conditions_of(plan, output, corner, library_kit, netlist, model_set)
             setups[(cell, output)] = (conditions, fingerprint(conditions))
-    rerun = parse_arc(arc, plans) if arc else ("", "", "") if from_runs else None
+    rerun = parse_arc(arc, plans) if arc else None
+    fresh = rerun is None and not from_runs
 
     def runs(plan, key):
-        return rerun is None or (plan.name, *key) == rerun
+        return fresh or (plan.name, *key) == rerun
 
     # Every ngspice process gets a folder of its own, because each reads the .spiceinit of its folder while the
     # others start.
@@ -183,7 +184,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         for plan in plans:
             conditions, stamp = setups[(plan.name, plan.outputs[0][0])]
             folder = Path(run_root) / corner.name / plan.name
-            if rerun is None:
+            if fresh:
                 leak_futures[plan.name] = pool.submit(_leakage_job, (plan, conditions, corner, folder / "leakage", stamp))
             else:
                 whens = [leakage.state_when(state) for state in leakage.input_states(plan.inputs)]
@@ -218,7 +219,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             for pin, sides in plan.holds.items():
                 for side in sides:
                     label = inputpower.side_label(pin, side)
-                    if rerun is None:
+                    if fresh:
                         job = (plan, pin, side, conditions, folder, stamp, leaks[plan.name])
                         power_futures[(plan.name, pin, side)] = pool.submit(_input_power_job, job)
                     else:
