@@ -57,21 +57,35 @@ def _tables(delay, transition):
     return arc
 
 
-def test_slowest_state_in_both_orders():
-    print("the default arc takes, entry by entry, the delay and the transition of the slower state")
+def test_default_arc_takes_the_greatest_delay_and_transition_in_both_orders():
+    print("the default arc takes, entry by entry, the greatest delay and the greatest transition of the states")
     first = _tables([[1.0, 5.0]], [[10.0, 50.0]])
     second = _tables([[2.0, 4.0]], [[20.0, 40.0]])
     for order in ([first, second], [second, first]):
-        default = library.slowest("A", "positive_unate", order)
+        default = library.default_arc("A", "positive_unate", order)
         assert default.cell_rise.tolist() == [[2.0, 5.0]]
         assert default.rise_transition.tolist() == [[20.0, 50.0]]
         assert default.cell_fall.tolist() == [[4.0, 10.0]]
         assert default.fall_transition.tolist() == [[40.0, 100.0]]
 
 
-def test_slowest_of_nothing_fails():
+def test_default_transition_comes_from_another_state_than_the_delay():
+    print("a faster state with a slower edge gives the default arc its transition (fa_2 B to SUM fall at tt)")
+    # slow: 300 ps delay with a 49.6 ps edge; fast: 250 ps delay with a 69.0 ps edge
+    slow = _tables([[0.300, 0.400]], [[0.0496, 0.0800]])
+    fast = _tables([[0.250, 0.410]], [[0.0690, 0.0700]])
+    for order in ([slow, fast], [fast, slow]):
+        default = library.default_arc("A", "positive_unate", order)
+        print(f"  cell_rise {default.cell_rise.tolist()}, rise_transition {default.rise_transition.tolist()}")
+        assert default.cell_rise.tolist() == [[0.300, 0.410]]
+        assert default.rise_transition.tolist() == [[0.0690, 0.0800]]
+        assert default.cell_fall.tolist() == [[0.600, 0.820]]
+        assert default.fall_transition.tolist() == [[0.1380, 0.1600]]
+
+
+def test_default_arc_of_nothing_fails():
     with pytest.raises(library.CharacteriseError):
-        library.slowest("A", "positive_unate", [])
+        library.default_arc("A", "positive_unate", [])
 
 
 def test_lone_state_is_the_default_arc_alone():
@@ -126,7 +140,7 @@ def _point(first, second):
     return measure.PointResult((first, second), (2 * first, 2 * second), (0.0, 0.0), (0.0, 0.0), (1e-9, 1e-9))
 
 
-def test_default_non_unate_arc_takes_the_slowest_per_output_edge():
+def test_default_non_unate_arc_takes_the_greatest_per_output_edge():
     print("a positive state gives its rising output from the input rise, a negative one from the input fall")
     positive = function.ArcState("A", "SUM", (("B", 0),), "positive_unate")
     negative = function.ArcState("A", "SUM", (("B", 1),), "negative_unate")
@@ -135,7 +149,7 @@ def test_default_non_unate_arc_takes_the_slowest_per_output_edge():
     first = library.tables_of_state(positive, {"0_0": _point(30e-12, 10e-12)}, *grid)
     second = library.tables_of_state(negative, {"0_0": _point(20e-12, 40e-12)}, *grid)
     for order in ([first, second], [second, first]):
-        default = library.slowest("A", "non_unate", order)
+        default = library.default_arc("A", "non_unate", order)
         print(f"  cell_rise {default.cell_rise[0, 0] * 1e3:.0f} ps, cell_fall {default.cell_fall[0, 0] * 1e3:.0f} ps")
         assert default.sense == "non_unate"
         assert default.cell_rise[0, 0] == pytest.approx(0.040)

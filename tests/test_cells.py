@@ -72,7 +72,7 @@ def test_run_records_count_and_refuse(tmp_path):
     (folder / "A-Y" / "results.json").write_text('{"points": {"0_0": {}, "0_1": {}}, "seconds": 30}')
     (folder / "A-hold-1").mkdir()
     (folder / "A-hold-1" / "results.json").write_text('{"transients": 7, "seconds": 12}')
-    assert cells.run_records("tt_025C_1v80", INV, tmp_path) == (9, 42.0)
+    assert cells.run_records("tt_025C_1v80", INV, tmp_path) == (11, 42.0)
     (folder / "leakage").mkdir()
     (folder / "leakage" / "results.json").write_text('{"leakage": {}}')
     with pytest.raises(CornersError, match="no seconds"):

@@ -21,7 +21,7 @@ def _model(kit_library):
         state = library.ArcTables(pin, sense, "!A2_N&!B1&!B2" if pin == "A1_N" else "", "A2_N == 1'b0 && B1 == 1'b0 && B2 == 1'b0" if pin == "A1_N" else "")
         for offset, name in enumerate(("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
             setattr(state, name, base + index + offset * 0.001)
-        output.arcs[pin] = [library.slowest(pin, sense, [state]), state] if state.when else [state]
+        output.arcs[pin] = [library.default_arc(pin, sense, [state]), state] if state.when else [state]
         model.inputs.append(library.InputPin(pin, 0.0014 + index * 1e-5, 0.0013))
         output.power[pin] = (base * 0.1, base * 0.05)
     model.outputs.append(output)

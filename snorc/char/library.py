@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from snorc import kit
-from snorc.char import function, leakage
+from snorc.char import function, leakage, measure
 
 
 class CharacteriseError(Exception):
@@ -100,27 +100,24 @@ def tables_of_state(state, results, slews, loads):
     )
 
 
-def slowest(pin, sense, tables):
-    """Default arc: at each entry and output edge, the delay and transition of the state whose delay is largest.
+def default_arc(pin, sense, tables):
+    """Arc without `when`: entry by entry, the greatest delay and, on its own, the greatest transition of the states.
 
-    A non-unate pin's states give each output edge from either input edge, so the default takes the slowest state
-    and input edge for each output edge.
+    The greatest transition may come from another state than the greatest delay, so a tool that reads the default
+    arc alone never sees a slew smaller than the cell can give. A non-unate pin's states give each output edge from
+    either input edge, and both are taken into the greatest.
     """
     if not tables:
-        raise CharacteriseError(f"pin {pin}: no arc state to take the slowest of")
+        raise CharacteriseError(f"pin {pin}: no arc state to take the default arc from")
     default = ArcTables(pin=pin, sense=sense)
-    for delay_name, transition_name in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-        delays = np.stack([getattr(table, delay_name) for table in tables])
-        transitions = np.stack([getattr(table, transition_name) for table in tables])
-        pick = np.argmax(delays, axis=0)
-        setattr(default, delay_name, np.take_along_axis(delays, pick[None], axis=0)[0])
-        setattr(default, transition_name, np.take_along_axis(transitions, pick[None], axis=0)[0])
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        setattr(default, name, np.max(np.stack([getattr(table, name) for table in tables]), axis=0))
     return default
 
 
 def pin_arcs(pin, sense, tables):
     """Default arc first, then a `when` arc for each state that has a condition; a lone state is the default alone."""
-    return [slowest(pin, sense, tables)] + [table for table in tables if table.when]
+    return [default_arc(pin, sense, tables)] + [table for table in tables if table.when]
 
 
 def _unquote(value):
@@ -234,7 +231,7 @@ def build_model(plan, area, swept, leak, input_power, vdd):
     """
     model = CellModel(plan.name, area, plan.slews)
     model.leakage = {when: power * 1e9 for when, power in leak.items()}
-    model.transients = sum(len(swept[state]) for state in plan.arc_states())
+    model.transients = measure.TRANSIENTS_PER_POINT * sum(len(swept[state]) for state in plan.arc_states())
     functions = plan.functions
     for pin in plan.inputs:
         states = [state for (name, _), found in plan.states.items() if name == pin for state in found]

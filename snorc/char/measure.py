@@ -12,12 +12,14 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 
 EDGE_FIELDS = ("tin", "tout", "tlo", "thi", "vend", "q", "epwr", "epb")
 FIELDS = tuple(f"{name}{edge}" for edge in (1, 2) for name in EDGE_FIELDS)
-# the next edge starts from where this one stopped, so 0.2% of swing left moves its delay by about 0.3%
+# an edge must end within 0.2% of swing of its rail, so that its energy and its slew are whole
 SETTLED_SHARE = 0.002
 # A missed point runs again with twice and then four times its window. fa_2's SUM falls about 1 ns after A at
 # ss_n40C_1v60 even at the least load, and settles only in 2.3 times the window of the smallest point.
 STRETCHES = (1.0, 2.0, 4.0)
 START_TIME = 50e-12
+# a grid point runs one transient for each input edge
+TRANSIENTS_PER_POINT = 2
 
 
 def attempt_name(label, attempt):
@@ -115,28 +117,41 @@ def _edge_measures(edge, pin, output, vdd, conditions, in_rises, out_rises, star
 
 def point_block(key, slew, load, stretch, state, conditions):
     factor = conditions.ramp_factor
-    ramp = factor * slew
     edge = stretch * window(slew, load, factor)
     t1 = START_TIME
-    t2 = t1 + edge
-    stop = t2 + edge
+    stop = t1 + edge
     step = max(0.5e-12, edge / 1000)
     vdd = conditions.corner.vdd
     out_rises = state.sense == "positive_unate"
     lines = [
         f"* point {key}",
-        f"alterparam ramp={ramp:.6g}",
+        f"alterparam ramp={factor * slew:.6g}",
         f"alterparam load={load:.6g}",
         f"alterparam t1={t1:.6g}",
-        f"alterparam t2={t2:.6g}",
-        "reset",
-        f"tran {step:.4g} {stop:.6g}",
     ]
-    lines += _edge_measures(1, state.pin, state.output, vdd, conditions, True, out_rises, t1, t2)
-    lines += _edge_measures(2, state.pin, state.output, vdd, conditions, False, not out_rises, t2, stop)
-    values = " ".join(f"{name}=$&{name}" for name in FIELDS)
-    lines.append(f'echo "REC {key} {values}"')
-    lines.append(f'echo "WIN {key} t1={t1:.9g} t2={t2:.9g} stop={stop:.9g}"')
+
+    # Run each edge as a transient of its own from the operating point of its input level. A floating stack node
+    # keeps the charge that an earlier edge left, and mux2i_4's S to Y @!A0&A1 rise at tt took 106.9 ps as the
+    # second edge of one transient where it takes 111.0 ps from the operating point.
+    for edge_number, in_rises in ((1, True), (2, False)):
+        start, finish = (0.0, vdd) if in_rises else (vdd, 0.0)
+        lines += [
+            f"alterparam vfrom={start:g}",
+            f"alterparam vto={finish:g}",
+            "reset",
+            f"tran {step:.4g} {stop:.6g}",
+        ]
+        output_rises = out_rises == in_rises
+        lines += _edge_measures(edge_number, state.pin, state.output, vdd, conditions, in_rises, output_rises, t1, stop)
+
+        # keep the first edge's figures, because the second transient replaces the plot they live in
+        names = [f"{name}{edge_number}" for name in EDGE_FIELDS]
+        values = " ".join(f"{name}=$&{name}" for name in names)
+        if edge_number == 1:
+            lines.append(f'set first = "{values}"')
+        else:
+            lines.append(f'echo "REC {key} $first {values}"')
+    lines.append(f'echo "WIN {key} t1={t1:.9g} stop={stop:.9g}"')
     return "\n".join(lines)
 
 
@@ -153,8 +168,6 @@ def arc_deck(cell, state, conditions, points, stretch):
         when=state.when or "always",
         side=source_lines(levels.items()),
         **deck_settings(conditions),
-        start="0",
-        finish="{vdd}",
         ports=" ".join(conditions.ports),
         points="\n\n".join(blocks),
     )
@@ -166,14 +179,14 @@ class PointResult:
     transition: tuple  # edge 1, edge 2 (s), library units after derate
     charge: tuple  # into the pin during edge 1 and edge 2 (C)
     energy: tuple  # from the supplies during edge 1 and edge 2 (J)
-    span: tuple  # edge windows (s)
+    span: tuple  # edge windows (s), each edge a transient of its own
 
 
 def _windows(output):
     windows = {}
     for line in output.splitlines():
         parts = line.split()
-        if len(parts) == 5 and parts[0] == "WIN":
+        if len(parts) == 4 and parts[0] == "WIN":
             windows[parts[1]] = {name: float(value) for name, value in (item.split("=") for item in parts[2:])}
     return windows
 
@@ -197,7 +210,8 @@ def reduce_record(record, window_record, state, conditions):
         transitions.append(span / derate)
         charges.append(record[f"q{edge}"])
         energies.append(-vdd * (record[f"epwr{edge}"] + record[f"epb{edge}"]))
-    spans = (window_record["t2"] - window_record["t1"], window_record["stop"] - window_record["t2"])
+    span = window_record["stop"] - window_record["t1"]
+    spans = (span, span)
     # pin charge: ngspice's source current is positive into its plus node, so charge into the pin is -q
     return PointResult(tuple(delays), tuple(transitions), (-charges[0], -charges[1]), tuple(energies), spans)
 
@@ -223,6 +237,8 @@ def sweep(cell, state, conditions, run_dir, points=None):
             if key not in missed and not _settled(records[key], state, conditions.corner.vdd):
                 missed.add(key)
             if key not in missed:
+                if key not in windows:
+                    raise MeasureError(f"{cell} {state.label}: point {key} has a record but no window line")
                 results[key] = reduce_record(records[key], windows[key], state, conditions)
         pending = [point for point in pending if point[0] in missed]
         if not pending:

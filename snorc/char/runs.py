@@ -241,7 +241,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         cell_swept = {state: results for (cell, state), results in swept.items() if cell == plan.name}
         model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd)
         # count only what ran here
-        model.transients = sum(len(swept[key]) for key in sweep_futures if key[0] == plan.name)
+        model.transients = measure.TRANSIENTS_PER_POINT * sum(len(swept[key]) for key in sweep_futures if key[0] == plan.name)
         model.transients += sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
         models.append(model)
     return library_kit, models

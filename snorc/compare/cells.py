@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from snorc import kit
+from snorc.char import measure
 from snorc.compare.corners import CornersError, _commit, _snorc, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
@@ -119,7 +120,7 @@ def run_records(corner, cell, runs=RUNS):
         if "seconds" not in content:
             raise CornersError(f"{path}: no seconds")
         seconds += content["seconds"]
-        transients += len(content.get("points", {})) + content.get("transients", 0)
+        transients += measure.TRANSIENTS_PER_POINT * len(content.get("points", {})) + content.get("transients", 0)
     return transients, seconds
 
 

@@ -53,10 +53,15 @@ settled in gmin (reports/extraction.md and reports/a2bb2o_1.md).
 
 The pins, functions and index grids come from the kit's Liberty of the corner. For each input and each output
 whose function depends on it, every state of the other inputs that lets the input move the output is swept over
-the grid, one ngspice process per state. Each state becomes a `when` arc with its `sdf_cond` and its own
-timing_sense. The arc without `when` holds, entry by entry and for each output edge, the state with the largest
-delay, so an input whose states differ in sense (S of mux2i_4, every input to SUM of fa_2) gets a non_unate
-default arc. A cell may have several outputs, each with the kit's load index of its own (COUT and SUM of fa_2).
+the grid, one ngspice process per state. Each grid point runs two transients, one for each input edge, and each
+starts from the DC operating point of its input level. A floating stack node keeps the charge that an earlier edge
+left, so a second edge in the same transient is slower or faster than the same edge from rest (mux2i_4's S to Y
+@!A0&A1 rise at tt takes 106.9 ps as the second edge and 111.0 ps from the operating point, as signoff measures
+it). Each state becomes a `when` arc with its `sdf_cond` and its own timing_sense. The arc without `when` holds,
+entry by entry and for each output edge, the greatest delay and, separately, the greatest transition over the
+states, so a tool that reads the default arc alone never sees a slew smaller than the cell can give. An input
+whose states differ in sense (S of mux2i_4, every input to SUM of fa_2) gets a non_unate default arc. A cell may
+have several outputs, each with the kit's load index of its own (COUT and SUM of fa_2).
 
 | figure | how it is measured |
 |--------|--------------------|
