@@ -5,6 +5,7 @@ import pytest
 
 from snorc import kit
 from snorc.char import function, library, measure
+from conftest import conditions
 
 A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
 INPUTS = ["A1_N", "A2_N", "B1", "B2"]
@@ -192,3 +193,41 @@ def test_energy_of_outputs_that_switch_together_is_shared():
     print(f"  fall {whole[1][0, 0] * 1e3:.1f} fJ whole, {half[1][0, 0] * 1e3:.1f} fJ shared")
     assert whole[1][0, 0] == pytest.approx(80e-3) and whole[0][0, 0] == pytest.approx(60e-3)
     assert half[1][0, 0] == pytest.approx(40e-3) and half[0][0, 0] == pytest.approx(30e-3)
+
+
+def test_outputs_rising_on_each_input_edge():
+    print("fa_2 A with B=1 and CIN=0: COUT rises with A and SUM rises as A falls")
+    functions = {"COUT": function.Function(COUT), "SUM": function.Function(SUM)}
+    side = (("B", 1), ("CIN", 0))
+    assert function.outputs_rising(functions, "A", side, 1) == ["COUT"]
+    assert function.outputs_rising(functions, "A", side, 0) == ["SUM"]
+    assert function.outputs_rising(functions, "A", (("B", 1), ("CIN", 1)), 1) == ["SUM"]
+    assert function.outputs_rising(functions, "A", (("B", 1), ("CIN", 1)), 0) == []
+
+
+def test_energy_less_the_load_of_every_rising_output():
+    print("two outputs rise on the input's rise: the supply energy less 2 C V^2, then shared between them")
+    state = function.ArcState("A", "SUM", (("B", 0), ("CIN", 0)), "positive_unate")
+    load = 0.01  # pF
+    charged = 2 * load * 1e-12 * 1.8**2
+    point = measure.PointResult((1e-11, 1e-11), (2e-11, 2e-11), (0.0, 0.0), (80e-15 + charged, 60e-15), (1e-9, 1e-9))
+    swept = {state: {"0_0": point}}
+    leak = {"A&!B&!CIN": 0.0, "!A&!B&!CIN": 0.0}
+    rise, fall = library.internal_power([state], swept, [0.01], [load], 1.8, leak, FA_INPUTS, {state: 0.5}, {state: (2, 0)})
+    print(f"  rise {rise[0, 0] * 1e3:.2f} fJ, fall {fall[0, 0] * 1e3:.2f} fJ")
+    assert rise[0, 0] == pytest.approx(40e-3) and fall[0, 0] == pytest.approx(30e-3)
+    lone_rise, _ = library.internal_power([state], swept, [0.01], [load], 1.8, leak, FA_INPUTS, {state: 0.5})
+    assert lone_rise[0, 0] == pytest.approx(0.5 * (80e-15 + charged / 2) * 1e12)
+
+
+def test_arc_deck_loads_every_output():
+    state = function.ArcState("A", "SUM", (("B", 1), ("CIN", 0)), "negative_unate")
+    setup = conditions("switch_pole.spice", [10e-12], [1e-15])
+    setup.outputs = ("COUT", "SUM")
+    deck = measure.arc_deck("sky130_fd_sc_hd__fa_2", state, setup, [("0_0", 10e-12, 1e-15)], 1.0)
+    loads = [line for line in deck.splitlines() if line.startswith("cload")]
+    print(f"  {loads}")
+    assert loads == ["cload0 COUT 0 {load}", "cload1 SUM 0 {load}"]
+    setup.outputs = ()
+    assert [line for line in measure.arc_deck("x", state, setup, [("0_0", 1e-11, 1e-15)], 1.0).splitlines()
+            if line.startswith("cload")] == ["cload0 SUM 0 {load}"]

@@ -179,6 +179,18 @@ def outputs_switching(functions, pin, side):
     return names
 
 
+def outputs_rising(functions, pin, side, level):
+    """Outputs that follow a change of pin and end high once pin has moved to level."""
+    values = {name: bool(value) for name, value in side}
+    names = []
+    for output in outputs_switching(functions, pin, side):
+        logic = functions[output]
+        used = {name: values.get(name, False) for name in logic.pins}
+        if logic({**used, pin: bool(level)}):
+            names.append(output)
+    return names
+
+
 def holding_sides(functions, pin, inputs):
     """Every state of the other inputs in which a change of pin leaves every output where it is."""
     others = [name for name in inputs if name != pin]

@@ -200,12 +200,16 @@ def pin_capacitance(pin, states, swept, vdd):
     return InputPin(pin, rise_cap, fall_cap)
 
 
-def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None):
-    """Energy (pJ) drawn from the supplies per output edge, less leakage and the load's C V^2, averaged over states.
+def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None, rising=None):
+    """Energy (pJ) drawn from the supplies per output edge, less leakage and C V^2 of the loads it charges, averaged
+    over states.
 
-    shares gives each state's part of that energy, 1 over the number of outputs that switch with it.
+    shares gives each state's part of that energy, 1 over the number of outputs that switch with it. rising gives,
+    for each state, how many outputs rise on the input's rise and on its fall, each charging its own copy of the
+    point's load; by default the output under test alone.
     """
     shares = shares or {state: 1.0 for state in states}
+    rising = rising or {state: (1, 0) if state.sense == "positive_unate" else (0, 1) for state in states}
     rise = np.zeros((len(states), len(slews), len(loads)))
     fall = np.zeros_like(rise)
     for index, state in enumerate(states):
@@ -215,9 +219,10 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None):
                 point = swept[state][f"{i}_{j}"]
                 for edge, pin_level in ((0, 1), (1, 0)):
                     energy = point.energy[edge] - leak[leakage.when_after(state.pin, pin_level, state.side, inputs)] * point.span[edge]
+                    energy -= rising[state][edge] * load * 1e-12 * vdd**2
                     output_rises = positive == (edge == 0)
                     if output_rises:
-                        rise[index, i, j] = (energy - load * 1e-12 * vdd**2) * 1e12 * shares[state]
+                        rise[index, i, j] = energy * 1e12 * shares[state]
                     else:
                         fall[index, i, j] = energy * 1e12 * shares[state]
     return rise.mean(axis=0), fall.mean(axis=0)
@@ -249,6 +254,10 @@ def build_model(plan, area, swept, leak, input_power, vdd):
             tables = [tables_of_state(state, swept[state], plan.slews, output.loads) for state in states]
             output.arcs[pin] = pin_arcs(pin, function.timing_sense(states), tables)
             shares = {state: 1 / len(function.outputs_switching(functions, pin, state.side)) for state in states}
-            output.power[pin] = internal_power(states, swept, plan.slews, output.loads, vdd, leak, plan.inputs, shares)
+            rising = {
+                state: tuple(len(function.outputs_rising(functions, pin, state.side, level)) for level in (1, 0))
+                for state in states
+            }
+            output.power[pin] = internal_power(states, swept, plan.slews, output.loads, vdd, leak, plan.inputs, shares, rising)
         model.outputs.append(output)
     return model

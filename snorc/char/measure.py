@@ -46,6 +46,7 @@ class Conditions:
     slew_derate: float
     model_set: str = "combined"
     inputs: tuple = ()  # every input of the cell; those outside a state's side are held at 0
+    outputs: tuple = ()  # every output of the cell, each loaded by the point's load; the arc's output alone if empty
 
 
 def ramp_factor(library):
@@ -169,8 +170,18 @@ def arc_deck(cell, state, conditions, points, stretch):
         side=source_lines(levels.items()),
         **deck_settings(conditions),
         ports=" ".join(conditions.ports),
+        loads=load_lines(conditions.outputs or (state.output,)),
         points="\n\n".join(blocks),
     )
+
+
+def load_lines(outputs):
+    """The point's load on every output of the cell.
+
+    An output that is not under test still loads the cell's internal nodes. fa_2's A to SUM @B&!CIN rise at tt (53 ps,
+    34.65 fF) takes 708.2 ps with COUT open and 685.4 ps with COUT loaded as well, which is how signoff runs it.
+    """
+    return "\n".join(f"cload{index} {output} 0 {{load}}" for index, output in enumerate(outputs))
 
 
 @dataclass

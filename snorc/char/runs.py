@@ -119,6 +119,7 @@ def conditions_of(plan, output, corner, library_kit, netlist, model_set):
         slew_derate=library_kit.threshold("slew_derate_from_library"),
         model_set=model_set,
         inputs=tuple(plan.inputs),
+        outputs=tuple(name for name, _ in plan.outputs),
     )
 
 

@@ -12,7 +12,7 @@ ${side}
 * input moves from vfrom to vto at t1 along the library's ramp
 vin ${pin} 0 pwl(0 {vfrom} {t1} {vfrom} {t1+ramp} {vto})
 xdut ${ports} ${cell}
-cload ${output} 0 {load}
+${loads}
 
 .control
 ${points}
