@@ -1,5 +1,6 @@
 # Leakage stepped down in gmin
 
+import math
 import time
 
 import pytest
@@ -72,6 +73,19 @@ def test_diode_still_moving_past_the_last_gmin_fails(run_dir):
     print(f"  {message}")
     for part in ("diode_moves", "tt_025C_1v80", "state !A", "3.272 fW at 1e-15", "0.03564 fW at 1e-18", "2% or more", "9.1%"):
         assert part in message
+
+
+def test_reverse_diode_reads_its_saturation_current(run_dir):
+    print("a diode reversed by 1.8 V passes is plus gmin x vdd, which settles at 1e-17 with a share of 0.89%")
+    saturation, thermal = 2e-15, 1.380649e-23 * 298.15 / 1.602176634e-19
+    current = {gmin: saturation * (1 - math.exp(-TT.vdd / thermal)) + gmin * TT.vdd for gmin in GMINS}
+    print("  by hand: " + ", ".join(f"{TT.vdd * value * 1e15:.5g} fW at {gmin:g}" for gmin, value in current.items()))
+    steps = _steps("diode_reverse", run_dir)
+    _show(steps)
+    for powers in steps.values():
+        assert [gmin for gmin, _ in powers] == [1e-15, 1e-16, 1e-17]
+        for gmin, power in powers:
+            assert power == pytest.approx(TT.vdd * current[gmin], rel=1e-3), f"gmin {gmin:g}"
 
 
 def test_cell_without_operating_point_fails(run_dir):
@@ -185,11 +199,11 @@ def test_state_cut_short_fails():
 # records of the deck
 RECORDS = "\n".join(
     [
-        "REC s0_g15 ireturn=1.1E-15",
-        "REC s0_g16 ireturn=1E-15",
-        "REC s1_g15 ireturn=3E-15",
-        "REC s1_g16 ireturn=2E-15",
-        "REC s1_g17 ireturn=1.9E-15",
+        "REC s0_g15 ireturn=1.1E-15 isupply=1.1E-15",
+        "REC s0_g16 ireturn=1E-15 isupply=1E-15",
+        "REC s1_g15 ireturn=3E-15 isupply=3E-15",
+        "REC s1_g16 ireturn=2E-15 isupply=2E-15",
+        "REC s1_g17 ireturn=1.9E-15 isupply=1.9E-15",
     ]
 )
 
@@ -204,7 +218,7 @@ def test_records_follow_the_stepping():
 
 
 def test_missing_record_fails():
-    output = RECORDS.replace("REC s1_g17 ireturn=1.9E-15", "")
+    output = RECORDS.replace("REC s1_g17 ireturn=1.9E-15 isupply=1.9E-15", "")
     with pytest.raises(ngspice.NgspiceError, match="no record for points s1_g17"):
         leakage.read_steps(output, "cell", ["A"], TT)
 
@@ -221,10 +235,63 @@ def test_empty_record_fails():
         leakage.read_steps(output, "cell", ["A"], TT)
 
 
-def test_record_past_the_stop_fails():
-    output = RECORDS + "\nREC s0_g17 ireturn=1E-15"
-    with pytest.raises(ngspice.NgspiceError, match="unknown points s0_g17"):
+@pytest.mark.parametrize("change, error", [
+    ("isupply=", "no current at points s1_g16"),
+    ("isupply=2E-1.5", "garbled"),
+    ("", "short record for point s1_g16, no isupply"),
+])
+def test_bad_supply_current_fails(change, error):
+    print(f"the supply current of s1_g16 written as {change or 'nothing'!r} fails")
+    output = RECORDS.replace("ireturn=2E-15 isupply=2E-15", f"ireturn=2E-15 {change}".rstrip())
+    with pytest.raises((leakage.LeakageError, ngspice.NgspiceError), match=error) as failure:
         leakage.read_steps(output, "cell", ["A"], TT)
+    print(f"  {failure.value}")
+
+
+# the balance of the sources
+SETTLING = "\n".join(
+    [
+        "REC s0_g15 ireturn=1.1E-12 isupply=1.1E-12",
+        "REC s0_g16 ireturn=1E-12 isupply=1E-12",
+        "REC s1_g15 ireturn=2.1E-12 isupply=2.1E-12",
+        "REC s1_g16 ireturn=2E-12 isupply=SUPPLY",
+    ]
+)
+
+
+@pytest.mark.parametrize("larger", ["supplied", "returned"])
+@pytest.mark.parametrize("share, fails", [(0.0099, False), (0.0101, True)])
+def test_sources_apart_by_a_share(larger, share, fails):
+    print(f"state A at 1e-16 returns 2 pA, and the {larger} current is larger by {share:.2%} of it: "
+          f"{'fails' if fails else 'passes'}")
+    supplied = 2e-12 / (1 - share) if larger == "supplied" else 2e-12 * (1 - share)
+    output = SETTLING.replace("SUPPLY", f"{supplied:.6E}")
+    if not fails:
+        steps = leakage.read_steps(output, "cell", ["A"], TT)
+        assert steps["A"][-1] == (1e-16, pytest.approx(TT.vdd * 2e-12))
+        return
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.read_steps(output, "cell", ["A"], TT)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "\n" not in message
+    for part in ("cell at tt_025C_1v80 leakage: state A at gmin 1e-16", f"deliver {supplied:.5g} A", "and 2e-12 A returns",
+                 "1.01% apart"):
+        assert part in message
+
+
+@pytest.mark.parametrize("residual", [2.99e-15, -2.99e-15, 3.01e-15, -3.01e-15])
+def test_sources_apart_by_femtoamperes(residual):
+    fails = abs(residual) > 3e-15
+    print(f"state A at 1e-16 returns 2 fA and the sources at vdd deliver {residual * 1e15:+g} fA more, against the "
+          f"3 fA floor: {'fails' if fails else 'passes'}")
+    output = RECORDS.replace("ireturn=2E-15 isupply=2E-15", f"ireturn=2E-15 isupply={2e-15 + residual:.6E}")
+    if not fails:
+        leakage.read_steps(output, "cell", ["A"], TT)
+        return
+    with pytest.raises(leakage.LeakageError, match="state A at gmin 1e-16: the sources at vdd deliver") as failure:
+        leakage.read_steps(output, "cell", ["A"], TT)
+    print(f"  {failure.value}")
 
 
 # a2bb2o_1 cold
@@ -246,6 +313,19 @@ def test_a2bb2o_1_cold_state_repeats(tmp_path):
     second = leakage.leakage(cell, inputs, ports, netlist, corner, tmp_path / "second")[when]
     print(f"  first run {first * 1e15:.4f} fW, second run {second * 1e15:.4f} fW")
     assert second == pytest.approx(first, rel=0.02)
+
+
+# mux2_1 at tt
+def test_mux2_1_reads_what_signoff_reads(tmp_path):
+    print("mux2_1 at tt, state A0&!A1&!S: within a factor of 1.35 of signoff's 4.36 pW, its sources balanced")
+    cell = "sky130_fd_sc_hd__mux2_1"
+    netlist = magic.extract_cell(cell, out_dir=tmp_path / "extracted", work_dir=tmp_path / "work")
+    ports, _ = kit.kit_subckt(cell)
+    steps = leakage.stepped_leakage(cell, ["A0", "A1", "S"], ports, netlist, TT, tmp_path / "run")
+    _show(steps)
+    power = leakage.leakage(cell, ["A0", "A1", "S"], ports, netlist, TT, tmp_path / "again")["A0&!A1&!S"]
+    print(f"  A0&!A1&!S writes {power * 1e12:.4g} pW, {power / 4.36e-12:.3f} of signoff's")
+    assert 4.36e-12 / 1.35 < power < 4.36e-12 * 1.35
 
 
 # cold states of small cells

@@ -13,6 +13,12 @@ GMINS = (1e-15, 1e-16, 1e-17, 1e-18)
 GMIN_SHARE = 0.02
 CELL_SHARE = 0.02
 
+# The sources at vdd and at 0 V must agree within 1% of the larger current or within 3 fA. Across 7 cells and 5
+# corners, every reading of 100 fA or more agreed within 0.34%, and no smaller reading was more than 1.8 fA apart
+# (mux2i_4 at ff_n40C_1v95). That is the solver's rounding, which is more than a cold state leaks.
+BALANCE_SHARE = 0.01
+BALANCE_FLOOR = 3e-15
+
 
 class LeakageError(Exception):
     pass
@@ -59,15 +65,28 @@ def settle(powers):
     return None
 
 
+def check_balance(source, when, gmin, supplied, returned):
+    """Fail unless what the sources at vdd deliver returns through the sources at 0 V."""
+    residual = abs(supplied - returned)
+    larger = max(abs(supplied), abs(returned))
+    if residual > max(BALANCE_SHARE * larger, BALANCE_FLOOR):
+        raise LeakageError(
+            f"{source}: state {when} at gmin {gmin:g}: the sources at vdd deliver {supplied:.5g} A and "
+            f"{returned:.5g} A returns through those at 0 V, {residual / larger:.2%} apart where "
+            f"{BALANCE_SHARE:.0%} or {BALANCE_FLOOR * 1e15:g} fA is allowed"
+        )
+
+
 def state_block(index, state, vdd):
     lines = [f"* state {state_when(state)}"]
     lines += [f"alter v{name.lower()} dc={vdd if level else 0:g}" for name, level in state.items()]
 
-    # Read the current that returns through the sources at 0 V, which by KCL equals what the sources at vdd
-    # deliver. The currents of the sources at vdd carry rounding of a few femtoamperes, as much as a cold state
-    # leaks. With the reference moved to VPWR, that side read what the 0 V side reads here to four digits.
+    # Read the current that returns through the sources at 0 V as the leakage, and what the sources at vdd deliver
+    # beside it for the balance check.
     grounded = ["vgnd", "vnb"] + [f"v{name.lower()}" for name, level in state.items() if not level]
+    raised = ["vpwr", "vpb"] + [f"v{name.lower()}" for name, level in state.items() if level]
     returned = " + ".join(f"i({source})" for source in grounded)
+    supplied = " + ".join(f"i({source})" for source in raised)
 
     # step down only while the share stays at the limit or above, judged on the printed figures as read_steps does
     last = len(GMINS) - 1
@@ -77,7 +96,8 @@ def state_block(index, state, vdd):
             f"option gmin={gmin:g}",
             "op",
             f"let ireturn = {returned}",
-            f'echo "REC {point_key(index, gmin)} ireturn=$&ireturn"',
+            f"let isupply = -({supplied})",
+            f'echo "REC {point_key(index, gmin)} ireturn=$&ireturn isupply=$&isupply"',
         ]
         if step == 0:
             block += ['set lower = "$&ireturn"']
@@ -151,9 +171,14 @@ def read_steps(output, cell, inputs, corner):
         for gmin in GMINS:
             key = point_key(index, gmin)
             expected.append(key)
-            current = records.get(key, {}).get("ireturn")
+            record = records.get(key, {})
+            current, supplied = record.get("ireturn"), record.get("isupply")
             if current is None:
                 break
+
+            # a record without its supply current fails below, once the stepping has named every record
+            if supplied is not None:
+                check_balance(source, when, gmin, supplied, current)
             power = corner.vdd * current
             if power <= 0:
                 raise LeakageError(f"{source}: state {when} draws {power:.3g} W at gmin {gmin:g}")
@@ -163,10 +188,11 @@ def read_steps(output, cell, inputs, corner):
         steps[when] = powers
 
     # exactly the records that the deck's stepping leads to
-    missed = [key for key in expected if key in records and records[key].get("ireturn") is None]
+    fields = ("ireturn", "isupply")
+    missed = [key for key in expected if any(records.get(key, {}).get(field, 0) is None for field in fields)]
     if missed:
         raise LeakageError(f"{source}: no current at points {', '.join(missed)}")
-    ngspice.check_records(records, expected, ("ireturn",), source=source)
+    ngspice.check_records(records, expected, fields, source=source)
     return steps
 
 

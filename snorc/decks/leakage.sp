@@ -2,6 +2,9 @@
 ${models}
 ${netlist}
 ${options}
+* KLU refactors every Newton step on the pivots it chose as the op began, and on the joined mux2_1 its solution
+* left 2.3 pA out of KCL at tt (12 nA at ss_n40C_1v60). Sparse 1.3 balances every reading measured, so it is used.
+.option sparse
 * ngspice's abstol (1 pA) exceeds what a cold cell leaks
 .option abstol=1e-17
 .temp ${temp}
