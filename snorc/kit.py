@@ -122,6 +122,8 @@ def combined_includes(process, kit=KIT):
         "continuous/parameters_cap_nom.spice",
         "continuous/models_global.spice",
         "continuous/models_fet.spice",
+        # poly resistors of the tie cell conb_1
+        "continuous/models_resistors.spice",
     ]
     paths = [base / name for name in names]
 

@@ -237,3 +237,57 @@ def test_netlist_device_already_stressed(kit_gds, tmp_path):
     with pytest.raises(ExtractError) as error:
         stress.add_stress([device], kit_gds, "sky130_fd_sc_hd__inv_1", ext)
     one_line(error)
+
+
+# Transistors beside a resistor
+INVERTER_EXT = """scale 1000 1 500000
+device msubckt sky130_fd_pr__nfet_01v8 {nfet_x} 47 {nfet_x1} 48 l=30 w=130 "VNB" "A" 60 0 "VGND" 130 6760,364 "Y" 130 6760,364
+device msubckt sky130_fd_pr__pfet_01v8_hvt 120 297 121 298 l=30 w=200 "VPB" "A" 60 0 "VPWR" 200 10400,504 "Y" 200 10400,504
+device rsubckt {resistor} 21 232 22 233 l=9 w=96 "None" "a_21_232#" 0 0 "VPWR" 96 27072,756 "HI" 96 20256,614
+"""
+
+
+def inverter_with_resistor(tmp_path, nfet_x=120, resistor="sky130_fd_pr__res_generic_po"):
+    """inv_1's two transistors at their gates in the kit's GDS, and conb_1's resistor at a place without a gate."""
+    ext = tmp_path / "cell.ext"
+    ext.write_text(INVERTER_EXT.format(nfet_x=nfet_x, nfet_x1=nfet_x + 1, resistor=resistor))
+    netlist = [
+        Device("X0", ["Y", "A", "VGND", "VNB"], "sky130_fd_pr__nfet_01v8", {"w": "0.65", "l": "0.15"}),
+        Device("X1", ["Y", "A", "VPWR", "VPB"], "sky130_fd_pr__pfet_01v8_hvt", {"w": "1", "l": "0.15"}),
+        Device("X2", ["VPWR", "HI"], resistor, {"w": "0.48", "l": "0.045"}),
+    ]
+    return ext, netlist
+
+
+def test_transistors_take_stress_and_the_resistor_none(kit_gds, tmp_path):
+    ext, netlist = inverter_with_resistor(tmp_path)
+    stresses = stress.add_stress(netlist, kit_gds, "sky130_fd_sc_hd__inv_1", ext)
+    for device in netlist:
+        print(f"stress: {device.name} {device.model} {device.params}")
+    assert sorted(stresses) == ["X0", "X1"]
+    for device in netlist[:2]:
+        assert float(device.params["sa"]) == pytest.approx(0.26, abs=0.001)
+        assert float(device.params["sb"]) == pytest.approx(0.26, abs=0.001)
+        assert device.params["sd"] == "0"
+    assert netlist[2].params == {"w": "0.48", "l": "0.045"}
+
+
+def test_transistor_without_gate_beside_a_resistor_fails(kit_gds, tmp_path):
+    ext, netlist = inverter_with_resistor(tmp_path, nfet_x=160)
+    with pytest.raises(ExtractError) as error:
+        stress.add_stress(netlist, kit_gds, "sky130_fd_sc_hd__inv_1", ext)
+    assert "sky130_fd_pr__nfet_01v8 gate A at (0.800, 0.235) um (line 2) has no gate" in one_line(error)
+
+
+def test_device_neither_transistor_nor_known_resistor_fails(kit_gds, tmp_path):
+    ext, netlist = inverter_with_resistor(tmp_path, resistor="sky130_fd_pr__res_xhigh_po_0p35")
+    with pytest.raises(ExtractError) as error:
+        stress.add_stress(netlist, kit_gds, "sky130_fd_sc_hd__inv_1", ext)
+    assert f"({ext}:4) is neither a transistor nor a known resistor" in one_line(error)
+
+    # the same device in the netlist alone
+    ext, netlist = inverter_with_resistor(tmp_path)
+    netlist[2].model = "sky130_fd_pr__cap_mim_m3_1"
+    with pytest.raises(ExtractError) as error:
+        stress.add_stress(netlist, kit_gds, "sky130_fd_sc_hd__inv_1", ext)
+    assert "netlist device X2 (sky130_fd_pr__cap_mim_m3_1) is neither a transistor nor a known resistor" in one_line(error)

@@ -100,7 +100,7 @@ def write_header(library, models, command, plain=False, model_set="combined"):
     for model in models:
         for output in model.outputs:
             delay_name, power_name = template_names(model.slews, output.loads)
-            if delay_name in written:
+            if delay_name in written or not len(output.loads):
                 continue
             written.add(delay_name)
             lines += [
@@ -158,11 +158,16 @@ def write_cell(model):
         f'    cell ("{model.name}") {{',
         f"        area : {number(model.area)};",
         f"        cell_leakage_power : {number(np.mean(list(leakage.values())))};",
-        '        driver_waveform_rise : "ramp";',
-        '        driver_waveform_fall : "ramp";',
     ]
+    if model.inputs:
+        lines += ['        driver_waveform_rise : "ramp";', '        driver_waveform_fall : "ramp";']
+
+    # leakage of each input state, where a cell without inputs has one state and no when
     for when, value in leakage.items():
-        lines += ["        leakage_power () {", f'            when : "{when}";', f"            value : {number(value)};", "        }"]
+        lines.append("        leakage_power () {")
+        if when:
+            lines.append(f'            when : "{when}";')
+        lines += [f"            value : {number(value)};", "        }"]
     for name, pg_type in PG_PINS:
         lines += [f'        pg_pin ("{name}") {{', f'            pg_type : "{pg_type}";', f'            voltage_name : "{name}";', "        }"]
     for pin in model.inputs:
@@ -202,10 +207,12 @@ def _output_pin(output, slews):
         f'        pin ("{output.name}") {{',
         '            direction : "output";',
         f'            function : "{output.function}";',
-        f"            max_capacitance : {number(output.loads[-1])};",
-        '            related_power_pin : "VPWR";',
-        '            related_ground_pin : "VGND";',
     ]
+
+    # a constant output has no tables, so no load limit of its own
+    if len(output.loads):
+        lines.append(f"            max_capacitance : {number(output.loads[-1])};")
+    lines += ['            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
     for pin, arcs in output.arcs.items():
         for arc in arcs:
             lines += [

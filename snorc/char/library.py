@@ -176,6 +176,12 @@ def plan_cell(cell, library):
         unknown = sorted(set(functions[name].pins) - set(inputs))
         if unknown:
             raise CharacteriseError(f"cell {cell}: function of {name} names {', '.join(unknown)}, which is no input")
+
+    # A cell without inputs (the tie cell conb_1) has constant outputs and gets no arcs and no grid. Its one input
+    # state is the leakage state without a when.
+    if not inputs:
+        return CellPlan(cell, ports, inputs, outputs, np.array([]), {name: np.array([]) for name, _ in outputs})
+
     # one slew index for the cell, a load index per output
     grids = {name: _grid(kit_cell, name) for name, _ in outputs}
     slews = grids[outputs[0][0]][0]

@@ -71,7 +71,11 @@ def _close(first, second):
 
 
 def check_devices(cell, extracted, reference):
-    """Device count and every (model, W, L) of the extracted devices equal the kit's, as multisets."""
+    """Device count and every (model, W, L) of the extracted devices equal the kit's, as multisets.
+
+    The kit's SPICE gives W and L of conb_1's poly resistors as it does for transistors (w=480000u l=45000u at its
+    1u scale, Magic's w=0.48 l=0.045), so a resistor is compared in the same way.
+    """
     ours = device_sizes(extracted, "extracted netlist")
     theirs = device_sizes(reference, "kit netlist")
     if len(ours) != len(theirs):

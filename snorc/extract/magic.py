@@ -16,7 +16,7 @@ from snorc.extract.checks import BAND, check_band, check_devices, check_resistor
 from snorc.extract.extfile import ExtFile, read_ext, read_res_ext, read_res_resistors, sort_couplings
 from snorc.extract.parasitics import fix_ground_capacitors, layout_resistance, net_totals, restore_dropped_couplings
 from snorc.extract.spice import Netlist, format_netlist, parse_device, read_netlist
-from snorc.extract.stress import add_stress
+from snorc.extract.stress import RESISTOR_MODELS, add_stress
 
 
 SCRIPTS = Path(__file__).resolve().parent
@@ -196,7 +196,8 @@ def _extract(cell, kit_ports, kit_devices, run_root):
 def header(extraction):
     net, share, _ = extraction.worst
     stepped = sum(len(stress.slices) > 1 for stress in extraction.stresses.values())
-    return [
+    resistors = [device.model for device in extraction.fixed.devices if device.model in RESISTOR_MODELS]
+    lines = [
         f"{extraction.cell}, extracted R+C",
         "generator: snorc extract",
         f"magic {extraction.version}, {kit.KIT} at {kit.pdk_root()}",
@@ -206,9 +207,12 @@ def header(extraction):
         "sa, sb and sd (um) on every transistor from the kit's GDS: sa and sb run along the channel to the outer",
         "diffusion edge through other gates, stepped diffusion is combined by width in 1/(S + L/2), and sd is the",
         "spacing to a finger of the same transistor (0 where there is none; BSIM4 reads sd only when nf > 1)",
-        f"gates over stepped diffusion: {stepped} of {extraction.devices}",
+        f"gates over stepped diffusion: {stepped} of {len(extraction.stresses)}",
         f"signal nets: {len(extraction.signal_nets)}, worst against C-only {net} {share * 100:+.3f}% (band {BAND * 100:g}%)",
     ]
+    if resistors:
+        lines.append(f"resistors: {len(resistors)} ({', '.join(sorted(set(resistors)))}) as Magic writes them, without sa, sb and sd")
+    return lines
 
 
 def write_extraction(extraction, out_dir):

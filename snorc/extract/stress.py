@@ -16,6 +16,18 @@ WIDTH_TOLERANCE = 0.0011
 
 _MODEL = re.compile(r"sky130_fd_pr__(special_)?[np]fet_")
 
+# resistors of the kit's cells (conb_1's poly resistors), which take no stress parameters
+RESISTOR_MODELS = ("sky130_fd_pr__res_generic_po",)
+
+
+def is_transistor(model, where):
+    """True for a transistor, False for a known resistor; any other device fails."""
+    if _MODEL.match(model):
+        return True
+    if model in RESISTOR_MODELS:
+        return False
+    raise ExtractError(f"stress: {where} is neither a transistor nor a known resistor")
+
 
 @dataclass
 class Gate:
@@ -263,18 +275,31 @@ def _um(value):
 
 
 def add_stress(netlist_devices, gds, cell, ext_path, res_path=None):
-    """Set sa, sb and sd (um) on every transistor of the netlist from the cell's GDS; returns the stresses by device."""
+    """Set sa, sb and sd (um) on every transistor of the netlist from the cell's GDS; returns the stresses by device.
+
+    A known resistor keeps its line as Magic wrote it, and any other device fails.
+    """
     for device in netlist_devices:
         if any(key in device.params for key in ("sa", "sb", "sd")):
             raise ExtractError(f"stress: netlist device {device.name} already has sa, sb or sd")
     unit = ext_unit(ext_path)
-    ext_devices = read_ext_devices(ext_path, unit)
-    res_devices = read_ext_devices(res_path, unit) if res_path else []
+
+    # keep the transistors of both files and of the netlist
+    def transistors_of(path):
+        return [
+            device for device in read_ext_devices(path, unit)
+            if is_transistor(device.model, f"device {device.model} at ({device.x:.3f}, {device.y:.3f}) um ({path}:{device.line})")
+        ]
+
+    ext_devices = transistors_of(ext_path)
+    res_devices = transistors_of(res_path) if res_path else []
+    transistors = [device for device in netlist_devices if is_transistor(device.model, f"netlist device {device.name} ({device.model})")]
+
     gates = read_gates(gds, cell)
     stresses = stress_of_devices(gates, ext_devices, unit)
-    matches = match_netlist(netlist_devices, ext_devices, res_devices)
+    matches = match_netlist(transistors, ext_devices, res_devices)
     result = {}
-    for device in netlist_devices:
+    for device in transistors:
         stress = stresses[matches[device.name]]
         device.params.update(sa=_um(stress.sa), sb=_um(stress.sb), sd=_um(stress.sd))
         result[device.name] = stress
