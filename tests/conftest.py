@@ -34,3 +34,19 @@ def conditions(netlist, slews, loads):
 @pytest.fixture
 def run_dir(tmp_path):
     return tmp_path / "run"
+
+
+def zero_tree_text(extra=()):
+    """The RC tree with pin nodes, 0 ohm chains and 0 F capacitors of the kind OpenRCX writes."""
+    text = (CASES / "rc_tree_floating.spice").read_text()
+    edits = [
+        ("r1 in n1 80\n", "c0 in 0 0\nrz0 in in_1 0\nr1 in_1 n1 80\n"),
+        ("r7 n6 out 1.2k\nc7 out 0 20f\n",
+         "r7 n6 out_1 1.2k\nc7 out_1 0 20f\nrz1 out_1 out_2 0\nrz2 out_2 out 0\nrp out_1 out 75\nc8 out 0 0\n"),
+        ("cf n3 n6 7f\n", "cf n3 n6 7f\ncz n3 n6 0\nr8 n5 n7 40\nc9 n7 0 0\nc10 lone 0 0f\n"),
+        *extra,
+    ]
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    return text

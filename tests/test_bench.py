@@ -9,9 +9,9 @@ from snorc.reduce import bench
 from snorc.reduce.bench import BenchError, judge, read_calls
 from snorc.reduce.net import reduce_at
 from snorc.reduce.order import SinkFigures, figures, gate_ratios
-from snorc.reduce.playback import START_TIME, play_back
+from snorc.reduce.playback import START_TIME, ngspice_net, play_back
 from snorc.reduce.subckt import scaled, write_subckt
-from conftest import CASES
+from conftest import CASES, zero_tree_text
 
 
 def row(sink, victim, ratios):
@@ -84,6 +84,35 @@ def test_python_figures_against_ngspice(tmp_path):
                 assert ours.values[1] == pytest.approx(theirs.full[1], abs=0.1e-12)
             ratios = gate_ratios(SinkFigures(ours.sink, ours.victim, theirs.full), SinkFigures(ours.sink, ours.victim, theirs.model))
             print(f"  model at order 4: ratios {ratios}")
+
+
+def test_zero_ohm_resistors_in_ngspice(tmp_path):
+    print("the RC tree with 0 ohm chains, a loop of them and a pin at the port, against its own figures in ngspice")
+    path = tmp_path / "rc_tree_zero.spice"
+    path.write_text(zero_tree_text([("rp out_1 out 75\n", "rp out_1 out 75\nrz3 out out_1 0\nrzp in pin 0\n")]))
+    written = ngspice_net(path, tmp_path / "written").read_text()
+    print(written)
+    assert "vzero_rz1 out_1 out_2 0" in written.splitlines()
+    assert "rz3" not in written and "rp out_1 out 75.0" in written.splitlines()
+
+    net = read_net(path)
+    slew, loads = 35e-12, {"out": 2.5e-15}
+    system, _, model = reduce_at(net, "in", ["out", "pin"], loads, 4)
+    model_path = write_subckt(tmp_path / "model.sp", scaled(model, net.swing), "model", "in", system.sinks, ["test"])
+    modes = system.modes()
+    ramp = slew / 0.8
+    horizon = ramp + 15 / modes.slowest_rate()
+    python = figures(modes, system.sinks, system.victims, system.gains, ramp, net.swing, horizon)
+    finals = {sink: gain * net.swing for sink, gain in zip(system.sinks, system.gains)}
+    played = play_back(
+        net.path, "in", system.sinks, system.victims, finals, model_path, "model", [slew], loads, "0", net.swing,
+        START_TIME + horizon, 0.05e-12, tmp_path / "run",
+    )
+    for ours, theirs in zip(python, played):
+        print(f"  {ours.sink}: python {ours.values}, ngspice full {theirs.full}, model {theirs.model}")
+        assert ours.values[0] == pytest.approx(theirs.full[0], abs=0.05e-12)
+        assert ours.values[1] == pytest.approx(theirs.full[1], abs=0.1e-12)
+    assert played[system.sinks.index("pin")].full[0] == pytest.approx(0.0, abs=0.05e-12)
 
 
 def test_bench_prints_its_figures(tmp_path, capsys):

@@ -117,3 +117,42 @@ def test_reduce_needs_a_swing(capsys, tmp_path):
     error = _one_line_error(capsys, ["reduce", str(net), "--port", "in", "--out", "out", "--tol", "2ps",
                                      "--model", str(tmp_path / "model.sp")])
     assert "no port swing" in error
+
+
+def _tree_with(tmp_path, old, new):
+    text = open("tests/cases/rc_tree_floating.spice").read()
+    assert old in text
+    net = tmp_path / "tree.spice"
+    net.write_text(text.replace(old, new))
+    return str(net)
+
+
+def test_reduce_counts_zero_elements(capsys, tmp_path):
+    print("two 0 F capacitors, two 0 ohm resistors and one resistor across them are counted in the report and the model")
+    net = _tree_with(tmp_path, "r7 n6 out 1.2k\n",
+                     "r7 n6 out_1 1.2k\nrz1 out_1 out_2 0\nrz2 out_2 out 0\ncz1 out_2 0 0\ncz2 out 0 0f\nrp out out_1 75\n")
+    model = tmp_path / "tree.sp"
+    assert cli.main(["reduce", net, "--port", "in", "--out", "out", "--tol", "2ps", "--load", "out=2f",
+                     "--model", str(model)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    line = "2 capacitors of 0 F dropped, 2 resistors of 0 ohm with their nodes joined, 1 element between joined nodes dropped (rp)"
+    assert line in printed.splitlines()
+    assert f"* {line}" in model.read_text().splitlines()
+    assert "| out | driven |" in printed
+
+
+@pytest.mark.parametrize(
+    "old, new, named",
+    [
+        ("c7 out 0 20f\n", "c7 out 0 -20f\n", "line 42: value of c7 is -20f, which is negative"),
+        ("r7 n6 out 1.2k\n", "r7 n6 out -1e-30\n", "line 41: value of r7 is -1e-30, which is negative"),
+        ("r7 n6 out 1.2k\n", "r7 n6 out 1.2k\nrz out 0 0\n", "sink out is joined to ground by resistors of 0 ohm"),
+    ],
+)
+def test_reduce_refuses_negative_and_grounded(capsys, tmp_path, old, new, named):
+    net = _tree_with(tmp_path, old, new)
+    error = _one_line_error(capsys, ["reduce", net, "--port", "in", "--out", "out", "--tol", "2ps",
+                                     "--model", str(tmp_path / "model.sp")])
+    assert named in error
+    assert not (tmp_path / "model.sp").exists()

@@ -99,9 +99,11 @@ def test_loads_add_to_c_and_capacitance(tmp_path):
         ("r2 a\n", 4, "r2 needs two nodes and a value"),
         ("r2 a 0 1k tc1=0.01\n", 4, r"r2 has fields after its value \(tc1=0.01\)"),
         ("r2 a 0 1x\n", 4, "garbled value of r2 '1x'"),
-        ("c2 a 0 0\n", 4, "value of c2 is 0, which is not positive"),
-        ("r2 a 0 -2k\n", 4, "value of r2 is -2k, which is not positive"),
+        ("c2 a 0 -1a\n", 4, "value of c2 is -1a, which is negative"),
+        ("r2 a 0 -2k\n", 4, "value of r2 is -2k, which is negative"),
         ("r2 a a 1k\n", 4, "r2 has both ends on node a"),
+        ("r2 a a 0\n", 4, "r2 has both ends on node a"),
+        ("c2 gnd 0 0\n", 4, "c2 has both ends on node 0"),
         ("c2 0 GND 1f\n", 4, "c2 has both ends on node 0"),
         ("*> swing 1.8\n+ 1k\n", 5, "continuation line with no element above it"),
         ("l1 a 0 1n\n", 4, "l1 is not a resistor or capacitor"),
@@ -218,3 +220,108 @@ def test_node_reached_through_capacitor_fails(tmp_path):
     print("the same node with a resistor to ground is accepted")
     net = read_net(write(tmp_path, text + "r2 n3_4 0 1meg\n", "bus7.spice"))
     assert mna(net, "in", ["a", "n3_4"]).nodes == ["a", "n3_4"]
+
+
+# Elements of value 0
+
+ZERO = """\
+* pin nodes as OpenRCX writes them
+r0 in in_1 0
+r1 in_1 a 1k
+rz1 a a_1 0
+rz2 a_1 far 0
+cpin far 0 0
+c1 a 0 10f
+r2 a b 2k
+cb b 0 5f
+cfar far 0 0f
+clone lone 0 0
+"""
+
+
+def test_zero_elements_are_set_aside(tmp_path):
+    net = read_net(write(tmp_path, ZERO))
+    print(f"elements {[e.name for e in net.elements]}, 0 ohm {[e.name for e in net.zero_resistors]}, "
+          f"0 F {[e.name for e in net.zero_capacitors]}")
+    assert [element.name for element in net.elements] == ["r1", "c1", "r2", "cb"]
+    assert [element.name for element in net.zero_resistors] == ["r0", "rz1", "rz2"]
+    assert [element.name for element in net.zero_capacitors] == ["cpin", "cfar", "clone"]
+    assert net.nodes == ["in", "in_1", "a", "a_1", "far", "b", "lone"]
+
+
+def test_zero_resistors_join_their_nodes(tmp_path):
+    print("in_1 joins the port, the chain a, a_1, far is one node named after the sink far, lone is dropped")
+    net = read_net(write(tmp_path, ZERO))
+    system = mna(net, "in", ["far", "b"], {"far": 2e-15, "a_1": 1e-15})
+    print(f"  nodes {system.nodes}, joined {system.joined}")
+    assert system.nodes == ["far", "b"]
+    assert system.joined["a"] == system.joined["a_1"] == "far"
+    assert system.joined["in_1"] == "in"
+    assert system.row("a") == system.row("far") == 0
+    assert system.row("in_1") is None
+    g1, g2 = 1 / 1e3, 1 / 2e3
+    np.testing.assert_allclose(system.G, [[g1 + g2, -g2], [-g2, g2]], rtol=1e-12)
+    np.testing.assert_allclose(system.g_port, [-g1, 0.0], rtol=1e-12)
+    print("  both loads land on the joined node")
+    np.testing.assert_allclose(system.C, np.diag([13e-15, 5e-15]), rtol=1e-12)
+    assert system.capacitance == pytest.approx(18e-15)
+    assert system.shorted == []
+
+
+def test_joined_nodes_take_the_first_named_name(tmp_path):
+    net = read_net(write(tmp_path, ZERO))
+    for sinks in (["a", "far"], ["far", "a"]):
+        system = mna(net, "in", sinks)
+        print(f"  sinks {sinks}: nodes {system.nodes}")
+        assert system.nodes == [sinks[0], "b"]
+        assert system.row("a") == system.row("far")
+
+
+def test_element_across_joined_nodes_is_dropped(tmp_path):
+    print("a resistor and a capacitor in parallel with a 0 ohm resistor carry nothing")
+    text = ZERO + "rp a far 75\ncp a_1 a 3f\n"
+    net = read_net(write(tmp_path, text))
+    system = mna(net, "in", ["far"])
+    assert [element.name for element in system.shorted] == ["rp", "cp"]
+    reference = mna(read_net(write(tmp_path, ZERO, "reference.spice")), "in", ["far"])
+    np.testing.assert_array_equal(system.G, reference.G)
+    np.testing.assert_array_equal(system.C, reference.C)
+    assert system.capacitance == reference.capacitance
+
+
+def test_loop_of_zero_resistors(tmp_path):
+    print("a third 0 ohm resistor closes the chain a, a_1, far into a loop, and two in parallel join b and b_1")
+    net = read_net(write(tmp_path, ZERO + "rz3 far a 0\nrz4 b_1 b 0\nrz5 b b_1 0\n"))
+    system = mna(net, "in", ["far"])
+    assert system.nodes == ["far", "b"]
+    assert system.joined["b_1"] == "b"
+
+
+@pytest.mark.parametrize(
+    "extra, port, sinks, message",
+    [
+        ("rz3 in_1 0 0\n", "in", ["far"], "port in is joined to ground by resistors of 0 ohm"),
+        ("rz3 b gnd 0\n", "in", ["far", "b"], "sink b is joined to ground by resistors of 0 ohm, so it never moves"),
+        ("", "in", ["lone"], "node lone has no resistive path to the port in or to ground"),
+        ("rz3 lone lone_1 0\n", "in", ["far"], "nodes lone, lone_1 have no resistive path to the port in or to ground"),
+    ],
+)
+def test_joins_that_leave_no_model_fail(tmp_path, extra, port, sinks, message):
+    net = read_net(write(tmp_path, ZERO + extra, "hand.spice"))
+    with pytest.raises(NetError) as caught:
+        mna(net, port, sinks)
+    print(caught.value)
+    assert str(caught.value) == f"hand.spice: {message}"
+
+
+def test_node_joined_to_ground_is_ground(tmp_path):
+    print("a 0 ohm resistor from b to ground gives the net with b written as 0, and b's capacitor is dropped")
+    net = read_net(write(tmp_path, ZERO + "rz3 b 0 0\n"))
+    system = mna(net, "in", ["far"], {"b": 1e-15})
+    grounded = read_net(write(tmp_path, ZERO.replace("r2 a b 2k", "r2 a 0 2k").replace("cb b 0 5f\n", ""), "grounded.spice"))
+    reference = mna(grounded, "in", ["far"])
+    assert system.nodes == ["far"]
+    np.testing.assert_array_equal(system.G, reference.G)
+    np.testing.assert_array_equal(system.C, reference.C)
+    assert [element.name for element in system.shorted] == ["cb"]
+    assert system.capacitance == reference.capacitance

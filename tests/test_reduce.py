@@ -17,7 +17,7 @@ from snorc.reduce.order import (
     SinkFigures, figures, gate_ratios, parse_tolerance, smallest_slope, training_set, worst,
 )
 from snorc.reduce.statespace import Modes, ReduceError, StateSpace, net_system
-from conftest import CASES
+from conftest import CASES, zero_tree_text
 
 TREE = CASES / "rc_tree_floating.spice"
 BUS = CASES / "bus7.spice"
@@ -379,3 +379,120 @@ def test_nodes_without_capacitance_are_eliminated(tmp_path):
     assert np.allclose(a.system.frequency(omega)[:, 0], b.system.frequency(omega)[:, 0], rtol=1e-12)
     # m follows n1 through the divider: v(m) = 0.6 u + 0.4 v(n1)
     assert np.allclose(a.system.frequency(omega)[:, 1], 0.6 + 0.4 * b.system.frequency(omega)[:, 0], rtol=1e-12)
+
+
+# Elements of value 0
+
+def openrcx_tree(tmp_path):
+    path = tmp_path / "rc_tree_zero.spice"
+    path.write_text(zero_tree_text())
+    return read_net(path)
+
+
+def test_zero_elements_leave_the_model_unchanged(tmp_path):
+    print("the RC tree with 0 ohm and 0 F elements gives the tree's order, Hankel values and model")
+    zero = openrcx_tree(tmp_path)
+    print(f"  {len(zero.zero_capacitors)} capacitors of 0 F, {len(zero.zero_resistors)} resistors of 0 ohm")
+    assert (len(zero.zero_capacitors), len(zero.zero_resistors)) == (5, 3)
+    omega = np.concatenate([[0.0], np.logspace(8, 13, 26), [np.inf]])
+    for loads in ({}, {"out": 2e-15}):
+        plain = reduce_net(read_net(TREE), "in", ["out"], loads, "2ps")
+        joined = reduce_net(zero, "in", ["out"], loads, "2ps")
+        rank = plain.balancing.rank
+        difference = np.abs(plain.model.frequency(omega) - joined.model.frequency(omega)).max()
+        print(f"  loads {loads}: order {plain.choice.order} and {joined.choice.order}, "
+              f"Hankel values {np.abs(plain.balancing.hsv[:rank] / joined.balancing.hsv[:rank] - 1).max():.2e} apart, "
+              f"transfer {difference:.2e} apart")
+        assert sorted(joined.system.nodes) == sorted(plain.system.nodes)
+        assert joined.choice.order == plain.choice.order
+        assert joined.balancing.rank == rank
+        np.testing.assert_allclose(joined.balancing.hsv[:rank], plain.balancing.hsv[:rank], rtol=1e-9)
+        assert difference <= 1e-9
+        assert joined.elmore["out"] == pytest.approx(plain.elmore["out"], rel=1e-12)
+        assert joined.system.capacitance == pytest.approx(plain.system.capacitance, rel=1e-12)
+        assert [element.name for element in joined.system.shorted] == ["rp"]
+
+
+def test_port_joined_to_a_sink(tmp_path):
+    print("pin is joined to the port in: it equals the port at every frequency, with Elmore delay 0")
+    net = write_net(tmp_path, "rz in pin 0\ncpin pin 0 0\nr1 in a 1k\nc1 a 0 10f\n"
+                    "*> swing 1.8\n*> training slews 20p\n*> training load a=1f\n")
+    result = reduce_net(net, "in", ["a", "pin"], {}, "2ps")
+    system = result.system
+    row = system.sinks.index("pin")
+    omega = np.array([0.0, 1e9, 1e11, 1e13, np.inf])
+    print(f"  sinks {system.sinks}, joined to the port {system.at_port}, order {result.choice.order}")
+    assert system.at_port == ["pin"]
+    assert np.allclose(result.model.frequency(omega)[:, row], 1.0, rtol=0, atol=1e-12)
+    assert np.allclose(system.system.frequency(omega)[:, row], 1.0, rtol=0, atol=1e-12)
+    assert result.elmore == {"a": pytest.approx(10e-12, rel=1e-12), "pin": 0.0}
+    print("  the time tolerance takes its slope from a alone: 0.5 / 10 ps")
+    case = training_set(system, "hand")
+    assert smallest_slope([case]) == pytest.approx(0.5 / 10e-12, rel=1e-9)
+
+
+def test_time_tolerance_needs_a_sink_off_the_port(tmp_path):
+    print("a sink at the port and a victim leave no 50% slope for a time tolerance, while a share still works")
+    text = ("rz in pin 0\nr1 in a 1k\nc1 a 0 10f\nrh v 0 1k\ncc a v 2f\nr2 v w 100\ncw w 0 1f\n"
+            "*> swing 1.8\n*> training slews 20p\n*> training load w=0\n")
+    net = write_net(tmp_path, text)
+    with pytest.raises(ReduceError) as caught:
+        reduce_net(net, "in", ["pin", "w"], {}, "2ps")
+    print(f"  {caught.value}")
+    assert str(caught.value) == "a time tolerance needs at least one driven sink that is not joined to the port"
+    result = reduce_net(net, "in", ["pin", "w"], {}, "1%")
+    print(f"  1%: order {result.choice.order}, victims {result.system.victims}")
+    assert result.system.victims == [False, True]
+
+
+def test_every_sink_at_the_port_is_refused(tmp_path):
+    net = write_net(tmp_path, "rz in pin 0\nr1 in a 1k\nc1 a 0 10f\n")
+    with pytest.raises(ReduceError) as caught:
+        net_system(net, "in", ["pin"])
+    print(caught.value)
+    assert str(caught.value) == "hand.spice: every sink is joined to the port in by resistors of 0 ohm, so nothing is left to reduce"
+
+
+def test_no_capacitance_left_is_refused(tmp_path):
+    print("a net whose only capacitor is 0 F has no state")
+    net = write_net(tmp_path, "r1 in a 1k\nc1 a 0 0\nc2 in 0 3f\n")
+    with pytest.raises(ReduceError) as caught:
+        net_system(net, "in", ["a"])
+    print(caught.value)
+    assert str(caught.value) == "hand.spice: no node but the port has capacitance, so the net has no state"
+
+
+def test_two_sinks_joined_read_one_node(tmp_path):
+    net = write_net(tmp_path, "r1 in a 1k\nc1 a 0 10f\nr2 a b 500\nrz b c 0\nc2 b 0 4f\n")
+    system = net_system(net, "in", ["c", "b", "a"])
+    print(f"  sinks {system.sinks}, state nodes {system.nodes}")
+    assert system.nodes == ["a", "c"]
+    rows = [system.sinks.index(sink) for sink in ("b", "c")]
+    np.testing.assert_array_equal(system.system.C[rows[0]], system.system.C[rows[1]])
+
+
+def test_victim_lines_with_zero_elements(tmp_path):
+    print("bus7: a 0 ohm holding resistor grounds near2, and a pin joined to far2 reads far2")
+    text = BUS.read_text()
+    grounded = text.replace("rhold2 near2 0 1000\n", "rhold2 near2 0 0\n")
+    tied = text.replace("rhold2 near2 0 1000\n", "").replace(" near2 ", " 0 ")
+    assert grounded != text and "near2" not in tied
+    pinned = text.replace(".end\n", "") + "rzpin far2 far2_pin 0\ncpin far2_pin 0 0\nccpin far2_pin far1 0\n"
+    cases = {}
+    for name, body in (("grounded", grounded), ("tied", tied), ("pinned", pinned)):
+        path = tmp_path / f"{name}.spice"
+        path.write_text(body)
+        cases[name] = read_net(path)
+    omega = np.concatenate([[0.0], np.logspace(9, 13, 9)])
+    pairs = ((cases["grounded"], ["far1", "far2"], cases["tied"], ["far1", "far2"]),
+             (cases["pinned"], ["far1", "far2_pin"], read_net(BUS), ["far1", "far2"]))
+    for net, sinks, reference, reference_sinks in pairs:
+        system = net_system(net, "in1", sinks)
+        expected = net_system(reference, "in1", reference_sinks)
+        difference = np.abs(system.system.frequency(omega) - expected.system.frequency(omega)).max()
+        values = balance(system.system).hsv[:10]
+        print(f"  {net.path.name}: {system.system.order} states, victims {system.victims}, transfer {difference:.2e} apart")
+        assert system.system.order == expected.system.order
+        assert system.victims == expected.victims == [False, True]
+        assert difference <= 1e-9
+        np.testing.assert_allclose(values, balance(expected.system).hsv[:10], rtol=1e-9)

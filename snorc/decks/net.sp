@@ -2,9 +2,9 @@
 .include ${model}
 ${options}
 
-* full net as it is, with the loads of this set
+* full net, with the loads of this set
 .subckt full_net ${pins}
-.include ${net}
+.include ${netlist}
 ${loads}
 .ends full_net
 

@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -84,6 +84,8 @@ class Net:
     nodes: list
     swing: float | None  # V
     stimuli: dict
+    zero_capacitors: list = field(default_factory=list)
+    zero_resistors: list = field(default_factory=list)
 
     def capacitance(self):
         return sum(element.value for element in self.elements if element.kind == "C")
@@ -144,6 +146,8 @@ def read_net(path):
 
     # parse elements
     elements = []
+    zero_capacitors = []
+    zero_resistors = []
     nodes = []
     names = {}
     spellings = {}
@@ -161,8 +165,8 @@ def read_net(path):
             value = parse_value(fields[3], f"value of {name}")
         except NetError as error:
             raise failure(number, str(error)) from None
-        if value <= 0:
-            raise failure(number, f"value of {name} is {fields[3]}, which is not positive")
+        if value < 0:
+            raise failure(number, f"value of {name} is {fields[3]}, which is negative")
         ends = (_ground(fields[1]), _ground(fields[2]))
         if ends[0] == ends[1]:
             raise failure(number, f"{name} has both ends on node {ends[0]}")
@@ -177,8 +181,14 @@ def read_net(path):
                 nodes.append(node)
             elif known != node:
                 raise failure(number, f"node {node} differs from node {known} only in case")
-        elements.append(Element(name, KINDS[name[0].lower()], ends, value, number))
-    if not elements:
+        element = Element(name, KINDS[name[0].lower()], ends, value, number)
+
+        # set aside elements of value 0, since extractors write them at pin nodes
+        if value == 0:
+            (zero_capacitors if element.kind == "C" else zero_resistors).append(element)
+        else:
+            elements.append(element)
+    if not (elements or zero_capacitors or zero_resistors):
         raise NetError(f"{path.name}: the net has no R or C element")
 
     # parse directives
@@ -247,7 +257,7 @@ def read_net(path):
             if _nonzero(load_set) in seen:
                 raise failure(number, "unseen load set is also used to choose the order (a training set, or no load)")
 
-    return Net(path, title, elements, nodes, swing, stimuli)
+    return Net(path, title, elements, nodes, swing, stimuli, zero_capacitors, zero_resistors)
 
 
 def _nonzero(load_set):
@@ -263,23 +273,59 @@ class Mna:
     g_port: np.ndarray
     c_port: np.ndarray
     capacitance: float  # F, loads included
+    joined: dict  # node -> the node it is joined to by resistors of 0 ohm, itself when alone
+    shorted: list  # elements of nonzero value between joined nodes
+
+    def row(self, node):
+        """Row of a node's voltage in x, or None for a node joined to the port."""
+        group = self.joined[node]
+        return None if group == self.port else self.nodes.index(group)
+
+
+def _root(parent, node):
+    while parent.get(node, node) != node:
+        node = parent[node]
+    return node
+
+
+def join_nodes(net, named=()):
+    """The node each node is joined to by resistors of 0 ohm, named ground, a named node or the first in the file."""
+    precedence = {GROUND: 0}
+    for node in list(named) + net.nodes:
+        precedence.setdefault(node, len(precedence))
+    parent = {}
+    for element in net.zero_resistors:
+        ends = sorted({_root(parent, node) for node in element.nodes}, key=precedence.get)
+        for other in ends[1:]:
+            parent[other] = ends[0]
+    return {node: _root(parent, node) for node in precedence}
+
+
+def spanning_zero_resistors(net):
+    """Resistors of 0 ohm in file order, leaving out each one whose ends earlier ones already join."""
+    parent = {}
+    spanning = []
+    for element in net.zero_resistors:
+        a, b = (_root(parent, node) for node in element.nodes)
+        if a != b:
+            parent[b] = a
+            spanning.append(element)
+    return spanning
 
 
 def mna(net, port, sinks, loads=None):
     """C x' + G x = -g_port u - c_port u' over every node but ground and the port, driven by u at the port."""
     where = net.path.name
-    position = {GROUND: 0}
-    for node in net.nodes:
-        position[node] = len(position)
+    known = set(net.nodes)
 
     # check the port, sinks and loads
     if port.lower() in GROUND_NAMES:
         raise NetError(f"{where}: port {port} is ground")
-    if port not in position:
+    if port not in known:
         raise NetError(f"{where}: port {port} is not a node of the net")
     seen = set()
     for sink in sinks:
-        if sink not in position or sink == GROUND:
+        if sink not in known:
             raise NetError(f"{where}: sink {sink} is not a node of the net")
         if sink == port:
             raise NetError(f"{where}: sink {sink} is the port")
@@ -288,19 +334,36 @@ def mna(net, port, sinks, loads=None):
         seen.add(sink)
     loads = dict(loads or {})
     for node, value in loads.items():
-        if node not in position or node == GROUND:
+        if node not in known:
             raise NetError(f"{where}: load on {node}, which is not a node of the net")
         if not math.isfinite(value) or value < 0:
             raise NetError(f"{where}: load on {node} is {value:g} F, not a capacitance")
 
+    # join the ends of resistors of 0 ohm, keeping the port's and the sinks' names
+    joined = join_nodes(net, [port] + list(sinks))
+    if joined[port] == GROUND:
+        raise NetError(f"{where}: port {port} is joined to ground by resistors of 0 ohm")
+    for sink in sinks:
+        if joined[sink] == GROUND:
+            raise NetError(f"{where}: sink {sink} is joined to ground by resistors of 0 ohm, so it never moves")
+
+    # number the joined nodes, leaving out those that only 0 F capacitors touch
+    touched = {node for element in net.elements + net.zero_resistors for node in element.nodes}
+    touched |= {port, *sinks, *loads}
+    position = {GROUND: 0}
+    for node in net.nodes:
+        if node in touched:
+            position.setdefault(joined[node], len(position))
+    index = {node: position[joined[node]] for node in [GROUND] + net.nodes if joined[node] in position}
+
     # find nodes cut off from the port and ground
     resistors = [element for element in net.elements if element.kind == "R"]
-    rows = [position[element.nodes[0]] for element in resistors]
-    columns = [position[element.nodes[1]] for element in resistors]
+    rows = [index[element.nodes[0]] for element in resistors]
+    columns = [index[element.nodes[1]] for element in resistors]
     graph = scipy.sparse.coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(len(position), len(position)))
     _, labels = connected_components(graph, directed=False)
     anchored = {labels[0], labels[position[port]]}
-    stranded = [node for node in net.nodes if labels[position[node]] not in anchored]
+    stranded = [node for node in net.nodes if node in index and labels[index[node]] not in anchored]
     if len(stranded) == 1:
         raise NetError(f"{where}: node {stranded[0]} has no resistive path to the port {port} or to ground")
     if stranded:
@@ -309,18 +372,29 @@ def mna(net, port, sinks, loads=None):
     # stamp with the ground row, then drop it
     full_g = np.zeros((len(position), len(position)))
     full_c = np.zeros((len(position), len(position)))
+    shorted = []
+    capacitance = 0.0
     for element in net.elements:
-        a, b = (position[node] for node in element.nodes)
-        matrix, value = (full_g, 1.0 / element.value) if element.kind == "R" else (full_c, element.value)
+        a, b = (index[node] for node in element.nodes)
+        if a == b:
+            shorted.append(element)
+            continue
+        if element.kind == "R":
+            matrix, value = full_g, 1.0 / element.value
+        else:
+            matrix, value = full_c, element.value
+            capacitance += value
         matrix[a, a] += value
         matrix[b, b] += value
         matrix[a, b] -= value
         matrix[b, a] -= value
     for node, value in loads.items():
-        full_c[position[node], position[node]] += value
+        if index[node] != 0:
+            full_c[index[node], index[node]] += value
+            capacitance += value
 
     # split off the port column
-    kept_nodes = [node for node in net.nodes if node != port]
+    kept_nodes = [node for node in position if node not in (GROUND, port)]
     kept = [position[node] for node in kept_nodes]
     driven = position[port]
     return Mna(
@@ -330,5 +404,7 @@ def mna(net, port, sinks, loads=None):
         C=full_c[np.ix_(kept, kept)],
         g_port=full_g[kept, driven],
         c_port=full_c[kept, driven],
-        capacitance=net.capacitance() + sum(loads.values()),
+        capacitance=capacitance,
+        joined={node: joined[node] for node in net.nodes},
+        shorted=shorted,
     )

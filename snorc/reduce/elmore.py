@@ -12,6 +12,9 @@ def elmore(net, port, sinks, loads=None):
     second = -np.linalg.solve(matrices.G, matrices.c_port + matrices.C @ first)
     delays = {}
     for sink in sinks:
-        index = matrices.nodes.index(sink)
-        delays[sink] = float(-second[index] / first[index]) if first[index] != 0 else None
+        index = matrices.row(sink)
+        if index is None:
+            delays[sink] = 0.0
+        else:
+            delays[sink] = float(-second[index] / first[index]) if first[index] != 0 else None
     return delays

@@ -75,6 +75,21 @@ def load_text(loads):
     return ", ".join(f"{node}={value * 1e15:g}f" for node, value in sorted(loads.items())) or "none"
 
 
+def zero_text(result):
+    """Counts of the elements of value 0 and of those left between joined nodes."""
+    net, shorted = result.net, result.system.shorted
+    text = (f"{_count(net.zero_capacitors, 'capacitor')} of 0 F dropped, "
+            f"{_count(net.zero_resistors, 'resistor')} of 0 ohm with their nodes joined")
+    if shorted:
+        names = " ".join(element.name for element in shorted)
+        text += f", {_count(shorted, 'element')} between joined nodes dropped ({names})"
+    return text
+
+
+def _count(items, noun):
+    return f"{len(items)} {noun}" + ("" if len(items) == 1 else "s")
+
+
 def report(result):
     """Plain-text report of one reduction."""
     system, balancing, choice = result.system, result.balancing, result.choice
@@ -83,10 +98,13 @@ def report(result):
     lines = [
         f"net {result.net.path.name}: port {system.port}, {system.system.order} states, "
         f"total capacitance {system.capacitance * 1e15:.4g} fF, loads {load_text(result.loads)}",
+        zero_text(result),
         f"method: {METHODS[result.method]} ({result.method})",
         f"Hankel singular values ({balancing.rank} above the numerical rank, first {shown}): "
         + " ".join(f"{value:.4g}" for value in balancing.hsv[:shown]),
     ]
+    if system.at_port:
+        lines.append(f"joined to the port by resistors of 0 ohm, so equal to it: {', '.join(system.at_port)}")
     if result.tolerance.time is not None:
         lines.append(
             f"tolerance {result.tolerance.text}: a voltage share of {choice.share:.4g} through the least 50% slope "
@@ -120,6 +138,7 @@ def model_header(result, command):
         f"net {result.net.path.name}, port {result.system.port}, sinks {' '.join(result.system.sinks)}",
         f"method {METHODS[result.method]} ({result.method}), order {k} of {result.system.system.order} states",
         f"loads built in: {load_text(result.loads)}",
+        zero_text(result),
         f"Hankel tail {balancing.tail(k):.6g}, bound 2 x tail {balancing.bound(k):.6g}, "
         f"measured H-infinity error {result.hinf:.6g}",
     ]

@@ -204,10 +204,13 @@ def smallest_slope(training):
             final = case.net.gains[row]
             level = DELAY_LEVEL * final
             index = np.flatnonzero(np.sign(final) * values[:, row] >= abs(level))[0]
-            when = t[index] if index == 0 else brentq(lambda x: modes.step([x])[0, row] - level, t[index - 1], t[index], xtol=1e-18)
+            # skip a sink that the step itself carries past 50% (one joined to the port), since a jump has no slope
+            if index == 0:
+                continue
+            when = brentq(lambda x: modes.step([x])[0, row] - level, t[index - 1], t[index], xtol=1e-18)
             slopes.append(abs(modes.step_slope([when])[0, row] / final))
     if not slopes:
-        raise ReduceError("a time tolerance needs at least one driven sink")
+        raise ReduceError("a time tolerance needs at least one driven sink that is not joined to the port")
     return min(slopes)
 
 

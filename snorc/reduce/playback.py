@@ -8,7 +8,7 @@ from string import Template
 import numpy as np
 
 from snorc import ngspice
-from snorc.net.netlist import read_net, mna
+from snorc.net.netlist import mna, read_net, spanning_zero_resistors
 from snorc.reduce.order import DELAY_LEVEL, SLEW_HIGH, SLEW_LOW
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -47,12 +47,35 @@ def _checked_pins(net_path, port, sinks, loads):
     return net
 
 
-def _deck(net_path, port, sinks, model_path, model_name, loads, source, points, load_set):
+def ngspice_net(net_path, run_dir):
+    """The net file that the deck includes, written afresh in run_dir when it holds elements of value 0."""
+    net = read_net(net_path)
+    if not (net.zero_resistors or net.zero_capacitors):
+        return Path(net_path).resolve()
+
+    # ngspice raises a 0 ohm resistor to 1e-12 ohm, and on the RC tree the sink behind three of them then
+    # settled at 1.537 V of 1.8 V, so each one is written as a source of 0 V (leaving out any that closes a loop)
+    spanning = {element.name for element in spanning_zero_resistors(net)}
+    lines = [f"* {net.title}", f"* {net.path.name}, its 0 F capacitors dropped and its 0 ohm resistors as 0 V sources"]
+    for element in sorted(net.elements + net.zero_resistors, key=lambda item: item.line):
+        a, b = element.nodes
+        if element.value != 0:
+            lines.append(f"{element.name} {a} {b} {element.value!r}")
+        elif element.name in spanning:
+            lines.append(f"vzero_{element.name} {a} {b} 0")
+    path = Path(run_dir) / f"{net.path.stem}_full.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path.resolve()
+
+
+def _deck(net_path, port, sinks, model_path, model_name, loads, source, points, load_set, run_dir):
     load_lines = [f"cload_{index} {node} 0 {value:.12g}" for index, (node, value) in enumerate(loads.items()) if value > 0]
     template = Template((DECKS / "net.sp").read_text())
     return template.substitute(
         model_name=model_name,
         net=Path(net_path).resolve(),
+        netlist=ngspice_net(net_path, run_dir),
         load_set=load_set,
         model=Path(model_path).resolve(),
         options=ngspice.OPTIONS,
@@ -195,7 +218,7 @@ def play_back(net_path, port, sinks, victims, finals, model_path, model_name, sl
     blocks = [_point_block(point, slew, port, sinks, victims, finals, swing, stop, step) for point, slew in points]
     ramp_source = f"vport {port} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {swing:.12g})"
     deck = _deck(net_path, port, sinks, model_path, model_name, loads, ramp_source, "\n\n".join(blocks),
-                 " ".join(f"{node}={value:g}" for node, value in loads.items()) or "none")
+                 " ".join(f"{node}={value:g}" for node, value in loads.items()) or "none", run_dir)
     output = ngspice.run(deck, Path(run_dir), f"playback-{key}")
 
     # read one record a point
@@ -220,7 +243,7 @@ def dc_gains(net_path, port, sinks, model_path, model_name, run_dir) -> tuple[np
 
     # print with 16 digits, since echo keeps only 6 in a record
     lines = ["set numdgt=15", "op"] + [f"print v({node})" for node in nodes]
-    deck = _deck(net_path, port, sinks, model_path, model_name, {}, f"vport {port} 0 dc 1", "\n".join(lines), "none")
+    deck = _deck(net_path, port, sinks, model_path, model_name, {}, f"vport {port} 0 dc 1", "\n".join(lines), "none", run_dir)
     output = ngspice.run(deck, Path(run_dir), "dc-gains")
 
     values = {}

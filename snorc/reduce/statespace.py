@@ -145,6 +145,8 @@ class NetSystem:
     gains: np.ndarray
     nodes: list
     capacitance: float
+    shorted: list
+    at_port: list  # sinks joined to the port by resistors of 0 ohm
 
     def modes(self):
         system = self.system
@@ -165,20 +167,34 @@ def net_system(net, port, sinks, loads=None):
     G, C = matrices.G, matrices.C
     g_port, c_port = matrices.g_port, matrices.c_port
 
+    # read each sink at its node, or straight from the port when joined to it
+    outputs = np.zeros((len(sinks), len(nodes)))
+    direct = np.zeros(len(sinks))
+    at_port = []
+    for row, sink in enumerate(sinks):
+        index = matrices.row(sink)
+        if index is None:
+            direct[row] = 1.0
+            at_port.append(sink)
+        else:
+            outputs[row, index] = 1.0
+    if len(at_port) == len(sinks):
+        raise ReduceError(
+            f"{net.path.name}: every sink is joined to the port {port} by resistors of 0 ohm, so nothing is left to reduce"
+        )
+
     # eliminate nodes without capacitance
     kept = np.flatnonzero(np.diag(C) > 0)
     dropped = np.flatnonzero(np.diag(C) <= 0)
-    outputs = np.zeros((len(sinks), len(nodes)))
-    for row, sink in enumerate(sinks):
-        outputs[row, nodes.index(sink)] = 1.0
-    direct = np.zeros(len(sinks))
+    if kept.size == 0:
+        raise ReduceError(f"{net.path.name}: no node but the port has capacitance, so the net has no state")
     if dropped.size:
         G_ke = G[np.ix_(kept, dropped)]
         solved = np.linalg.solve(G[np.ix_(dropped, dropped)], np.column_stack([G_ke.T, g_port[dropped]]))
         follow, follow_port = -solved[:, :-1], -solved[:, -1]
         G = G[np.ix_(kept, kept)] + G_ke @ follow
         g_port = g_port[kept] + G_ke @ follow_port
-        direct = outputs[:, dropped] @ follow_port
+        direct = direct + outputs[:, dropped] @ follow_port
         outputs = outputs[:, kept] + outputs[:, dropped] @ follow
         C = C[np.ix_(kept, kept)]
         c_port = c_port[kept]
@@ -206,7 +222,7 @@ def net_system(net, port, sinks, loads=None):
     gains = gains[order]
     return NetSystem(
         system, port, [sinks[row] for row in order], [bool(abs(gains[i]) < VICTIM_GAIN) for i in range(len(order))],
-        gains, state_nodes, matrices.capacitance,
+        gains, state_nodes, matrices.capacitance, matrices.shorted, at_port,
     )
 
 
