@@ -496,3 +496,29 @@ def test_victim_lines_with_zero_elements(tmp_path):
         assert system.victims == expected.victims == [False, True]
         assert difference <= 1e-9
         np.testing.assert_allclose(values, balance(expected.system).hsv[:10], rtol=1e-9)
+
+
+def _tiny_tree(tmp_path, value):
+    text = zero_tree_text()
+    for name in ("rz0 in in_1", "rz1 out_1 out_2", "rz2 out_2 out"):
+        text = text.replace(f"{name} 0\n", f"{name} {value}\n")
+    path = tmp_path / f"rc_tree_{value}.spice"
+    path.write_text(text)
+    return read_net(path)
+
+
+def test_stiff_net_fails_in_one_line(tmp_path):
+    print("three resistors of 1e-12 ohm in the RC tree: the order search fails with one line, not a traceback")
+    with pytest.raises(ReduceError) as error:
+        reduce_net(_tiny_tree(tmp_path, "1e-12"), "in", ["out"], {}, "2ps")
+    print(f"  {error.value}")
+    assert "sink out" in str(error.value) and "\n" not in str(error.value)
+
+
+# A resistor of 1e-12 ohm should reduce like one of 0 ohm. The conductances then span about 15 decades and the
+# step response of the full net is lost to rounding; plan:case:reduce_sub_milliohm_resistors lists it.
+@pytest.mark.xfail(raises=ReduceError, strict=True, reason="a net with 1e-12 ohm resistors is too stiff for the step response")
+def test_stiff_net_reduces_like_the_joined_one(tmp_path):
+    stiff = reduce_net(_tiny_tree(tmp_path, "1e-12"), "in", ["out"], {}, "2ps")
+    joined = reduce_net(openrcx_tree(tmp_path), "in", ["out"], {}, "2ps")
+    assert stiff.choice.order == joined.choice.order

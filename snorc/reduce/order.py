@@ -203,7 +203,13 @@ def smallest_slope(training):
                 continue
             final = case.net.gains[row]
             level = DELAY_LEVEL * final
-            index = np.flatnonzero(np.sign(final) * values[:, row] >= abs(level))[0]
+            crossed = np.flatnonzero(np.sign(final) * values[:, row] >= abs(level))
+            if not len(crossed):
+                raise ReduceError(
+                    f"sink {case.net.sinks[row]}: the step response never reaches 50% of its DC gain within "
+                    f"{horizon:.3g} s, so a time tolerance cannot be turned into a voltage share"
+                )
+            index = crossed[0]
             # skip a sink that the step itself carries past 50% (one joined to the port), since a jump has no slope
             if index == 0:
                 continue
