@@ -6,8 +6,11 @@ from string import Template
 import numpy as np
 
 from snorc import ngspice
-from snorc.char import leakage, measure
+from snorc.char import function, leakage, measure
 from snorc.char.measure import DECKS, MeasureError
+
+# edge, direction, input level before and after
+EDGES = ((1, "rise", 0, 1), (2, "fall", 1, 0))
 
 
 def side_label(pin, side):
@@ -19,81 +22,136 @@ def side_text(side):
     return leakage.state_when(dict(side)) if side else "no side input"
 
 
+def edge_fields(edge, count):
+    names = [f"vstart{edge}_{index}" for index in range(count)] + [f"vend{edge}_{index}" for index in range(count)]
+    return tuple(names) + (f"epwr{edge}", f"epb{edge}")
+
+
 def record_fields(outputs):
-    names = []
-    for index in range(len(outputs)):
-        names += [f"vstart{edge}_{index}" for edge in (1, 2)] + [f"vend{edge}_{index}" for edge in (1, 2)]
-    return tuple(names) + ("epwr1", "epb1", "epwr2", "epb2")
+    return tuple(name for edge, *_ in EDGES for name in edge_fields(edge, len(outputs)))
 
 
 def edge_times(slew, stretch, conditions):
-    """Input rise, input fall and stop (s), rounded as the deck prints them."""
+    """Input edge and stop (s) of either transient, rounded as the deck prints them."""
     edge = stretch * measure.window(slew, conditions.loads[0], conditions.ramp_factor)
     t1 = measure.START_TIME
-    return tuple(float(f"{time:.9g}") for time in (t1, t1 + edge, t1 + 2 * edge))
+    return tuple(float(f"{time:.9g}") for time in (t1, t1 + edge))
 
 
 def point_block(key, slew, stretch, outputs, conditions):
-    t1, t2, stop = edge_times(slew, stretch, conditions)
-    step = max(0.5e-12, (t2 - t1) / 1000)
+    t1, stop = edge_times(slew, stretch, conditions)
+    step = max(0.5e-12, (stop - t1) / 1000)
+    vdd = conditions.corner.vdd
     lines = [
         f"* point {key}",
         f"alterparam ramp={conditions.ramp_factor * slew:.9g}",
         f"alterparam t1={t1:.9g}",
-        f"alterparam t2={t2:.9g}",
-        "reset",
-        f"tran {step:.4g} {stop:.9g}",
     ]
-    # read each output at both ends of each edge, and the supplies over it
-    for edge, (start, end) in ((1, (t1, t2)), (2, (t2, stop))):
-        for index, output in enumerate(outputs):
-            lines += [
-                f"meas tran vstart{edge}_{index} find v({output}) at={start:.9g}",
-                f"meas tran vend{edge}_{index} find v({output}) at={end - 1e-12:.9g}",
-            ]
+    for edge, direction, before, after in EDGES:
+        # start each edge from the operating point of its input level
         lines += [
-            f"meas tran epwr{edge} integ i(vpwr) from={start:.9g} to={end:.9g}",
-            f"meas tran epb{edge} integ i(vpb) from={start:.9g} to={end:.9g}",
+            f"* {direction} from the operating point",
+            f"alterparam vfrom={before * vdd:.9g}",
+            f"alterparam vto={after * vdd:.9g}",
+            "reset",
+            f"tran {step:.4g} {stop:.9g}",
         ]
-    values = " ".join(f"{name}=$&{name}" for name in record_fields(outputs))
-    lines.append(f'echo "REC {key} {values}"')
+        for index, output in enumerate(outputs):
+            lines.append(f"meas tran vstart{edge}_{index} find v({output}) at={t1:.9g}")
+        for index, output in enumerate(outputs):
+            lines.append(f"meas tran vend{edge}_{index} find v({output}) at={stop - 1e-12:.9g}")
+        lines += [
+            f"meas tran epwr{edge} integ i(vpwr) from={t1:.9g} to={stop:.9g}",
+            f"meas tran epb{edge} integ i(vpb) from={t1:.9g} to={stop:.9g}",
+        ]
+
+        # keep the readings in a variable, since the next reset starts a new plot
+        values = " ".join(f"{name}=$&{name}" for name in edge_fields(edge, len(outputs)))
+        lines.append(f'set edge{edge} = "{values}"')
+    edges = " ".join(f"$edge{edge}" for edge, *_ in EDGES)
+    lines.append(f'echo "REC {key} {edges}"')
     return "\n".join(lines)
 
 
 def hold_deck(cell, pin, side, outputs, conditions, points, stretch):
     """Deck for a list of (key, slew) points of one side state."""
-    blocks = [point_block(key, slew, stretch, outputs, conditions) for key, slew in points]
+    names = [name for name, _ in outputs]
+    blocks = [point_block(key, slew, stretch, names, conditions) for key, slew in points]
     template = Template((DECKS / "hold.sp").read_text())
     return template.substitute(
         cell=cell,
         pin=pin,
         when=side_text(side),
-        outputs=" ".join(outputs),
+        outputs=" ".join(names),
         load=f"{conditions.loads[0]:.9g}",
         side=measure.source_lines(side),
         **measure.deck_settings(conditions),
         ports=" ".join(conditions.ports),
-        loads="\n".join(f"cload{index} {output} 0 {{load}}" for index, output in enumerate(outputs)),
+        loads="\n".join(f"cload{index} {name} 0 {{load}}" for index, name in enumerate(names)),
         points="\n\n".join(blocks),
     )
 
 
-def check_hold(record, outputs, vdd, source):
-    """Every output must end each edge where it started it."""
-    for edge, direction in ((1, "rise"), (2, "fall")):
-        for index, output in enumerate(outputs):
+def held_levels(cell, pin, side, outputs):
+    """Level (0 or 1) that each output's function gives in the side state, whichever level pin takes."""
+    values = {name: bool(level) for name, level in side}
+    levels = []
+    for name, text in outputs:
+        try:
+            logic = function.Function(text)
+            low, high = logic({**values, pin: False}), logic({**values, pin: True})
+        except function.FunctionError as error:
+            raise MeasureError(f"{cell} {pin}: output {name}: {error}") from None
+        if low != high:
+            raise MeasureError(f"{cell} {pin}: output {name} = {text} follows {pin} when {side_text(side)}")
+        levels.append(int(low))
+    return levels
+
+
+def _off_rail(record, outputs, levels, vdd, reading):
+    """First (output, direction, start, end) whose reading is away from the output's rail."""
+    for edge, direction, *_ in EDGES:
+        for index, (name, level) in enumerate(zip(outputs, levels)):
             start, end = record[f"vstart{edge}_{index}"], record[f"vend{edge}_{index}"]
-            if abs(end - start) > measure.SETTLED_SHARE * vdd:
-                raise MeasureError(
-                    f"{source}: output {output} does not hold, {start:.4g} V before the input's {direction} and {end:.4g} V after it"
-                )
+            value = start if reading == "start" else end
+            if abs(value - level * vdd) > measure.SETTLED_SHARE * vdd:
+                return name, direction, start, end
+    return None
+
+
+def check_start(record, outputs, levels, vdd, source):
+    """Every output must start each edge on the rail that its function gives."""
+    found = _off_rail(record, outputs, levels, vdd, "start")
+    if found:
+        name, direction, start, _ = found
+        rail = levels[outputs.index(name)] * vdd
+        raise MeasureError(f"{source}: output {name} does not hold, {start:.4g} V before the input's {direction} where its function gives {rail:g} V")
+
+
+def settled(record, outputs, levels, vdd):
+    return _off_rail(record, outputs, levels, vdd, "end") is None
+
+
+def check_hold(record, outputs, levels, vdd, source):
+    """Every output must start and end each edge on the rail that its function gives."""
+    check_start(record, outputs, levels, vdd, source)
+    found = _off_rail(record, outputs, levels, vdd, "end")
+    if found:
+        name, direction, start, end = found
+        raise MeasureError(f"{source}: output {name} does not hold, {start:.4g} V before the input's {direction} and {end:.4g} V after it")
 
 
 def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
-    """Record and edge times of every slew for one side state; a missed measure runs again with a longer window."""
+    """Record, edge span (s) and stretch of every slew for one side state.
+
+    A missed measure or an output still recovering runs again with a longer window.
+    """
     source = f"{cell} {pin} with {side_text(side)}"
+    names = [name for name, _ in outputs]
+    levels = held_levels(cell, pin, side, outputs)
+    vdd = conditions.corner.vdd
     points = [(str(index), slew) for index, slew in enumerate(conditions.slews)]
-    fields = record_fields(outputs)
+    fields = record_fields(names)
     results = {}
     pending = points
     for attempt, stretch in enumerate(measure.STRETCHES):
@@ -101,14 +159,22 @@ def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
         deck = hold_deck(cell, pin, side, outputs, conditions, pending, stretch)
         output = ngspice.run(deck, Path(run_dir), name)
         records = ngspice.parse_records(output, source=source)
-        missed = set(ngspice.check_records(records, [key for key, _ in pending], fields, source=source))
+        again = set(ngspice.check_records(records, [key for key, _ in pending], fields, source=source))
 
-        # fail at once on a state that does not hold, since a longer window will not change that
+        # an output off its rail at the operating point fails at once, one still recovering gets the next window
+        last = attempt == len(measure.STRETCHES) - 1
         for key, slew in pending:
-            if key not in missed:
-                check_hold(records[key], outputs, conditions.corner.vdd, source)
-                results[key] = records[key], edge_times(slew, stretch, conditions)
-        pending = [point for point in pending if point[0] in missed]
+            if key in again:
+                continue
+            record = records[key]
+            check_start(record, names, levels, vdd, source)
+            if not last and not settled(record, names, levels, vdd):
+                again.add(key)
+                continue
+            check_hold(record, names, levels, vdd, source)
+            t1, stop = edge_times(slew, stretch, conditions)
+            results[key] = record, stop - t1, stretch
+        pending = [point for point in pending if point[0] in again]
         if not pending:
             break
     if pending:
@@ -130,13 +196,17 @@ def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs):
         names = [name for name, _ in side]
         if sorted(names) != others or any(level not in (0, 1) for _, level in side):
             raise MeasureError(f"{cell} {pin}: side state {side!r} does not set each of {', '.join(others) or 'no input'} to 0 or 1")
-        for when in (leakage.when_after(pin, level, side, inputs) for level in (1, 0)):
+        held_levels(cell, pin, side, outputs)
+        for when in (leakage.when_after(pin, after, side, inputs) for *_, after in EDGES):
             if when not in leak:
                 raise MeasureError(f"{cell} {pin}: no leakage for state {when}")
 
 
 def input_power(cell, pin, sides, outputs, conditions, run_dir, leak, inputs):
-    """Energy (pJ) from the supplies per input rise and fall with every output held, less leakage, averaged over sides."""
+    """Energy (pJ) from the supplies per input rise and fall with every output held, less leakage, averaged over sides.
+
+    outputs holds (name, function) pairs, as the cell plan does.
+    """
     _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs)
 
     # sweep each side state in a process and folder of its own
@@ -144,11 +214,10 @@ def input_power(cell, pin, sides, outputs, conditions, run_dir, leak, inputs):
     rise = np.zeros((len(sides), len(conditions.slews)))
     fall = np.zeros_like(rise)
     for row, side in enumerate(sides):
-        after = [leakage.when_after(pin, level, side, inputs) for level in (1, 0)]
         results = hold_sweep(cell, pin, side, outputs, conditions, Path(run_dir) / side_label(pin, side))
-        for column, (record, (t1, t2, stop)) in enumerate(results):
-            # subtract the leakage of the state that the edge leads to over the whole window
-            for edge, table, span in ((1, rise, t2 - t1), (2, fall, stop - t2)):
+        for column, (record, span, _) in enumerate(results):
+            # subtract the leakage of the state that the edge leads to over the edge's span
+            for (edge, _, _, after), table in zip(EDGES, (rise, fall)):
                 energy = -vdd * (record[f"epwr{edge}"] + record[f"epb{edge}"])
-                table[row, column] = (energy - leak[after[edge - 1]] * span) * 1e12
+                table[row, column] = (energy - leak[leakage.when_after(pin, after, side, inputs)] * span) * 1e12
     return rise.mean(axis=0), fall.mean(axis=0)

@@ -97,8 +97,7 @@ def _leakage_job(job):
 def _input_power_job(job):
     plan, pin, side, conditions, folder, stamp, leak = job
     start = time.time()
-    outputs = [name for name, _ in plan.outputs]
-    rise, fall = inputpower.input_power(plan.name, pin, [side], outputs, conditions, folder, leak, plan.inputs)
+    rise, fall = inputpower.input_power(plan.name, pin, [side], plan.outputs, conditions, folder, leak, plan.inputs)
     figures = {"rise": list(rise), "fall": list(fall), "transients": len(rise), "seconds": time.time() - start}
     save(folder / inputpower.side_label(pin, side), stamp, figures)
     return rise, fall

@@ -5,12 +5,12 @@ ${options}
 .temp ${temp}
 
 * supplies and side inputs
-.param vdd=${vdd} ramp=10p load=${load} t1=20p t2=1n
+.param vdd=${vdd} ramp=10p load=${load} t1=20p vfrom=0 vto=${vdd}
 ${supplies}
 ${side}
 
-* input rises at t1 and falls at t2 along the library's ramp
-vin ${pin} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+* input moves from vfrom to vto at t1 along the library's ramp
+vin ${pin} 0 pwl(0 {vfrom} {t1} {vfrom} {t1+ramp} {vto})
 xdut ${ports} ${cell}
 ${loads}
 
