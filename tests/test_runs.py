@@ -84,12 +84,12 @@ def test_one_arc_runs_again_and_the_rest_is_read_back(tmp_path, capsys):
     assert cli.main(common + ["--out", str(tmp_path / "full")]) == 0
     full = capsys.readouterr().out
     print(full)
-    assert "98 transients" in full
+    assert "196 transients" in full
 
     assert cli.main(common + ["--out", str(tmp_path / "arc"), "--arc", "A-Y"]) == 0
     again = capsys.readouterr().out
     print(again)
-    assert "49 transients" in again
+    assert "98 transients" in again
     name = "snorc_sky130_fd_sc_hd__tt_025C_1v80.lib"
     for cell in (INV, BUF):
         before, after = _tables(tmp_path / "full" / "tt_025C_1v80" / name, cell), _tables(tmp_path / "arc" / "tt_025C_1v80" / name, cell)

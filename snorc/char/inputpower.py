@@ -87,7 +87,7 @@ def hold_deck(cell, pin, side, outputs, conditions, points, stretch):
         side=measure.source_lines(side),
         **measure.deck_settings(conditions),
         ports=" ".join(conditions.ports),
-        loads="\n".join(f"cload{index} {name} 0 {{load}}" for index, name in enumerate(names)),
+        loads=measure.load_lines(names),
         points="\n\n".join(blocks),
     )
 

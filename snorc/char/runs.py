@@ -98,7 +98,7 @@ def _input_power_job(job):
     plan, pin, side, conditions, folder, stamp, leak = job
     start = time.time()
     rise, fall = inputpower.input_power(plan.name, pin, [side], plan.outputs, conditions, folder, leak, plan.inputs)
-    figures = {"rise": list(rise), "fall": list(fall), "transients": len(rise), "seconds": time.time() - start}
+    figures = {"rise": list(rise), "fall": list(fall), "transients": measure.TRANSIENTS_PER_POINT * len(rise), "seconds": time.time() - start}
     save(folder / inputpower.side_label(pin, side), stamp, figures)
     return rise, fall
 
@@ -242,6 +242,6 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd)
         # count only what ran here
         model.transients = measure.TRANSIENTS_PER_POINT * sum(len(swept[key]) for key in sweep_futures if key[0] == plan.name)
-        model.transients += sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
+        model.transients += measure.TRANSIENTS_PER_POINT * sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
         models.append(model)
     return library_kit, models
