@@ -9,7 +9,9 @@ to E6 were found while the extraction and the first library were built, and rows
 extraction change, and rows D1 to D4 while the reduction was built. Rows R2-1 to R2-5 come from the second round
 of the design review (extraction to the transistor, corners, leakage and the added cells), and rows T1 to T4 were
 found while that part was built, and rows T5 to T8 while the cells with several outputs and input-pin power were
-built. Where the cover reads "not yet", the issue
+built. Rows T9 to T13 and D5 to D7 come from a review that ran the landed libraries against ngspice with a new
+random draw, compared signoff's grid-point runs with the tables, and ran kit cells outside the eight through
+``snorc extract``, ``snorc lib`` and ``snorc reduce``. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -258,6 +260,31 @@ No requirement was eased.
      - The three corners stand in signoff/pending as project rows with their measured medians, and signoff
        notes them as corners with no library.
      - ``signoff run signoff/snorc.toml`` (the note "corners with no lib")
+   * - D5
+     - ``snorc reduce`` refused a capacitor of 0 F and a resistor of 0 ohm, and OpenRCX writes 7 to 22 zero
+       capacitors at the pin nodes of each net of a routed design, so every net needed editing by hand.
+     - medium
+     - A capacitor of 0 F is dropped and a resistor of 0 ohm joins its nodes. A port or sink joined to ground and
+       a net whose every sink is joined to the port are refused with one line. The report and the model header
+       count both kinds, and a negative value still fails.
+     - tests/test_reduce.py (the RC tree with 0 F and 0 ohm elements gives the same order, Hankel values,
+       transfer, Elmore delay and capacitance as the tree, with and without a load; bus7 with a 0 ohm holding
+       resistor and joined pins), tests/test_netlist.py, tests/test_cli.py
+   * - D6
+     - ngspice raises a 0 ohm resistor to 1e-12 ohm, and with three of them in the RC tree the full net's sink
+       settled at 1.537 V of 1.8 V, so the bench missed the 90% crossing.
+     - high
+     - The bench simulates the full net with each 0 ohm resistor written as a 0 V source, and leaves out one
+       resistor of each loop of 0 ohm resistors.
+     - tests/test_bench.py (the zero-element tree in ngspice against the Python figures)
+   * - D7
+     - The RC tree with three resistors of 1e-12 ohm in place of 0 ohm stopped the order search with an
+       IndexError, because its step response does not reach 50% inside the horizon of its slowest mode.
+     - low
+     - The order search now fails with one line naming the sink. The net should reduce like the joined one, and
+       that case stands as an expected failure and a listed miss.
+     - tests/test_reduce.py (the one-line failure, and the expected failure listed as
+       plan:case:reduce_sub_milliohm_resistors)
    * - R2-1
      - Stepping gmin until two readings agree within 2% fails the plan's own example. a2bb2o_1 at ss_n40C_1v60 in
        state A1_N&!A2_N&B1&B2 read 18, 4.0, 3.06 and 2.96 fW from gmin 1e-15 to 1e-18 (last step 3.3%), and
@@ -354,8 +381,8 @@ No requirement was eased.
        a power tool counts it twice (at tt, 10 ps and 0.5 fF, about 80 fJ from the supplies against 37 and 39
        fJ written for COUT and SUM).
      - medium
-     - The energy of a state is shared equally between the outputs that switch with it, and only the output
-       under test carries the load.
+     - The energy of a state is shared equally between the outputs that switch with it. Only the output under
+       test carried the load until T10, and the load of every rising output is now taken out of the energy.
      - tests/test_arcs.py (half the energy for two outputs), signoff ``arcs`` energy items of fa_2
    * - T7
      - The input-pin power of mux2i_4's A0 moves by about 2% on the rise and 0.6% on the fall when every window
@@ -364,7 +391,7 @@ No requirement was eased.
      - low
      - None yet. signoff's rough energy comparison passes, and a settling check on the supply current is left
        for the power work.
-     - named here
+     - plan:figure:input_power_slow_tail (with o311ai_2's case of T12)
    * - T8
      - fa_2's SUM falls about 1 ns after A at ss_n40C_1v60 (B = CIN = 0, 10 ps and 0.5 fF), so the point's
        window of 0.53 ns missed, twice the window still ended 5.6 mV from the rail, and the cell could not be
@@ -374,3 +401,55 @@ No requirement was eased.
        that settle within twice their window are unchanged.
      - tests/test_measure.py (a 200 ps pole kept from the third run, a 400 ps pole failing after it),
        tests/test_inputpower.py
+   * - T9
+     - The default arc took the transition of the state with the largest delay, so fa_2's B to SUM
+       fall_transition at tt gave 49.6 ps at 40.6 ps and 0.54 fF where another state gives 69.0 ps in ngspice,
+       and CIN to SUM rise_transition at ss_n40C_1v60 gave 75.2 ps where another state gives 90.9 ps.
+     - medium
+     - Each table of the default arc holds, entry by entry, its own greatest value over the states and input
+       edges, so the transition may come from another state than the delay.
+     - tests/test_arcs.py (greatest delay and greatest transition in both orders of the states, a transition
+       from a faster state), signoff ``arcs`` at every corner
+   * - T10
+     - Two grid-point cases disagreed with signoff's ngspice. mux2i_4's S to Y @!A0&A1 rise at tt took
+       106.9 ps as the second edge of a two-edge transient and 111.0 ps from the operating point, because a
+       floating stack node keeps the charge of the first edge. fa_2's A to SUM @B&!CIN rise at tt (53 ps,
+       34.65 fF) took 708.2 ps with COUT open and 685.4 ps with COUT loaded, which is what signoff simulates.
+     - high
+     - Each grid point runs one transient for each input edge, from the DC operating point of its input level,
+       in the arc and the input-power decks, and every output carries the point's load. The energy of an edge is
+       taken less C V\ :sup:`2` for every output that rises in it.
+     - tests/test_edge_start.py (both cases against decks written in the test, within 1%, with the old deck
+       and the open output shown more than 1% off), tests/test_arcs.py, tests/test_inputpower.py (a floating
+       node's fall energy by hand), reports/cells.md (the worst grid-point item of every cell and corner)
+   * - T11
+     - mux2_1 at tt in state A0&!A1&!S read 0.153 pW where signoff reads 4.36 pW. On the joined netlist the
+       supplies delivered 2.41 pA while 0.085 pA returned through the sources at 0 V, because ngspice's KLU kept
+       the pivots it chose as the operating point began.
+     - high
+     - The leakage deck solves with Sparse 1.3, and every reading must balance the sources at vdd against those
+       at 0 V within 1% of the larger current or 3 fA, or the state fails with one line. Across seven cells at
+       the five corners, readings of 100 fA or more balanced within 0.34% and smaller ones within 1.8 fA.
+     - tests/test_leakage.py (balance at 0.99% and 1.01% and at 2.99 and 3.01 fA in both orders, a reverse
+       diode by hand, mux2_1 at tt within 1.35 times of signoff's figure, missing and garbled records)
+   * - T12
+     - o311ai_2 stopped ``snorc lib --corner tt`` because Y, held high through three series pull-ups while B1
+       opens the pull-down stack to an internal node, was still 6 mV low at the end of the window, and the
+       hold check failed at once.
+     - medium
+     - A held output is judged against the level its function gives. A point still recovering runs again with
+       twice and four times its window, and only an output away from its level after the last window fails.
+       The supply energy of that state still moves after the voltage has settled (-3.31, -2.95 and -2.63 fJ at
+       twice, four and eight times the window), which T7 already names for mux2i_4.
+     - tests/test_inputpower.py (o311ai_2's B1 at tt, a slow dip rerun, an output 10% off after the last
+       window failing), plan:figure:input_power_slow_tail
+   * - T13
+     - ``snorc extract`` of the tie cell conb_1 failed because stress parameters were sought for its poly
+       resistors, and the resistor models were not loaded.
+     - medium
+     - Only transistors get sa, sb and sd. The known resistor is written as Magic gives it and compared with
+       the kit's SPICE by model, W and L, any other device fails, and the kit's resistor models are included.
+       conb_1 still cannot be characterised, because its netlist holds no junction and its one leakage state
+       reads no current.
+     - tests/test_extract_conb.py, tests/test_stress.py (the resistor cases), tests/test_tie_cell.py,
+       plan:case:conb_1_lib

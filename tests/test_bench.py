@@ -19,6 +19,22 @@ def row(sink, victim, ratios):
     return ("hand.spice", "0_0", sink, victim, figure, figure, ratios)
 
 
+def _python_and_ngspice(net, port, sinks, slew, loads, folder):
+    """The order-4 model's own figures and ngspice's of the full net and the written model, at one slew."""
+    system, _, model = reduce_at(net, port, sinks, loads, 4)
+    path = write_subckt(folder.with_suffix(".sp"), scaled(model, net.swing), "model", port, system.sinks, ["test"])
+    modes = system.modes()
+    ramp = slew / 0.8
+    horizon = ramp + 15 / modes.slowest_rate()
+    python = figures(modes, system.sinks, system.victims, system.gains, ramp, net.swing, horizon)
+    finals = {sink: gain * net.swing for sink, gain in zip(system.sinks, system.gains)}
+    played = play_back(
+        net.path, port, system.sinks, system.victims, finals, path, "model", [slew], loads, "0", net.swing,
+        START_TIME + horizon, 0.05e-12, folder,
+    )
+    return system, python, played
+
+
 def test_worst_in_both_orders():
     print("unequal delay ratios and glitch ratios pick the same worst whichever sink comes first")
     rows = [row("far1", False, (0.4, None, None)), row("far2", True, (None, 0.7, 0.2)), row("far3", False, (0.9, None, None))]
@@ -62,18 +78,7 @@ def test_python_figures_against_ngspice(tmp_path):
         ("rc_tree_floating.spice", "in", ["out"], 35e-12, {"out": 2.5e-15}),
         ("bus7.spice", "in1", ["far1", "far2"], 35e-12, {"far1": 3e-15, "far2": 2e-15}),
     ):
-        net = read_net(CASES / name)
-        system, _, model = reduce_at(net, port, sinks, loads, 4)
-        path = write_subckt(tmp_path / f"{name}.sp", scaled(model, net.swing), "model", port, system.sinks, ["test"])
-        modes = system.modes()
-        ramp = slew / 0.8
-        horizon = ramp + 15 / modes.slowest_rate()
-        python = figures(modes, system.sinks, system.victims, system.gains, ramp, net.swing, horizon)
-        finals = {sink: gain * net.swing for sink, gain in zip(system.sinks, system.gains)}
-        played = play_back(
-            net.path, port, system.sinks, system.victims, finals, path, "model", [slew], loads, "0", net.swing,
-            START_TIME + horizon, 0.05e-12, tmp_path / name,
-        )
+        _, python, played = _python_and_ngspice(read_net(CASES / name), port, sinks, slew, loads, tmp_path / name)
         for ours, theirs in zip(python, played):
             print(f"  {name} {ours.sink}: python {ours.values}, ngspice {theirs.full}")
             if ours.victim:
@@ -95,19 +100,7 @@ def test_zero_ohm_resistors_in_ngspice(tmp_path):
     assert "vzero_rz1 out_1 out_2 0" in written.splitlines()
     assert "rz3" not in written and "rp out_1 out 75.0" in written.splitlines()
 
-    net = read_net(path)
-    slew, loads = 35e-12, {"out": 2.5e-15}
-    system, _, model = reduce_at(net, "in", ["out", "pin"], loads, 4)
-    model_path = write_subckt(tmp_path / "model.sp", scaled(model, net.swing), "model", "in", system.sinks, ["test"])
-    modes = system.modes()
-    ramp = slew / 0.8
-    horizon = ramp + 15 / modes.slowest_rate()
-    python = figures(modes, system.sinks, system.victims, system.gains, ramp, net.swing, horizon)
-    finals = {sink: gain * net.swing for sink, gain in zip(system.sinks, system.gains)}
-    played = play_back(
-        net.path, "in", system.sinks, system.victims, finals, model_path, "model", [slew], loads, "0", net.swing,
-        START_TIME + horizon, 0.05e-12, tmp_path / "run",
-    )
+    system, python, played = _python_and_ngspice(read_net(path), "in", ["out", "pin"], 35e-12, {"out": 2.5e-15}, tmp_path / "run")
     for ours, theirs in zip(python, played):
         print(f"  {ours.sink}: python {ours.values}, ngspice full {theirs.full}, model {theirs.model}")
         assert ours.values[0] == pytest.approx(theirs.full[0], abs=0.05e-12)

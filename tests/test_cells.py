@@ -80,3 +80,22 @@ def test_run_records_count_and_refuse(tmp_path):
     (folder / "leakage" / "results.json").write_text('{"leakage": ')
     with pytest.raises(CornersError, match="not a run record"):
         cells.run_records("tt_025C_1v80", INV, tmp_path)
+
+
+def test_grid_error_against_the_nearest_figure():
+    print("on the grid: 103 ps against 100 ps is +3%, 85.5 ps against a range from 90 ps is -5%, inside the range 0")
+    assert cells.grid_error(_item("delay/A-Y/rise", 103.0, 100.0)) == pytest.approx(3.0)
+    assert cells.grid_error(_item("delay/A-Y/rise", 85.5, 100.0)) == pytest.approx(-5.0)
+    assert cells.grid_error(_item("delay/A-Y/rise", 95.0, 100.0)) == 0.0
+    with pytest.raises(CornersError, match="no table_ps"):
+        cells.grid_error({"name": "x", "table_ps": "garbled", "ngspice_ps": [1.0, 2.0]})
+
+
+def test_worst_grid_item_in_both_orders_leaves_points_between_out():
+    first, second = _item("delay/A-Y/rise", 101.5, 100.0), _item("slew/A-Y/fall", 97.5, 100.0 / 0.9)
+    between = _item("delay/A-Y/fall/between", 120.0, 100.0)
+    for order in ([first, second, between], [between, second, first]):
+        report = {"checks": {"arcs": {"status": "pass", "items": order}}}
+        grid = cells.arcs_by_cell(report, [INV])[INV]["grid"]
+        print(f"  worst grid-point item {grid}")
+        assert grid[1] == "slew/A-Y/fall" and grid[0] == pytest.approx(-2.5, rel=1e-9)

@@ -43,6 +43,14 @@ def arc_share(item):
     return abs(table - nearest) / max(ARC_PCT / 100 * abs(nearest), ARC_PS)
 
 
+def grid_error(item):
+    """Signed error (%) of a table entry against the nearest figure of signoff's ngspice range, 0 inside it."""
+    arc_share(item)
+    table, (fastest, slowest) = float(item["table_ps"]), (float(value) for value in item["ngspice_ps"])
+    nearest = min(max(table, fastest), slowest)
+    return 100 * (table - nearest) / nearest
+
+
 def arcs_by_cell(report, cells):
     """Worst delay or slew item and the failed items of every cell, from signoff's report.json."""
     try:
@@ -52,7 +60,7 @@ def arcs_by_cell(report, cells):
         raise CornersError("report.json: no arcs check") from None
     if check.get("status") not in ("pass", "fail"):
         raise CornersError(f"report.json: arcs check ended {check.get('status')!r}")
-    result = {cell: {"worst": None, "timing_failed": [], "other_failed": []} for cell in cells}
+    result = {cell: {"worst": None, "grid": None, "timing_failed": [], "other_failed": []} for cell in cells}
     for item in items:
         parts = item.get("name", "").split("/")
         if len(parts) < 3 or parts[0] not in result:
@@ -63,6 +71,12 @@ def arcs_by_cell(report, cells):
             share = arc_share(item)
             if entry["worst"] is None or share > entry["worst"][0]:
                 entry["worst"] = (share, "/".join(parts[2:]))
+
+            # on the grid signoff's ngspice and the table must agree far closer than the bound
+            if parts[-1] != "between":
+                error = grid_error(item)
+                if entry["grid"] is None or abs(error) > abs(entry["grid"][0]):
+                    entry["grid"] = (error, "/".join(parts[2:]))
             if failed:
                 entry["timing_failed"].append(item["name"])
         elif failed:
@@ -179,6 +193,7 @@ def run(corners, jobs, cell_list=CELL_LIST):
                 entry["signed"] = summary["cells"][cell]["signed"]
                 entry["entries"] = summary["cells"][cell]["entries"]
                 entry["worst"] = arcs[cell]["worst"]
+                entry["grid"] = arcs[cell]["grid"]
                 entry["other_failed"] = arcs[cell]["other_failed"]
                 entry["out"] = verdict(entry["median"], arcs[cell])
 
@@ -221,12 +236,27 @@ def report_text(studies):
         "python -m snorc.compare.cells report",
         "```",
         "",
-        "Transients count the grid points of every arc state and the slews of every state in which an input",
-        "toggles while the outputs hold. Core-minutes are the summed run time of the cell's ngspice jobs, each one",
+        "Transients count two for each grid point of every arc state and for each slew of every state in which",
+        "an input toggles while the outputs hold, one for each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one",
         "process on one thread. The kit median is the median absolute error of every delay and slew entry of the",
         "cell, `when` arcs included, from signoff's reference table, with the signed median beside it. The worst",
         "item is the delay or slew entry of signoff's arcs check that lies furthest outside the range of ngspice",
-        "figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails.",
+        "figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails. The worst grid-point",
+        "item is the entry at one of the kit's grid points that lies furthest outside that range, as a signed",
+        "percentage of the nearest ngspice figure.",
+        "",
+        "## Edge start and output loads",
+        "",
+        "Each grid point runs one transient for each input edge, and each starts from the DC operating point of",
+        "its input level. Every output of the cell carries the point's load. On the grid, the tables and",
+        "signoff's ngspice must then agree within 2%. A second edge in the same transient inherits the charge",
+        "that the first left on a floating stack node. tests/test_edge_start.py shows this on mux2i_4's S to Y",
+        "@!A0&A1 rise at tt (23.05 ps, 0.5 fF), which takes 106.89 ps as the second edge and 111.05 ps from the",
+        "operating point (-3.75%). An output left open changes the internal nodes that the output under test",
+        "depends on. A tt run on 2026-12-20 with the decks of commit 22ade69 started every edge from the",
+        "operating point but left COUT open. Its worst grid-point items were -0.27% for mux2i_4 and +3.30% for",
+        "fa_2 (A to SUM, default rise, 708.2 ps against 685.5 ps at 53.13 ps and 34.65 fF). The runs below apply",
+        "both rules.",
     ]
     for corner in kit.CORNERS:
         if corner not in studies:
@@ -238,19 +268,21 @@ def report_text(studies):
             f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}.",
             f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
             "",
-            "| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | in the library |",
-            "|---|---:|---:|---:|---|---|",
+            "| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) "
+            "| worst grid-point item | in the library |",
+            "|---|---:|---:|---:|---|---|---|",
         ]
         for cell, entry in study["cells"].items():
             name = kit.short_cell_name(cell)
             if "failed" in entry:
-                lines.append(f"| {name} | | | | | no, `snorc lib` failed: {entry['failed']} |")
+                lines.append(f"| {name} | | | | | | no, `snorc lib` failed: {entry['failed']} |")
                 continue
             share, item = entry["worst"]
+            error, grid_item = entry["grid"]
             place = "yes" if not entry["out"] else "no, " + "; ".join(entry["out"])
             lines.append(
                 f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {entry['median']:.2f}% "
-                f"({entry['signed']:+.1f}%) | {share:.2f} ({item}) | {place} |"
+                f"({entry['signed']:+.1f}%) | {share:.2f} ({item}) | {error:+.2f}% ({grid_item}) | {place} |"
             )
         others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
         if others:
@@ -274,6 +306,7 @@ def report(root=ROOT, path=REPORT, signoff_root=Path("build/signoff")):
             arcs = arcs_by_cell(json.loads((signoff_root / f"cells-{corner}" / "report.json").read_text()), judged)
             for cell in judged:
                 studies[corner]["cells"][cell]["worst"] = arcs[cell]["worst"]
+                studies[corner]["cells"][cell]["grid"] = arcs[cell]["grid"]
     if not studies:
         raise CornersError(f"{root}: no study.json, run a corner first")
     Path(path).write_text(report_text(studies))

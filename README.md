@@ -47,7 +47,9 @@ of each cell instead, and `--models discrete` simulates with the kit's older dis
 reports/corners.md), and no committed library is made with them.
 
 `snorc extract` writes every transistor with sa, sb and sd from the kit's GDS, and leakage is written once it has
-settled in gmin (reports/extraction.md and reports/a2bb2o_1.md).
+settled in gmin (reports/extraction.md and reports/a2bb2o_1.md). The poly resistors of the tie cell conb_1
+(sky130_fd_pr__res_generic_po) are written as Magic gives them, without stress parameters, and checked against the
+kit's SPICE by model, W and L like the transistors. Any other device stops the extraction.
 
 ## Characterising a cell
 
@@ -69,8 +71,20 @@ have several outputs, each with the kit's load index of its own (COUT and SUM of
 | transition | 20% to 80% of the output, over slew_derate_from_library |
 | pin capacitance | charge into the pin over the swing, averaged over every state |
 | output internal power | energy from VPWR and VPB over the edge, less leakage and the load's C V^2 on a rising output, shared equally between outputs that switch together |
-| input internal power | the same energy while the input toggles and every output holds, over the input slew |
-| leakage | an operating point for each input state, stepped down in gmin until it settles |
+| input internal power | the same energy while the input toggles and every output holds, each edge from the operating point of its input level, over the input slew |
+| leakage | an operating point for each input state, stepped down in gmin until it settles, with the currents of all sources balanced |
+
+Every output of the cell carries the point's load, not only the output under test, because an output that is
+not under test still loads the cell's internal nodes (fa_2's A to SUM @B&!CIN rise at tt, 53 ps and 34.65 fF, takes
+708.2 ps with COUT open and 685.4 ps with COUT loaded). The energy of an edge is therefore taken less C V^2 for
+every output that rises in it. An output that must hold is checked against the level its function gives, within
+0.2% of vdd. A point whose output is still recovering from a charge-sharing dip runs again with twice and then
+four times its window, and only an output still away from that level after the last window stops the command.
+
+The leakage deck reads the current that returns through the sources held at 0 V and, beside it, the current that
+the sources at vdd deliver. The two must agree within 1% of the larger or within 3 fA, or the state fails with one
+line. The deck solves with Sparse 1.3 rather than KLU, because KLU keeps the pivots it chose as the operating point
+began and left 2.3 pA out of KCL in mux2_1 at tt (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW).
 
 Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
 folder. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
@@ -120,6 +134,14 @@ give the port swing and the stimuli:
     *> training load far1=1f far2=1f
     *> unseen slews 35p 140p
     *> unseen load far1=3f far2=2f
+
+A net can hold elements of value 0 as extractors write them (OpenRCX writes 0 F capacitors at pin nodes). A
+capacitor of 0 F is dropped and a resistor of 0 ohm joins its two nodes, which keep the name of the port or of the
+first sink among them. A sink joined to the port follows it exactly and has an Elmore delay of 0. A port or sink
+joined to ground is refused, and so is a net whose every sink is joined to the port. An element between two joined
+nodes carries nothing and is dropped. The report and the model header give the number of each, and a negative
+value is refused with its line number. The bench simulates the full net with each 0 ohm resistor written as a 0 V
+source, because ngspice raises a 0 ohm resistor to 1e-12 ohm, and the RC tree then settled 0.26 V short.
 
 The written model is a subcircuit with the port and the sinks as pins. Each state is a node with 1 pF to ground,
 scaled so that a full port step gives it about 1 V, and the sinks are B sources. The port draws no current, so you
