@@ -18,7 +18,7 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
-`make lib`. A full `make lib` runs about 45 core-minutes of ngspice a corner. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
+`make lib`. A full `make lib` runs about 75 core-minutes of ngspice a corner. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
 snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's
 GDS for the stress parameters). spicelib and matplotlib, which the specification names for the figures, are
@@ -162,8 +162,8 @@ cells (reports/cells.md), with the median that signoff's reference check gives o
 
 | corner | cells in the library | kit median of the library |
 |--------|----------------------|--------------------------:|
-| tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.41% |
-| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | 9.26% |
+| tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.84% |
+| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | 9.22% |
 | ss_100C_1v60 | buf_1 | 9.01% |
 | ff_n40C_1v95 | none | |
 | ff_100C_1v95 | none | |
