@@ -424,8 +424,8 @@ No requirement was eased.
        node's fall energy by hand), reports/cells.md (the worst grid-point item of every cell and corner)
    * - T11
      - mux2_1 at tt in state A0&!A1&!S read 0.153 pW where signoff reads 4.36 pW. On the joined netlist the
-       supplies delivered 2.41 pA while 0.085 pA returned through the sources at 0 V, because ngspice's KLU kept
-       the pivots it chose as the operating point began.
+       supplies delivered 2.41 pA while 0.085 pA returned through the sources at 0 V. The same deck solved with
+       Sparse 1.3 balances, so the fault lies in ngspice's KLU solution, not in the joined nets.
      - high
      - The leakage deck solves with Sparse 1.3, and every reading must balance the sources at vdd against those
        at 0 V within 1% of the larger current or 3 fA, or the state fails with one line. Across seven cells at

@@ -70,7 +70,7 @@ have several outputs, each with the kit's load index of its own (COUT and SUM of
 | delay | 50% of the input to 50% of the output, along the kit's driver ramp |
 | transition | 20% to 80% of the output, over slew_derate_from_library |
 | pin capacitance | charge into the pin over the swing, averaged over every state |
-| output internal power | energy from VPWR and VPB over the edge, less leakage and the load's C V^2 on a rising output, shared equally between outputs that switch together |
+| output internal power | energy from VPWR and VPB over the edge, less leakage and C V^2 of the load of every output that rises, shared equally between outputs that switch together |
 | input internal power | the same energy while the input toggles and every output holds, each edge from the operating point of its input level, over the input slew |
 | leakage | an operating point for each input state, stepped down in gmin until it settles, with the currents of all sources balanced |
 
@@ -83,8 +83,8 @@ four times its window, and only an output still away from that level after the l
 
 The leakage deck reads the current that returns through the sources held at 0 V and, beside it, the current that
 the sources at vdd deliver. The two must agree within 1% of the larger or within 3 fA, or the state fails with one
-line. The deck solves with Sparse 1.3 rather than KLU, because KLU keeps the pivots it chose as the operating point
-began and left 2.3 pA out of KCL in mux2_1 at tt (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW).
+line. The deck solves with Sparse 1.3 rather than KLU, because KLU's operating point of mux2_1 at tt left 2.3 pA
+out of KCL (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW), while Sparse balanced every reading measured.
 
 Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
 folder. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
