@@ -264,8 +264,8 @@ No requirement was eased.
      - ``snorc reduce`` refused a capacitor of 0 F and a resistor of 0 ohm, and OpenRCX writes 7 to 22 zero
        capacitors at the pin nodes of each net of a routed design, so every net needed editing by hand.
      - medium
-     - A capacitor of 0 F is dropped and a resistor of 0 ohm joins its nodes. A port or sink joined to ground and
-       a net whose every sink is joined to the port are refused with one line. The report and the model header
+     - A capacitor of 0 F is dropped and a resistor of 0 ohm joins its nodes. A port, sink or load on a node joined
+       to ground and a net whose every sink is joined to the port are refused with one line. The report and the model header
        count both kinds, and a negative value still fails.
      - tests/test_reduce.py (the RC tree with 0 F and 0 ohm elements gives the same order, Hankel values,
        transfer, Elmore delay and capacitance as the tree, with and without a load; bus7 with a 0 ohm holding

@@ -28,6 +28,7 @@ def conditions(netlist, slews, loads):
         slew_low=0.2,
         slew_high=0.8,
         slew_derate=1.0,
+        outputs=("X",),
     )
 
 

@@ -228,6 +228,9 @@ def test_arc_deck_loads_every_output():
     loads = [line for line in deck.splitlines() if line.startswith("cload")]
     print(f"  {loads}")
     assert loads == ["cload0 COUT 0 {load}", "cload1 SUM 0 {load}"]
-    setup.outputs = ()
-    assert [line for line in measure.arc_deck("x", state, setup, [("0_0", 1e-11, 1e-15)], 1.0).splitlines()
-            if line.startswith("cload")] == ["cload0 SUM 0 {load}"]
+    for outputs in ((), ("COUT",)):
+        setup.outputs = outputs
+        with pytest.raises(measure.MeasureError) as error:
+            measure.arc_deck("sky130_fd_sc_hd__fa_2", state, setup, [("0_0", 1e-11, 1e-15)], 1.0)
+        print(f"  {error.value}")
+        assert "output SUM is not among the outputs to load" in str(error.value) and "\n" not in str(error.value)

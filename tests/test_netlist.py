@@ -314,10 +314,19 @@ def test_joins_that_leave_no_model_fail(tmp_path, extra, port, sinks, message):
     assert str(caught.value) == f"hand.spice: {message}"
 
 
+def test_load_on_a_node_joined_to_ground_fails(tmp_path):
+    print("a load on b, which a 0 ohm resistor joins to ground, would be lost, so it is refused")
+    net = read_net(write(tmp_path, ZERO + "rz3 b 0 0\n", "hand.spice"))
+    with pytest.raises(NetError) as caught:
+        mna(net, "in", ["far"], {"b": 1e-15})
+    print(caught.value)
+    assert str(caught.value) == "hand.spice: load on b, which is joined to ground by resistors of 0 ohm"
+
+
 def test_node_joined_to_ground_is_ground(tmp_path):
     print("a 0 ohm resistor from b to ground gives the net with b written as 0, and b's capacitor is dropped")
     net = read_net(write(tmp_path, ZERO + "rz3 b 0 0\n"))
-    system = mna(net, "in", ["far"], {"b": 1e-15})
+    system = mna(net, "in", ["far"])
     grounded = read_net(write(tmp_path, ZERO.replace("r2 a b 2k", "r2 a 0 2k").replace("cb b 0 5f\n", ""), "grounded.spice"))
     reference = mna(grounded, "in", ["far"])
     assert system.nodes == ["far"]

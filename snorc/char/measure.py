@@ -46,7 +46,7 @@ class Conditions:
     slew_derate: float
     model_set: str = "combined"
     inputs: tuple = ()  # every input of the cell; those outside a state's side are held at 0
-    outputs: tuple = ()  # every output of the cell, each loaded by the point's load; the arc's output alone if empty
+    outputs: tuple = ()  # every output of the cell, each loaded by the point's load
 
 
 def ramp_factor(library):
@@ -158,6 +158,8 @@ def point_block(key, slew, load, stretch, state, conditions):
 
 def arc_deck(cell, state, conditions, points, stretch):
     """Deck for a list of (key, slew, load) points of one arc state."""
+    if state.output not in conditions.outputs:
+        raise MeasureError(f"{cell} {state.label}: output {state.output} is not among the outputs to load ({', '.join(conditions.outputs) or 'none'})")
     levels = dict(state.side)
     levels.update({name: 0 for name in conditions.inputs if name != state.pin and name not in levels})
     blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
@@ -170,7 +172,7 @@ def arc_deck(cell, state, conditions, points, stretch):
         side=source_lines(levels.items()),
         **deck_settings(conditions),
         ports=" ".join(conditions.ports),
-        loads=load_lines(conditions.outputs or (state.output,)),
+        loads=load_lines(conditions.outputs),
         points="\n\n".join(blocks),
     )
 

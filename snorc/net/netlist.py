@@ -346,6 +346,9 @@ def mna(net, port, sinks, loads=None):
     for sink in sinks:
         if joined[sink] == GROUND:
             raise NetError(f"{where}: sink {sink} is joined to ground by resistors of 0 ohm, so it never moves")
+    for node in loads:
+        if joined[node] == GROUND:
+            raise NetError(f"{where}: load on {node}, which is joined to ground by resistors of 0 ohm")
 
     # number the joined nodes, leaving out those that only 0 F capacitors touch
     touched = {node for element in net.elements + net.zero_resistors for node in element.nodes}
@@ -389,9 +392,8 @@ def mna(net, port, sinks, loads=None):
         matrix[a, b] -= value
         matrix[b, a] -= value
     for node, value in loads.items():
-        if index[node] != 0:
-            full_c[index[node], index[node]] += value
-            capacitance += value
+        full_c[index[node], index[node]] += value
+        capacitance += value
 
     # split off the port column
     kept_nodes = [node for node in position if node not in (GROUND, port)]

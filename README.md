@@ -137,8 +137,8 @@ give the port swing and the stimuli:
 
 A net can hold elements of value 0 as extractors write them (OpenRCX writes 0 F capacitors at pin nodes). A
 capacitor of 0 F is dropped and a resistor of 0 ohm joins its two nodes, which keep the name of the port or of the
-first sink among them. A sink joined to the port follows it exactly and has an Elmore delay of 0. A port or sink
-joined to ground is refused, and so is a net whose every sink is joined to the port. An element between two joined
+first sink among them. A sink joined to the port follows it exactly and has an Elmore delay of 0. A port, sink or load
+on a node joined to ground is refused, and so is a net whose every sink is joined to the port. An element between two joined
 nodes carries nothing and is dropped. The report and the model header give the number of each, and a negative
 value is refused with its line number. The bench simulates the full net with each 0 ohm resistor written as a 0 V
 source, because ngspice raises a 0 ohm resistor to 1e-12 ohm, and the RC tree then settled 0.26 V short.
