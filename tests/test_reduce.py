@@ -515,9 +515,10 @@ def test_stiff_net_fails_in_one_line(tmp_path):
     assert "sink out" in str(error.value) and "\n" not in str(error.value)
 
 
-# A resistor of 1e-12 ohm should reduce like one of 0 ohm. The conductances then span about 15 decades and the
-# step response of the full net is lost to rounding; plan:case:reduce_sub_milliohm_resistors lists it.
-@pytest.mark.xfail(raises=ReduceError, strict=True, reason="a net with 1e-12 ohm resistors is too stiff for the step response")
+# A resistor of 1e-12 ohm should reduce like one of 0 ohm. The conductances then span about 15 decades, and the
+# computed step response of the sink does not reach 50% within the horizon of the slowest mode;
+# plan:case:reduce_sub_milliohm_resistors lists it.
+@pytest.mark.xfail(raises=ReduceError, strict=True, reason="the step response of a net with 1e-12 ohm resistors does not reach 50% within its horizon")
 def test_stiff_net_reduces_like_the_joined_one(tmp_path):
     stiff = reduce_net(_tiny_tree(tmp_path, "1e-12"), "in", ["out"], {}, "2ps")
     joined = reduce_net(openrcx_tree(tmp_path), "in", ["out"], {}, "2ps")
