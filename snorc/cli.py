@@ -74,9 +74,26 @@ def command_lib(arguments):
         command += " --from-runs"
     if arguments.arc or arguments.from_runs:
         command += " --run-dir " + shlex.quote(arguments.run_dir)
-    liberty.write_library(path, kit_library, models, command, plain=arguments.plain, model_set=arguments.models)
     transients = sum(model.transients for model in models)
-    print(f"snorc lib: {len(models)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
+
+    # a cell with an arc whose centres still miss after the last round of refinement is left out
+    kept, reasons = [], []
+    for model in models:
+        for arc in model.left_out():
+            figure = arc.after
+            reasons.append(
+                f"{model.name} {arc.pin}-{arc.output}: {figure.table} at slew {figure.slew:.4g} ns, load {figure.load:.4g} pF "
+                f"is {figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds (table {figure.interpolated * 1e3:.4g} ps, "
+                f"ngspice {figure.simulated * 1e3:.4g} ps)"
+            )
+            print(f"snorc lib: left out at {corner.name}: {reasons[-1]}", file=sys.stderr)
+        if not model.left_out():
+            kept.append(model)
+    if not kept:
+        print(f"snorc lib: no cell left to write at {corner.name}: {'; '.join(reasons)}", file=sys.stderr)
+        return 1
+    liberty.write_library(path, kit_library, kept, command, plain=arguments.plain, model_set=arguments.models)
+    print(f"snorc lib: {len(kept)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
 
 
 def command_reduce(arguments):

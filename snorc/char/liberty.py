@@ -96,27 +96,18 @@ def write_header(library, models, command, plain=False, model_set="combined"):
         '    voltage_map("VGND", 0);',
         '    voltage_map("VNB", 0);',
     ]
+    # A template for each size of table, because yosys-abc asserts that a table's index has its template's size.
+    # An arc whose index gained points has a template of its size, and its tables carry their own index.
     written = set()
     for model in models:
         for output in model.outputs:
-            delay_name, power_name = template_names(model.slews, output.loads)
-            if delay_name in written or not len(output.loads):
-                continue
-            written.add(delay_name)
-            lines += [
-                f'    lu_table_template ("{delay_name}") {{',
-                '        variable_1 : "input_net_transition";',
-                '        variable_2 : "total_output_net_capacitance";',
-                f"        index_1({index(model.slews)});",
-                f"        index_2({index(output.loads)});",
-                "    }",
-                f'    power_lut_template ("{power_name}") {{',
-                '        variable_1 : "input_transition_time";',
-                '        variable_2 : "total_output_net_capacitance";',
-                f"        index_1({index(model.slews)});",
-                f"        index_2({index(output.loads)});",
-                "    }",
-            ]
+            grids = [(model.slews, output.loads)] + list(output.index.values())
+            for slews, loads in grids:
+                delay_name, power_name = template_names(slews, loads)
+                if delay_name in written or not len(loads):
+                    continue
+                written.add(delay_name)
+                lines += _templates(delay_name, power_name, slews, loads)
         input_power_name = input_power_template(model.slews)
         if input_power_name not in written and any(pin.power is not None for pin in model.inputs):
             written.add(input_power_name)
@@ -141,6 +132,23 @@ def write_header(library, models, command, plain=False, model_set="combined"):
         "    }",
     ]
     return lines
+
+
+def _templates(delay_name, power_name, slews, loads):
+    return [
+        f'    lu_table_template ("{delay_name}") {{',
+        '        variable_1 : "input_net_transition";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f"        index_1({index(slews)});",
+        f"        index_2({index(loads)});",
+        "    }",
+        f'    power_lut_template ("{power_name}") {{',
+        '        variable_1 : "input_transition_time";',
+        '        variable_2 : "total_output_net_capacitance";',
+        f"        index_1({index(slews)});",
+        f"        index_2({index(loads)});",
+        "    }",
+    ]
 
 
 def _table(name, template, values, indent, slews, loads=None):
@@ -202,7 +210,6 @@ def _power_group(related, power, template, slews, loads=None):
 
 
 def _output_pin(output, slews):
-    delay_name, power_name = template_names(slews, output.loads)
     lines = [
         f'        pin ("{output.name}") {{',
         '            direction : "output";',
@@ -213,7 +220,10 @@ def _output_pin(output, slews):
     if len(output.loads):
         lines.append(f"            max_capacitance : {number(output.loads[-1])};")
     lines += ['            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+    # a table's own index where refinement added points to its arc; the template keeps the kit's
     for pin, arcs in output.arcs.items():
+        arc_slews, arc_loads = output.index.get(pin, (slews, output.loads))
+        delay_name, _ = template_names(arc_slews, arc_loads)
         for arc in arcs:
             lines += [
                 "            timing () {",
@@ -224,10 +234,11 @@ def _output_pin(output, slews):
             if arc.when:
                 lines += [f'                when : "{arc.when}";', f'                sdf_cond : "{arc.sdf_cond}";']
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += _table(name, delay_name, getattr(arc, name), 16, slews, output.loads)
+                lines += _table(name, delay_name, getattr(arc, name), 16, arc_slews, arc_loads)
             lines.append("            }")
     for pin, power in output.power.items():
-        lines += _power_group(pin, power, power_name, slews, output.loads)
+        arc_slews, arc_loads = output.index.get(pin, (slews, output.loads))
+        lines += _power_group(pin, power, template_names(arc_slews, arc_loads)[1], arc_slews, arc_loads)
     lines.append("        }")
     return lines
 

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from snorc import kit
-from snorc.char import function, leakage, measure
+from snorc.char import function, leakage, measure, refine
+from snorc.char.refine import point_key
 
 
 class CharacteriseError(Exception):
@@ -40,8 +41,9 @@ class InputPin:
 class OutputPin:
     name: str
     function: str
-    loads: np.ndarray  # pF, the index of this pin's tables
+    loads: np.ndarray  # pF, the kit's load index of this pin, the template of its tables
     arcs: dict = field(default_factory=dict)  # pin -> [default ArcTables, when ArcTables ...]
+    index: dict = field(default_factory=dict)  # pin -> (slews, loads) of its tables where refinement added points
     power: dict = field(default_factory=dict)  # pin -> (rise_power, fall_power) in pJ
 
 
@@ -54,6 +56,11 @@ class CellModel:
     outputs: list = field(default_factory=list)
     leakage: dict = field(default_factory=dict)  # when -> nW
     transients: int = 0
+    refinement: list = field(default_factory=list)  # ArcRefinement of every arc
+
+    def left_out(self):
+        """Arcs whose centres still exceed the bound after the last round."""
+        return [arc for arc in self.refinement if arc.left_out]
 
 
 @dataclass
@@ -78,13 +85,13 @@ class CellPlan:
 
 
 def tables_of_state(state, results, slews, loads):
-    """Per-state delay and transition tables (ns) from the grid results."""
+    """Per-state delay and transition tables (ns) from the results at every point of a grid (ns, pF)."""
     shape = (len(slews), len(loads))
     first = np.zeros((2,) + shape)
     second = np.zeros((2,) + shape)
     for i in range(len(slews)):
         for j in range(len(loads)):
-            point = results[f"{i}_{j}"]
+            point = results[point_key(slews[i], loads[j])]
             first[:, i, j] = point.delay[0] * 1e9, point.transition[0] * 1e9
             second[:, i, j] = point.delay[1] * 1e9, point.transition[1] * 1e9
     rise, fall = (first, second) if state.sense == "positive_unate" else (second, first)
@@ -118,6 +125,31 @@ def default_arc(pin, sense, tables):
 def pin_arcs(pin, sense, tables):
     """Default arc first, then a `when` arc for each state that has a condition; a lone state is the default alone."""
     return [default_arc(pin, sense, tables)] + [table for table in tables if table.when]
+
+
+def _timing(arc):
+    return {name: getattr(arc, name) for name in refine.TIMING_TABLES}
+
+
+def arc_centre_figures(states, swept, slews, loads):
+    """Figure of every centre of every timing table of an arc's states and of its default arc, and each table by
+    the name its figures carry.
+
+    The default arc's table holds the greatest entry of the states, and is judged against the greatest of their
+    simulated centres.
+    """
+    middle_slews, middle_loads = refine.midpoints(slews), refine.midpoints(loads)
+    grid = [tables_of_state(state, swept[state], slews, loads) for state in states]
+    centres = [tables_of_state(state, swept[state], middle_slews, middle_loads) for state in states]
+    judged = [(state.label, table, centre) for state, table, centre in zip(states, grid, centres)]
+    if len(states) > 1:
+        sense = function.timing_sense(states)
+        judged.append(("default", default_arc(states[0].pin, sense, grid), default_arc(states[0].pin, sense, centres)))
+    figures, named = [], {}
+    for label, table, centre in judged:
+        figures += refine.centre_figures(label, _timing(table), _timing(centre), slews, loads)
+        named.update({f"{label} {name}": values for name, values in _timing(table).items()})
+    return figures, named
 
 
 def _unquote(value):
@@ -196,10 +228,15 @@ def plan_cell(cell, library):
     return plan
 
 
-def pin_capacitance(pin, states, swept, vdd):
-    """Charge over swing, averaged over every point of every sensitising state (pF)."""
-    rise = [point.charge[0] for state in states for point in swept[state].values()]
-    fall = [point.charge[1] for state in states for point in swept[state].values()]
+def pin_capacitance(pin, states, swept, vdd, keys=None):
+    """Charge over swing, averaged over the points of every sensitising state (pF).
+
+    keys gives each state's points to take, by default all. The kit's grid points are taken, so that the figure does
+    not depend on where refinement adds points.
+    """
+    keys = keys or {state: list(swept[state]) for state in states}
+    rise = [swept[state][key].charge[0] for state in states for key in keys[state]]
+    fall = [swept[state][key].charge[1] for state in states for key in keys[state]]
     rise_cap, fall_cap = np.mean(rise) / vdd * 1e12, -np.mean(fall) / vdd * 1e12
     if rise_cap <= 0 or fall_cap <= 0:
         raise CharacteriseError(f"pin {pin}: charge over swing gives {rise_cap:.3g} and {fall_cap:.3g} pF")
@@ -222,7 +259,7 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None, 
         positive = state.sense == "positive_unate"
         for i in range(len(slews)):
             for j, load in enumerate(loads):
-                point = swept[state][f"{i}_{j}"]
+                point = swept[state][point_key(slews[i], load)]
                 for edge, pin_level in ((0, 1), (1, 0)):
                     energy = point.energy[edge] - leak[leakage.when_after(state.pin, pin_level, state.side, inputs)] * point.span[edge]
                     energy -= rising[state][edge] * load * 1e-12 * vdd**2
@@ -234,13 +271,15 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None, 
     return rise.mean(axis=0), fall.mean(axis=0)
 
 
-def build_model(plan, area, swept, leak, input_power, vdd):
+def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
     """Cell model from the sweeps of every arc state, the leakage of every input state and the input-pin power.
 
-    swept maps each ArcState to its grid results, leak each when string to W, and input_power each pin that has
-    holding states to its (rise, fall) energy in pJ.
+    swept maps each ArcState to its results by point, leak each when string to W, and input_power each pin that has
+    holding states to its (rise, fall) energy in pJ. refinement holds the ArcRefinement of each arc whose index
+    differs from the kit's.
     """
-    model = CellModel(plan.name, area, plan.slews)
+    model = CellModel(plan.name, area, plan.slews, refinement=list(refinement))
+    indexes = {(arc.pin, arc.output): (arc.slews, arc.loads) for arc in refinement}
     model.leakage = {when: power * 1e9 for when, power in leak.items()}
     model.transients = measure.TRANSIENTS_PER_POINT * sum(len(swept[state]) for state in plan.arc_states())
     functions = plan.functions
@@ -248,7 +287,8 @@ def build_model(plan, area, swept, leak, input_power, vdd):
         states = [state for (name, _), found in plan.states.items() if name == pin for state in found]
         if not states:
             raise CharacteriseError(f"cell {plan.name}: input {pin} sensitises no output")
-        entry = pin_capacitance(pin, states, swept, vdd)
+        kit_points = {state: [point_key(slew, load) for slew in plan.slews for load in plan.loads[state.output]] for state in states}
+        entry = pin_capacitance(pin, states, swept, vdd, kit_points)
         entry.power = input_power.get(pin)
         model.inputs.append(entry)
     for name, text in plan.outputs:
@@ -257,13 +297,16 @@ def build_model(plan, area, swept, leak, input_power, vdd):
             states = plan.states.get((pin, name))
             if not states:
                 continue
-            tables = [tables_of_state(state, swept[state], plan.slews, output.loads) for state in states]
+            slews, loads = indexes.get((pin, name), (plan.slews, output.loads))
+            if len(slews) != len(plan.slews) or len(loads) != len(output.loads):
+                output.index[pin] = (slews, loads)
+            tables = [tables_of_state(state, swept[state], slews, loads) for state in states]
             output.arcs[pin] = pin_arcs(pin, function.timing_sense(states), tables)
             shares = {state: 1 / len(function.outputs_switching(functions, pin, state.side)) for state in states}
             rising = {
                 state: tuple(len(function.outputs_rising(functions, pin, state.side, level)) for level in (1, 0))
                 for state in states
             }
-            output.power[pin] = internal_power(states, swept, plan.slews, output.loads, vdd, leak, plan.inputs, shares, rising)
+            output.power[pin] = internal_power(states, swept, slews, loads, vdd, leak, plan.inputs, shares, rising)
         model.outputs.append(output)
     return model

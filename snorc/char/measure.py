@@ -7,6 +7,7 @@ from string import Template
 import numpy as np
 
 from snorc import kit, ngspice
+from snorc.char.refine import point_key
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -229,19 +230,20 @@ def reduce_record(record, window_record, state, conditions):
     return PointResult(tuple(delays), tuple(transitions), (-charges[0], -charges[1]), tuple(energies), spans)
 
 
-def sweep(cell, state, conditions, run_dir, points=None):
-    """Every grid point of one arc state, each with exactly one record; a miss runs again with a longer window."""
+def sweep(cell, state, conditions, run_dir, points=None, tag=""):
+    """Points of one arc state, by default the grid, each with exactly one record; a miss runs again with a longer
+    window. Each point is a (key, slew, load) in s and F; tag names the decks of a later round apart."""
     if points is None:
         points = [
-            (f"{i}_{j}", slew, load)
-            for i, slew in enumerate(conditions.slews)
-            for j, load in enumerate(conditions.loads)
+            (point_key(slew * 1e9, load * 1e12), slew, load)
+            for slew in conditions.slews
+            for load in conditions.loads
         ]
     keys = [key for key, _, _ in points]
     results = {}
     pending = points
     for attempt, stretch in enumerate(STRETCHES):
-        name = attempt_name(state.label, attempt)
+        name = attempt_name(state.label + tag, attempt)
         output = ngspice.run(arc_deck(cell, state, conditions, pending, stretch), Path(run_dir), name)
         records = ngspice.parse_records(output, source=f"{cell} {state.label}")
         missed = set(ngspice.check_records(records, [key for key, _, _ in pending], FIELDS, source=f"{cell} {state.label}"))

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from snorc import kit
-from snorc.char import inputpower, leakage, library, measure
+from snorc.char import inputpower, leakage, library, measure, refine
 from snorc.char.library import CharacteriseError
 
 RESULTS = "results.json"
@@ -48,18 +48,27 @@ def load(run_dir, stamp, what):
     return content
 
 
-def _points(content, what, keys):
-    """Grid results of one arc state, which must hold exactly the grid's points."""
-    try:
-        points = {
-            key: measure.PointResult(*(tuple(value[name]) for name in ("delay", "transition", "charge", "energy", "span")))
-            for key, value in content["points"].items()
-        }
-    except (KeyError, TypeError, AttributeError) as error:
-        raise CharacteriseError(f"{what}: garbled results ({error})") from None
-    if sorted(points) != sorted(keys):
-        raise CharacteriseError(f"{what}: the results hold {len(points)} points, the grid {len(keys)}")
-    return points
+def _points(content, what):
+    """Results of one arc state by point; a garbled entry fails, naming its point."""
+    points = content.get("points")
+    if not isinstance(points, dict):
+        raise CharacteriseError(f"{what}: the results hold no points")
+    found = {}
+    for key, value in points.items():
+        try:
+            found[key] = measure.PointResult(*(tuple(float(item) for item in value[name]) for name in ("delay", "transition", "charge", "energy", "span")))
+        except (KeyError, TypeError, AttributeError, ValueError) as error:
+            raise CharacteriseError(f"{what}: garbled record of point {key} ({error.__class__.__name__}: {error})") from None
+        if any(len(figure) != 2 for figure in vars(found[key]).values()):
+            raise CharacteriseError(f"{what}: garbled record of point {key} (a figure without both edges)")
+    return found
+
+
+def missing_points(swept, slews, loads):
+    """Grid points and centres of an index (ns, pF) that swept lacks, each as (key, slew, load, kind)."""
+    wanted = [(*point, "grid point") for point in refine.grid_points(slews, loads)]
+    wanted += [(*point, "centre") for point in refine.centre_points(slews, loads)]
+    return [point for point in wanted if point[0] not in swept]
 
 
 def _leakage(content, what, whens):
@@ -78,11 +87,16 @@ def _input_power(content, what, count):
 
 # Each job records its own seconds, which are core-seconds because every ngspice process runs one thread.
 def _sweep_job(job):
-    cell, state, conditions, run_dir, stamp = job
+    """Points of one arc state in one round of refinement; the record keeps every point of the earlier rounds."""
+    cell, state, conditions, run_dir, stamp, points, round_number = job
     start = time.time()
-    results = measure.sweep(cell, state, conditions, run_dir)
-    points = {key: asdict(point) for key, point in results.items()}
-    save(run_dir, stamp, {"points": points, "seconds": time.time() - start})
+    earlier = {"points": {}, "seconds": 0.0}
+    if round_number:
+        earlier = load(run_dir, stamp, f"{cell} {state.label}")
+    tag = f"-r{round_number}" if round_number else ""
+    results = measure.sweep(cell, state, conditions, run_dir, points, tag)
+    points = {**earlier["points"], **{key: asdict(point) for key, point in results.items()}}
+    save(run_dir, stamp, {"points": points, "seconds": earlier["seconds"] + time.time() - start})
     return results
 
 
@@ -178,9 +192,13 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
     # Every ngspice process gets a folder of its own, because each reads the .spiceinit of its folder while the
     # others start.
     swept, leaks, powers = {}, {}, {}
+    arcs = [(plan, key, states) for plan in plans for key, states in plan.states.items()]
+    index = {(plan.name, key): (plan.slews, plan.loads[key[1]]) for plan, key, _ in arcs}
+    history = {(plan.name, key): [] for plan, key, _ in arcs}
+    ran = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
         # leakage first, because the input-pin power of a cell waits for it
-        leak_futures, sweep_futures = {}, {}
+        leak_futures = {}
         for plan in plans:
             conditions, stamp = setups[(plan.name, plan.outputs[0][0])]
             folder = Path(run_root) / corner.name / plan.name
@@ -191,23 +209,65 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                 what = f"{plan.name} leakage"
                 leaks[plan.name] = _leakage(load(folder / "leakage", stamp, what), what, whens)
 
-        # arc sweeps
-        for plan in plans:
+        # records of the arcs that do not run
+        for plan, key, states in arcs:
             folder = Path(run_root) / corner.name / plan.name
-            count = 0
-            for key, states in plan.states.items():
+            for state in states:
+                if runs(plan, key):
+                    swept[(plan.name, state)] = {}
+                    ran[(plan.name, state)] = 0
+                else:
+                    what = f"{plan.name} {state.label}"
+                    swept[(plan.name, state)] = _points(load(folder / state.label, stamp_of(setups, plan, key), what), what)
+
+        def submit_round(round_number, active):
+            """A job for each state whose grid points or centres are not yet in swept."""
+            futures = {}
+            for plan, key, states in active:
+                slews, loads = index[(plan.name, key)]
                 conditions, stamp = setups[(plan.name, key[1])]
+                folder = Path(run_root) / corner.name / plan.name
                 for state in states:
-                    if runs(plan, key):
-                        job = (plan.name, state, conditions, folder / state.label, stamp)
-                        sweep_futures[(plan.name, state)] = pool.submit(_sweep_job, job)
-                        count += 1
-                    else:
-                        what = f"{plan.name} {state.label}"
-                        keys = [f"{i}_{j}" for i in range(len(plan.slews)) for j in range(len(plan.loads[key[1]]))]
-                        swept[(plan.name, state)] = _points(load(folder / state.label, stamp, what), what, keys)
-            points = len(plan.slews) * len(plan.loads[plan.outputs[0][0]])
-            progress(f"{plan.name} at {corner.name}: {count} arc states x {points} points on {jobs} processes")
+                    missing = missing_points(swept[(plan.name, state)], slews, loads)
+                    if not missing:
+                        continue
+                    if not runs(plan, key):
+                        _, slew, load, kind = missing[0]
+                        raise CharacteriseError(
+                            f"{plan.name} {key[0]}-{key[1]} {state.label}: no record of the {kind} at slew {slew:.10g} ns, "
+                            f"load {load:.10g} pF in {folder / state.label / RESULTS}; {AGAIN}"
+                        )
+                    points = [(name, slew * 1e-9, load * 1e-12) for name, slew, load, _ in missing]
+                    job = (plan.name, state, conditions, folder / state.label, stamp, points, round_number)
+                    futures[(plan.name, state)] = pool.submit(_sweep_job, job)
+                    ran[(plan.name, state)] += len(points)
+            return futures
+
+        def judge_round(round_number, active):
+            """Centre figures of each arc; the arcs whose index gains points go on to the next round."""
+            going_on = []
+            for plan, key, states in active:
+                slews, loads = index[(plan.name, key)]
+                figures, named = library.arc_centre_figures(states, {state: swept[(plan.name, state)] for state in states}, slews, loads)
+                worst = refine.worst(figures)
+                history[(plan.name, key)].append(worst)
+                grown = refine.refined(slews, loads, figures, named) if round_number < refine.ROUNDS else None
+                progress(
+                    f"  {plan.name} {key[0]}-{key[1]} round {round_number}: {len(slews)} x {len(loads)} points, worst centre "
+                    f"{worst.share:.2f} of the bound ({worst.table} at {worst.slew:.4g} ns, {worst.load:.4g} pF)"
+                    + (f", refined to {len(grown[0])} x {len(grown[1])}" if grown is not None else "")
+                )
+                if grown is not None:
+                    index[(plan.name, key)] = grown
+                    going_on.append((plan, key, states))
+            return going_on
+
+        active = arcs
+        sweep_futures = submit_round(0, active)
+        for plan in plans:
+            count = sum(len(states) for key, states in plan.states.items() if runs(plan, key))
+            points = len(plan.slews) * len(plan.loads[plan.outputs[0][0]]) if plan.inputs else 0
+            progress(f"{plan.name} at {corner.name}: {count} arc states x {points} grid points and their centres on {jobs} processes")
 
         # input-pin power
         power_futures = {}
@@ -225,9 +285,16 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                     else:
                         what = f"{plan.name} {label}"
                         powers[(plan.name, pin, side)] = _input_power(load(folder / label, stamp, what), what, len(plan.slews))
-        for (cell, state), future in sweep_futures.items():
-            swept[(cell, state)] = future.result()
-            progress(f"  {cell} {state.label} ({state.when or 'always'}) done")
+
+        # rounds of refinement: each waits for every state of its arcs
+        for round_number in range(refine.ROUNDS + 1):
+            for (cell, state), future in sweep_futures.items():
+                swept[(cell, state)].update(future.result())
+                progress(f"  {cell} {state.label} ({state.when or 'always'}) round {round_number} done")
+            active = judge_round(round_number, active)
+            if not active:
+                break
+            sweep_futures = submit_round(round_number + 1, active)
         for key, future in power_futures.items():
             powers[key] = future.result()
 
@@ -239,9 +306,30 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             figures = np.array([powers[(plan.name, pin, side)] for side in sides], dtype=float)
             input_power[pin] = tuple(figures.mean(axis=0))
         cell_swept = {state: results for (cell, state), results in swept.items() if cell == plan.name}
-        model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd)
+        refinement = [
+            refine.ArcRefinement(key[0], key[1], plan.slews, plan.loads[key[1]], *index[(plan.name, key)], history[(plan.name, key)])
+            for key in plan.states
+        ]
+        model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd, refinement)
         # count only what ran here
-        model.transients = measure.TRANSIENTS_PER_POINT * sum(len(swept[key]) for key in sweep_futures if key[0] == plan.name)
+        model.transients = measure.TRANSIENTS_PER_POINT * sum(count for (cell, _), count in ran.items() if cell == plan.name)
         model.transients += measure.TRANSIENTS_PER_POINT * sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
+        save_refinement(Path(run_root) / corner.name / plan.name, model)
         models.append(model)
     return library_kit, models
+
+
+def stamp_of(setups, plan, key):
+    return setups[(plan.name, key[1])][1]
+
+
+REFINEMENT = "refinement.json"
+
+
+def save_refinement(folder, model):
+    """What the centres of each arc of a cell gave, beside its run records, for reports."""
+    folder.mkdir(parents=True, exist_ok=True)
+    content = {"cell": model.name, "arcs": [arc.summary() for arc in model.refinement]}
+    temporary = folder / (REFINEMENT + ".tmp")
+    temporary.write_text(json.dumps(content, indent=1) + "\n")
+    temporary.replace(folder / REFINEMENT)

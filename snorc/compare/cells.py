@@ -11,6 +11,7 @@ from pathlib import Path
 
 from snorc import kit
 from snorc.char import measure
+from snorc.char.runs import REFINEMENT
 from snorc.compare.corners import CornersError, _commit, _snorc, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
@@ -138,6 +139,27 @@ def run_records(corner, cell, runs=RUNS):
     return transients, seconds
 
 
+def centre_summary(corner, cell, runs=RUNS):
+    """Worst centre share of a cell's arcs on the kit's grid and after refinement, and the points each arc gained."""
+    path = Path(runs) / corner / cell / REFINEMENT
+    try:
+        arcs = json.loads(path.read_text())["arcs"]
+        figures = [(arc["arc"], arc["rounds"][0], arc["rounds"][-1], arc["added"], len(arc["rounds"]) - 1, arc["left_out"]) for arc in arcs]
+    except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+        raise CornersError(f"{path}: no refinement record ({error.__class__.__name__})") from None
+    if not figures:
+        return None
+    before = max(figures, key=lambda entry: entry[1]["share"])
+    after = max(figures, key=lambda entry: entry[2]["share"])
+    return {
+        "before": [before[1]["share"], f"{before[0]} {before[1]['table']}"],
+        "after": [after[2]["share"], f"{after[0]} {after[2]['table']}"],
+        "added": {name: added for name, _, _, added, _, _ in figures if any(added)},
+        "rounds": max(entry[4] for entry in figures),
+        "left_out": [name for name, *_, left in figures if left],
+    }
+
+
 def run(corners, jobs, cell_list=CELL_LIST):
     if shutil.which("signoff") is None:
         raise CornersError("signoff: not found on PATH")
@@ -166,10 +188,16 @@ def run(corners, jobs, cell_list=CELL_LIST):
                         "--run-dir", RUNS, "--jobs", jobs], log)
                 transients, seconds = run_records(corner, cell)
                 study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60,
-                                        "minutes": (time.time() - began) / 60}
+                                        "minutes": (time.time() - began) / 60, "centres": centre_summary(corner, cell)}
             except CornersError as error:
                 study["cells"][cell] = {"failed": str(error)}
                 print(f"{corner}: {kit.short_cell_name(cell)} failed: {error}", flush=True)
+
+                # a cell left out by its centres after the last round still has its records and figures
+                if (RUNS / corner / cell / REFINEMENT).is_file():
+                    transients, seconds = run_records(corner, cell)
+                    study["cells"][cell].update({"transients": transients, "core_minutes": seconds / 60,
+                                                 "centres": centre_summary(corner, cell)})
         judged = [cell for cell in cells if "failed" not in study["cells"][cell]]
 
         # signoff's reference and arcs
