@@ -5,6 +5,7 @@ import pytest
 
 from snorc import kit
 from snorc.char import function, library, measure
+from snorc.char.refine import point_key
 from conftest import conditions
 
 A2BB2O = "(B1&B2) | (!A1_N&!A2_N)"
@@ -147,8 +148,8 @@ def test_default_non_unate_arc_takes_the_greatest_per_output_edge():
     negative = function.ArcState("A", "SUM", (("B", 1),), "negative_unate")
     grid = [0.1], [0.01]
     # positive: input rise 30 ps (output rises), input fall 10 ps; negative: input rise 20 ps (output falls), fall 40 ps
-    first = library.tables_of_state(positive, {"0_0": _point(30e-12, 10e-12)}, *grid)
-    second = library.tables_of_state(negative, {"0_0": _point(20e-12, 40e-12)}, *grid)
+    first = library.tables_of_state(positive, {point_key(0.1, 0.01): _point(30e-12, 10e-12)}, *grid)
+    second = library.tables_of_state(negative, {point_key(0.1, 0.01): _point(20e-12, 40e-12)}, *grid)
     for order in ([first, second], [second, first]):
         default = library.default_arc("A", "non_unate", order)
         print(f"  cell_rise {default.cell_rise[0, 0] * 1e3:.0f} ps, cell_fall {default.cell_fall[0, 0] * 1e3:.0f} ps")
@@ -186,7 +187,7 @@ def test_energy_of_outputs_that_switch_together_is_shared():
     print("fa_2 A with B != CIN moves COUT and SUM, so each output's power group carries half the energy")
     state = function.ArcState("A", "SUM", (("B", 1), ("CIN", 0)), "negative_unate")
     point = measure.PointResult((1e-11, 1e-11), (2e-11, 2e-11), (0.0, 0.0), (80e-15, 60e-15), (1e-9, 1e-9))
-    swept = {state: {"0_0": point}}
+    swept = {state: {point_key(0.01, 0.0): point}}
     leak = {"A&B&!CIN": 0.0, "!A&B&!CIN": 0.0}
     whole = library.internal_power([state], swept, [0.01], [0.0], 1.8, leak, FA_INPUTS)
     half = library.internal_power([state], swept, [0.01], [0.0], 1.8, leak, FA_INPUTS, {state: 0.5})
@@ -211,7 +212,7 @@ def test_energy_less_the_load_of_every_rising_output():
     load = 0.01  # pF
     charged = 2 * load * 1e-12 * 1.8**2
     point = measure.PointResult((1e-11, 1e-11), (2e-11, 2e-11), (0.0, 0.0), (80e-15 + charged, 60e-15), (1e-9, 1e-9))
-    swept = {state: {"0_0": point}}
+    swept = {state: {point_key(0.01, load): point}}
     leak = {"A&!B&!CIN": 0.0, "!A&!B&!CIN": 0.0}
     rise, fall = library.internal_power([state], swept, [0.01], [load], 1.8, leak, FA_INPUTS, {state: 0.5}, {state: (2, 0)})
     print(f"  rise {rise[0, 0] * 1e3:.2f} fJ, fall {fall[0, 0] * 1e3:.2f} fJ")

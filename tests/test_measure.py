@@ -7,6 +7,7 @@ import pytest
 
 from snorc import kit
 from snorc.char import leakage, library, measure, runs
+from snorc.char.refine import point_key
 from conftest import CASES, PORTS, conditions, follower_state
 
 
@@ -17,7 +18,7 @@ def test_rc_step_delay_and_slew(run_dir):
     results = measure.sweep("rc_pole", follower_state(), setup, run_dir)
     for j, load in enumerate(loads):
         tau = 10e3 * (10e-15 + load)
-        point = results[f"0_{j}"]
+        point = results[point_key(0.1e-12 * 1e9, load * 1e12)]
         for edge in (0, 1):
             print(f"  load {load * 1e15:.0f} fF edge {edge}: delay {point.delay[edge] * 1e12:.2f} ps, slew {point.transition[edge] * 1e12:.2f} ps")
             assert point.delay[edge] == pytest.approx(math.log(2) * tau, rel=0.01)
@@ -27,7 +28,7 @@ def test_rc_step_delay_and_slew(run_dir):
 def test_slew_derate_scales_transition(run_dir):
     setup = conditions("rc_pole.spice", [0.1e-12], [1e-18])
     setup.slew_derate = 0.5
-    point = measure.sweep("rc_pole", follower_state(), setup, run_dir)["0_0"]
+    (point,) = measure.sweep("rc_pole", follower_state(), setup, run_dir).values()
     assert point.transition[0] == pytest.approx(2 * math.log(4) * 100e-12, rel=0.01)
 
 
@@ -49,7 +50,7 @@ def test_internal_energy_excludes_load(run_dir):
     setup = conditions("switch_pole.spice", [10e-12], [load])
     swept = {state: measure.sweep("switch_pole", state, setup, run_dir)}
     vdd = setup.corner.vdd
-    point = swept[state]["0_0"]
+    (point,) = swept[state].values()
     assert point.energy[0] == pytest.approx((10e-15 + load) * vdd**2, rel=0.01)
     rise, fall = library.internal_power([state], swept, [10e-3], [load * 1e12], vdd, {"A": 0.0, "!A": 0.0}, ["A"])
     print(f"  internal rise {rise[0, 0] * 1e3:.3f} fJ, fall {fall[0, 0] * 1e3:.3f} fJ")
@@ -60,7 +61,7 @@ def test_internal_energy_excludes_load(run_dir):
 def test_missed_window_is_run_again(run_dir):
     print("a 120 ps pole misses the first window and settles in the second")
     setup = conditions("slow_pole.spice", [0.1e-12], [1e-18])
-    point = measure.sweep("slow_pole", follower_state(), setup, run_dir)["0_0"]
+    (point,) = measure.sweep("slow_pole", follower_state(), setup, run_dir).values()
     assert (run_dir / "A-X-again.sp").is_file()
     assert point.delay[0] == pytest.approx(math.log(2) * 120e-12, rel=0.01)
 
@@ -76,7 +77,7 @@ def test_missed_in_every_window_fails(run_dir):
 def test_point_that_settles_in_four_windows_is_kept(run_dir):
     print("a 200 ps pole settles to 0.2% in 1.25 ns, so it misses twice and is kept from the third run")
     setup = conditions("slowest_kept_pole.spice", [0.1e-12], [1e-18])
-    point = measure.sweep("slowest_kept_pole", follower_state(), setup, run_dir)["0_0"]
+    (point,) = measure.sweep("slowest_kept_pole", follower_state(), setup, run_dir).values()
     assert (run_dir / "A-X-again4.sp").is_file()
     assert point.delay[0] == pytest.approx(math.log(2) * 200e-12, rel=0.01)
 

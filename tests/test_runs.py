@@ -52,14 +52,18 @@ def test_missing_garbled_or_stale_results_fail(tmp_path):
             runs.load(folder, "new", "inv_1 A-Y")
     runs.save(tmp_path / "garbled", "new", {"points": {"0_0": {"delay": [1.0]}}})
     with pytest.raises(CharacteriseError, match="garbled"):
-        runs._points(runs.load(tmp_path / "garbled", "new", "x"), "x", ["0_0"])
+        runs._points(runs.load(tmp_path / "garbled", "new", "x"), "x")
 
 
-def test_results_short_of_the_grid_or_the_states_fail():
+def test_results_short_of_the_states_or_garbled_fail():
     point = {"delay": [1, 2], "transition": [1, 2], "charge": [0, 0], "energy": [0, 0], "span": [1, 1]}
-    with pytest.raises(CharacteriseError, match="1 points, the grid 2"):
-        runs._points({"points": {"0_0": point}}, "x", ["0_0", "0_1"])
-    assert runs._points({"points": {"0_0": point}}, "x", ["0_0"])["0_0"].delay == (1, 2)
+    assert runs._points({"points": {"0_0": point}}, "x")["0_0"].delay == (1, 2)
+    for garbled in ({**point, "delay": [1]}, {**point, "span": ["a", 1]}, {"delay": [1, 2]}):
+        with pytest.raises(CharacteriseError, match="garbled record of point 0_1") as error:
+            runs._points({"points": {"0_0": point, "0_1": garbled}}, "x")
+        print(f"  {error.value}")
+    with pytest.raises(CharacteriseError, match="no points"):
+        runs._points({"seconds": 1}, "x")
     with pytest.raises(CharacteriseError, match="every input state"):
         runs._leakage({"leakage": {"A": 1e-12}}, "x", ["A", "!A"])
     with pytest.raises(CharacteriseError, match="each of 7 slews"):
@@ -84,12 +88,13 @@ def test_one_arc_runs_again_and_the_rest_is_read_back(tmp_path, capsys):
     assert cli.main(common + ["--out", str(tmp_path / "full")]) == 0
     full = capsys.readouterr().out
     print(full)
-    assert "196 transients" in full
+    # 49 grid points and 36 centres a cell, two transients each, and no centre that refines
+    assert "340 transients" in full and "refined" not in full
 
     assert cli.main(common + ["--out", str(tmp_path / "arc"), "--arc", "A-Y"]) == 0
     again = capsys.readouterr().out
     print(again)
-    assert "98 transients" in again
+    assert "170 transients" in again
     name = "snorc_sky130_fd_sc_hd__tt_025C_1v80.lib"
     for cell in (INV, BUF):
         before, after = _tables(tmp_path / "full" / "tt_025C_1v80" / name, cell), _tables(tmp_path / "arc" / "tt_025C_1v80" / name, cell)
