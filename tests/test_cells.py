@@ -1,5 +1,7 @@
 # Cell study: shares, worst items and the verdict
 
+import json
+
 import pytest
 
 from snorc.compare import cells
@@ -99,3 +101,47 @@ def test_worst_grid_item_in_both_orders_leaves_points_between_out():
         grid = cells.arcs_by_cell(report, [INV])[INV]["grid"]
         print(f"  worst grid-point item {grid}")
         assert grid[1] == "slew/A-Y/fall" and grid[0] == pytest.approx(-2.5, rel=1e-9)
+
+
+def _arc(name, before, after, added=(0, 0), left_out=False):
+    def figure(share):
+        return {"share": share, "table": f"{name} cell_fall", "slew": 1.0, "load": 0.01, "interpolated": 0.1, "simulated": 0.1}
+
+    rounds = [figure(before)] + ([figure(after)] if any(added) else [])
+    return {"arc": name, "added": list(added), "rounds": rounds, "left_out": left_out}
+
+
+def _refinement(tmp_path, arcs):
+    folder = tmp_path / "tt_025C_1v80" / INV
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / cells.REFINEMENT).write_text(json.dumps({"cell": INV, "arcs": arcs}))
+
+
+def test_centre_summary_in_both_orders(tmp_path):
+    print("the worst centre on the kit grid and after refinement may come from different arcs")
+    first, second = _arc("A-Y", 1.12, 0.45, (4, 5)), _arc("B-Y", 0.48, 0.48)
+    for order in ([first, second], [second, first]):
+        _refinement(tmp_path, order)
+        summary = cells.centre_summary("tt_025C_1v80", INV, tmp_path)
+        print(f"  {summary}")
+        assert summary["before"] == [1.12, "A-Y A-Y cell_fall"]
+        assert summary["after"] == [0.48, "B-Y B-Y cell_fall"]
+        assert summary["added"] == {"A-Y": [4, 5]} and summary["rounds"] == 1 and summary["left_out"] == []
+    assert cells.centre_columns(summary).endswith("| A-Y +4 slews +5 loads")
+
+
+def test_centre_summary_names_an_arc_left_out(tmp_path):
+    _refinement(tmp_path, [_arc("A-Y", 1.6, 1.01, (2, 2), left_out=True)])
+    summary = cells.centre_summary("tt_025C_1v80", INV, tmp_path)
+    assert summary["left_out"] == ["A-Y"] and summary["after"][0] == 1.01
+
+
+@pytest.mark.parametrize("content", [None, "{", '{"cell": "x"}', '{"arcs": [{"arc": "A-Y", "rounds": []}]}'])
+def test_missing_or_garbled_refinement_record_fails(tmp_path, content):
+    folder = tmp_path / "tt_025C_1v80" / INV
+    folder.mkdir(parents=True)
+    if content is not None:
+        (folder / cells.REFINEMENT).write_text(content)
+    with pytest.raises(CornersError, match="no refinement record") as error:
+        cells.centre_summary("tt_025C_1v80", INV, tmp_path)
+    print(f"  {error.value}")

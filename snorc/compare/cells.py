@@ -264,9 +264,13 @@ def report_text(studies):
         "python -m snorc.compare.cells report",
         "```",
         "",
-        "Transients count two for each grid point of every arc state and for each slew of every state in which",
-        "an input toggles while the outputs hold, one for each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one",
-        "process on one thread. The kit median is the median absolute error of every delay and slew entry of the",
+        "Transients count two for each simulated point of every arc state (grid points, centres and points added",
+        "by refinement) and for each slew of every state in which an input toggles while the outputs hold, one for",
+        "each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one process on one",
+        "thread. The worst centre is the largest share of the bound (5% or 2 ps) by which a delay or transition",
+        "table, interpolated at the centre of a grid cell, misses the simulated centre, over every state and the",
+        "default arc, first on the kit's grid and then on the index that refinement ends with. Points added are the",
+        "slews and loads that each arc's index gained. The kit median is the median absolute error of every delay and slew entry of the",
         "cell, `when` arcs included, from signoff's reference table, with the signed median beside it. The worst",
         "item is the delay or slew entry of signoff's arcs check that lies furthest outside the range of ngspice",
         "figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails. The worst grid-point",
@@ -285,6 +289,17 @@ def report_text(studies):
         "operating point but left COUT open. Its worst grid-point items were -0.27% for mux2i_4 and +3.30% for",
         "fa_2 (A to SUM, default rise, 708.2 ps against 685.5 ps at 53.13 ps and 34.65 fF). The runs below apply",
         "both rules.",
+        "",
+        "## Grid refinement",
+        "",
+        "OpenSTA interpolates a table linearly in its index values, so a table errs most near the centres of its",
+        "grid cells. After the sweep of an arc, snorc simulates the centre of every grid cell in the same state and",
+        "deck and compares the bilinear value of each delay and transition table with it. Where a centre misses by",
+        "more than half of 5% or 2 ps, the cell's slew midpoint, load midpoint or both are added to the arc's index:",
+        "the axis with the larger second difference across the cell, both where the two are within a factor of 2.",
+        "Every state of the arc takes the same index, and the kit's points stay. After at most two rounds, an arc",
+        "whose centres still miss by more than the whole bound leaves its cell out of the corner. Each table size",
+        "has a template of its own, because yosys-abc refuses a table whose index is not its template's size.",
     ]
     for corner in kit.CORNERS:
         if corner not in studies:
@@ -296,20 +311,22 @@ def report_text(studies):
             f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}.",
             f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
             "",
-            "| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) "
-            "| worst grid-point item | in the library |",
-            "|---|---:|---:|---:|---|---|---|",
+            "| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added "
+            "| kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |",
+            "|---|---:|---:|---|---|---|---:|---|---|---|",
         ]
         for cell, entry in study["cells"].items():
             name = kit.short_cell_name(cell)
+            centres = centre_columns(entry.get("centres"))
             if "failed" in entry:
-                lines.append(f"| {name} | | | | | | no, `snorc lib` failed: {entry['failed']} |")
+                cost = f"{entry['transients']} | {entry['core_minutes']:.1f}" if "transients" in entry else " | "
+                lines.append(f"| {name} | {cost} | {centres} | | | | no, `snorc lib` failed: {entry['failed']} |")
                 continue
             share, item = entry["worst"]
             error, grid_item = entry["grid"]
             place = "yes" if not entry["out"] else "no, " + "; ".join(entry["out"])
             lines.append(
-                f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {entry['median']:.2f}% "
+                f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {centres} | {entry['median']:.2f}% "
                 f"({entry['signed']:+.1f}%) | {share:.2f} ({item}) | {error:+.2f}% ({grid_item}) | {place} |"
             )
         others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
@@ -320,7 +337,16 @@ def report_text(studies):
     return "\n".join(lines) + "\n"
 
 
-def report(root=ROOT, path=REPORT, signoff_root=Path("build/signoff")):
+def centre_columns(centres):
+    """Worst centre on the kit's grid, after refinement, and the slews and loads each arc gained."""
+    if not centres:
+        return " | | "
+    before, after = centres["before"], centres["after"]
+    added = ", ".join(f"{arc} +{slews} slews +{loads} loads" for arc, (slews, loads) in centres["added"].items()) or "none"
+    return f"{before[0]:.2f} ({before[1]}) | {after[0]:.2f} ({after[1]}) | {added}"
+
+
+def report(root=ROOT, path=REPORT, signoff_root=Path("build/signoff"), runs=RUNS):
     studies = {}
     for corner in kit.CORNERS:
         study = Path(root) / corner / "study.json"
@@ -335,6 +361,9 @@ def report(root=ROOT, path=REPORT, signoff_root=Path("build/signoff")):
             for cell in judged:
                 studies[corner]["cells"][cell]["worst"] = arcs[cell]["worst"]
                 studies[corner]["cells"][cell]["grid"] = arcs[cell]["grid"]
+        for cell, entry in studies[corner]["cells"].items():
+            if (Path(runs) / corner / cell / REFINEMENT).is_file():
+                entry["centres"] = centre_summary(corner, cell, runs)
     if not studies:
         raise CornersError(f"{root}: no study.json, run a corner first")
     Path(path).write_text(report_text(studies))
