@@ -19,13 +19,14 @@ def _errors():
     from snorc.char.leakage import LeakageError
     from snorc.char.library import CharacteriseError
     from snorc.char.measure import MeasureError
+    from snorc.char.refine import RefineError
     from snorc.extract import ExtractError
     from snorc.net.netlist import NetError
     from snorc.reduce.statespace import ReduceError
 
     return (
         kit.KitError, ngspice.NgspiceError, MeasureError, CharacteriseError, LeakageError, FunctionError, ExtractError,
-        NetError, ReduceError,
+        NetError, ReduceError, RefineError,
     )
 
 
@@ -86,10 +87,14 @@ def command_lib(arguments):
                 f"is {figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds (table {figure.interpolated * 1e3:.4g} ps, "
                 f"ngspice {figure.simulated * 1e3:.4g} ps)"
             )
-            print(f"snorc lib: left out at {corner.name}: {reasons[-1]}", file=sys.stderr)
         if not model.left_out():
             kept.append(model)
-    if not kept:
+
+    # one line when nothing is left to write, else a line for each cell left out
+    if kept:
+        for reason in reasons:
+            print(f"snorc lib: left out at {corner.name}: {reason}", file=sys.stderr)
+    else:
         print(f"snorc lib: no cell left to write at {corner.name}: {'; '.join(reasons)}", file=sys.stderr)
         return 1
     liberty.write_library(path, kit_library, kept, command, plain=arguments.plain, model_set=arguments.models)

@@ -94,6 +94,13 @@ def test_axis_error_takes_the_larger_curvature_at_either_end():
 # worst centre
 
 
+def test_share_of_a_value_that_is_not_a_number_fails():
+    for table, simulated in ((float("nan"), 0.1), (0.1, float("inf"))):
+        with pytest.raises(refine.RefineError, match="has no share") as error:
+            refine.share(table, simulated)
+        print(f"  {error.value}")
+
+
 def test_worst_centre_is_the_greatest_share_in_either_order():
     low, high = _figure(0.3, (0, 0)), _figure(0.7, (1, 1))
     print("worst of 0.3 and 0.7, both orders, and of two equal shares")
@@ -344,9 +351,8 @@ def test_table_that_still_misses_leaves_its_cell_out(tmp_path):
     assert result.returncode != 0
     lines = result.stderr.splitlines()
     figure = f"{arc.after.share:.2f} of the bound"
-    assert len(lines) == 2
-    assert f"{INV} A-Y" in lines[0] and figure in lines[0] and "left out" in lines[0]
-    assert "no cell left" in lines[1]
+    (line,) = lines
+    assert f"{INV} A-Y" in line and figure in line and "no cell left" in line
     assert not (tmp_path / "out").exists()
 
     # beside a cell that passes, the library is written without it
@@ -394,9 +400,7 @@ def _nan_delay(record):
     _drop_energy,
     _word_delay,
     _single_delay,
-    pytest.param(_nan_delay, marks=pytest.mark.xfail(strict=True, reason=(
-        "runs._points takes a NaN from a record as a number; refine.refined then splits the cells around it, because "
-        "a NaN share is not <= 0.5, and the replay fails on a missing record of an added point, not on the garbled one"))),
+    _nan_delay,
 ])
 def test_garbled_point_record_fails(tmp_path, garble):
     replay = Replay(INV, tmp_path / "runs")

@@ -67,6 +67,8 @@ def bilinear(table, slews, loads, slew, load):
 
 def share(table_value, simulated):
     """Distance of an interpolated value from the simulated one, as a share of 5% or 2 ps, whichever is larger."""
+    if not (np.isfinite(table_value) and np.isfinite(simulated)):
+        raise RefineError(f"a table value of {table_value} against {simulated} simulated has no share")
     return abs(table_value - simulated) / max(BOUND_SHARE * abs(simulated), BOUND_NS)
 
 

@@ -61,6 +61,8 @@ def _points(content, what):
             raise CharacteriseError(f"{what}: garbled record of point {key} ({error.__class__.__name__}: {error})") from None
         if any(len(figure) != 2 for figure in vars(found[key]).values()):
             raise CharacteriseError(f"{what}: garbled record of point {key} (a figure without both edges)")
+        if not np.all(np.isfinite([vars(found[key])[name] for name in ("delay", "transition", "charge", "energy", "span")])):
+            raise CharacteriseError(f"{what}: garbled record of point {key} (a figure that is not a finite number)")
     return found
 
 

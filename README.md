@@ -69,7 +69,7 @@ have several outputs, each with the kit's load index of its own (COUT and SUM of
 |--------|--------------------|
 | delay | 50% of the input to 50% of the output, along the kit's driver ramp |
 | transition | 20% to 80% of the output, over slew_derate_from_library |
-| pin capacitance | charge into the pin over the swing, averaged over every state |
+| pin capacitance | charge into the pin over the swing, averaged over every state at the kit's grid points |
 | output internal power | energy from VPWR and VPB over the edge, less leakage and C V^2 of the load of every output that rises, shared equally between outputs that switch together |
 | input internal power | the same energy while the input toggles and every output holds, each edge from the operating point of its input level, over the input slew |
 | leakage | an operating point for each input state, stepped down in gmin until it settles, with the currents of all sources balanced |
@@ -81,15 +81,29 @@ every output that rises in it. An output that must hold is checked against the l
 0.2% of vdd. A point whose output is still recovering from a charge-sharing dip runs again with twice and then
 four times its window, and only an output still away from that level after the last window stops the command.
 
+The kit's index grids are too coarse in places for 5% between points, because OpenSTA interpolates linearly in
+the index values and a table errs most near the centre of a grid cell. After an arc's sweep, snorc therefore
+simulates the centre of every grid cell (the midpoint of both index intervals) in the same state and deck, and
+takes the bilinear value of each delay and transition table there, for every state and for the default arc. A
+centre's figure is its error as a share of 5% or 2 ps, whichever is larger. Where a centre exceeds 0.5, the
+midpoint of that cell's slew interval, load interval or both is added to the arc's index. The axis with the larger
+second difference across the cell is taken, and both where the two are within a factor of 2. Every state of an
+arc shares its index, and the kit's points stay. There are at most two rounds. A cell with an arc whose centres
+still exceed 1.0 after the second round is left out of the library, and `snorc lib` prints the arc, the point and
+the figure. A refined table carries its own index_1 and index_2, under a template of its own size, because
+yosys-abc refuses a table whose index differs in size from its template. Pin capacitance is averaged over the
+kit's grid points alone, so that it does not depend on where points were added.
+
 The leakage deck reads the current that returns through the sources held at 0 V and, beside it, the current that
 the sources at vdd deliver. The two must agree within 1% of the larger or within 3 fA, or the state fails with one
 line. The deck solves with Sparse 1.3 rather than KLU, because KLU's operating point of mux2_1 at tt left 2.3 pA
 out of KCL (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW), while Sparse balanced every reading measured.
 
 Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
-folder. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
-arc again and takes every other table from those records, so a miss costs one arc. `--from-runs` runs nothing.
-A record that is missing or was made from another netlist, corner or deck stops the command.
+folder, with every point simulated, centres and added points included, and refinement.json beside each cell's
+folder with the worst centre of each round and the index each arc ends with. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
+arc again and takes every other table from those records, so a miss costs one arc. `--from-runs` runs nothing and takes
+the rounds of refinement again from the records. A record that is missing or was made from another netlist, corner or deck stops the command.
 
 ## Libraries at each corner
 
