@@ -11,7 +11,9 @@ of the design review (extraction to the transistor, corners, leakage and the add
 found while that part was built, and rows T5 to T8 while the cells with several outputs and input-pin power were
 built. Rows T9 to T13 and D5 to D7 come from a review that ran the landed libraries against ngspice with a new
 random draw, compared signoff's grid-point runs with the tables, and ran kit cells outside the eight through
-``snorc extract``, ``snorc lib`` and ``snorc reduce``. Where the cover reads "not yet", the issue
+``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
+design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
+centres), and rows T14 and T15 were found while grid refinement was built. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -453,3 +455,46 @@ No requirement was eased.
        reads no current.
      - tests/test_extract_conb.py, tests/test_stress.py (the resistor cases), tests/test_tie_cell.py,
        plan:case:conb_1_lib
+   * - R3-1
+     - The block's paths start and end at sdfxtp_1, but a corner's released library may hold few of the eight
+       cells (ss_100C_1v60 held buf_1 alone before grid refinement, and the fast corners hold none). OpenSTA
+       with such a library makes a black box of a missing cell and finds no path, so a ``paths`` row has no
+       value and fails, and the hold path at ff_n40C_1v95 can never be judged.
+     - high
+     - The paths gate compares OpenSTA with transistor runs, not with the kit, so the block is timed at every
+       corner with libraries of all eight cells written from the same run records into build/paths/CORNER/,
+       never committed or released. The report names the cells that the released library leaves out, with
+       their kit medians.
+     - not yet: comes with the paths issue (plan:bench:paths)
+   * - R3-2
+     - A bisection started from the neighbour's 0.5 ps bracket fails at the second entry: the kit's D setup
+       fall_constraint is 202 ps at D 0.01 ns and 403 ps at D 0.5 ns. At ss_n40C_1v60 the kit's constraints
+       span -2.53 to +3.17 ns.
+     - medium
+     - Start at the neighbour's value and step outward by doubling from 20 ps until the ends disagree, inside a
+       window stated per corner (at least -3 to +4 ns at ss_n40C_1v60), then bisect. A window whose ends agree
+       fails the entry, naming both probes.
+     - not yet: comes with the sdfxtp_1 issue (plan:gate:constraints)
+   * - R3-3
+     - ``sta_cond_default_arcs_disabled`` has no effect in the installed OpenSTA. With fa_2's A and CIN tied
+       high, OpenSTA took the A&CIN arc's delay but the !A&!CIN arc's SUM fall slew (68.5 ps against 48.1 ps in
+       the tied state).
+     - low
+     - The variable is not used. The ``paths`` bench tests arc choice and slew merging with a tied fa_2.
+     - not yet: comes with the paths issue (plan:bench:paths)
+   * - T14
+     - A run record whose delay read NaN was taken as a number. Its centre share was NaN, which is never above
+       0.5 and never below it, so the arc was refined around it, the worst centre printed 0.00, and a NaN could
+       have reached the Liberty because it never counts as left out.
+     - medium
+     - A record with a figure that is not a finite number fails with one line naming its point, and a share of a
+       value that is not finite fails.
+     - tests/test_refine.py (a NaN delay in a record, a share of NaN and of infinity)
+   * - T15
+     - The first refined library (inv_1 at tt, 11 x 12 tables under the 7 x 7 template) read in OpenSTA with
+       no warning, but yosys-abc stopped on an assertion in sclLiberty.c that a table's index has its
+       template's size.
+     - medium
+     - A template is written for each size of table, and each table keeps its own index_1 and index_2.
+     - tests/test_refined_liberty.py (a library with an 8 x 9 arc read and mapped, and the same tables under the
+       7 x 7 template failing in yosys-abc)
