@@ -145,3 +145,46 @@ def test_missing_or_garbled_refinement_record_fails(tmp_path, content):
     with pytest.raises(CornersError, match="no refinement record") as error:
         cells.centre_summary("tt_025C_1v80", INV, tmp_path)
     print(f"  {error.value}")
+
+
+def _reference(tmp_path, rows):
+    path = tmp_path / "reference.csv"
+    lines = ["cell,arc,timing_type,table,index,own_ps,kit_ps"]
+    lines += [f"{INV},{arc},combinational,cell_rise,{index},{own},{kit}" for arc, index, own, kit in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+REFINED = {"A-Y": {"index": [[0.01, 0.5, 1.0], [0.001, 0.01]], "kit_index": [[0.01, 1.0], [0.001, 0.01]]}}
+
+
+def test_kit_grid_median_takes_the_kit_points_alone(tmp_path):
+    print("entries at the added slew 0.5 ns err 1%; at the kit's points 10%, 12%, -11% and 20%")
+    rows = [("A-Y", "0 0", 110, 100), ("A-Y@B", "0 1", 112, 100), ("A-Y", "2 0", 89, 100), ("A-Y", "2 1", 120, 100),
+            ("A-Y", "1 0", 101, 100), ("A-Y", "1 1", 101, 100), ("A-Y@B", "1 1", 99, 100)]
+    median = cells.kit_grid_median(_reference(tmp_path, rows), INV, REFINED)
+    print(f"  {median:.2f}% at the kit's points")
+    assert median == pytest.approx(11.5)
+
+
+@pytest.mark.parametrize("rows, says", [
+    ([("A-Y", "0 x", 110, 100)], "garbled row"),
+    ([("A-Y", "3 0", 110, 100)], "garbled row"),
+    ([("B-Y", "0 0", 110, 100)], "garbled row"),
+    ([("A-Y", "1 0", 110, 100)], "no entry"),
+])
+def test_kit_grid_median_refuses_garbled_rows(tmp_path, rows, says):
+    with pytest.raises(CornersError, match=says) as error:
+        cells.kit_grid_median(_reference(tmp_path, rows), INV, REFINED)
+    print(f"  {error.value}")
+    with pytest.raises(CornersError, match="No such file"):
+        cells.kit_grid_median(tmp_path / "none.csv", INV, REFINED)
+
+
+def test_kit_grid_median_just_past_the_limit_leaves_the_cell_out():
+    clean = {"timing_failed": []}
+    assert cells.verdict(9.35, clean, 9.99) == []
+    (reason,) = cells.verdict(9.35, clean, 10.01)
+    print(f"  {reason}")
+    assert reason.startswith("kit median 10.01% at the kit's grid points") and "9.35% over the refined index" in reason
+    assert cells.verdict(10.01, clean, 9.0) == ["kit median 10.01% (limit 10%)"]

@@ -1,6 +1,7 @@
 # Library cells at each corner
 
 import argparse
+import csv
 import datetime
 import json
 import shutil
@@ -12,7 +13,9 @@ from pathlib import Path
 from snorc import kit
 from snorc.char import measure
 from snorc.char.runs import REFINEMENT
-from snorc.compare.corners import CornersError, _commit, _snorc, read_reference, signoff_figures, summarise
+import numpy as np
+
+from snorc.compare.corners import CornersError, _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
 RUNS = ROOT / "runs"
@@ -88,11 +91,49 @@ def arcs_by_cell(report, cells):
     return result
 
 
-def verdict(median, arcs):
-    """A cell enters the corner's library when it meets the kit median and every delay and slew item passes."""
+def kit_grid_median(path, cell, arcs):
+    """Median absolute error (%) of a cell's delay and slew entries at the kit's own grid points.
+
+    signoff's reference takes every entry of the written tables and interpolates the kit's table at the points that
+    refinement added. arcs maps each arc (PIN-OUT) to its refinement record, with the index it ends with and the
+    kit's.
+    """
+    path = Path(path)
+    errors = []
+    try:
+        with path.open(newline="") as handle:
+            for number, row in enumerate(csv.DictReader(handle), start=2):
+                if row["cell"] != cell:
+                    continue
+                record = arcs[row["arc"].split("@")[0]]
+                i, j = (int(value) for value in row["index"].split())
+                slews, loads = record["index"]
+                kit_slews, kit_loads = record["kit_index"]
+                if slews[i] in kit_slews and loads[j] in kit_loads:
+                    errors.append(error_pct(float(row["own_ps"]), float(row["kit_ps"])))
+    except OSError as error:
+        raise CornersError(f"{path}: {error.strerror}") from None
+    except (KeyError, ValueError, IndexError, TypeError, AttributeError) as error:
+        raise CornersError(f"{path}:{number}: garbled row for {cell} ({error.__class__.__name__}: {error})") from None
+    if not errors:
+        raise CornersError(f"{path}: no entry of {cell} at the kit's grid points")
+    return float(np.median(np.abs(errors)))
+
+
+def verdict(median, arcs, grid_median=None):
+    """A cell enters the corner's library when it meets the kit median and every delay and slew item passes.
+
+    The median must hold over the written tables, as signoff takes it, and at the kit's grid points alone, so that
+    points added by refinement, where the kit's table is interpolated, do not carry a cell in.
+    """
     reasons = []
     if median > MEDIAN_LIMIT_PCT:
         reasons.append(f"kit median {median:.2f}% (limit {MEDIAN_LIMIT_PCT:g}%)")
+    elif grid_median is not None and grid_median > MEDIAN_LIMIT_PCT:
+        reasons.append(
+            f"kit median {grid_median:.2f}% at the kit's grid points (limit {MEDIAN_LIMIT_PCT:g}%), "
+            f"{median:.2f}% over the refined index, where the kit's table is interpolated at the added points"
+        )
     if arcs["timing_failed"]:
         reasons.append(f"{len(arcs['timing_failed'])} delay or slew items fail, first {arcs['timing_failed'][0]}")
     return reasons
@@ -210,29 +251,39 @@ def run(corners, jobs, cell_list=CELL_LIST):
             (folder / "signoff.out").write_text(result.stdout + result.stderr)
             if result.returncode not in (0, 1):
                 raise CornersError(f"signoff run {config}: exit {result.returncode}")
-            out = Path("build/signoff") / f"cells-{corner}"
-            figure = signoff_figures(out / "report.json", [corner], "extracted")[corner]
-            summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), judged)
-            arcs = arcs_by_cell(json.loads((out / "report.json").read_text()), judged)
-            study["signoff_median"] = figure
-            for cell in judged:
-                entry = study["cells"][cell]
-                entry["median"] = summary["cells"][cell]["absolute"]
-                entry["signed"] = summary["cells"][cell]["signed"]
-                entry["entries"] = summary["cells"][cell]["entries"]
-                entry["worst"] = arcs[cell]["worst"]
-                entry["grid"] = arcs[cell]["grid"]
-                entry["other_failed"] = arcs[cell]["other_failed"]
-                entry["out"] = verdict(entry["median"], arcs[cell])
+        judge(corner, study, commit)
 
-        # the corner's library from the records of the cells that pass
-        passing = [cell for cell in judged if not study["cells"][cell]["out"]]
-        study["library"] = passing
-        write_library(corner, passing, commit)
-        if corner == SAMPLE_CORNER:
-            _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], log)
-        (folder / "study.json").write_text(json.dumps(study, indent=1) + "\n")
-        print(f"{corner}: {len(passing)} of {len(cells)} cells in the library", flush=True)
+
+def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS):
+    """Verdict of every cell from signoff's report of the corner, and the library of those that pass."""
+    judged = [cell for cell in study["cells"] if "failed" not in study["cells"][cell]]
+    if judged:
+        out = Path(signoff_root) / f"cells-{corner}"
+        reference = out / "models" / f"reference.{corner}.csv"
+        figure = signoff_figures(out / "report.json", [corner], "extracted")[corner]
+        summary = summarise(read_reference(reference), judged)
+        arcs = arcs_by_cell(json.loads((out / "report.json").read_text()), judged)
+        study["signoff_median"] = figure
+        for cell in judged:
+            entry = study["cells"][cell]
+            records = {arc["arc"]: arc for arc in json.loads((Path(runs) / corner / cell / REFINEMENT).read_text())["arcs"]}
+            entry["median"] = summary["cells"][cell]["absolute"]
+            entry["grid_median"] = kit_grid_median(reference, cell, records)
+            entry["signed"] = summary["cells"][cell]["signed"]
+            entry["entries"] = summary["cells"][cell]["entries"]
+            entry["worst"] = arcs[cell]["worst"]
+            entry["grid"] = arcs[cell]["grid"]
+            entry["other_failed"] = arcs[cell]["other_failed"]
+            entry["out"] = verdict(entry["median"], arcs[cell], entry["grid_median"])
+
+    # the corner's library from the records of the cells that pass
+    passing = [cell for cell in judged if not study["cells"][cell]["out"]]
+    study["library"] = passing
+    write_library(corner, passing, commit)
+    if corner == SAMPLE_CORNER:
+        _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], ROOT / corner / "snorc.log")
+    (ROOT / corner / "study.json").write_text(json.dumps(study, indent=1) + "\n")
+    print(f"{corner}: {len(passing)} of {len(study['cells'])} cells in the library", flush=True)
 
 
 def write_library(corner, cells, commit, root=LIBRARY_ROOT):
@@ -271,7 +322,9 @@ def report_text(studies):
         "table, interpolated at the centre of a grid cell, misses the simulated centre, over every state and the",
         "default arc, first on the kit's grid and then on the index that refinement ends with. Points added are the",
         "slews and loads that each arc's index gained. The kit median is the median absolute error of every delay and slew entry of the",
-        "cell, `when` arcs included, from signoff's reference table, with the signed median beside it. The worst",
+        "cell, `when` arcs included, from signoff's reference table, with the signed median beside it. signoff",
+        "takes every entry of the written tables and interpolates the kit's table at the points that refinement",
+        "added, so the median is also given at the kit's own grid points, and a cell must meet 10% in both. The worst",
         "item is the delay or slew entry of signoff's arcs check that lies furthest outside the range of ngspice",
         "figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails. The worst grid-point",
         "item is the entry at one of the kit's grid points that lies furthest outside that range, as a signed",
@@ -312,22 +365,23 @@ def report_text(studies):
             f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
             "",
             "| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added "
-            "| kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |",
-            "|---|---:|---:|---|---|---|---:|---|---|---|",
+            "| kit median (signed) | kit median at the kit's points | worst delay or slew item (share) "
+            "| worst grid-point item | in the library |",
+            "|---|---:|---:|---|---|---|---:|---:|---|---|---|",
         ]
         for cell, entry in study["cells"].items():
             name = kit.short_cell_name(cell)
             centres = centre_columns(entry.get("centres"))
             if "failed" in entry:
                 cost = f"{entry['transients']} | {entry['core_minutes']:.1f}" if "transients" in entry else " | "
-                lines.append(f"| {name} | {cost} | {centres} | | | | no, `snorc lib` failed: {entry['failed']} |")
+                lines.append(f"| {name} | {cost} | {centres} | | | | | no, `snorc lib` failed: {entry['failed']} |")
                 continue
             share, item = entry["worst"]
             error, grid_item = entry["grid"]
             place = "yes" if not entry["out"] else "no, " + "; ".join(entry["out"])
             lines.append(
                 f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {centres} | {entry['median']:.2f}% "
-                f"({entry['signed']:+.1f}%) | {share:.2f} ({item}) | {error:+.2f}% ({grid_item}) | {place} |"
+                f"({entry['signed']:+.1f}%) | {entry['grid_median']:.2f}% | {share:.2f} ({item}) | {error:+.2f}% ({grid_item}) | {place} |"
             )
         others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
         if others:
@@ -376,11 +430,19 @@ def main(argv=None):
     one = commands.add_parser("run", help="characterise, judge and write the libraries of some corners")
     one.add_argument("corners", nargs="+")
     one.add_argument("--jobs", type=int, default=2)
+    again = commands.add_parser("judge", help="judge a corner again from its run records and signoff's report")
+    again.add_argument("corners", nargs="+")
     commands.add_parser("report", help="write reports/cells.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
             run(arguments.corners, arguments.jobs)
+        elif arguments.command == "judge":
+            for corner in arguments.corners:
+                study = ROOT / kit.corner(corner).name / "study.json"
+                if not study.is_file():
+                    raise CornersError(f"{study}: missing, run the corner first")
+                judge(kit.corner(corner).name, json.loads(study.read_text()), _commit())
         else:
             report()
     except (CornersError, kit.KitError) as error:
