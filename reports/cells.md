@@ -12,10 +12,16 @@ python -m snorc.compare.cells run CORNER --jobs 8
 python -m snorc.compare.cells report
 ```
 
-Transients count two for each grid point of every arc state and for each slew of every state in which
-an input toggles while the outputs hold, one for each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one
-process on one thread. The kit median is the median absolute error of every delay and slew entry of the
-cell, `when` arcs included, from signoff's reference table, with the signed median beside it. The worst
+Transients count two for each simulated point of every arc state (grid points, centres and points added
+by refinement) and for each slew of every state in which an input toggles while the outputs hold, one for
+each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one process on one
+thread. The worst centre is the largest share of the bound (5% or 2 ps) by which a delay or transition
+table, interpolated at the centre of a grid cell, misses the simulated centre, over every state and the
+default arc, first on the kit's grid and then on the index that refinement ends with. Points added are the
+slews and loads that each arc's index gained. The kit median is the median absolute error of every delay and slew entry of the
+cell, `when` arcs included, from signoff's reference table, with the signed median beside it. signoff
+takes every entry of the written tables and interpolates the kit's table at the points that refinement
+added, so the median is also given at the kit's own grid points, and a cell must meet 10% in both. The worst
 item is the delay or slew entry of signoff's arcs check that lies furthest outside the range of ngspice
 figures that signoff gives for it, as a share of 5% or 2 ps. A share above 1 fails. The worst grid-point
 item is the entry at one of the kit's grid points that lies furthest outside that range, as a signed
@@ -34,21 +40,32 @@ operating point but left COUT open. Its worst grid-point items were -0.27% for m
 fa_2 (A to SUM, default rise, 708.2 ps against 685.5 ps at 53.13 ps and 34.65 fF). The runs below apply
 both rules.
 
+## Grid refinement
+
+OpenSTA interpolates a table linearly in its index values, so a table errs most near the centres of its
+grid cells. After the sweep of an arc, snorc simulates the centre of every grid cell in the same state and
+deck and compares the bilinear value of each delay and transition table with it. Where a centre misses by
+more than half of 5% or 2 ps, the cell's slew midpoint, load midpoint or both are added to the arc's index:
+the axis with the larger second difference across the cell, both where the two are within a factor of 2.
+Every state of the arc takes the same index, and the kit's points stay. After at most two rounds, an arc
+whose centres still miss by more than the whole bound leaves its cell out of the corner. Each table size
+has a template of its own, because yosys-abc refuses a table whose index is not its template's size.
+
 ## tt_025C_1v80
 
-Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 822cff2 on 2026-12-20.
-signoff's median over the cells it judged is 5.84%.
+Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 2af24c5 on 2026-12-20.
+signoff's median over the cells it judged is 5.88%.
 
-| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |
-|---|---:|---:|---:|---|---|---|
-| a2bb2o_1 | 1456 | 9.3 | 7.35% (+6.9%) | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.54% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
-| mux2i_4 | 672 | 15.7 | 3.60% (+2.4%) | 0.62 (delay/A1-Y@!A0&S/fall/between) | -0.27% (slew/A1-Y@!A0&S/fall) | yes |
-| fa_2 | 1764 | 44.5 | 4.49% (+3.4%) | 0.56 (delay/A-SUM@!B&!CIN/rise/between) | -0.58% (slew/B-SUM@A&CIN/rise) | yes |
-| ebufn_8 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
-| sdfxtp_1 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 98 | 0.1 | 6.76% (+6.8%) | 0.36 (slew/A-Y/fall/between) | -0.38% (slew/A-Y/fall) | yes |
-| buf_1 | 98 | 0.2 | 7.56% (+7.6%) | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
-| nand2_1 | 224 | 0.4 | 8.10% (+8.1%) | 0.80 (delay/B-Y/fall/between) | -0.53% (slew/A-Y@B/rise) | yes |
+| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
+|---|---:|---:|---|---|---|---:|---:|---|---|---|
+| a2bb2o_1 | 2548 | 13.6 | 0.64 (B2-X B2-X-111 cell_rise) | 0.48 (B2-X B2-X-011 cell_rise) | B1-X +1 slews +0 loads, B2-X +1 slews +0 loads | 7.28% (+6.9%) | 7.35% | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.75% (slew/B2-X@A1_N&A2_N&B1/rise) | yes |
+| mux2i_4 | 2548 | 40.1 | 1.29 (A0-Y A0-Y-10 cell_fall) | 0.50 (A0-Y A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
+| fa_2 | 4200 | 60.1 | 0.67 (B-SUM B-SUM-11 fall_transition) | 0.48 (CIN-SUM CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
+| ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
+| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| inv_1 | 512 | 0.6 | 1.12 (A-Y A-Y cell_fall) | 0.45 (A-Y A-Y cell_fall) | A-Y +4 slews +5 loads | 7.41% (+7.4%) | 6.76% | 0.25 (delay/A-Y/fall/between) | -0.44% (slew/A-Y/fall) | yes |
+| buf_1 | 208 | 0.3 | 0.64 (A-X A-X cell_rise) | 0.49 (A-X A-X cell_rise) | A-X +1 slews +0 loads | 7.51% (+7.5%) | 7.56% | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
+| nand2_1 | 1014 | 1.6 | 1.07 (A-Y A-Y-1 cell_fall) | 0.48 (B-Y B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -57,19 +74,19 @@ signoff/pending):
 
 ## ss_n40C_1v60
 
-Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 2` at commit 822cff2 on 2026-12-20.
-signoff's median over the cells it judged is 9.53%.
+Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 3` at commit 2af24c5 on 2026-12-20.
+signoff's median over the cells it judged is 9.51%.
 
-| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |
-|---|---:|---:|---:|---|---|---|
-| a2bb2o_1 | 1456 | 9.6 | 9.08% (-9.1%) | 0.54 (delay/B1-X@A1_N&!A2_N&B2/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
-| mux2i_4 | 672 | 17.5 | 12.33% (-11.7%) | 1.19 (delay/A0-Y@A1&!S/fall/between) | -0.38% (slew/A1-Y@!A0&S/fall) | no, kit median 12.33% (limit 10%); 1 delay or slew items fail, first sky130_fd_sc_hd__mux2i_4/ss_n40C_1v60/delay/A0-Y@A1&!S/fall/between |
-| fa_2 | 1764 | 50.0 | 9.83% (-9.7%) | 0.58 (delay/CIN-COUT@A&!B/rise/between) | -0.53% (slew/B-SUM@A&CIN/rise) | yes |
-| ebufn_8 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
-| sdfxtp_1 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 98 | 0.1 | 3.40% (-3.1%) | 0.46 (slew/A-Y/fall/between) | -0.64% (slew/A-Y/rise) | yes |
-| buf_1 | 98 | 0.2 | 10.89% (-10.9%) | 0.42 (delay/A-X/fall/between) | -0.49% (slew/A-X/fall) | no, kit median 10.89% (limit 10%) |
-| nand2_1 | 224 | 0.4 | 9.37% (-9.4%) | 1.06 (delay/A-Y@B/fall/between) | -0.67% (slew/B-Y@A/fall) | no, 2 delay or slew items fail, first sky130_fd_sc_hd__nand2_1/ss_n40C_1v60/delay/A-Y/fall/between |
+| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
+|---|---:|---:|---|---|---|---:|---:|---|---|---|
+| a2bb2o_1 | 2890 | 16.6 | 0.77 (B2-X B2-X-111 fall_transition) | 0.46 (A1_N-X A1_N-X-000 cell_fall) | B1-X +2 slews +0 loads, B2-X +2 slews +1 loads | 8.92% (-8.9%) | 9.08% | 0.42 (delay/B2-X/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
+| mux2i_4 | 3436 | 60.3 | 1.28 (A0-Y A0-Y-10 cell_fall) | 0.50 (A1-Y A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
+| fa_2 | 5140 | 80.4 | 1.23 (CIN-SUM CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
+| ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
+| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| inv_1 | 822 | 0.8 | 1.18 (A-Y A-Y cell_fall) | 0.50 (A-Y A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
+| buf_1 | 246 | 0.4 | 0.72 (A-X A-X cell_rise) | 0.46 (A-X A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
+| nand2_1 | 1492 | 2.3 | 1.16 (A-Y A-Y-1 cell_fall) | 0.49 (B-Y B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -81,55 +98,24 @@ signoff/pending):
 
 ## ss_100C_1v60
 
-Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 2` at commit 822cff2 on 2026-12-20.
-signoff's median over the cells it judged is 12.50%.
+Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3` at commit 2af24c5 on 2026-12-20.
+signoff's median over the cells it judged is 12.00%.
 
-| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |
-|---|---:|---:|---:|---|---|---|
-| a2bb2o_1 | 1456 | 10.0 | 10.29% (-10.3%) | 0.90 (delay/B2-X@!A1_N&A2_N&B1/rise/between) | -0.74% (slew/A2_N-X@!A1_N&B1&!B2/rise) | no, kit median 10.29% (limit 10%) |
-| mux2i_4 | 672 | 17.1 | 13.57% (-12.8%) | 0.88 (delay/A0-Y@!A1&!S/fall/between) | -0.50% (slew/A0-Y@!A1&!S/fall) | no, kit median 13.57% (limit 10%) |
-| fa_2 | 1764 | 47.6 | 12.98% (-13.0%) | 0.97 (slew/CIN-SUM@!A&!B/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.98% (limit 10%) |
-| ebufn_8 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
-| sdfxtp_1 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 98 | 0.1 | 6.20% (-4.4%) | 1.10 (delay/A-Y/rise/between) | -0.41% (slew/A-Y/fall) | no, 1 delay or slew items fail, first sky130_fd_sc_hd__inv_1/ss_100C_1v60/delay/A-Y/rise/between |
-| buf_1 | 98 | 0.2 | 9.01% (-9.0%) | 0.41 (delay/A-X/rise/between) | -0.27% (slew/A-X/fall) | yes |
-| nand2_1 | 224 | 0.3 | 6.81% (-6.5%) | 1.18 (delay/B-Y@A/fall/between) | -0.69% (slew/A-Y@B/rise) | no, 2 delay or slew items fail, first sky130_fd_sc_hd__nand2_1/ss_100C_1v60/delay/A-Y@B/rise/between |
+| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
+|---|---:|---:|---|---|---|---:|---:|---|---|---|
+| a2bb2o_1 | 3118 | 17.7 | 0.96 (B2-X B2-X-011 cell_rise) | 0.47 (A2_N-X A2_N-X-000 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +0 loads, B1-X +2 slews +0 loads, B2-X +3 slews +0 loads | 9.35% (-9.4%) | 10.29% | 0.38 (delay/A2_N-X@!A1_N&!B1&B2/fall/between) | +0.92% (slew/A1_N-X/rise) | no, kit median 10.29% at the kit's grid points (limit 10%), 9.35% over the refined index, where the kit's table is interpolated at the added points |
+| mux2i_4 | 4552 | 80.1 | 1.73 (A0-Y A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
+| fa_2 | 7080 | 116.1 | 1.43 (CIN-SUM CIN-SUM-00 fall_transition) | 0.49 (A-COUT A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
+| ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
+| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| inv_1 | 1026 | 1.2 | 1.39 (A-Y A-Y cell_fall) | 0.46 (A-Y A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
+| buf_1 | 284 | 0.4 | 0.91 (A-X A-X cell_rise) | 0.41 (A-X A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
+| nand2_1 | 1626 | 2.7 | 1.36 (A-Y A-Y-1 cell_fall) | 0.44 (A-Y A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
 
 ## ff_n40C_1v95
 
-Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 2` at commit 822cff2 on 2026-12-20.
-signoff's median over the cells it judged is 18.60%.
-
-| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |
-|---|---:|---:|---:|---|---|---|
-| a2bb2o_1 | 1456 | 9.1 | 21.47% (+21.5%) | 0.58 (delay/B1-X@A1_N&!A2_N&B2/rise/between) | -0.37% (slew/B2-X@!A1_N&A2_N&B1/rise) | no, kit median 21.47% (limit 10%) |
-| mux2i_4 | 672 | 15.3 | 10.79% (+10.6%) | 0.80 (delay/A1-Y@A0&S/fall/between) | -0.16% (slew/S-Y@A0&!A1/rise) | no, kit median 10.79% (limit 10%) |
-| fa_2 | 1764 | 43.2 | 19.89% (+19.9%) | 0.44 (slew/A-SUM/fall/between) | -0.55% (slew/B-SUM@!A&CIN/rise) | no, kit median 19.89% (limit 10%) |
-| ebufn_8 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
-| sdfxtp_1 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 98 | 0.1 | 16.08% (+16.1%) | 0.05 (slew/A-Y/rise/between) | -0.19% (delay/A-Y/rise) | no, kit median 16.08% (limit 10%) |
-| buf_1 | 98 | 0.2 | 19.10% (+19.1%) | 0.15 (delay/A-X/rise/between) | -0.29% (slew/A-X/fall) | no, kit median 19.10% (limit 10%) |
-| nand2_1 | 224 | 0.4 | 17.56% (+17.6%) | 1.32 (delay/A-Y/fall/between) | -0.45% (slew/A-Y/fall) | no, kit median 17.56% (limit 10%); 1 delay or slew items fail, first sky130_fd_sc_hd__nand2_1/ff_n40C_1v95/delay/A-Y/fall/between |
-
-Rough comparisons that failed in the scratch run (those of cells in the library stand in
-signoff/pending):
-
-- sky130_fd_sc_hd__mux2i_4/ff_n40C_1v95/leakage/!A0&!A1&!S: Liberty gives 0.02564 pW; all sources in ngspice give 34.27 pW at the configured gmin and 0.06038 pW at 1e-15
-- sky130_fd_sc_hd__inv_1/ff_n40C_1v95/leakage/!A: Liberty gives 0.00195 pW; all sources in ngspice give 3.805 pW at the configured gmin and 0.00603 pW at 1e-15
-- sky130_fd_sc_hd__nand2_1/ff_n40C_1v95/leakage/!A&!B: Liberty gives 9.658e-05 pW; all sources in ngspice give 3.806 pW at the configured gmin and 0.004299 pW at 1e-15
+Not run.
 
 ## ff_100C_1v95
 
-Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2` at commit 822cff2 on 2026-12-20.
-signoff's median over the cells it judged is 17.74%.
-
-| cell | transients | core-minutes | kit median (signed) | worst delay or slew item (share) | worst grid-point item | in the library |
-|---|---:|---:|---:|---|---|---|
-| a2bb2o_1 | 1456 | 9.0 | 22.68% (+22.7%) | 0.38 (delay/B2-X@!A1_N&A2_N&B1/rise/between) | -0.54% (slew/B1-X@A1_N&!A2_N&B2/rise) | no, kit median 22.68% (limit 10%) |
-| mux2i_4 | 672 | 15.5 | 10.64% (+10.0%) | 1.20 (delay/A0-Y@!A1&!S/fall/between) | -0.24% (slew/S-Y@!A0&A1/fall) | no, kit median 10.64% (limit 10%); 1 delay or slew items fail, first sky130_fd_sc_hd__mux2i_4/ff_100C_1v95/delay/A0-Y@!A1&!S/fall/between |
-| fa_2 | 1764 | 43.9 | 15.25% (+15.2%) | 0.80 (delay/CIN-SUM@!A&!B/rise/between) | -0.47% (slew/A-SUM@B&CIN/rise) | no, kit median 15.25% (limit 10%) |
-| ebufn_8 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
-| sdfxtp_1 | | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 98 | 0.1 | 17.77% (+17.8%) | 1.06 (delay/A-Y/fall/between) | -0.37% (slew/A-Y/fall) | no, kit median 17.77% (limit 10%); 1 delay or slew items fail, first sky130_fd_sc_hd__inv_1/ff_100C_1v95/delay/A-Y/fall/between |
-| buf_1 | 98 | 0.2 | 21.90% (+21.9%) | 0.30 (delay/A-X/fall/between) | -0.40% (slew/A-X/fall) | no, kit median 21.90% (limit 10%) |
-| nand2_1 | 224 | 0.6 | 20.46% (+20.5%) | 0.83 (delay/B-Y@A/fall/between) | -0.48% (slew/A-Y/fall) | no, kit median 20.46% (limit 10%) |
+Not run.
