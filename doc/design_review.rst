@@ -498,3 +498,14 @@ No requirement was eased.
      - A template is written for each size of table, and each table keeps its own index_1 and index_2.
      - tests/test_refined_liberty.py (a library with an 8 x 9 arc read and mapped, and the same tables under the
        7 x 7 template failing in yosys-abc)
+   * - R3-4
+     - The budgets left out the grid centres. The plan put one gained slew midpoint at 104 transients a state,
+       2.1 times the plain sweep and 2.5 times after a second round.
+     - low
+     - Centres and gained points are counted in every cell's transients and core-minutes in reports/cells.md,
+       and CI is measured again in reports/ci-budget.md. The kit's grids gained more than the plan assumed,
+       because many centres of the kit's 7 x 7 grids exceed half the bound in both axes (inv_1 at tt gained 4
+       slews and 5 loads, at ss_100C_1v60 8 slews and 9 loads). The six cells took 11030 transients at tt,
+       14026 at ss_n40C_1v60 and 17686 at ss_100C_1v60, against 4312 before refinement (2.6 to 4.1 times).
+     - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 2af24c5 on 2026-12-20),
+       reports/ci-budget.md

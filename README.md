@@ -18,7 +18,8 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
-`make lib`. A full `make lib` runs about 75 core-minutes of ngspice a corner. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
+`make lib`. A full `make lib` runs about 120 to 220 core-minutes of ngspice a corner, most of it in fa_2 and mux2i_4 and in
+the points that grid refinement adds. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
 snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's
 GDS for the stress parameters). spicelib and matplotlib, which the specification names for the figures, are
@@ -111,7 +112,15 @@ the rounds of refinement again from the records. A record that is missing or was
 corner, has signoff judge them in a scratch configuration, and writes liberty/CORNER/cells.txt and the library
 with the cells that pass (`snorc lib --from-runs`). At tt_025C_1v80 it also writes the CI sample into
 liberty/sample. `python -m snorc.compare.cells report` writes reports/cells.md, with each cell's transients,
-core-minutes, kit median and worst arcs item at every corner.
+core-minutes, worst centre before and after refinement, kit median and worst arcs item at every corner. A cell must
+meet the kit median both as signoff takes it, over every entry of the written tables, and at the kit's own grid
+points, because signoff interpolates the kit's table at the points that refinement adds. `python -m
+snorc.compare.cells judge CORNER` applies the verdict again to the records and signoff report of an earlier run
+and writes the library, with no simulation.
+
+`python -m snorc.compare.draw LIBRARY --corner CORNER --points N --seed S` is a score and not a gate. It draws N
+random slews and loads for every arc of a written library, simulates every state there with snorc's deck, and
+prints each table's error as a share of 5% or 2 ps, with the worst draw and how many exceed 1.0.
 
 ## Reducing a net
 
@@ -172,13 +181,14 @@ stands there, and tests/test_pending.py fails when a row names one.
 
 A cell that misses the kit median at a corner, or whose delay or slew disagrees with ngspice there, is left out of
 that corner's library and stands in signoff/pending with its measured figure. The libraries now hold these
-cells (reports/cells.md), with the median that signoff's reference check gives over each library:
+cells (reports/cells.md), with the median that signoff's reference check gives over each library in CI (`.ci/run`
+at 7f950b7 on 2026-12-20):
 
 | corner | cells in the library | kit median of the library |
 |--------|----------------------|--------------------------:|
-| tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.84% |
-| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1 | 9.22% |
-| ss_100C_1v60 | buf_1 | 9.01% |
+| tt_025C_1v80 | a2bb2o_1, mux2i_4, fa_2, inv_1, buf_1, nand2_1 | 5.88% |
+| ss_n40C_1v60 | a2bb2o_1, fa_2, inv_1, nand2_1 | 8.94% |
+| ss_100C_1v60 | inv_1, buf_1, nand2_1 | 6.90% |
 | ff_n40C_1v95 | none | |
 | ff_100C_1v95 | none | |
 
