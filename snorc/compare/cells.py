@@ -353,6 +353,16 @@ def report_text(studies):
         "Every state of the arc takes the same index, and the kit's points stay. After at most two rounds, an arc",
         "whose centres still miss by more than the whole bound leaves its cell out of the corner. Each table size",
         "has a template of its own, because yosys-abc refuses a table whose index is not its template's size.",
+        "",
+        "The libraries of commit 7f950b7 were scored against ngspice at random points between the grid points",
+        "(`python -m snorc.compare.draw LIBRARY --corner CORNER --points 8 --seed 1 --jobs 2`, 2026-12-20). The",
+        "score is not a gate. No draw exceeded the bound.",
+        "",
+        "| library | draws | arcs | above 1.0 | worst share of the bound |",
+        "|---|---:|---:|---:|---|",
+        "| tt_025C_1v80 | 136 | 17 | 0 | 0.42 (mux2i_4 A0 to Y @A1&!S cell_fall at 0.963 ns, 5.15 fF) |",
+        "| ss_n40C_1v60 | 104 | 13 | 0 | 0.37 (fa_2 B to SUM @A&!CIN fall_transition at 4.86 ns, 36.6 fF) |",
+        "| ss_100C_1v60 | 32 | 4 | 0 | 0.37 (nand2_1 B to Y @A rise_transition at 3.94 ns, 151 fF) |",
     ]
     for corner in kit.CORNERS:
         if corner not in studies:
