@@ -103,9 +103,9 @@ def test_worst_grid_item_in_both_orders_leaves_points_between_out():
         assert grid[1] == "slew/A-Y/fall" and grid[0] == pytest.approx(-2.5, rel=1e-9)
 
 
-def _arc(name, before, after, added=(0, 0), left_out=False):
+def _arc(name, before, after, added=(0, 0), left_out=False, table=None):
     def figure(share):
-        return {"share": share, "table": f"{name} cell_fall", "slew": 1.0, "load": 0.01, "interpolated": 0.1, "simulated": 0.1}
+        return {"share": share, "table": table or f"{name} cell_fall", "slew": 1.0, "load": 0.01, "interpolated": 0.1, "simulated": 0.1}
 
     rounds = [figure(before)] + ([figure(after)] if any(added) else [])
     return {"arc": name, "added": list(added), "rounds": rounds, "left_out": left_out}
@@ -119,13 +119,13 @@ def _refinement(tmp_path, arcs):
 
 def test_centre_summary_in_both_orders(tmp_path):
     print("the worst centre on the kit grid and after refinement may come from different arcs")
-    first, second = _arc("A-Y", 1.12, 0.45, (4, 5)), _arc("B-Y", 0.48, 0.48)
+    first, second = _arc("A-Y", 1.12, 0.45, (4, 5)), _arc("B-Y", 0.48, 0.48, table="default cell_fall")
     for order in ([first, second], [second, first]):
         _refinement(tmp_path, order)
         summary = cells.centre_summary("tt_025C_1v80", INV, tmp_path)
         print(f"  {summary}")
-        assert summary["before"] == [1.12, "A-Y A-Y cell_fall"]
-        assert summary["after"] == [0.48, "B-Y B-Y cell_fall"]
+        assert summary["before"] == [1.12, "A-Y cell_fall"]
+        assert summary["after"] == [0.48, "B-Y default cell_fall"]
         assert summary["added"] == {"A-Y": [4, 5]} and summary["rounds"] == 1 and summary["left_out"] == []
     assert cells.centre_columns(summary).endswith("| A-Y +4 slews +5 loads")
 

@@ -192,9 +192,14 @@ def centre_summary(corner, cell, runs=RUNS):
         return None
     before = max(figures, key=lambda entry: entry[1]["share"])
     after = max(figures, key=lambda entry: entry[2]["share"])
+
+    # a state's table is named by its label, which begins with the arc; the default arc's is not
+    def item(arc, figure):
+        return figure["table"] if figure["table"].startswith(f"{arc}-") or figure["table"].startswith(f"{arc} ") else f"{arc} {figure['table']}"
+
     return {
-        "before": [before[1]["share"], f"{before[0]} {before[1]['table']}"],
-        "after": [after[2]["share"], f"{after[0]} {after[2]['table']}"],
+        "before": [before[1]["share"], item(before[0], before[1])],
+        "after": [after[2]["share"], item(after[0], after[2])],
         "added": {name: added for name, _, _, added, _, _ in figures if any(added)},
         "rounds": max(entry[4] for entry in figures),
         "left_out": [name for name, *_, left in figures if left],

@@ -68,14 +68,14 @@ signoff's median over the cells it judged is 5.88%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 2548 | 13.6 | 0.64 (B2-X B2-X-111 cell_rise) | 0.48 (B2-X B2-X-011 cell_rise) | B1-X +1 slews +0 loads, B2-X +1 slews +0 loads | 7.28% (+6.9%) | 7.35% | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.75% (slew/B2-X@A1_N&A2_N&B1/rise) | yes |
-| mux2i_4 | 2548 | 40.1 | 1.29 (A0-Y A0-Y-10 cell_fall) | 0.50 (A0-Y A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
-| fa_2 | 4200 | 60.1 | 0.67 (B-SUM B-SUM-11 fall_transition) | 0.48 (CIN-SUM CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
+| a2bb2o_1 | 2548 | 13.6 | 0.64 (B2-X-111 cell_rise) | 0.48 (B2-X-011 cell_rise) | B1-X +1 slews +0 loads, B2-X +1 slews +0 loads | 7.28% (+6.9%) | 7.35% | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.75% (slew/B2-X@A1_N&A2_N&B1/rise) | yes |
+| mux2i_4 | 2548 | 40.1 | 1.29 (A0-Y-10 cell_fall) | 0.50 (A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
+| fa_2 | 4200 | 60.1 | 0.67 (B-SUM-11 fall_transition) | 0.48 (CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
 | ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 512 | 0.6 | 1.12 (A-Y A-Y cell_fall) | 0.45 (A-Y A-Y cell_fall) | A-Y +4 slews +5 loads | 7.41% (+7.4%) | 6.76% | 0.25 (delay/A-Y/fall/between) | -0.44% (slew/A-Y/fall) | yes |
-| buf_1 | 208 | 0.3 | 0.64 (A-X A-X cell_rise) | 0.49 (A-X A-X cell_rise) | A-X +1 slews +0 loads | 7.51% (+7.5%) | 7.56% | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
-| nand2_1 | 1014 | 1.6 | 1.07 (A-Y A-Y-1 cell_fall) | 0.48 (B-Y B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
+| inv_1 | 512 | 0.6 | 1.12 (A-Y cell_fall) | 0.45 (A-Y cell_fall) | A-Y +4 slews +5 loads | 7.41% (+7.4%) | 6.76% | 0.25 (delay/A-Y/fall/between) | -0.44% (slew/A-Y/fall) | yes |
+| buf_1 | 208 | 0.3 | 0.64 (A-X cell_rise) | 0.49 (A-X cell_rise) | A-X +1 slews +0 loads | 7.51% (+7.5%) | 7.56% | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
+| nand2_1 | 1014 | 1.6 | 1.07 (A-Y-1 cell_fall) | 0.48 (B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -89,14 +89,14 @@ signoff's median over the cells it judged is 9.51%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 2890 | 16.6 | 0.77 (B2-X B2-X-111 fall_transition) | 0.46 (A1_N-X A1_N-X-000 cell_fall) | B1-X +2 slews +0 loads, B2-X +2 slews +1 loads | 8.92% (-8.9%) | 9.08% | 0.42 (delay/B2-X/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
-| mux2i_4 | 3436 | 60.3 | 1.28 (A0-Y A0-Y-10 cell_fall) | 0.50 (A1-Y A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
-| fa_2 | 5140 | 80.4 | 1.23 (CIN-SUM CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
+| a2bb2o_1 | 2890 | 16.6 | 0.77 (B2-X-111 fall_transition) | 0.46 (A1_N-X-000 cell_fall) | B1-X +2 slews +0 loads, B2-X +2 slews +1 loads | 8.92% (-8.9%) | 9.08% | 0.42 (delay/B2-X/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
+| mux2i_4 | 3436 | 60.3 | 1.28 (A0-Y-10 cell_fall) | 0.50 (A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
+| fa_2 | 5140 | 80.4 | 1.23 (CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
 | ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 822 | 0.8 | 1.18 (A-Y A-Y cell_fall) | 0.50 (A-Y A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
-| buf_1 | 246 | 0.4 | 0.72 (A-X A-X cell_rise) | 0.46 (A-X A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
-| nand2_1 | 1492 | 2.3 | 1.16 (A-Y A-Y-1 cell_fall) | 0.49 (B-Y B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
+| inv_1 | 822 | 0.8 | 1.18 (A-Y cell_fall) | 0.50 (A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
+| buf_1 | 246 | 0.4 | 0.72 (A-X cell_rise) | 0.46 (A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
+| nand2_1 | 1492 | 2.3 | 1.16 (A-Y-1 cell_fall) | 0.49 (B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -113,14 +113,14 @@ signoff's median over the cells it judged is 12.00%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 3118 | 17.7 | 0.96 (B2-X B2-X-011 cell_rise) | 0.47 (A2_N-X A2_N-X-000 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +0 loads, B1-X +2 slews +0 loads, B2-X +3 slews +0 loads | 9.35% (-9.4%) | 10.29% | 0.38 (delay/A2_N-X@!A1_N&!B1&B2/fall/between) | +0.92% (slew/A1_N-X/rise) | no, kit median 10.29% at the kit's grid points (limit 10%), 9.35% over the refined index, where the kit's table is interpolated at the added points |
-| mux2i_4 | 4552 | 80.1 | 1.73 (A0-Y A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
-| fa_2 | 7080 | 116.1 | 1.43 (CIN-SUM CIN-SUM-00 fall_transition) | 0.49 (A-COUT A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
+| a2bb2o_1 | 3118 | 17.7 | 0.96 (B2-X-011 cell_rise) | 0.47 (A2_N-X-000 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +0 loads, B1-X +2 slews +0 loads, B2-X +3 slews +0 loads | 9.35% (-9.4%) | 10.29% | 0.38 (delay/A2_N-X@!A1_N&!B1&B2/fall/between) | +0.92% (slew/A1_N-X/rise) | no, kit median 10.29% at the kit's grid points (limit 10%), 9.35% over the refined index, where the kit's table is interpolated at the added points |
+| mux2i_4 | 4552 | 80.1 | 1.73 (A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
+| fa_2 | 7080 | 116.1 | 1.43 (CIN-SUM-00 fall_transition) | 0.49 (A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
 | ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 1026 | 1.2 | 1.39 (A-Y A-Y cell_fall) | 0.46 (A-Y A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
-| buf_1 | 284 | 0.4 | 0.91 (A-X A-X cell_rise) | 0.41 (A-X A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
-| nand2_1 | 1626 | 2.7 | 1.36 (A-Y A-Y-1 cell_fall) | 0.44 (A-Y A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
+| inv_1 | 1026 | 1.2 | 1.39 (A-Y cell_fall) | 0.46 (A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
+| buf_1 | 284 | 0.4 | 0.91 (A-X cell_rise) | 0.41 (A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
+| nand2_1 | 1626 | 2.7 | 1.36 (A-Y-1 cell_fall) | 0.44 (A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
 
 ## ff_n40C_1v95
 
