@@ -506,6 +506,8 @@ No requirement was eased.
        and CI is measured again in reports/ci-budget.md. The kit's grids gained more than the plan assumed,
        because many centres of the kit's 7 x 7 grids exceed half the bound in both axes (inv_1 at tt gained 4
        slews and 5 loads, at ss_100C_1v60 8 slews and 9 loads). The six cells took 11030 transients at tt,
-       14026 at ss_n40C_1v60 and 17686 at ss_100C_1v60, against 4312 before refinement (2.6 to 4.1 times).
-     - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 2af24c5 on 2026-12-20),
+       14026 at ss_n40C_1v60, 17686 at ss_100C_1v60, 16340 at ff_n40C_1v95 and 13062 at
+       ff_100C_1v95, against 4312 before refinement (2.6 to 4.1 times).
+     - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 2af24c5 and, for the fast
+       corners, f0845d5, on 2026-12-20),
        reports/ci-budget.md

@@ -18,7 +18,7 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
-`make lib`. A full `make lib` runs about 120 to 220 core-minutes of ngspice a corner, most of it in fa_2 and mux2i_4 and in
+`make lib`. A full `make lib` runs about 120 to 270 core-minutes of ngspice a corner, most of it in fa_2 and mux2i_4 and in
 the points that grid refinement adds. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
 snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's

@@ -124,8 +124,39 @@ signoff's median over the cells it judged is 12.00%.
 
 ## ff_n40C_1v95
 
-Not run.
+Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 2` at commit f0845d5-dirty on 2026-12-20.
+signoff's median over the cells it judged is 16.58%.
+
+| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
+|---|---:|---:|---|---|---|---:|---:|---|---|---|
+| a2bb2o_1 | 3118 | 106.7 | 0.95 (B2-X-111 cell_rise) | 0.43 (B2-X-011 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 21.60% (+21.6%) | 21.47% | 0.33 (delay/A2_N-X@!A1_N&!B1&!B2/fall/between) | -0.53% (slew/B2-X@!A1_N&A2_N&B1/rise) | no, kit median 21.60% (limit 10%) |
+| mux2i_4 | 4784 | 81.4 | 2.36 (A0-Y-10 cell_fall) | 0.56 (S-Y default cell_rise) | A0-Y +8 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +6 slews +4 loads | 10.45% (+10.3%) | 10.79% | 0.13 (delay/S-Y@A0&!A1/fall/between) | -0.23% (slew/A0-Y@A1&!S/rise) | no, kit median 10.45% (limit 10%) |
+| fa_2 | 5692 | 74.3 | 1.25 (CIN-SUM-00 fall_transition) | 0.43 (B-COUT-01 fall_transition) | A-COUT +3 slews +1 loads, A-SUM +2 slews +1 loads, B-COUT +2 slews +2 loads, B-SUM +2 slews +1 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +2 loads | 19.71% (+19.7%) | 19.89% | 0.36 (slew/CIN-SUM@!A&B/fall/between) | -0.55% (slew/B-SUM@!A&CIN/rise) | no, kit median 19.71% (limit 10%) |
+| ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
+| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| inv_1 | 890 | 0.9 | 2.04 (A-Y cell_fall) | 0.48 (A-Y cell_fall) | A-Y +6 slews +9 loads | 17.54% (+17.5%) | 16.08% | 0.16 (delay/A-Y/rise/between) | -0.18% (delay/A-Y/rise) | no, kit median 17.54% (limit 10%) |
+| buf_1 | 284 | 0.4 | 1.15 (A-X cell_rise) | 0.44 (A-X cell_rise) | A-X +2 slews +1 loads | 18.17% (+18.2%) | 19.10% | 0.26 (delay/A-X/fall/between) | -0.43% (delay/A-X/rise) | no, kit median 18.17% (limit 10%) |
+| nand2_1 | 1572 | 2.2 | 2.18 (A-Y-1 cell_fall) | 0.42 (A-Y-1 rise_transition) | A-Y +6 slews +7 loads, B-Y +6 slews +7 loads | 17.48% (+17.5%) | 17.56% | 0.29 (delay/B-Y/fall/between) | -0.96% (delay/A-Y@B/fall) | no, kit median 17.48% (limit 10%) |
+
+Rough comparisons that failed in the scratch run (those of cells in the library stand in
+signoff/pending):
+
+- sky130_fd_sc_hd__mux2i_4/ff_n40C_1v95/leakage/!A0&!A1&!S: Liberty gives 0.02564 pW; all sources in ngspice give 34.27 pW at the configured gmin and 0.06038 pW at 1e-15
+- sky130_fd_sc_hd__inv_1/ff_n40C_1v95/leakage/!A: Liberty gives 0.00195 pW; all sources in ngspice give 3.805 pW at the configured gmin and 0.00603 pW at 1e-15
+- sky130_fd_sc_hd__nand2_1/ff_n40C_1v95/leakage/!A&!B: Liberty gives 9.658e-05 pW; all sources in ngspice give 3.806 pW at the configured gmin and 0.004299 pW at 1e-15
 
 ## ff_100C_1v95
 
-Not run.
+Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2` at commit f0845d5 on 2026-12-20.
+signoff's median over the cells it judged is 16.86%.
+
+| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
+|---|---:|---:|---|---|---|---:|---:|---|---|---|
+| a2bb2o_1 | 3118 | 107.4 | 0.82 (B1-X-101 cell_rise) | 0.41 (B2-X-011 fall_transition) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 22.90% (+22.9%) | 22.68% | 0.38 (delay/B2-X/rise/between) | -0.51% (slew/B2-X@A1_N&!A2_N&B1/rise) | no, kit median 22.90% (limit 10%) |
+| mux2i_4 | 3152 | 50.0 | 1.36 (A0-Y-00 cell_fall) | 0.49 (A1-Y-01 fall_transition) | A0-Y +7 slews +4 loads, A1-Y +4 slews +3 loads, S-Y +4 slews +3 loads | 10.18% (+9.8%) | 10.64% | 0.31 (delay/A0-Y@A1&!S/fall/between) | +0.25% (delay/S-Y@!A0&A1/fall) | no, kit median 10.18% (limit 10%) |
+| fa_2 | 4832 | 61.3 | 0.82 (CIN-SUM-00 cell_rise) | 0.49 (CIN-COUT-10 cell_rise) | A-COUT +1 slews +0 loads, A-SUM +1 slews +1 loads, B-COUT +1 slews +1 loads, B-SUM +1 slews +1 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +4 slews +1 loads | 16.49% (+16.5%) | 15.25% | 0.43 (slew/B-SUM@A&CIN/fall/between) | -0.47% (slew/A-SUM@B&CIN/rise) | no, kit median 16.49% (limit 10%) |
+| ebufn_8 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__ebufn_8: output Z is three-state, which snorc does not characterise yet |
+| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| inv_1 | 550 | 0.7 | 1.41 (A-Y cell_fall) | 0.49 (A-Y cell_fall) | A-Y +5 slews +5 loads | 20.06% (+20.1%) | 17.77% | 0.42 (delay/A-Y/fall/between) | -0.37% (slew/A-Y/fall) | no, kit median 20.06% (limit 10%) |
+| buf_1 | 284 | 0.5 | 0.73 (A-X cell_rise) | 0.38 (A-X cell_rise) | A-X +2 slews +1 loads | 21.43% (+21.4%) | 21.90% | 0.24 (delay/A-X/fall/between) | -0.21% (slew/A-X/rise) | no, kit median 21.43% (limit 10%) |
+| nand2_1 | 1126 | 1.9 | 1.09 (B-Y-1 cell_fall) | 0.45 (B-Y-1 rise_transition) | A-Y +5 slews +5 loads, B-Y +4 slews +5 loads | 20.84% (+20.8%) | 20.46% | 0.20 (delay/A-Y/rise/between) | -0.47% (slew/A-Y/fall) | no, kit median 20.84% (limit 10%) |

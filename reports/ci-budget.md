@@ -21,5 +21,5 @@ than its 1.8 minutes.
 | total | 56 | 14.3 | |
 
 The work outside CI is measured per cell and corner in reports/cells.md. With grid refinement one corner of all
-six cells costs 116 to 218 core-minutes, against 68 to 78 on the kit's grids, most of it in fa_2 and mux2i_4.
+six cells costs 116 to 266 core-minutes, against 68 to 78 on the kit's grids, most of it in fa_2 and mux2i_4.
 Those core-minutes were taken while five corners ran side by side on eight cores, so they are upper bounds.
