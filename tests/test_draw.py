@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from snorc import cli, kit
-from snorc.char import function, liberty, library, measure
+from snorc.char import function, liberty, library, measure, refine
 from snorc.compare import draw
 from conftest import CASES
 
@@ -114,7 +114,7 @@ def test_hand_comparison_on_a_table_whose_corners_all_differ():
 
     # the worst is the same in both orders, and only the draw past 1.0 counts
     for order in (figures, figures[::-1]):
-        worst = draw.worst(order)
+        worst = refine.worst(order)
         assert (worst.table, worst.point) == ("A-Y cell_rise", 1)
     assert draw.draws_above(figures) == 1 and draw.draws_above(figures[::-1]) == 1
     assert draw.draws_above([figures[0]]) == 0

@@ -6,7 +6,6 @@ import numpy as np
 
 from snorc import kit
 from snorc.char import function, leakage, measure, refine
-from snorc.char.refine import point_key
 
 
 class CharacteriseError(Exception):
@@ -91,7 +90,7 @@ def tables_of_state(state, results, slews, loads):
     second = np.zeros((2,) + shape)
     for i in range(len(slews)):
         for j in range(len(loads)):
-            point = results[point_key(slews[i], loads[j])]
+            point = results[refine.point_key(slews[i], loads[j])]
             first[:, i, j] = point.delay[0] * 1e9, point.transition[0] * 1e9
             second[:, i, j] = point.delay[1] * 1e9, point.transition[1] * 1e9
     rise, fall = (first, second) if state.sense == "positive_unate" else (second, first)
@@ -259,7 +258,7 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None, 
         positive = state.sense == "positive_unate"
         for i in range(len(slews)):
             for j, load in enumerate(loads):
-                point = swept[state][point_key(slews[i], load)]
+                point = swept[state][refine.point_key(slews[i], load)]
                 for edge, pin_level in ((0, 1), (1, 0)):
                     energy = point.energy[edge] - leak[leakage.when_after(state.pin, pin_level, state.side, inputs)] * point.span[edge]
                     energy -= rising[state][edge] * load * 1e-12 * vdd**2
@@ -275,8 +274,8 @@ def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
     """Cell model from the sweeps of every arc state, the leakage of every input state and the input-pin power.
 
     swept maps each ArcState to its results by point, leak each when string to W, and input_power each pin that has
-    holding states to its (rise, fall) energy in pJ. refinement holds the ArcRefinement of each arc whose index
-    differs from the kit's.
+    holding states to its (rise, fall) energy in pJ. refinement holds the ArcRefinement of each arc, with the
+    index its tables take.
     """
     model = CellModel(plan.name, area, plan.slews, refinement=list(refinement))
     indexes = {(arc.pin, arc.output): (arc.slews, arc.loads) for arc in refinement}
@@ -287,7 +286,7 @@ def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
         states = [state for (name, _), found in plan.states.items() if name == pin for state in found]
         if not states:
             raise CharacteriseError(f"cell {plan.name}: input {pin} sensitises no output")
-        kit_points = {state: [point_key(slew, load) for slew in plan.slews for load in plan.loads[state.output]] for state in states}
+        kit_points = {state: [refine.point_key(slew, load) for slew in plan.slews for load in plan.loads[state.output]] for state in states}
         entry = pin_capacitance(pin, states, swept, vdd, kit_points)
         entry.power = input_power.get(pin)
         model.inputs.append(entry)

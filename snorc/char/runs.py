@@ -15,6 +15,7 @@ from snorc.char import inputpower, leakage, library, measure, refine
 from snorc.char.library import CharacteriseError
 
 RESULTS = "results.json"
+REFINEMENT = "refinement.json"
 AGAIN = "run snorc lib without --arc or --from-runs first"
 
 
@@ -220,7 +221,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                     ran[(plan.name, state)] = 0
                 else:
                     what = f"{plan.name} {state.label}"
-                    swept[(plan.name, state)] = _points(load(folder / state.label, stamp_of(setups, plan, key), what), what)
+                    swept[(plan.name, state)] = _points(load(folder / state.label, setups[(plan.name, key[1])][1], what), what)
 
         def submit_round(round_number, active):
             """A job for each state whose grid points or centres are not yet in swept."""
@@ -319,13 +320,6 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         save_refinement(Path(run_root) / corner.name / plan.name, model)
         models.append(model)
     return library_kit, models
-
-
-def stamp_of(setups, plan, key):
-    return setups[(plan.name, key[1])][1]
-
-
-REFINEMENT = "refinement.json"
 
 
 def save_refinement(folder, model):

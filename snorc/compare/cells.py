@@ -10,11 +10,11 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from snorc import kit
 from snorc.char import measure
 from snorc.char.runs import REFINEMENT
-import numpy as np
-
 from snorc.compare.corners import CornersError, _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
@@ -193,9 +193,9 @@ def centre_summary(corner, cell, runs=RUNS):
     before = max(figures, key=lambda entry: entry[1]["share"])
     after = max(figures, key=lambda entry: entry[2]["share"])
 
-    # a state's table is named by its label, which begins with the arc; the default arc's is not
+    # a state's table carries its label, which names the arc; the default arc's does not
     def item(arc, figure):
-        return figure["table"] if figure["table"].startswith(f"{arc}-") or figure["table"].startswith(f"{arc} ") else f"{arc} {figure['table']}"
+        return f"{arc} {figure['table']}" if figure["table"].startswith("default ") else figure["table"]
 
     return {
         "before": [before[1]["share"], item(before[0], before[1])],

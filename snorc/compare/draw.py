@@ -233,11 +233,6 @@ def judge_arc(arc, states, simulated, points):
     return figures
 
 
-def worst(figures):
-    """The figure with the greatest share; the first of equal ones."""
-    return refine.worst(figures)
-
-
 def draws_above(figures, share=ABOVE_SHARE):
     """Number of draws whose greatest share over the tables exceeds share."""
     by_draw = {}
@@ -308,11 +303,11 @@ def run(path, corner_name, count=POINTS, seed=SEED, jobs=JOBS, run_root=None, ne
     for arc in arcs:
         simulated = {state: simulated_values(state, results[(arc.name, state)], points[arc.name]) for state in states[arc.name]}
         figures = judge_arc(arc, states[arc.name], simulated, points[arc.name])
-        figure = worst(figures)
+        figure = refine.worst(figures)
         above += draws_above(figures)
         worst_figures.append(figure)
         progress(f"{arc.name}: worst {figure.share:.3f} of the bound at draw {figure.point + 1}, {_where(figure)}")
-    figure = worst(worst_figures)
+    figure = refine.worst(worst_figures)
     progress(
         f"draw: {len(arcs) * count} draws on {len(arcs)} arcs, {above} above {ABOVE_SHARE:.1f} of the bound, "
         f"worst {figure.share:.3f} in {figure.cell} {_where(figure)}"
