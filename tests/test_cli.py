@@ -91,15 +91,14 @@ def test_reduce_refusals(capsys, tmp_path, arguments, named):
 
 
 def test_cells_snorc_cannot_characterise_yet_fail_with_one_line(capsys, tmp_path):
-    print("ebufn_8 (a three-state output) and sdfxtp_1 (a flop) are refused with one line, not a crash")
+    print("sdfxtp_1 (a flop) is refused with one line, not a crash")
     netlists = tmp_path / "extracted"
-    assert cli.main(["extract", "ebufn_8", "sdfxtp_1", "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
+    assert cli.main(["extract", "sdfxtp_1", "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
     capsys.readouterr()
-    for cell, reason in (("ebufn_8", "output Z is three-state"), ("sdfxtp_1", "a sequential cell")):
-        cells = tmp_path / f"{cell}.txt"
-        cells.write_text(cell + "\n")
-        error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists)])
-        assert reason in error
+    cells = tmp_path / "sdfxtp_1.txt"
+    cells.write_text("sdfxtp_1\n")
+    error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists)])
+    assert "a sequential cell" in error
 
 
 def test_cell_area_from_the_lef():

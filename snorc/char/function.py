@@ -150,6 +150,55 @@ class ArcState:
         return f"{self.pin}-{self.output}-{levels}" if levels else f"{self.pin}-{self.output}"
 
 
+@dataclass(frozen=True)
+class ThreeStateCase(ArcState):
+    """One state of the other inputs for the enable and disable arcs of an enable pin to a three-state output."""
+
+    level: int = 0  # the output's level while it is driven
+    rise_enables: bool = False  # the pin's rise turns the driver on
+
+
+class Driven:
+    """A three-state output: its function while the three_state function is false, and None while it floats."""
+
+    def __init__(self, text, off):
+        self.text = text
+        self.logic = Function(text)
+        self.off = Function(off)
+        self.pins = sorted(set(self.logic.pins) | set(self.off.pins))
+
+    def __call__(self, values):
+        return None if self.off(values) else self.logic(values)
+
+
+def enabling_levels(off):
+    """Levels of the pins of a three_state function that turn the driver on; there must be exactly one such state."""
+    found = []
+    for levels in itertools.product((0, 1), repeat=len(off.pins)):
+        values = dict(zip(off.pins, levels))
+        if not off({name: bool(level) for name, level in values.items()}):
+            found.append(values)
+    if len(found) != 1:
+        raise FunctionError(f"three_state {off.text!r}: {len(found)} states of its pins enable the driver, snorc takes exactly one")
+    return found[0]
+
+
+def three_state_cases(driven, pin, output, inputs):
+    """A case for each state of the function's other pins, with the enable pins other than pin at their enabling levels."""
+    enabling = enabling_levels(driven.off)
+    if pin not in enabling:
+        raise FunctionError(f"three_state {driven.off.text!r}: {pin} is not one of its pins")
+    others = [name for name in inputs if name in driven.logic.pins and name not in enabling]
+    rise_enables = not driven.off({**{name: bool(level) for name, level in enabling.items()}, pin: True})
+    cases = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        side = tuple(zip(others, levels))
+        level = int(driven.logic({name: bool(value) for name, value in side}))
+        sense = "positive_unate" if rise_enables else "negative_unate"
+        cases.append(ThreeStateCase(pin, output, side, sense, level, rise_enables))
+    return cases
+
+
 def sensitising_states(function, pin, output, inputs):
     """Every side-input state in which a change of pin changes the output, in binary order."""
     others = [name for name in inputs if name != pin]

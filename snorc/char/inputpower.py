@@ -92,19 +92,23 @@ def hold_deck(cell, pin, side, outputs, conditions, points, stretch):
     )
 
 
-def held_levels(cell, pin, side, outputs):
-    """Level (0 or 1) that each output's function gives in the side state, whichever level pin takes."""
+def held_levels(cell, pin, side, outputs, three_state=None):
+    """Level (0 or 1) that each output's function gives in the side state, whichever level pin takes.
+
+    A three-state output that floats at both levels of pin has no level (None) and is not held to a rail.
+    """
+    three_state = three_state or {}
     values = {name: bool(level) for name, level in side}
     levels = []
     for name, text in outputs:
         try:
-            logic = function.Function(text)
+            logic = function.Driven(text, three_state[name]) if name in three_state else function.Function(text)
             low, high = logic({**values, pin: False}), logic({**values, pin: True})
         except function.FunctionError as error:
             raise MeasureError(f"{cell} {pin}: output {name}: {error}") from None
         if low != high:
             raise MeasureError(f"{cell} {pin}: output {name} = {text} follows {pin} when {side_text(side)}")
-        levels.append(int(low))
+        levels.append(None if low is None else int(low))
     return levels
 
 
@@ -112,6 +116,8 @@ def _off_rail(record, outputs, levels, vdd, reading):
     """First (output, direction, start, end) whose reading is away from the output's rail."""
     for edge, direction, *_ in EDGES:
         for index, (name, level) in enumerate(zip(outputs, levels)):
+            if level is None:
+                continue
             start, end = record[f"vstart{edge}_{index}"], record[f"vend{edge}_{index}"]
             value = start if reading == "start" else end
             if abs(value - level * vdd) > measure.SETTLED_SHARE * vdd:
@@ -141,14 +147,14 @@ def check_hold(record, outputs, levels, vdd, source):
         raise MeasureError(f"{source}: output {name} does not hold, {start:.4g} V before the input's {direction} and {end:.4g} V after it")
 
 
-def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
+def hold_sweep(cell, pin, side, outputs, conditions, run_dir, three_state=None):
     """Record, edge span (s) and stretch of every slew for one side state.
 
     A missed measure or an output still recovering runs again with a longer window.
     """
     source = f"{cell} {pin} with {side_text(side)}"
     names = [name for name, _ in outputs]
-    levels = held_levels(cell, pin, side, outputs)
+    levels = held_levels(cell, pin, side, outputs, three_state)
     vdd = conditions.corner.vdd
     points = [(str(index), slew) for index, slew in enumerate(conditions.slews)]
     fields = record_fields(names)
@@ -182,7 +188,7 @@ def hold_sweep(cell, pin, side, outputs, conditions, run_dir):
     return [results[key] for key, _ in points]
 
 
-def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs):
+def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs, three_state=None):
     if pin not in inputs:
         raise MeasureError(f"{cell} {pin}: not one of the inputs {', '.join(inputs)}")
     if not outputs:
@@ -196,25 +202,26 @@ def _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs):
         names = [name for name, _ in side]
         if sorted(names) != others or any(level not in (0, 1) for _, level in side):
             raise MeasureError(f"{cell} {pin}: side state {side!r} does not set each of {', '.join(others) or 'no input'} to 0 or 1")
-        held_levels(cell, pin, side, outputs)
+        held_levels(cell, pin, side, outputs, three_state)
         for when in (leakage.when_after(pin, after, side, inputs) for *_, after in EDGES):
             if when not in leak:
                 raise MeasureError(f"{cell} {pin}: no leakage for state {when}")
 
 
-def input_power(cell, pin, sides, outputs, conditions, run_dir, leak, inputs):
+def input_power(cell, pin, sides, outputs, conditions, run_dir, leak, inputs, three_state=None):
     """Energy (pJ) from the supplies per input rise and fall with every output held, less leakage, averaged over sides.
 
-    outputs holds (name, function) pairs, as the cell plan does.
+    outputs holds (name, function) pairs and three_state the function under which each three-state output floats,
+    as the cell plan does.
     """
-    _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs)
+    _check_arguments(cell, pin, sides, outputs, conditions, leak, inputs, three_state)
 
     # sweep each side state in a process and folder of its own
     vdd = conditions.corner.vdd
     rise = np.zeros((len(sides), len(conditions.slews)))
     fall = np.zeros_like(rise)
     for row, side in enumerate(sides):
-        results = hold_sweep(cell, pin, side, outputs, conditions, Path(run_dir) / side_label(pin, side))
+        results = hold_sweep(cell, pin, side, outputs, conditions, Path(run_dir) / side_label(pin, side), three_state)
         for column, (record, span, _) in enumerate(results):
             # subtract the leakage of the state that the edge leads to over the edge's span
             for (edge, _, _, after), table in zip(EDGES, (rise, fall)):

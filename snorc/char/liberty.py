@@ -215,6 +215,14 @@ def _output_pin(output, slews):
         '            direction : "output";',
         f'            function : "{output.function}";',
     ]
+    if output.three_state:
+        rise, fall = output.capacitance
+        lines += [
+            f'            three_state : "{output.three_state}";',
+            f"            capacitance : {number(0.5 * (rise + fall))};",
+            f"            rise_capacitance : {number(rise)};",
+            f"            fall_capacitance : {number(fall)};",
+        ]
 
     # a constant output has no tables, so no load limit of its own
     if len(output.loads):
@@ -229,12 +237,19 @@ def _output_pin(output, slews):
                 "            timing () {",
                 f'                related_pin : "{pin}";',
                 f'                timing_sense : "{arc.sense}";',
-                '                timing_type : "combinational";',
+                f'                timing_type : "{arc.timing_type}";',
             ]
             if arc.when:
                 lines += [f'                when : "{arc.when}";', f'                sdf_cond : "{arc.sdf_cond}";']
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += _table(name, delay_name, getattr(arc, name), 16, arc_slews, arc_loads)
+                if getattr(arc, name) is not None:
+                    lines += _table(name, delay_name, getattr(arc, name), 16, arc_slews, arc_loads)
+
+                # a disable arc's transitions are a scalar 0, as the kit writes them
+                elif arc.timing_type == "three_state_disable":
+                    lines += [f'                {name} ("scalar") {{', '                    values("0");', "                }"]
+                else:
+                    raise ValueError(f"{output.name} from {pin}: {arc.timing_type} arc without {name}")
             lines.append("            }")
     for pin, power in output.power.items():
         arc_slews, arc_loads = output.index.get(pin, (slews, output.loads))

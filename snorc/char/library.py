@@ -18,6 +18,7 @@ class ArcTables:
     sense: str
     when: str = ""
     sdf_cond: str = ""
+    timing_type: str = "combinational"
     cell_rise: np.ndarray = None
     cell_fall: np.ndarray = None
     rise_transition: np.ndarray = None
@@ -44,6 +45,8 @@ class OutputPin:
     arcs: dict = field(default_factory=dict)  # pin -> [default ArcTables, when ArcTables ...]
     index: dict = field(default_factory=dict)  # pin -> (slews, loads) of its tables where refinement added points
     power: dict = field(default_factory=dict)  # pin -> (rise_power, fall_power) in pJ
+    three_state: str = ""  # the function under which the output floats
+    capacitance: tuple = None  # (rise, fall) in pF with the driver off, for a three-state output
 
 
 @dataclass
@@ -74,10 +77,21 @@ class CellPlan:
     loads: dict  # output -> pF
     states: dict = field(default_factory=dict)  # (pin, output) -> [ArcState]
     holds: dict = field(default_factory=dict)  # pin -> [side], states where every output holds
+    three_state: dict = field(default_factory=dict)  # output -> the function under which it floats
 
     @property
     def functions(self):
-        return {name: function.Function(text) for name, text in self.outputs}
+        return {
+            name: function.Driven(text, self.three_state[name]) if name in self.three_state else function.Function(text)
+            for name, text in self.outputs
+        }
+
+    def enabling(self):
+        """Levels of the enable pins that turn every three-state driver on."""
+        levels = {}
+        for name, off in self.three_state.items():
+            levels.update(function.enabling_levels(function.Function(off)))
+        return levels
 
     def arc_states(self):
         return [state for states in self.states.values() for state in states]
@@ -106,6 +120,38 @@ def tables_of_state(state, results, slews, loads):
     )
 
 
+def three_state_tables(cases, swept, slews, loads):
+    """Enable and disable arcs of an enable pin (ns), each entry the greatest over the cases that give its edge.
+
+    Liberty reads a disable arc's cell_rise as the output's 0 to Z and cell_fall as its 1 to Z. Its transitions are
+    written as the kit writes them for ebufn_8, a scalar 0, so the arc holds no transition table.
+    """
+    shape = (len(slews), len(loads))
+    by_edge = {}
+    for case in cases:
+        enable_at = 0 if case.rise_enables else 1
+        delay, transition, leave = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                point = swept[case][refine.point_key(slew, load)]
+                delay[i, j], transition[i, j] = point.delay[enable_at] * 1e9, point.transition[enable_at] * 1e9
+                leave[i, j] = point.delay[1 - enable_at] * 1e9
+        by_edge.setdefault(case.level, []).append((delay, transition, leave))
+    if sorted(by_edge) != [0, 1]:
+        raise CharacteriseError(f"pin {cases[0].pin}: {cases[0].output} is not driven to both levels by its cases")
+
+    def greatest(level, part):
+        return np.max(np.stack([tables[part] for tables in by_edge[level]]), axis=0)
+
+    first = cases[0]
+    enable_sense = "positive_unate" if first.rise_enables else "negative_unate"
+    disable_sense = "negative_unate" if first.rise_enables else "positive_unate"
+    enable = ArcTables(first.pin, enable_sense, timing_type="three_state_enable", cell_rise=greatest(1, 0), cell_fall=greatest(0, 0),
+                       rise_transition=greatest(1, 1), fall_transition=greatest(0, 1))
+    disable = ArcTables(first.pin, disable_sense, timing_type="three_state_disable", cell_rise=greatest(0, 2), cell_fall=greatest(1, 2))
+    return enable, disable
+
+
 def default_arc(pin, sense, tables):
     """Arc without `when`: entry by entry, the greatest delay and, on its own, the greatest transition of the states.
 
@@ -127,7 +173,7 @@ def pin_arcs(pin, sense, tables):
 
 
 def _timing(arc):
-    return {name: getattr(arc, name) for name in refine.TIMING_TABLES}
+    return {name: getattr(arc, name) for name in refine.TIMING_TABLES if getattr(arc, name) is not None}
 
 
 def arc_centre_figures(states, swept, slews, loads):
@@ -138,6 +184,14 @@ def arc_centre_figures(states, swept, slews, loads):
     simulated centres.
     """
     middle_slews, middle_loads = refine.midpoints(slews), refine.midpoints(loads)
+    if isinstance(states[0], function.ThreeStateCase):
+        figures, named = [], {}
+        grid = three_state_tables(states, swept, slews, loads)
+        centres = three_state_tables(states, swept, middle_slews, middle_loads)
+        for label, table, centre in zip(("enable", "disable"), grid, centres):
+            figures += refine.centre_figures(label, _timing(table), _timing(centre), slews, loads)
+            named.update({f"{label} {name}": values for name, values in _timing(table).items()})
+        return figures, named
     grid = [tables_of_state(state, swept[state], slews, loads) for state in states]
     centres = [tables_of_state(state, swept[state], middle_slews, middle_loads) for state in states]
     judged = [(state.label, table, centre) for state, table, centre in zip(states, grid, centres)]
@@ -161,6 +215,10 @@ def _grid(kit_cell, output):
     for timing in kit_cell.get_group("pin", output).get_groups("timing"):
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             tables = timing.get_groups(name)
+
+            # a three-state disable arc's transitions are a scalar
+            if len(tables) == 1 and _unquote(tables[0].args[0]) == "scalar" and _unquote(timing.get("timing_type", "")) == "three_state_disable":
+                continue
             if len(tables) != 1 or any(table.get(axis) is None for table in tables for axis in ("index_1", "index_2")):
                 raise CharacteriseError(f"{kit_cell.args[0]}: kit table {name} of {output} has no index of its own, snorc reads grids from the tables")
             grids.add(tuple(tuple(np.asarray(tables[0].get_array(axis)).ravel()) for axis in ("index_1", "index_2")))
@@ -178,7 +236,7 @@ def plan_cell(cell, library):
     if any(kit_cell.get_groups(kind) for kind in ("ff", "latch", "statetable")):
         raise CharacteriseError(f"cell {cell}: a sequential cell, which snorc does not characterise yet")
     ports, _ = kit.kit_subckt(cell)
-    inputs, outputs = [], []
+    inputs, outputs, three_state = [], [], {}
     for pin in kit_cell.get_groups("pin"):
         name = _unquote(pin.args[0])
         direction = _unquote(pin["direction"])
@@ -186,22 +244,25 @@ def plan_cell(cell, library):
             inputs.append(name)
         elif direction != "output":
             raise CharacteriseError(f"cell {cell}: pin {name} is an {direction} pin, which snorc does not characterise")
-        elif pin.get("three_state") is not None:
-            raise CharacteriseError(f"cell {cell}: output {name} is three-state, which snorc does not characterise yet")
         else:
             outputs.append((name, _unquote(pin["function"])))
+            if pin.get("three_state") is not None:
+                three_state[name] = _unquote(pin["three_state"])
     if not outputs:
         raise CharacteriseError(f"cell {cell}: no output pin")
     inputs = [port for port in ports if port in inputs]
 
     # functions and the states that sensitise each arc
-    functions = {}
+    functions, drives, enabling = {}, {}, {}
     for name, text in outputs:
         try:
             functions[name] = function.Function(text)
+            drives[name] = function.Driven(text, three_state[name]) if name in three_state else functions[name]
+            if name in three_state:
+                enabling.update(function.enabling_levels(drives[name].off))
         except function.FunctionError as error:
             raise CharacteriseError(f"cell {cell}: output {name}: {error}") from None
-        unknown = sorted(set(functions[name].pins) - set(inputs))
+        unknown = sorted(set(drives[name].pins) - set(inputs))
         if unknown:
             raise CharacteriseError(f"cell {cell}: function of {name} names {', '.join(unknown)}, which is no input")
 
@@ -215,13 +276,22 @@ def plan_cell(cell, library):
     slews = grids[outputs[0][0]][0]
     if any(not np.array_equal(grid[0], slews) for grid in grids.values()):
         raise CharacteriseError(f"cell {cell}: the kit's outputs use different slew indices, snorc expects one")
-    plan = CellPlan(cell, ports, inputs, outputs, slews, {name: grid[1] for name, grid in grids.items()})
+    plan = CellPlan(cell, ports, inputs, outputs, slews, {name: grid[1] for name, grid in grids.items()}, three_state=three_state)
+
+    # A data pin of a three-state output is timed with the driver on, and an enable pin gets the enable and disable
+    # arcs of each state of the data pins. The enable pins stay out of the data arcs' when.
+    timed = [name for name in inputs if name not in enabling]
     for pin in inputs:
         for name, _ in outputs:
-            states = function.sensitising_states(functions[name], pin, name, inputs)
+            if pin in enabling and name in three_state:
+                states = function.three_state_cases(drives[name], pin, name, inputs)
+            elif pin in enabling:
+                states = function.sensitising_states(functions[name], pin, name, inputs)
+            else:
+                states = function.sensitising_states(functions[name], pin, name, timed if name in three_state else inputs)
             if states:
                 plan.states[(pin, name)] = states
-        sides = function.holding_sides(functions, pin, inputs)
+        sides = function.holding_sides(drives, pin, inputs)
         if sides:
             plan.holds[pin] = sides
     return plan
@@ -270,13 +340,17 @@ def internal_power(states, swept, slews, loads, vdd, leak, inputs, shares=None, 
     return rise.mean(axis=0), fall.mean(axis=0)
 
 
-def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
+def build_model(plan, area, swept, leak, input_power, vdd, refinement=(), off_capacitance=None):
     """Cell model from the sweeps of every arc state, the leakage of every input state and the input-pin power.
 
     swept maps each ArcState to its results by point, leak each when string to W, and input_power each pin that has
     holding states to its (rise, fall) energy in pJ. refinement holds the ArcRefinement of each arc, with the
-    index its tables take.
+    index its tables take. off_capacitance gives each three-state output its (rise, fall) capacitance in pF with
+    the driver off.
     """
+    off_capacitance = off_capacitance or {}
+    if sorted(off_capacitance) != sorted(plan.three_state):
+        raise CharacteriseError(f"cell {plan.name}: capacitance with the driver off for {sorted(off_capacitance)}, three-state outputs {sorted(plan.three_state)}")
     model = CellModel(plan.name, area, plan.slews, refinement=list(refinement))
     indexes = {(arc.pin, arc.output): (arc.slews, arc.loads) for arc in refinement}
     model.leakage = {when: power * 1e9 for when, power in leak.items()}
@@ -291,7 +365,7 @@ def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
         entry.power = input_power.get(pin)
         model.inputs.append(entry)
     for name, text in plan.outputs:
-        output = OutputPin(name, text, plan.loads[name])
+        output = OutputPin(name, text, plan.loads[name], three_state=plan.three_state.get(name, ""), capacitance=off_capacitance.get(name))
         for pin in plan.inputs:
             states = plan.states.get((pin, name))
             if not states:
@@ -299,6 +373,10 @@ def build_model(plan, area, swept, leak, input_power, vdd, refinement=()):
             slews, loads = indexes.get((pin, name), (plan.slews, output.loads))
             if len(slews) != len(plan.slews) or len(loads) != len(output.loads):
                 output.index[pin] = (slews, loads)
+            # an enable pin's arcs get no internal power group
+            if isinstance(states[0], function.ThreeStateCase):
+                output.arcs[pin] = list(three_state_tables(states, swept, slews, loads))
+                continue
             tables = [tables_of_state(state, swept[state], slews, loads) for state in states]
             output.arcs[pin] = pin_arcs(pin, function.timing_sense(states), tables)
             shares = {state: 1 / len(function.outputs_switching(functions, pin, state.side)) for state in states}

@@ -10,6 +10,8 @@ from snorc import kit, ngspice
 from snorc.char.refine import point_key
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
+# the templates that only a cell with a three-state output runs
+THREE_STATE_DECKS = ("enable.sp", "disable.sp", "offcap.sp")
 
 EDGE_FIELDS = ("tin", "tout", "tlo", "thi", "vend", "q", "epwr", "epb")
 FIELDS = tuple(f"{name}{edge}" for edge in (1, 2) for name in EDGE_FIELDS)
@@ -48,6 +50,7 @@ class Conditions:
     model_set: str = "combined"
     inputs: tuple = ()  # every input of the cell; those outside a state's side are held at 0
     outputs: tuple = ()  # every output of the cell, each loaded by the point's load
+    held: tuple = ()  # ((pin, level), ...) held outside every side, the enable pins of three-state outputs
 
 
 def ramp_factor(library):
@@ -162,7 +165,7 @@ def arc_deck(cell, state, conditions, points, stretch):
     if state.output not in conditions.outputs:
         raise MeasureError(f"{cell} {state.label}: output {state.output} is not among the outputs to load ({', '.join(conditions.outputs) or 'none'})")
     levels = dict(state.side)
-    levels.update({name: 0 for name in conditions.inputs if name != state.pin and name not in levels})
+    levels.update({name: dict(conditions.held).get(name, 0) for name in conditions.inputs if name != state.pin and name not in levels})
     blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
     template = Template((DECKS / "arc.sp").read_text())
     return template.substitute(

@@ -87,11 +87,14 @@ def centre_figures(label, tables, centres, slews, loads):
     """Figure of every centre of each timing table of one arc state.
 
     tables maps a table's name to its values on the grid, centres to the simulated values at the centres of the
-    grid cells.
+    grid cells. A three-state disable arc has delay tables alone.
     """
     figures = []
     middle_slews, middle_loads = midpoints(slews), midpoints(loads)
-    for name in TIMING_TABLES:
+    names = [name for name in TIMING_TABLES if name in tables]
+    if not names or sorted(names) != sorted(tables) or sorted(tables) != sorted(centres):
+        raise RefineError(f"{label}: tables {sorted(tables)} against centres {sorted(centres)}, timing tables {', '.join(TIMING_TABLES)}")
+    for name in names:
         values, simulated = np.asarray(tables[name]), np.asarray(centres[name])
         if simulated.shape != (len(middle_slews), len(middle_loads)):
             raise RefineError(f"{label} {name}: {simulated.shape} centre values for a grid of {len(slews)} x {len(loads)}")

@@ -1,6 +1,7 @@
 # Characterisation runs and their records
 
 import hashlib
+import itertools
 import json
 import os
 import time
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from snorc import kit
-from snorc.char import inputpower, leakage, library, measure, refine
+from snorc.char import function, inputpower, leakage, library, measure, offcap, refine, threestate
 from snorc.char.library import CharacteriseError
 
 RESULTS = "results.json"
@@ -19,13 +20,18 @@ REFINEMENT = "refinement.json"
 AGAIN = "run snorc lib without --arc or --from-runs first"
 
 
-def fingerprint(conditions):
-    """Digest of the netlist, the deck templates and the settings of a run; snorc's code and the kit are not in it."""
+def fingerprint(conditions, three_state=False):
+    """Digest of the netlist, the deck templates and the settings of a run; snorc's code and the kit are not in it.
+
+    The three-state templates and a setting at its default that came after the first records (held) are left out
+    where a cell does not use them, so that the records of the cells without a three-state output stay valid.
+    """
     digest = hashlib.sha256()
     digest.update(Path(conditions.netlist).read_bytes())
     for name in sorted(measure.DECKS.glob("*.sp")):
-        digest.update(name.read_bytes())
-    settings = {key: value for key, value in vars(conditions).items() if key != "netlist"}
+        if three_state or name.name not in measure.THREE_STATE_DECKS:
+            digest.update(name.read_bytes())
+    settings = {key: value for key, value in vars(conditions).items() if key != "netlist" and not (key == "held" and not value)}
     digest.update(repr(sorted((key, repr(value)) for key, value in settings.items())).encode())
     return digest.hexdigest()[:16]
 
@@ -97,7 +103,8 @@ def _sweep_job(job):
     if round_number:
         earlier = load(run_dir, stamp, f"{cell} {state.label}")
     tag = f"-r{round_number}" if round_number else ""
-    results = measure.sweep(cell, state, conditions, run_dir, points, tag)
+    sweep = threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
+    results = sweep(cell, state, conditions, run_dir, points, tag)
     points = {**earlier["points"], **{key: asdict(point) for key, point in results.items()}}
     save(run_dir, stamp, {"points": points, "seconds": earlier["seconds"] + time.time() - start})
     return results
@@ -111,10 +118,34 @@ def _leakage_job(job):
     return power
 
 
+def _off_capacitance_job(job):
+    plan, output, conditions, run_dir, stamp = job
+    start = time.time()
+    off = {name: 1 - level for name, level in function.enabling_levels(function.Function(plan.three_state[output])).items()}
+    others = [name for name in plan.inputs if name not in off]
+    sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+    rise, fall = offcap.off_capacitance(plan.name, output, off, sides, conditions, run_dir)
+    # one transient for each ramp of each side
+    transients = 2 * len(sides)
+    save(run_dir, stamp, {"rise": rise, "fall": fall, "transients": transients, "seconds": time.time() - start})
+    return (rise, fall), transients
+
+
+def _off_capacitance(content, what):
+    figures = content.get("rise"), content.get("fall")
+    if not all(isinstance(figure, (int, float)) and np.isfinite(figure) and figure > 0 for figure in figures):
+        raise CharacteriseError(f"{what}: the results hold no rise and fall capacitance")
+    return figures
+
+
+def off_label(output):
+    return f"{output}-off"
+
+
 def _input_power_job(job):
     plan, pin, side, conditions, folder, stamp, leak = job
     start = time.time()
-    rise, fall = inputpower.input_power(plan.name, pin, [side], plan.outputs, conditions, folder, leak, plan.inputs)
+    rise, fall = inputpower.input_power(plan.name, pin, [side], plan.outputs, conditions, folder, leak, plan.inputs, plan.three_state)
     figures = {"rise": list(rise), "fall": list(fall), "transients": measure.TRANSIENTS_PER_POINT * len(rise), "seconds": time.time() - start}
     save(folder / inputpower.side_label(pin, side), stamp, figures)
     return rise, fall
@@ -136,6 +167,7 @@ def conditions_of(plan, output, corner, library_kit, netlist, model_set):
         model_set=model_set,
         inputs=tuple(plan.inputs),
         outputs=tuple(name for name, _ in plan.outputs),
+        held=tuple(sorted(plan.enabling().items())),
     )
 
 
@@ -185,7 +217,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         plans.append(plan)
         for output, _ in plan.outputs:
             conditions = conditions_of(plan, output, corner, library_kit, netlist, model_set)
-            setups[(cell, output)] = (conditions, fingerprint(conditions))
+            setups[(cell, output)] = (conditions, fingerprint(conditions, bool(plan.three_state)))
     rerun = parse_arc(arc, plans) if arc else None
     fresh = rerun is None and not from_runs
 
@@ -289,6 +321,18 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                         what = f"{plan.name} {label}"
                         powers[(plan.name, pin, side)] = _input_power(load(folder / label, stamp, what), what, len(plan.slews))
 
+        # three-state outputs with the driver off
+        off_futures, off_figures = {}, {}
+        for plan in plans:
+            for output in plan.three_state:
+                conditions, stamp = setups[(plan.name, output)]
+                folder = Path(run_root) / corner.name / plan.name / off_label(output)
+                if fresh:
+                    off_futures[(plan.name, output)] = pool.submit(_off_capacitance_job, (plan, output, conditions, folder, stamp))
+                else:
+                    what = f"{plan.name} {off_label(output)}"
+                    off_figures[(plan.name, output)] = _off_capacitance(load(folder, stamp, what), what)
+
         # rounds of refinement: each waits for every state of its arcs
         for round_number in range(refine.ROUNDS + 1):
             for (cell, state), future in sweep_futures.items():
@@ -300,6 +344,9 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             sweep_futures = submit_round(round_number + 1, active)
         for key, future in power_futures.items():
             powers[key] = future.result()
+        off_transients = {}
+        for key, future in off_futures.items():
+            off_figures[key], off_transients[key] = future.result()
 
     # models
     models = []
@@ -313,10 +360,13 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             refine.ArcRefinement(key[0], key[1], plan.slews, plan.loads[key[1]], *index[(plan.name, key)], history[(plan.name, key)])
             for key in plan.states
         ]
-        model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd, refinement)
+        off_capacitance = {output: figures for (cell, output), figures in off_figures.items() if cell == plan.name}
+        model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd, refinement,
+                                    off_capacitance)
         # count only what ran here
         model.transients = measure.TRANSIENTS_PER_POINT * sum(count for (cell, _), count in ran.items() if cell == plan.name)
         model.transients += measure.TRANSIENTS_PER_POINT * sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
+        model.transients += sum(count for (cell, _), count in off_transients.items() if cell == plan.name)
         save_refinement(Path(run_root) / corner.name / plan.name, model)
         models.append(model)
     return library_kit, models

@@ -206,25 +206,43 @@ def centre_summary(corner, cell, runs=RUNS):
     }
 
 
-def run(corners, jobs, cell_list=CELL_LIST):
+def run(corners, jobs, cell_list=CELL_LIST, only=None):
+    """Characterise and judge every cell of the list at each corner; with only, those cells alone run again and the
+    others keep their records and entries from the corner's last run."""
     if shutil.which("signoff") is None:
         raise CornersError("signoff: not found on PATH")
     cells = kit.read_cell_list(cell_list)
+    chosen = [kit.full_cell_name(name) for name in only] if only else cells
+    unknown = sorted(set(chosen) - set(cells))
+    if unknown:
+        raise CornersError(f"{', '.join(unknown)}: not in {cell_list}")
     commit = _commit()
     for corner in corners:
         corner = kit.corner(corner).name
         folder = ROOT / corner
-        if folder.exists():
-            shutil.rmtree(folder)
-        if (RUNS / corner).exists():
-            shutil.rmtree(RUNS / corner)
-        folder.mkdir(parents=True)
-        log = folder / "snorc.log"
+        command = f"python -m snorc.compare.cells run {corner} --jobs {jobs}"
         study = {"corner": corner, "commit": commit, "date": datetime.date.today().isoformat(), "jobs": jobs,
-                 "command": f"python -m snorc.compare.cells run {corner} --jobs {jobs}", "cells": {}}
+                 "command": command, "cells": {}}
+        if only:
+            try:
+                earlier = json.loads((folder / "study.json").read_text())
+            except (OSError, ValueError) as error:
+                raise CornersError(f"{folder / 'study.json'}: no earlier run to keep the other cells from ({error.__class__.__name__})") from None
+            study["cells"] = {cell: entry for cell, entry in earlier["cells"].items() if cell not in chosen}
+            study["runs"] = earlier.get("runs", [{key: earlier[key] for key in ("commit", "date", "jobs", "command")}])
+            study["runs"].append({"commit": commit, "date": study["date"], "jobs": jobs, "command": command + " --cells " + " ".join(only)})
+            for cell in chosen:
+                if (RUNS / corner / cell).exists():
+                    shutil.rmtree(RUNS / corner / cell)
+        else:
+            for old in (folder, RUNS / corner):
+                if old.exists():
+                    shutil.rmtree(old)
+        folder.mkdir(parents=True, exist_ok=True)
+        log = folder / "snorc.log"
 
         # Characterise each cell on its own, so a cell that fails is listed and the others are still judged.
-        for cell in cells:
+        for cell in chosen:
             one = folder / "lists" / f"{cell}.txt"
             one.parent.mkdir(exist_ok=True)
             one.write_text(cell + "\n")
@@ -244,7 +262,8 @@ def run(corners, jobs, cell_list=CELL_LIST):
                     transients, seconds = run_records(corner, cell)
                     study["cells"][cell].update({"transients": transients, "core_minutes": seconds / 60,
                                                  "centres": centre_summary(corner, cell)})
-        judged = [cell for cell in cells if "failed" not in study["cells"][cell]]
+        study["cells"] = {cell: study["cells"][cell] for cell in cells if cell in study["cells"]}
+        judged = [cell for cell in study["cells"] if "failed" not in study["cells"][cell]]
 
         # signoff's reference and arcs
         if judged:
@@ -376,7 +395,7 @@ def report_text(studies):
         study = studies[corner]
         lines += [
             "", f"## {corner}", "",
-            f"Run: `{study['command']}` at commit {study['commit']} on {study['date']}.",
+            "Run: " + "; then ".join(f"`{one['command']}` at commit {one['commit']} on {one['date']}" for one in study.get("runs", [study])) + ".",
             f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
             "",
             "| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added "
@@ -445,13 +464,14 @@ def main(argv=None):
     one = commands.add_parser("run", help="characterise, judge and write the libraries of some corners")
     one.add_argument("corners", nargs="+")
     one.add_argument("--jobs", type=int, default=2)
+    one.add_argument("--cells", nargs="+", default=None, help="run these cells again and keep the others' records")
     again = commands.add_parser("judge", help="judge a corner again from its run records and signoff's report")
     again.add_argument("corners", nargs="+")
     commands.add_parser("report", help="write reports/cells.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
-            run(arguments.corners, arguments.jobs)
+            run(arguments.corners, arguments.jobs, only=arguments.cells)
         elif arguments.command == "judge":
             for corner in arguments.corners:
                 study = ROOT / kit.corner(corner).name / "study.json"

@@ -1,0 +1,117 @@
+# Three-state enable and disable measurements
+
+import math
+
+import numpy as np
+import pytest
+
+from snorc import kit
+from snorc.char import function, measure, threestate
+from snorc.char.measure import MeasureError
+
+CASES = measure.Path(__file__).resolve().parent / "cases" / "threestate"
+PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+# the ideal buffer's enable switch
+DRIVE_OHMS = 1e3
+LOAD = 0.1e-12
+SLEW = 0.01e-9
+
+
+def conditions(cell):
+    return measure.Conditions(
+        corner=kit.corner("tt"),
+        netlist=CASES / f"{cell}.spice",
+        ports=PORTS,
+        slews=np.array([SLEW]),
+        loads=np.array([LOAD]),
+        ramp_factor=1 / 0.6,
+        input_threshold=0.5,
+        slew_low=0.2,
+        slew_high=0.8,
+        slew_derate=1.0,
+        inputs=("A", "TE_B"),
+        outputs=("Z",),
+        held=(("TE_B", 0),),
+    )
+
+
+def cases():
+    driven = function.Driven("A", "TE_B")
+    return function.three_state_cases(driven, "TE_B", "Z", ["A", "TE_B"])
+
+
+def test_cases_of_an_active_low_enable():
+    found = cases()
+    print("cases:", [(case.label, case.level, case.rise_enables) for case in found])
+    assert [case.label for case in found] == ["TE_B-Z-0", "TE_B-Z-1"]
+    assert [case.level for case in found] == [0, 1]
+    assert not any(case.rise_enables for case in found)
+    assert threestate.edges(found[0]) == ((1, True, False), (2, False, True))
+
+
+@pytest.mark.parametrize("share", [0.3, 0.05])
+def test_disable_and_enable_on_the_ideal_switch(tmp_path, share):
+    # a disabled node leaves its held level by share after -R C ln(1 - share) through the pull, on both rails,
+    # and an enabled node crosses 50% after ln(2) R C through the driver
+    leaving = -threestate.PULL_OHMS * LOAD * math.log(1 - share)
+    closing = math.log(2) * DRIVE_OHMS * LOAD
+    key = "point"
+    for case in cases():
+        results = threestate.sweep("ideal_ebuf", case, conditions("ideal_ebuf"), tmp_path / case.label, [(key, SLEW, LOAD)], share=share)
+        disable, enable = results[key].delay
+        print(f"{case.label} share {share}: disable {disable * 1e12:.2f} ps against {leaving * 1e12:.2f} ps, "
+              f"enable {enable * 1e12:.2f} ps against {closing * 1e12:.2f} ps")
+        assert disable == pytest.approx(leaving, rel=0.01)
+        assert enable == pytest.approx(closing, rel=0.01)
+        assert results[key].transition[0] == 0.0
+
+
+def test_a_driver_that_never_lets_go_fails(tmp_path):
+    case = cases()[1]
+    with pytest.raises(MeasureError) as error:
+        threestate.edge_sweep("stuck_ebuf", case, conditions("stuck_ebuf"), tmp_path, [("point", SLEW, LOAD)], enables=False)
+    text = str(error.value)
+    print("stuck driver:", text)
+    assert "\n" not in text
+    assert "never leaves its held level" in text and "point" in text
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.1, 1.5, float("nan"), "0.1", None])
+def test_a_share_outside_0_to_1_fails(tmp_path, share):
+    with pytest.raises(MeasureError) as error:
+        threestate.sweep("ideal_ebuf", cases()[0], conditions("ideal_ebuf"), tmp_path, [("point", SLEW, LOAD)], share=share)
+    print(f"share {share!r}:", error.value)
+    assert "share" in str(error.value)
+
+
+@pytest.mark.parametrize("pull", [0.0, -1.0, float("inf")])
+def test_a_pull_of_no_resistance_fails(pull):
+    with pytest.raises(MeasureError):
+        threestate.check_pull(pull)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_held_level_just_inside_and_just_past_the_slew_threshold(level):
+    vdd = kit.corner("tt").vdd
+    case = cases()[level]
+    towards = 1 if level == 0 else -1
+    for share, fails in ((0.199, False), (0.201, True)):
+        record = {"vheld1": level * vdd + towards * share * vdd}
+        print(f"level {level}, held {share:.3f} of the swing off the rail:", "fails" if fails else "holds")
+        if fails:
+            with pytest.raises(MeasureError) as error:
+                threestate.check_held(record, 1, case, conditions("ideal_ebuf"), "test")
+            assert "\n" not in str(error.value)
+        else:
+            threestate.check_held(record, 1, case, conditions("ideal_ebuf"), "test")
+
+
+def test_an_enable_that_does_not_settle_is_run_again():
+    vdd = kit.corner("tt").vdd
+    case = cases()[1]
+    record = {"vend2": vdd * (1 - 0.003), "thi2": 2e-10, "tlo2": 1e-10, "tout2": 1.5e-10, "tin2": 1e-11}
+    assert threestate.enable_figures(record, 2, case, conditions("ideal_ebuf"), "test") is None
+    record["vend2"] = vdd * (1 - 0.001)
+    delay, transition = threestate.enable_figures(record, 2, case, conditions("ideal_ebuf"), "test")
+    print(f"settled enable: {delay * 1e12:.1f} ps, {transition * 1e12:.1f} ps")
+    assert delay == pytest.approx(1.4e-10) and transition == pytest.approx(1e-10)
