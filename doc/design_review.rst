@@ -13,7 +13,8 @@ built. Rows T9 to T13 and D5 to D7 come from a review that ran the landed librar
 random draw, compared signoff's grid-point runs with the tables, and ran kit cells outside the eight through
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
-centres), and rows T14 and T15 were found while grid refinement was built. Where the cover reads "not yet", the issue
+centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T19 while the
+three-state arcs of ebufn_8 were built. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -65,9 +66,14 @@ No requirement was eased.
      - A three-state disable delay measured at 50% through a 1 kOhm pull grows by 270 ps from 10 fF to 0.39 pF
        on ebufn_8, so it measures the pull, while the kit's tables are flat.
      - medium
-     - Disable is the time for the output to leave its rail by a stated share through a stated pull, with the
-       transitions written as the kit writes them, settled against signoff's arcs items on the first run.
-     - not yet: ebufn_8 issue, signoff ``arcs`` on ebufn_8
+     - Disable is the time for Z to leave the level that its driver holds against a 20 kOhm pull to the other
+       rail by 5% of the way to that rail, and its transitions are a scalar 0, as the kit writes them. signoff
+       1.6c does not simulate three_state_disable entries (its arcs check says so in a note), so nothing of
+       signoff's settles the definition, and the hand cases below stand in. The pull's own part is
+       20 kOhm x C x 0.051, 0.4 ns at 0.39 pF.
+     - tests/test_threestate.py (an ideal switch that lets go of 0.1 pF, -R C ln(1 - x) within 1% on both
+       rails for shares 0.05 and 0.3, a driver that never lets go, a share outside 0 to 1, the held level
+       just inside and just past 20% of the swing), reports/ebufn_8.md
    * - L3
      - A failed measure in a batched ngspice loop prints "failed!" and exits with 0, so a three-point loop with
        one short stop time gave two values for three points and shifted them.
@@ -511,3 +517,41 @@ No requirement was eased.
      - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 2af24c5 and, for the fast
        corners, f0845d5, on 2026-12-20),
        reports/ci-budget.md
+   * - T16
+     - An enabled output whose run starts from an operating point with Z held at the other rail leaves the
+       internal node of ebufn_8's pull-up stack at 0.49 V, where a pull that acts only before the edge, as in
+       signoff's runs, leaves it at 0.85 V. Z then rises 5.5% later at tt (89.8 ps against 84.8 ps at 10 ps and
+       10.2 fF), as large as the arcs bound.
+     - medium
+     - Z floats at the operating point and is pulled to the other rail for 1.6 ns through 12 time constants of
+       its load, and let go 40 ps before the edge.
+     - signoff ``arcs`` on ebufn_8 (every enable item within 1% at tt), reports/ebufn_8.md
+   * - T17
+     - With the driver off, a stack node of ebufn_8 floats and charges in subthreshold, so the current into Z
+       falls as 1/t. The current at the end of the ramp's window times the window stays above 1% of the ramp's
+       charge with the driver off (0.8% to 1.4% even at 64 times the window), so that rule could not tell an
+       off driver from an on one.
+     - medium
+     - The driver is judged off from the DC current at each ramp's end level, which must carry under 1% of
+       the ramp's charge over the window (15 to 36 pA with the driver off, 1.0 mA with it on at tt). Z's
+       capacitance is the charge within the window at the least slew, which grows by about 1% when the window
+       doubles.
+     - tests/test_offcap.py (the rule at 0.99 and 1.01 of its limit, TE_B low failing in one line, and the
+       capacitance within 5% of the AC admittance averaged over Z's bias)
+   * - T18
+     - ebufn_8's 1 to Z disable delay crosses zero at long slews (-331 ps at 1.5 ns and 10.2 fF, +136 ps at
+       0.39 pF, at tt), where the bound is its 2 ps floor. Its centres missed by 1.59 of the bound on the kit's
+       grid and 1.50 after the first round.
+     - low
+     - The disable tables are judged and refined like every delay table. The second round brought the arc to
+       0.66 of the bound on a 13 x 13 index.
+     - reports/ebufn_8.md (refinement at every corner)
+   * - T19
+     - The run records of every cell carry a digest of every deck template and of every characterisation
+       setting, so the new three-state templates and the setting of the held enable pins made the records of
+       the six cells stale, which would have meant characterising them again at every corner.
+     - low
+     - A cell's digest takes the three-state templates only where it has a three-state output, and the held
+       pins only where there are any, so the records of the other cells keep their digest.
+     - tests/test_threestate.py (a changed three-state template leaves the digest of a cell without one
+       unchanged, and an empty set of held pins is digested as before)

@@ -36,8 +36,15 @@ def ngspice_binary():
     return path
 
 
-def run(deck, run_dir, name="deck"):
-    """Run one deck in its own folder with one thread and return what ngspice printed."""
+_STALL = re.compile(r"timestep too small", re.I)
+
+
+def run(deck, run_dir, name="deck", stalls=False):
+    """Run one deck in its own folder with one thread and return what ngspice printed.
+
+    With stalls, a transient that stops on a timestep too small is not fatal: its measures miss, so its point's
+    record is short and the caller runs the point again.
+    """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     binary = ngspice_binary()
@@ -65,11 +72,15 @@ def run(deck, run_dir, name="deck"):
     if result.returncode != 0:
         raise NgspiceError(f"{deck_path}: ngspice exited with {result.returncode}: {_first_error(output)}")
     for line in output.splitlines():
-        if any(pattern.search(line) for pattern in _MEASURE_NOISE):
+        if any(pattern.search(line) for pattern in _MEASURE_NOISE) or (stalls and _STALL.search(line)):
             continue
         if _FATAL.search(line.strip()):
             raise NgspiceError(f"{deck_path}: {line.strip()}")
     return output
+
+
+def stalled(output):
+    return any(_STALL.search(line) for line in output.splitlines())
 
 
 def _first_error(output):

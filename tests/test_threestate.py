@@ -1,6 +1,7 @@
 # Three-state enable and disable measurements
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,7 +10,7 @@ from snorc import kit
 from snorc.char import function, measure, threestate
 from snorc.char.measure import MeasureError
 
-CASES = measure.Path(__file__).resolve().parent / "cases" / "threestate"
+CASES = Path(__file__).resolve().parent / "cases" / "threestate"
 PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 # the ideal buffer's enable switch
 DRIVE_OHMS = 1e3
@@ -115,3 +116,74 @@ def test_an_enable_that_does_not_settle_is_run_again():
     delay, transition = threestate.enable_figures(record, 2, case, conditions("ideal_ebuf"), "test")
     print(f"settled enable: {delay * 1e12:.1f} ps, {transition * 1e12:.1f} ps")
     assert delay == pytest.approx(1.4e-10) and transition == pytest.approx(1e-10)
+
+
+def test_three_state_templates_leave_the_other_cells_records_valid(tmp_path, monkeypatch):
+    from snorc.char import runs
+
+    plain = measure.Conditions(**{**vars(conditions("ideal_ebuf")), "held": ()})
+    before = runs.fingerprint(plain), runs.fingerprint(conditions("ideal_ebuf"), True)
+
+    # the same templates with a three-state one changed
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    for path in measure.DECKS.glob("*.sp"):
+        (decks / path.name).write_text(path.read_text())
+    (decks / "disable.sp").write_text((decks / "disable.sp").read_text() + "* changed\n")
+    monkeypatch.setattr(measure, "DECKS", decks)
+    after = runs.fingerprint(plain), runs.fingerprint(conditions("ideal_ebuf"), True)
+    print(f"without three-state outputs {before[0]} then {after[0]}, with them {before[1]} then {after[1]}")
+    assert before[0] == after[0] and before[1] != after[1]
+
+    # an empty held is left out of the digest, as records made before the field existed were digested
+    import hashlib
+
+    digest = hashlib.sha256(Path(plain.netlist).read_bytes())
+    for path in sorted(decks.glob("*.sp")):
+        if path.name not in measure.THREE_STATE_DECKS:
+            digest.update(path.read_bytes())
+    settings = {key: value for key, value in vars(plain).items() if key not in ("netlist", "held")}
+    digest.update(repr(sorted((key, repr(value)) for key, value in settings.items())).encode())
+    assert runs.fingerprint(plain) == digest.hexdigest()[:16]
+    assert runs.fingerprint(plain) != runs.fingerprint(measure.Conditions(**{**vars(plain), "held": (("TE_B", 0),)}))
+
+
+def test_a_stalled_transient_runs_again_with_a_longer_window(tmp_path, monkeypatch):
+    from snorc import ngspice
+
+    case = cases()[1]
+    stall = 'doAnalyses: TRAN:  Timestep too small; time = 1.65e-09, timestep = 3.90625e-24: trouble with node "vnb#branch"'
+    full = "REC point tin1=1e-10 vheld1=1.8 tleave1=2e-10 vend1=0.5 q1=2e-14 epwr1=-1e-13 epb1=0\nWIN point t1=5e-11 stop=1e-09"
+    short = "REC point tin1= vheld1= tleave1= vend1= q1=0 epwr1=0 epb1=0\nWIN point t1=5e-11 stop=1e-09"
+    outputs = iter([short + "\n" + stall, full])
+    names = []
+
+    def fake_run(deck, run_dir, name, stalls=False):
+        names.append(name)
+        assert stalls
+        return next(outputs)
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    found = threestate.edge_sweep("ideal_ebuf", case, conditions("ideal_ebuf"), tmp_path, [("point", SLEW, LOAD)], enables=False)
+    print("decks:", names, "disable delay", found["point"][0][0])
+    assert names == ["TE_B-Z-1-disable", "TE_B-Z-1-disable-again"]
+    assert found["point"][0][0] == pytest.approx(1e-10)
+
+    # a stall in every window fails with one line that says so
+    monkeypatch.setattr(ngspice, "run", lambda deck, run_dir, name, stalls=False: short + "\n" + stall)
+    with pytest.raises(MeasureError, match="stalls on a timestep too small") as error:
+        threestate.edge_sweep("ideal_ebuf", case, conditions("ideal_ebuf"), tmp_path, [("point", SLEW, LOAD)], enables=False)
+    assert "\n" not in str(error.value)
+
+
+def test_a_stall_is_fatal_unless_the_caller_runs_points_again(tmp_path, monkeypatch):
+    import subprocess
+
+    from snorc import ngspice
+
+    text = 'REC point a=1\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-24: trouble with node "z"\n'
+    monkeypatch.setattr(subprocess, "run", lambda *arguments, **options: subprocess.CompletedProcess(arguments, 0, text, ""))
+    assert "REC point" in ngspice.run("* deck\n.end\n", tmp_path / "one", stalls=True)
+    with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
+        ngspice.run("* deck\n.end\n", tmp_path / "two")
+    print("a stall passes with stalls=True and fails without")

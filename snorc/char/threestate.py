@@ -172,7 +172,9 @@ def edge_sweep(cell, case, conditions, run_dir, points, enables, tag="", pull=PU
     found, pending = {}, points
     for attempt, stretch in enumerate(measure.STRETCHES):
         name = measure.attempt_name(f"{case.label}{tag}-{'enable' if enables else 'disable'}", attempt)
-        output = ngspice.run(edge_deck(cell, case, conditions, pending, stretch, enables, pull, share), Path(run_dir), name)
+        # A transient that stalls runs again with the next window. ebufn_8's enable at ff_n40C_1v95 stalled as the
+        # pull let go at 1.65 ns (16.5 ps, 43.1 fF) and ran with twice the window.
+        output = ngspice.run(edge_deck(cell, case, conditions, pending, stretch, enables, pull, share), Path(run_dir), name, stalls=True)
         records = ngspice.parse_records(output, source=source)
         missed = set(ngspice.check_records(records, [key for key, _, _ in pending], fields, source=source))
         windows = measure._windows(output)
@@ -198,6 +200,8 @@ def edge_sweep(cell, case, conditions, run_dir, points, enables, tag="", pull=PU
         if not pending:
             return found
     what = "enabled output does not settle on its rail" if enables else f"output never leaves its held level by {100 * share:g}% of the way to the pull's rail"
+    if ngspice.stalled(output):
+        what += " (or its transient stalls on a timestep too small)"
     raise MeasureError(
         f"{source}: {what} at points {', '.join(key for key, _, _ in pending)} within {measure.STRETCHES[-1]:g} times the window"
     )

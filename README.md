@@ -95,6 +95,17 @@ the figure. A refined table carries its own index_1 and index_2, under a templat
 yosys-abc refuses a table whose index differs in size from its template. Pin capacitance is averaged over the
 kit's grid points alone, so that it does not depend on where points were added.
 
+A three-state output (Z of ebufn_8) is timed from its data pin with the driver on, and from its enable pin by a
+three_state_enable and a three_state_disable arc, each from every state of the data pins. For an enable, Z
+floats at the operating point, is pulled to the other rail for 1.6 ns and let go 40 ps before the edge, as
+signoff starts an enabled output, and the delay is read 50% to 50%. For a disable, Z is pulled towards the other
+rail through 20 kOhm for the whole run, and the delay ends when Z has gone 5% of the way from the level that its
+driver held to that rail. The pull's own part of it is 20 kOhm x C x 0.051. A driver that holds Z more than 20%
+of the swing from its rail against the pull fails with one line, and so does a Z that never leaves. The disable's
+transitions are written as a scalar 0, as the kit writes them, and its cell_rise is Z's 0 to Z and cell_fall its
+1 to Z. Z carries its three_state function and its capacitance with the driver off, the charge of a ramp at Z
+over its swing with TE_B high, averaged over the levels of A. reports/ebufn_8.md gives the figures.
+
 The leakage deck reads the current that returns through the sources held at 0 V and, beside it, the current that
 the sources at vdd deliver. The two must agree within 1% of the larger or within 3 fA, or the state fails with one
 line. The deck solves with Sparse 1.3 rather than KLU, because KLU's operating point of mux2_1 at tt left 2.3 pA
