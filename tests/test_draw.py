@@ -12,9 +12,10 @@ from snorc.compare import draw
 from conftest import CASES
 
 PREFIX = "sky130_fd_sc_hd__"
-INV, NAND2 = PREFIX + "inv_1", PREFIX + "nand2_1"
+INV, NAND2, EBUFN = PREFIX + "inv_1", PREFIX + "nand2_1", PREFIX + "ebufn_8"
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LIBRARY_NAME = "snorc_sky130_fd_sc_hd__tt_025C_1v80.lib"
+THREE_STATE_LIBRARY = CASES / "draw" / "ebufn_8.lib"
 
 
 @pytest.fixture(scope="module")
@@ -161,6 +162,119 @@ def test_default_arc_takes_the_greatest_state_and_the_edges_follow_the_sense():
 
     with pytest.raises(draw.DrawError, match="no record of points"):
         draw.simulated_values(low, {keys[0]: results[low][keys[0]]}, points)
+
+
+def test_three_state_groups_are_one_arc_of_their_pin():
+    print("ebufn_8 with made-up tables: A-Z combinational, TE_B-Z an enable and a disable group")
+    _, arcs = draw.read_library(THREE_STATE_LIBRARY, kit.corner("tt"))
+    assert [(arc.name, arc.kind) for arc in arcs] == [(f"{EBUFN} A-Z", "combinational"), (f"{EBUFN} TE_B-Z", "three-state")]
+    data, enable_pin = arcs
+    print(f"  {enable_pin.name}: {', '.join(f'{key} {sorted(tables)}' for key, tables in enable_pin.timings.items())}")
+    assert sorted(enable_pin.timings) == ["three_state_disable", "three_state_enable"]
+    assert sorted(enable_pin.timings["three_state_enable"]) == sorted(TABLES)
+    assert sorted(enable_pin.timings["three_state_disable"]) == ["cell_fall", "cell_rise"]
+    disable = enable_pin.timings["three_state_disable"]["cell_fall"]
+    assert list(disable.slews) == [0.01, 0.05, 0.8] and list(disable.loads) == [0.001, 0.03, 0.25]
+    assert disable.values[2, 1] == pytest.approx(0.249)
+    assert enable_pin.ranges() == ((0.01, 0.8), (0.001, 0.25))
+    assert not enable_pin.whens and list(data.timings) == [""]
+
+    # each arc fits the kit's states of its own kind and refuses the other's
+    plan = library.plan_cell(EBUFN, kit.read_kit_liberty("tt", [EBUFN]))
+    draw.match_states(data, plan.states[("A", "Z")])
+    draw.match_states(enable_pin, plan.states[("TE_B", "Z")])
+    with pytest.raises(draw.DrawError, match="timing groups are three-state, the kit's function gives combinational states"):
+        draw.match_states(enable_pin, plan.states[("A", "Z")])
+    with pytest.raises(draw.DrawError, match="timing groups are combinational, the kit's function gives three-state cases"):
+        draw.match_states(data, plan.states[("TE_B", "Z")])
+
+
+DISABLE_GROUP = r'(?s)\n            timing \(\) \{\n[^\n]*"TE_B";\n[^\n]*\n[^\n]*"three_state_disable";\n.*?\n            \}'
+ENABLE_GROUP = r'(?s)\n            timing \(\) \{\n[^\n]*"TE_B";\n[^\n]*\n[^\n]*"three_state_enable";\n.*?\n            \}'
+TABLED = 'fall_transition ("del_1_3_3") { index_1("0.01, 0.8"); index_2("0.001, 0.25"); values("0, 0", "0, 0"); }'
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (r'(rise_transition \("scalar"\) \{\n\s*values\(")0', r"\g<1>0.012", "rise_transition: 0.012, a disable's transition must be the scalar 0"),
+    (r'(fall_transition \("scalar"\) \{\n\s*values\(")0', r"\g<1>0, 0", "fall_transition: 0, 0, a disable's transition must be the scalar 0"),
+    (r'fall_transition \("scalar"\) \{\n\s*values\("0"\);\n\s*\}', TABLED, "fall_transition: a table on an index"),
+    (r'(fall_transition \("scalar"\) \{\n\s*values\(")0', r"\1x", "fall_transition: garbled table"),
+    (r'\n\s*rise_transition \("scalar"\) \{\n\s*values\("0"\);\n\s*\}', "", "rise_transition: 0 tables, a disable's transition must be"),
+    (DISABLE_GROUP, "", "TE_B-Z: no three_state_disable group, a three-state arc needs both"),
+    (ENABLE_GROUP, "", "TE_B-Z: no three_state_enable group, a three-state arc needs both"),
+    (r'(timing_type : "three_state_disable";)', r'\1 when : "A";', 'three_state_disable group with when "A"'),
+    (r'(timing_type : "three_state_enable";)', r'\1 when : "!A";', 'three_state_enable group with when "!A"'),
+    (DISABLE_GROUP, r"\g<0>\g<0>", "two timing groups for three_state_disable"),
+    (r'timing_type : "three_state_disable"', 'timing_type : "rising_edge"', "timing type rising_edge, which draw does not judge"),
+    (r'timing_type : "three_state_enable"', 'timing_type : "combinational"', "both combinational and three-state timing groups"),
+    (r'timing_type : "combinational"', 'timing_type : "three_state_enable"', "A-Z: the library's timing groups are three-state"),
+    (r'(cell_rise \("del_1_3_3"\) \{\n\s*index_1\("0.01, 0.05[^)]*\);\n\s*index_2\([^)]*\);\n\s*values\("0.061)', r"\1x",
+     "TE_B-Z three_state_disable cell_rise: garbled table"),
+])
+def test_broken_three_state_arc_fails_in_one_line(tmp_path, capsys, old, new, says):
+    text = THREE_STATE_LIBRARY.read_text()
+    text, count = re.subn(old, new, text, count=1)
+    assert count == 1
+    broken = tmp_path / LIBRARY_NAME
+    broken.write_text(text)
+    print(f"{says}:")
+    _fails_in_one_line([str(broken), "--corner", "tt", "--netlists", str(tmp_path)], capsys, says)
+
+
+def _three_state_result(disable, enable, transition):
+    return measure.PointResult((disable * 1e-9, enable * 1e-9), (0.0, transition * 1e-9), (0.0, 0.0), (0.0, 0.0), (1e-9, 1e-9))
+
+
+def test_three_state_tables_are_judged_against_the_greatest_case_of_each_level():
+    print("Z = A&B floats while TE_B is high: three cases drive it low, one high; two draws on the diagonal of 2 x 2 tables")
+    cases = function.three_state_cases(function.Driven("A&B", "TE_B"), "TE_B", "Z", ["A", "B", "TE_B"])
+    assert [case.level for case in cases] == [0, 0, 0, 1] and not cases[0].rise_enables
+    points = [(0.1, 0.01), (0.2, 0.02)]
+    keys = [draw.point_key(*point) for point in points]
+
+    # (disable, enable, enable transition) in ns of each case at each point; a different low case is the greatest at each
+    figures_of = [
+        [(0.040, 0.070, 0.030), (0.052, 0.075, 0.040)],
+        [(0.046, 0.066, 0.031), (0.048, 0.079, 0.038)],
+        [(0.043, 0.068, 0.034), (0.049, 0.077, 0.036)],
+        [(0.050, 0.090, 0.050), (0.060, 0.100, 0.060)],
+    ]
+    results = {case: {key: _three_state_result(*figures) for key, figures in zip(keys, rows)} for case, rows in zip(cases, figures_of)}
+
+    # the tables hold the greatest case at both draws, but for enable cell_fall at the first (2 ps high) and
+    # disable cell_rise at the second (3 ps high)
+    def table(first, second):
+        return draw.Table(np.array([[first, first + 0.004], [second - 0.003, second]]), np.array([0.1, 0.2]), np.array([0.01, 0.02]))
+
+    arc = draw.LibraryArc(EBUFN, "TE_B", "Z", kind="three-state", timings={
+        "three_state_enable": {"cell_rise": table(0.090, 0.100), "cell_fall": table(0.072, 0.079),
+                               "rise_transition": table(0.050, 0.060), "fall_transition": table(0.034, 0.040)},
+        "three_state_disable": {"cell_rise": table(0.046, 0.055), "cell_fall": table(0.050, 0.060)},
+    })
+    expected = {("enable cell_fall", 0): 0.002 / 0.0035, ("disable cell_rise", 1): 0.003 / 0.0026}
+    for order in (cases, cases[::-1]):
+        simulated = draw.three_state_values(order, results, points)
+        print(f"  disable cell_rise {simulated['disable']['cell_rise']} ns, enable fall_transition {simulated['enable']['fall_transition']} ns")
+        assert simulated["disable"]["cell_rise"] == pytest.approx([0.046, 0.052])
+        assert simulated["disable"]["cell_fall"] == pytest.approx([0.050, 0.060])
+        assert simulated["enable"]["cell_fall"] == pytest.approx([0.070, 0.079])
+        assert simulated["enable"]["fall_transition"] == pytest.approx([0.034, 0.040])
+        assert simulated["enable"]["rise_transition"] == pytest.approx([0.050, 0.060])
+        assert sorted(simulated["disable"]) == ["cell_fall", "cell_rise"]
+        figures = draw.judge_three_state(arc, simulated, points)
+        assert len(figures) == 2 * (4 + 2) and {figure.cell for figure in figures} == {EBUFN}
+        for figure in figures:
+            assert figure.share == pytest.approx(expected.get((figure.table, figure.point), 0.0), abs=1e-9)
+
+        # the worst is the disable entry in both orders, the only draw past the bound
+        for listed in (figures, figures[::-1]):
+            worst = refine.worst(listed)
+            print(f"  worst {worst.table} draw {worst.point}: {worst.share:.4f}")
+            assert (worst.table, worst.point) == ("disable cell_rise", 1)
+        assert draw.draws_above(figures) == 1
+
+    with pytest.raises(draw.DrawError, match="TE_B-Z-01: no record of points"):
+        draw.three_state_values(cases, {**results, cases[1]: {keys[0]: results[cases[1]][keys[0]]}}, points)
 
 
 def test_missing_library_fails_in_one_line(tmp_path, capsys):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from snorc import kit, ngspice
-from snorc.char import function, library, measure, refine, runs
+from snorc.char import function, library, measure, refine, runs, threestate
 from snorc.char.refine import point_key
 
 POINTS = 8
@@ -21,6 +21,8 @@ NETLISTS = Path("build/extracted")
 RUN_ROOT = Path("build/draw")
 # a draw whose worst table misses ngspice by more than the bound
 ABOVE_SHARE = 1.0
+THREE_STATE = ("three_state_enable", "three_state_disable")
+DISABLE_TABLES = ("cell_rise", "cell_fall")
 
 
 class DrawError(Exception):
@@ -39,7 +41,9 @@ class LibraryArc:
     cell: str
     pin: str
     output: str
-    timings: dict = field(default_factory=dict)  # when ("" for the default arc) -> table name -> Table
+    timings: dict = field(default_factory=dict)  # when ("" for the default arc) or three-state timing_type -> table name -> Table
+    kind: str = "combinational"  # or "three-state"
+    whens: dict = field(default_factory=dict)  # three-state timing_type -> its when, where a group has one
 
     @property
     def name(self):
@@ -57,7 +61,7 @@ class LibraryArc:
 
 @dataclass
 class DrawFigure:
-    table: str  # the arc state's label or "default", and the table's name
+    table: str  # the arc state's label, "default", "enable" or "disable", and the table's name
     point: int  # draw number within the arc, from 0
     slew: float  # ns
     load: float  # pF
@@ -90,6 +94,22 @@ def read_table(group, what):
     if not np.all(np.isfinite(values)):
         raise DrawError(f"{what}: garbled table (a value that is not a finite number)")
     return Table(values, slews, loads)
+
+
+def check_zero_transition(groups, what):
+    """A disable's transition must be one scalar table of the value 0."""
+    if len(groups) != 1:
+        raise DrawError(f"{what}: {len(groups)} tables, a disable's transition must be the scalar 0")
+    group = groups[0]
+    if _unquote(group.args[0] if group.args else "") != "scalar" or any(group.get(axis) is not None for axis in ("index_1", "index_2")):
+        raise DrawError(f"{what}: a table on an index, a disable's transition must be the scalar 0")
+    try:
+        values = np.asarray(group.get_array("values"), dtype=float).ravel()
+    except (TypeError, ValueError, AttributeError) as error:
+        raise DrawError(f"{what}: garbled table ({error.__class__.__name__}: {str(error).splitlines()[0]})") from None
+    if values.size != 1 or values[0] != 0.0:
+        shown = ", ".join(f"{value:g}" for value in values) or "no value"
+        raise DrawError(f"{what}: {shown}, a disable's transition must be the scalar 0")
 
 
 def model_set(text, path):
@@ -140,21 +160,33 @@ def read_library(path, corner):
                 related = timing.get("related_pin")
                 if related is None:
                     raise DrawError(f"{cell} {output}: a timing group without related_pin")
-                kind = _unquote(timing.get("timing_type") or "combinational")
-                if kind != "combinational":
-                    raise DrawError(f"{cell} {output}: timing type {kind}, which draw does not judge")
-                arc = found.setdefault(_unquote(related), LibraryArc(cell, _unquote(related), output))
+                timing_type = _unquote(timing.get("timing_type") or "combinational")
+                if timing_type != "combinational" and timing_type not in THREE_STATE:
+                    raise DrawError(f"{cell} {output}: timing type {timing_type}, which draw does not judge")
+                kind = "three-state" if timing_type in THREE_STATE else "combinational"
+                arc = found.setdefault(_unquote(related), LibraryArc(cell, _unquote(related), output, kind=kind))
+                if arc.kind != kind:
+                    raise DrawError(f"{arc.name}: both combinational and three-state timing groups, draw judges an arc of one kind")
                 when = _unquote(timing["when"]) if timing.get("when") is not None else ""
-                if when in arc.timings:
-                    raise DrawError(f"{arc.name}: two timing groups for {when or 'the default arc'}")
+
+                # key a three-state group by its timing type and keep its when for match_states
+                key = timing_type if kind == "three-state" else when
+                if key in arc.timings:
+                    raise DrawError(f"{arc.name}: two timing groups for {key or 'the default arc'}")
+                if kind == "three-state" and when:
+                    arc.whens[timing_type] = when
                 tables = {}
-                for name in refine.TIMING_TABLES:
+                for name in DISABLE_TABLES if timing_type == "three_state_disable" else refine.TIMING_TABLES:
                     groups = timing.get_groups(name)
-                    what = f"{arc.name} {when or 'default'} {name}"
+                    what = f"{arc.name} {key or 'default'} {name}"
                     if len(groups) != 1:
                         raise DrawError(f"{what}: {len(groups)} tables, draw expects one")
                     tables[name] = read_table(groups[0], what)
-                arc.timings[when] = tables
+                if timing_type == "three_state_disable":
+                    for name in refine.TIMING_TABLES:
+                        if name not in DISABLE_TABLES:
+                            check_zero_transition(timing.get_groups(name), f"{arc.name} {timing_type} {name}")
+                arc.timings[key] = tables
             arcs += found.values()
     if not arcs:
         raise DrawError(f"library {path}: no timing arc")
@@ -162,7 +194,20 @@ def read_library(path, corner):
 
 
 def match_states(arc, states):
-    """Check that the library holds a `when` arc for every sensitising state, a default arc and nothing else."""
+    """Check that the library holds a `when` arc for every sensitising state, a default arc and nothing else; a
+    three-state arc holds its enable and disable groups, neither with a `when`."""
+    three_state = isinstance(states[0], function.ThreeStateCase)
+    if three_state != (arc.kind == "three-state"):
+        given = "three-state cases" if three_state else "combinational states"
+        raise DrawError(f"{arc.name}: the library's timing groups are {arc.kind}, the kit's function gives {given}")
+    if three_state:
+        missing = [timing_type for timing_type in THREE_STATE if timing_type not in arc.timings]
+        if missing:
+            raise DrawError(f"{arc.name}: no {missing[0]} group, a three-state arc needs both")
+        if arc.whens:
+            timing_type, when = next(iter(arc.whens.items()))
+            raise DrawError(f"{arc.name}: {timing_type} group with when \"{when}\", a three-state arc takes the greatest case without one")
+        return
     if "" not in arc.timings:
         raise DrawError(f"{arc.name}: no default arc (a timing group without when)")
     whens = [state.when for state in states if state.when]
@@ -200,6 +245,22 @@ def simulated_values(state, results, points):
     return {name: np.array(figures) for name, figures in values.items()}
 
 
+def three_state_values(cases, results, points):
+    """Value (ns) of each enable and disable table at every point, from the sweep results of every case by point
+    key, each entry the greatest case of its level."""
+    for case in cases:
+        missing = [point_key(slew, load) for slew, load in points if point_key(slew, load) not in results[case]]
+        if missing:
+            raise DrawError(f"{case.label}: no record of points {', '.join(missing)}")
+    values = {"enable": {name: [] for name in refine.TIMING_TABLES}, "disable": {name: [] for name in DISABLE_TABLES}}
+    for slew, load in points:
+        enable, disable = library.three_state_tables(cases, results, [slew], [load])
+        for tables, named in ((enable, values["enable"]), (disable, values["disable"])):
+            for name in named:
+                named[name].append(float(getattr(tables, name)[0, 0]))
+    return {label: {name: np.array(figures) for name, figures in named.items()} for label, named in values.items()}
+
+
 def greatest(simulated):
     """Entry by entry, the greatest of the states' values for each table, as the default arc holds them."""
     return {name: np.max(np.stack([values[name] for values in simulated]), axis=0) for name in simulated[0]}
@@ -228,6 +289,16 @@ def judge_arc(arc, states, simulated, points):
     lone = len(states) == 1 and not states[0].when
     label = states[0].label if lone else "default"
     figures += compare(label, arc.timings[""], greatest([simulated[state] for state in states]), points)
+    for figure in figures:
+        figure.cell = arc.cell
+    return figures
+
+
+def judge_three_state(arc, simulated, points):
+    """Figures of the enable and disable tables against the greatest case of each level."""
+    figures = []
+    for label, timing_type in zip(("enable", "disable"), THREE_STATE):
+        figures += compare(label, arc.timings[timing_type], simulated[label], points)
     for figure in figures:
         figure.cell = arc.cell
     return figures
@@ -292,7 +363,8 @@ def run(path, corner_name, count=POINTS, seed=SEED, jobs=JOBS, run_root=None, ne
             deck_points = [(point_key(slew, load), slew * 1e-9, load * 1e-12) for slew, load in points[arc.name]]
             for state in states[arc.name]:
                 folder = run_root / arc.cell / state.label
-                futures[(arc.cell, arc.name, state)] = pool.submit(measure.sweep, arc.cell, state, conditions, folder, deck_points)
+                sweep = threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
+                futures[(arc.cell, arc.name, state)] = pool.submit(sweep, arc.cell, state, conditions, folder, deck_points)
         for (cell, name, state), future in futures.items():
             results[(name, state)] = future.result()
             progress(f"  {cell} {state.label} ({state.when or 'always'}) done")
@@ -301,8 +373,12 @@ def run(path, corner_name, count=POINTS, seed=SEED, jobs=JOBS, run_root=None, ne
     worst_figures = []
     above = 0
     for arc in arcs:
-        simulated = {state: simulated_values(state, results[(arc.name, state)], points[arc.name]) for state in states[arc.name]}
-        figures = judge_arc(arc, states[arc.name], simulated, points[arc.name])
+        if arc.kind == "three-state":
+            swept = {case: results[(arc.name, case)] for case in states[arc.name]}
+            figures = judge_three_state(arc, three_state_values(states[arc.name], swept, points[arc.name]), points[arc.name])
+        else:
+            simulated = {state: simulated_values(state, results[(arc.name, state)], points[arc.name]) for state in states[arc.name]}
+            figures = judge_arc(arc, states[arc.name], simulated, points[arc.name])
         figure = refine.worst(figures)
         above += draws_above(figures)
         worst_figures.append(figure)
