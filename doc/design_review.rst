@@ -13,7 +13,7 @@ built. Rows T9 to T13 and D5 to D7 come from a review that ran the landed librar
 random draw, compared signoff's grid-point runs with the tables, and ran kit cells outside the eight through
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
-centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T19 while the
+centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
 three-state arcs of ebufn_8 were built. Where the cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
@@ -555,3 +555,12 @@ No requirement was eased.
        pins only where there are any, so the records of the other cells keep their digest.
      - tests/test_threestate.py (a changed three-state template leaves the digest of a cell without one
        unchanged, and an empty set of held pins is digested as before)
+   * - T20
+     - ebufn_8's enable at ff_n40C_1v95 (16.5 ps, 43.1 fF) stopped on a timestep too small as the pull let go
+       at 1.65 ns, and the whole corner failed. The same point ran with twice and four times the window, and
+       with the release 0.3 ps later.
+     - medium
+     - A three-state transient that stalls leaves its point's record short, and the point runs again with the
+       next window, as a missed measure does. A stall in every window fails with one line that says so.
+     - tests/test_threestate.py (a stall then a full record, a stall in every window, and a stall fatal in
+       any other deck), the ff_n40C_1v95 run in reports/ebufn_8.md

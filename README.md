@@ -131,7 +131,8 @@ and writes the library, with no simulation.
 
 `python -m snorc.compare.draw LIBRARY --corner CORNER --points N --seed S` is a score and not a gate. It draws N
 random slews and loads for every arc of a written library, simulates every state there with snorc's deck, and
-prints each table's error as a share of 5% or 2 ps, with the worst draw and how many exceed 1.0.
+prints each table's error as a share of 5% or 2 ps, with the worst draw and how many exceed 1.0. A three-state
+arc's enable and disable tables are judged against the greatest of the states that give each edge.
 
 ## Reducing a net
 
