@@ -521,7 +521,7 @@ No requirement was eased.
      - An enabled output whose run starts from an operating point with Z held at the other rail leaves the
        internal node of ebufn_8's pull-up stack at 0.49 V, where a pull that acts only before the edge, as in
        signoff's runs, leaves it at 0.85 V. Z then rises 5.5% later at tt (89.8 ps against 84.8 ps at 10 ps and
-       10.2 fF), as large as the arcs bound.
+       10.2 fF, in a one-off comparison deck of 2026-12-20 that is not kept), as large as the arcs bound.
      - medium
      - Z floats at the operating point and is pulled to the other rail for 1.6 ns through 12 time constants of
        its load, and let go 40 ps before the edge.
