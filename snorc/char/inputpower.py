@@ -33,29 +33,16 @@ def record_fields(outputs):
 
 def edge_times(slew, stretch, conditions):
     """Input edge and stop (s) of either transient, rounded as the deck prints them."""
-    edge = stretch * measure.window(slew, conditions.loads[0], conditions.ramp_factor)
-    t1 = measure.START_TIME
-    return tuple(float(f"{time:.9g}") for time in (t1, t1 + edge))
+    return measure.edge_times(slew, conditions.loads[0], stretch, conditions)
 
 
 def point_block(key, slew, stretch, outputs, conditions):
     t1, stop = edge_times(slew, stretch, conditions)
-    step = max(0.5e-12, (stop - t1) / 1000)
+    step, lines = measure.point_lines(key, conditions.ramp_factor * slew, stop, t1)
     vdd = conditions.corner.vdd
-    lines = [
-        f"* point {key}",
-        f"alterparam ramp={conditions.ramp_factor * slew:.9g}",
-        f"alterparam t1={t1:.9g}",
-    ]
     for edge, direction, before, after in EDGES:
         # start each edge from the operating point of its input level
-        lines += [
-            f"* {direction} from the operating point",
-            f"alterparam vfrom={before * vdd:.9g}",
-            f"alterparam vto={after * vdd:.9g}",
-            "reset",
-            f"tran {step:.4g} {stop:.9g}",
-        ]
+        lines += measure.edge_run(direction, before, after, vdd, step, stop)
         for index, output in enumerate(outputs):
             lines.append(f"meas tran vstart{edge}_{index} find v({output}) at={t1:.9g}")
         for index, output in enumerate(outputs):

@@ -73,6 +73,29 @@ def window(slew, load, factor):
     return 1.5 * factor * slew + 0.5e-9 + 6e4 * load
 
 
+def edge_times(slew, load, stretch, conditions):
+    """Input edge and stop (s) of a transient of one edge, rounded as a deck prints them."""
+    edge = stretch * window(slew, load, conditions.ramp_factor)
+    return tuple(float(f"{time:.9g}") for time in (START_TIME, START_TIME + edge))
+
+
+def point_lines(key, slew, stop, t1):
+    """Print step of a point's transients and the first lines of its block: its name, ramp and edge time."""
+    step = max(0.5e-12, (stop - t1) / 1000)
+    return step, [f"* point {key}", f"alterparam ramp={slew:.9g}", f"alterparam t1={t1:.9g}"]
+
+
+def edge_run(direction, before, after, vdd, step, stop):
+    """Lines of one edge's transient from the operating point of its level before (0 or 1) to after."""
+    return [
+        f"* {direction} from the operating point",
+        f"alterparam vfrom={before * vdd:.9g}",
+        f"alterparam vto={after * vdd:.9g}",
+        "reset",
+        f"tran {step:.4g} {stop:.9g}",
+    ]
+
+
 def supply_lines(vdd_name="vdd"):
     return "\n".join(
         [

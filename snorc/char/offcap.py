@@ -25,28 +25,16 @@ def side_label(output, side):
 
 def edge_times(slew, stretch, conditions):
     """Ramp start and stop (s) of either transient, rounded as the deck prints them."""
-    edge = stretch * measure.window(slew, 0.0, conditions.ramp_factor)
-    t1 = measure.START_TIME
-    return tuple(float(f"{time:.9g}") for time in (t1, t1 + edge))
+    return measure.edge_times(slew, 0.0, stretch, conditions)
 
 
 def point_block(slew, stretch, conditions):
     t1, stop = edge_times(slew, stretch, conditions)
-    step = max(0.5e-12, (stop - t1) / 1000)
+    step, lines = measure.point_lines(KEY, conditions.ramp_factor * slew, stop, t1)
     vdd = conditions.corner.vdd
-    lines = [
-        f"* point {KEY}",
-        f"alterparam ramp={conditions.ramp_factor * slew:.9g}",
-        f"alterparam t1={t1:.9g}",
-    ]
     for ramp, direction, before, after, _ in RAMPS:
         # start each ramp from the operating point of its pin level, whose current is read before the ramp
-        lines += [
-            f"* {direction} from the operating point",
-            f"alterparam vfrom={before * vdd:.9g}",
-            f"alterparam vto={after * vdd:.9g}",
-            "reset",
-            f"tran {step:.4g} {stop:.9g}",
+        lines += measure.edge_run(direction, before, after, vdd, step, stop) + [
             f"meas tran q{ramp} integ i(vout) from={t1:.9g} to={stop:.9g}",
             f"meas tran idc{ramp} find i(vout) at={t1 / 2:.9g}",
         ]
