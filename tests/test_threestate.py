@@ -187,3 +187,22 @@ def test_a_stall_is_fatal_unless_the_caller_runs_points_again(tmp_path, monkeypa
     with pytest.raises(ngspice.NgspiceError, match="Timestep too small"):
         ngspice.run("* deck\n.end\n", tmp_path / "two")
     print("a stall passes with stalls=True and fails without")
+
+
+@pytest.mark.parametrize(
+    "content",
+    [{}, {"rise": 0.017}, {"rise": 0.017, "fall": "0.016"}, {"rise": 0.017, "fall": float("nan")}, {"rise": -0.017, "fall": 0.016},
+     {"rise": 0.017, "fall": 0.0}],
+)
+def test_a_missing_or_garbled_off_capacitance_record_fails(content):
+    from snorc.char import library, runs
+
+    with pytest.raises(library.CharacteriseError, match="no rise and fall capacitance"):
+        runs._off_capacitance(content, "ebufn_8 Z-off")
+    print(f"{content}: refused")
+
+
+def test_an_off_capacitance_record_is_read():
+    from snorc.char import runs
+
+    assert runs._off_capacitance({"rise": 0.017156, "fall": 0.016879, "seconds": 2.6}, "ebufn_8 Z-off") == (0.017156, 0.016879)

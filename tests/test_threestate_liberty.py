@@ -203,3 +203,11 @@ def test_a_scalar_table_is_taken_on_a_disable_arc_alone(timing_type, taken):
     else:
         with pytest.raises(library.CharacteriseError, match="no index of its own"):
             library._grid(cell, "Z")
+
+
+def test_a_three_state_model_without_its_off_capacitance_fails(kit_library):
+    plan = library.plan_cell(EBUFN, kit_library)
+    for given in (None, {"Y": (0.017, 0.016)}):
+        with pytest.raises(library.CharacteriseError, match="capacitance with the driver off") as error:
+            library.build_model(plan, 26.28, {}, {}, {}, 1.8, off_capacitance=given)
+        print(f"off capacitance {given}: {error.value}")

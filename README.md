@@ -121,7 +121,8 @@ the rounds of refinement again from the records. A record that is missing or was
 
 `python -m snorc.compare.cells run CORNER --jobs N` characterises each cell of cells.txt on its own at that
 corner, has signoff judge them in a scratch configuration, and writes liberty/CORNER/cells.txt and the library
-with the cells that pass (`snorc lib --from-runs`). At tt_025C_1v80 it also writes the CI sample into
+with the cells that pass (`snorc lib --from-runs`). With `--cells CELL ...` only those cells run again, and the
+others keep their records and figures from the corner's last run. At tt_025C_1v80 it also writes the CI sample into
 liberty/sample. `python -m snorc.compare.cells report` writes reports/cells.md, with each cell's transients,
 core-minutes, worst centre before and after refinement, kit median and worst arcs item at every corner. A cell must
 meet the kit median both as signoff takes it, over every entry of the written tables, and at the kit's own grid
