@@ -188,3 +188,19 @@ def test_kit_grid_median_just_past_the_limit_leaves_the_cell_out():
     print(f"  {reason}")
     assert reason.startswith("kit median 10.01% at the kit's grid points") and "9.35% over the refined index" in reason
     assert cells.verdict(10.01, clean, 9.0) == ["kit median 10.01% (limit 10%)"]
+
+
+def test_running_some_cells_again_needs_the_corners_last_run(tmp_path, monkeypatch):
+    listed = tmp_path / "cells.txt"
+    listed.write_text("sky130_fd_sc_hd__inv_1\nsky130_fd_sc_hd__ebufn_8\n")
+    monkeypatch.setattr(cells, "ROOT", tmp_path / "cells")
+    monkeypatch.setattr(cells, "RUNS", tmp_path / "cells" / "runs")
+    with pytest.raises(CornersError, match="nand2_1: not in"):
+        cells.run(["tt"], 1, listed, only=["nand2_1"])
+    with pytest.raises(CornersError, match="no earlier run to keep the other cells from"):
+        cells.run(["tt"], 1, listed, only=["ebufn_8"])
+    (tmp_path / "cells" / "tt_025C_1v80").mkdir(parents=True)
+    (tmp_path / "cells" / "tt_025C_1v80" / "study.json").write_text("{garbled")
+    with pytest.raises(CornersError, match="no earlier run"):
+        cells.run(["tt"], 1, listed, only=["ebufn_8"])
+    print("a cell outside the list, and a corner with no readable study.json, stop before any run")
