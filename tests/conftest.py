@@ -16,11 +16,13 @@ def follower_state(sense="positive_unate"):
     return function.ArcState("A", "X", (), sense)
 
 
-def conditions(netlist, slews, loads):
+def conditions(netlist, slews, loads, **pins):
+    """Conditions at tt with the library's 50% and 20-80% thresholds; pins gives ports, inputs, outputs and held
+    where they are not the follower's."""
+    pins = {"ports": PORTS, "outputs": ("X",), **pins}
     return measure.Conditions(
         corner=kit.corner("tt"),
         netlist=CASES / "measure" / netlist,
-        ports=PORTS,
         slews=np.asarray(slews),
         loads=np.asarray(loads),
         ramp_factor=1 / 0.6,
@@ -28,8 +30,14 @@ def conditions(netlist, slews, loads):
         slew_low=0.2,
         slew_high=0.8,
         slew_derate=1.0,
-        outputs=("X",),
+        **pins,
     )
+
+
+def three_state_conditions(netlist, slews, loads, held=()):
+    """Conditions of a three-state buffer with the ports of ebufn_8 at tt."""
+    ports = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
+    return conditions(Path(netlist).resolve(), slews, loads, ports=ports, inputs=("A", "TE_B"), outputs=("Z",), held=held)
 
 
 @pytest.fixture

@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +11,8 @@ from snorc import kit, ngspice
 from snorc.char import measure, offcap
 from snorc.char.measure import MeasureError
 from snorc.extract import magic
+
+from conftest import three_state_conditions
 
 CELL = "sky130_fd_sc_hd__ebufn_8"
 CORNER = "tt_025C_1v80"
@@ -52,20 +53,7 @@ def _kit_conditions(netlist):
 
 def _plain_conditions():
     # the netlist is never read, because these tests replace ngspice
-    return measure.Conditions(
-        corner=kit.corner(CORNER),
-        netlist=Path("unread.spice"),
-        ports=["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"],
-        slews=np.array([10e-12]),
-        loads=np.array([1e-14]),
-        ramp_factor=1 / 0.6,
-        input_threshold=0.5,
-        slew_low=0.2,
-        slew_high=0.8,
-        slew_derate=1.0,
-        inputs=("A", "TE_B"),
-        outputs=("Z",),
-    )
+    return three_state_conditions("unread.spice", [10e-12], [1e-14])
 
 
 def _record(**changes):

@@ -3,15 +3,15 @@
 import math
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from snorc import kit
 from snorc.char import function, measure, threestate
 from snorc.char.measure import MeasureError
 
+from conftest import three_state_conditions
+
 CASES = Path(__file__).resolve().parent / "cases" / "threestate"
-PORTS = ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"]
 # the ideal buffer's enable switch
 DRIVE_OHMS = 1e3
 LOAD = 0.1e-12
@@ -19,21 +19,7 @@ SLEW = 0.01e-9
 
 
 def conditions(cell):
-    return measure.Conditions(
-        corner=kit.corner("tt"),
-        netlist=CASES / f"{cell}.spice",
-        ports=PORTS,
-        slews=np.array([SLEW]),
-        loads=np.array([LOAD]),
-        ramp_factor=1 / 0.6,
-        input_threshold=0.5,
-        slew_low=0.2,
-        slew_high=0.8,
-        slew_derate=1.0,
-        inputs=("A", "TE_B"),
-        outputs=("Z",),
-        held=(("TE_B", 0),),
-    )
+    return three_state_conditions(CASES / f"{cell}.spice", [SLEW], [LOAD], held=(("TE_B", 0),))
 
 
 def cases():

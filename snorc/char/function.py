@@ -190,11 +190,11 @@ def three_state_cases(driven, pin, output, inputs):
         raise FunctionError(f"three_state {driven.off.text!r}: {pin} is not one of its pins")
     others = [name for name in inputs if name in driven.logic.pins and name not in enabling]
     rise_enables = not driven.off({**{name: bool(level) for name, level in enabling.items()}, pin: True})
+    sense = "positive_unate" if rise_enables else "negative_unate"
     cases = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         side = tuple(zip(others, levels))
         level = int(driven.logic({name: bool(value) for name, value in side}))
-        sense = "positive_unate" if rise_enables else "negative_unate"
         cases.append(ThreeStateCase(pin, output, side, sense, level, rise_enables))
     return cases
 

@@ -183,12 +183,23 @@ def point_block(key, slew, load, stretch, state, conditions):
     return "\n".join(lines)
 
 
-def arc_deck(cell, state, conditions, points, stretch):
-    """Deck for a list of (key, slew, load) points of one arc state."""
+def state_levels(cell, state, conditions):
+    """Level of every input but the state's pin: its side, the held enable pins, and 0 for the rest."""
     if state.output not in conditions.outputs:
         raise MeasureError(f"{cell} {state.label}: output {state.output} is not among the outputs to load ({', '.join(conditions.outputs) or 'none'})")
     levels = dict(state.side)
     levels.update({name: dict(conditions.held).get(name, 0) for name in conditions.inputs if name != state.pin and name not in levels})
+    return levels
+
+
+def grid(conditions):
+    """(key, slew, load) of every point of the conditions' index (s, F)."""
+    return [(point_key(slew * 1e9, load * 1e12), slew, load) for slew in conditions.slews for load in conditions.loads]
+
+
+def arc_deck(cell, state, conditions, points, stretch):
+    """Deck for a list of (key, slew, load) points of one arc state."""
+    levels = state_levels(cell, state, conditions)
     blocks = [point_block(key, slew, load, stretch, state, conditions) for key, slew, load in points]
     template = Template((DECKS / "arc.sp").read_text())
     return template.substitute(
@@ -260,11 +271,7 @@ def sweep(cell, state, conditions, run_dir, points=None, tag=""):
     """Points of one arc state, by default the grid, each with exactly one record; a miss runs again with a longer
     window. Each point is a (key, slew, load) in s and F; tag names the decks of a later round apart."""
     if points is None:
-        points = [
-            (point_key(slew * 1e9, load * 1e12), slew, load)
-            for slew in conditions.slews
-            for load in conditions.loads
-        ]
+        points = grid(conditions)
     keys = [key for key, _, _ in points]
     results = {}
     pending = points

@@ -94,6 +94,11 @@ def _input_power(content, what, count):
     return figures
 
 
+def sweeper(state):
+    """The sweep of an arc state: a three-state case's enable and disable, or an input's two edges."""
+    return threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
+
+
 # Each job records its own seconds, which are core-seconds because every ngspice process runs one thread.
 def _sweep_job(job):
     """Points of one arc state in one round of refinement; the record keeps every point of the earlier rounds."""
@@ -103,8 +108,7 @@ def _sweep_job(job):
     if round_number:
         earlier = load(run_dir, stamp, f"{cell} {state.label}")
     tag = f"-r{round_number}" if round_number else ""
-    sweep = threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
-    results = sweep(cell, state, conditions, run_dir, points, tag)
+    results = sweeper(state)(cell, state, conditions, run_dir, points, tag)
     points = {**earlier["points"], **{key: asdict(point) for key, point in results.items()}}
     save(run_dir, stamp, {"points": points, "seconds": earlier["seconds"] + time.time() - start})
     return results

@@ -7,7 +7,6 @@ from string import Template
 from snorc import ngspice
 from snorc.char import measure
 from snorc.char.measure import DECKS, MeasureError
-from snorc.char.refine import point_key
 
 # A disabled output is pulled towards the other rail through PULL_OHMS, and its disable delay ends when it has
 # gone DISABLE_SHARE of the way there from the level that the driver held against the pull. ebufn_8's pull-up
@@ -24,6 +23,7 @@ RELEASE_GAP = 40e-12
 PULL_TIME_CONSTANTS = 12
 PULL_EXTRA_LOAD = 20e-15
 ENABLE_FIELDS = measure.EDGE_FIELDS
+# vend is read at the stop time, so a transient that stalls after Z has left still leaves its record short
 DISABLE_FIELDS = ("tin", "vheld", "tleave", "vend", "q", "epwr", "epb")
 
 
@@ -50,26 +50,33 @@ def _timing(slew, load, stretch, conditions, lead=0.0):
     return t1, stop, max(0.5e-12, (stop - t1) / 1000)
 
 
-def _enable_block(key, slew, load, stretch, case, edge, rises, conditions):
-    t1, stop, step = _timing(slew, load, stretch, conditions, PULL_WINDOW + RELEASE_GAP)
+def _point_lines(key, slew, load, t1, rises, case, conditions, pull=()):
+    """First lines of a point's block: its edge, its load, the other rail and the pull's settings, then its run."""
     vdd = conditions.corner.vdd
     start, finish = (0.0, vdd) if rises else (vdd, 0.0)
-    level = case.level * vdd
     lines = [
         f"* point {key}",
         f"alterparam ramp={conditions.ramp_factor * slew:.6g}",
         f"alterparam load={load:.6g}",
         f"alterparam t1={t1:.6g}",
+        *pull,
+        f"alterparam vfrom={start:g}",
+        f"alterparam vto={finish:g}",
+        f"alterparam vother={(1 - case.level) * vdd:g}",
+    ]
+    return lines
+
+
+def _enable_block(key, slew, load, stretch, case, edge, rises, conditions):
+    t1, stop, step = _timing(slew, load, stretch, conditions, PULL_WINDOW + RELEASE_GAP)
+    vdd = conditions.corner.vdd
+    pull = [
         f"alterparam tpull={measure.START_TIME:.6g}",
         f"alterparam trelease={t1 - RELEASE_GAP:.6g}",
         f"alterparam lag={PULL_WINDOW / 50:.6g}",
         f"alterparam gpull={PULL_TIME_CONSTANTS * (load + PULL_EXTRA_LOAD) / PULL_WINDOW:.6g}",
-        f"alterparam vfrom={start:g}",
-        f"alterparam vto={finish:g}",
-        f"alterparam vother={vdd - level:g}",
-        "reset",
-        f"tran {step:.4g} {stop:.6g}",
     ]
+    lines = _point_lines(key, slew, load, t1, rises, case, conditions, pull) + ["reset", f"tran {step:.4g} {stop:.6g}"]
     lines += measure._edge_measures(edge, case.pin, case.output, vdd, conditions, rises, bool(case.level), t1, stop)
     values = " ".join(f"{name}{edge}=$&{name}{edge}" for name in ENABLE_FIELDS)
     lines += [f'echo "REC {key} {values}"', f'echo "WIN {key} t1={t1:.9g} stop={stop:.9g}"']
@@ -79,18 +86,10 @@ def _enable_block(key, slew, load, stretch, case, edge, rises, conditions):
 def _disable_block(key, slew, load, stretch, case, edge, rises, conditions, share):
     t1, stop, step = _timing(slew, load, stretch, conditions)
     vdd = conditions.corner.vdd
-    start, finish = (0.0, vdd) if rises else (vdd, 0.0)
     other = (1 - case.level) * vdd
     middle = conditions.input_threshold * vdd
     leaving = "rise" if other > 0 else "fall"
-    lines = [
-        f"* point {key}",
-        f"alterparam ramp={conditions.ramp_factor * slew:.6g}",
-        f"alterparam load={load:.6g}",
-        f"alterparam t1={t1:.6g}",
-        f"alterparam vfrom={start:g}",
-        f"alterparam vto={finish:g}",
-        f"alterparam vother={other:g}",
+    lines = _point_lines(key, slew, load, t1, rises, case, conditions) + [
         "reset",
         f"tran {step:.4g} {stop:.6g}",
         f"meas tran tin{edge} when v({case.pin})={middle:.6g} {'rise' if rises else 'fall'}=1 td={t1:.6g}",
@@ -110,11 +109,8 @@ def _disable_block(key, slew, load, stretch, case, edge, rises, conditions, shar
 
 def edge_deck(cell, case, conditions, points, stretch, enables, pull=PULL_OHMS, share=DISABLE_SHARE):
     """Deck of one edge of the pin, the enable or the disable, for a list of (key, slew, load) points of one state."""
-    if case.output not in conditions.outputs:
-        raise MeasureError(f"{cell} {case.label}: output {case.output} is not among the outputs to load ({', '.join(conditions.outputs) or 'none'})")
+    levels = measure.state_levels(cell, case, conditions)
     edge, rises = next((edge, rises) for edge, rises, enabling in edges(case) if enabling == enables)
-    levels = dict(case.side)
-    levels.update({name: dict(conditions.held).get(name, 0) for name in conditions.inputs if name != case.pin and name not in levels})
     if enables:
         blocks = [_enable_block(key, slew, load, stretch, case, edge, rises, conditions) for key, slew, load in points]
         template, extra = "enable.sp", {}
@@ -152,11 +148,11 @@ def check_held(record, edge, case, conditions, source, pull=PULL_OHMS):
     """The driver must hold the output beyond the slew threshold on its own side against the pull."""
     vdd = conditions.corner.vdd
     held = record[f"vheld{edge}"]
-    limit = conditions.slew_low * vdd
-    if abs(held - case.level * vdd) > limit:
+    share = 1 - conditions.slew_high if case.level else conditions.slew_low
+    if abs(held - case.level * vdd) > share * vdd:
         raise MeasureError(
             f"{source}: the driver holds {case.output} at {held:.4g} V against {pull:g} ohm, "
-            f"more than {100 * conditions.slew_low:g}% of the swing from its {case.level * vdd:g} V rail, so it does not drive"
+            f"more than {100 * share:g}% of the swing from its {case.level * vdd:g} V rail, so it does not drive"
         )
 
 
@@ -212,7 +208,7 @@ def sweep(cell, case, conditions, run_dir, points=None, tag="", pull=PULL_OHMS, 
     pin's rise and second its fall; a disable edge has a transition of 0."""
     share, pull = check_share(share), check_pull(pull)
     if points is None:
-        points = [(point_key(slew * 1e9, load * 1e12), slew, load) for slew in conditions.slews for load in conditions.loads]
+        points = measure.grid(conditions)
     by_edge = {enables: edge_sweep(cell, case, conditions, run_dir, points, enables, tag, pull, share) for enables in (True, False)}
     results = {}
     for key, _, _ in points:

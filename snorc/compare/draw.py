@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from snorc import kit, ngspice
-from snorc.char import function, library, measure, refine, runs, threestate
+from snorc.char import function, library, measure, refine, runs
 from snorc.char.refine import point_key
 
 POINTS = 8
@@ -363,8 +363,7 @@ def run(path, corner_name, count=POINTS, seed=SEED, jobs=JOBS, run_root=None, ne
             deck_points = [(point_key(slew, load), slew * 1e-9, load * 1e-12) for slew, load in points[arc.name]]
             for state in states[arc.name]:
                 folder = run_root / arc.cell / state.label
-                sweep = threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
-                futures[(arc.cell, arc.name, state)] = pool.submit(sweep, arc.cell, state, conditions, folder, deck_points)
+                futures[(arc.cell, arc.name, state)] = pool.submit(runs.sweeper(state), arc.cell, state, conditions, folder, deck_points)
         for (cell, name, state), future in futures.items():
             results[(name, state)] = future.result()
             progress(f"  {cell} {state.label} ({state.when or 'always'}) done")
