@@ -1,7 +1,8 @@
 # snorc set-up, library and checks
 
 PYTHON ?= python3.11
-JOBS ?= 2
+# ngspice processes at a time, one a core unless JOBS is given
+JOBS ?= $(shell nproc)
 # corners that hold a library, each with the list of its cells
 CORNERS ?= $(patsubst liberty/%/cells.txt,%,$(wildcard liberty/*_*/cells.txt))
 

@@ -14,7 +14,9 @@ random draw, compared signoff's grid-point runs with the tables, and ran kit cel
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
 centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
-three-state arcs of ebufn_8 were built. Where the cover reads "not yet", the issue
+three-state arcs of ebufn_8 were built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
+paths and the CI plan), and the other rows of that round come with the block's nets and the paths. Where the
+cover reads "not yet", the issue
 and the test that will cover the row are named.
 No requirement was eased.
 
@@ -457,10 +459,12 @@ No requirement was eased.
      - medium
      - Only transistors get sa, sb and sd. The known resistor is written as Magic gives it and compared with
        the kit's SPICE by model, W and L, any other device fails, and the kit's resistor models are included.
-       conb_1 still cannot be characterised, because its netlist holds no junction and its one leakage state
-       reads no current.
-     - tests/test_extract_conb.py, tests/test_stress.py (the resistor cases), tests/test_tie_cell.py,
-       plan:case:conb_1_lib
+       Its netlist holds no junction, so its one leakage state reads exactly 0 A on both sides. Such a reading
+       balances and is written as 0 W, and a 0 A return against a supply that is not 0, or a reading that is
+       not finite, fails with one line.
+     - tests/test_extract_conb.py, tests/test_stress.py (the resistor cases), tests/test_tie_cell.py (conb_1
+       through ``snorc lib`` at tt), tests/test_leakage.py (0 A, nan and unbalanced readings),
+       plan:case:conb_1_lib (signoff's arcs check simulates nothing of a tie cell)
    * - R3-1
      - The block's paths start and end at sdfxtp_1, but a corner's released library may hold few of the eight
        cells (ss_100C_1v60 held buf_1 alone before grid refinement, and the fast corners hold none). OpenSTA
@@ -468,10 +472,11 @@ No requirement was eased.
        value and fails, and the hold path at ff_n40C_1v95 can never be judged.
      - high
      - The paths gate compares OpenSTA with transistor runs, not with the kit, so the block is timed at every
-       corner with libraries of all eight cells written from the same run records into build/paths/CORNER/,
-       never committed or released. The report names the cells that the released library leaves out, with
-       their kit medians.
-     - not yet: comes with the paths issue (plan:bench:paths)
+       corner with a library of every built cell written from the same run records, never released. The report
+       names the cells that the released library leaves out, with their kit medians. R4-1 moved these files
+       from build/ into the repository.
+     - tests/test_block_liberty.py for the libraries (R4-1); the paths themselves come with the paths issue
+       (plan:bench:paths)
    * - R3-2
      - A bisection started from the neighbour's 0.5 ps bracket fails at the second entry: the kit's D setup
        fall_constraint is 202 ps at D 0.01 ns and 403 ps at D 0.5 ns. At ss_n40C_1v60 the kit's constraints
@@ -564,3 +569,27 @@ No requirement was eased.
        next window, as a missed measure does. A stall in every window fails with one line that says so.
      - tests/test_threestate.py (a stall then a full record, a stall in every window, and a stall fatal in
        any other deck), the ff_n40C_1v95 run in reports/ebufn_8.md
+   * - R4-1
+     - The paths libraries were to be written from the committed run records, but run records live in build/,
+       which a clean clone does not have. The ``paths`` bench could not run in CI, and rebuilding the
+       libraries there would cost at least 361 core-minutes a corner.
+     - high
+     - The cell study writes each cell's own library of each corner, from the same run as the released
+       library, to tests/cases/block/liberty/CORNER/CELL.lib as a generated test input that is never released.
+       One file a cell lets one cell's run replace its own file. A cell that misses the kit median, or whose
+       centres miss after refinement, is written as well, and its header says why the released library leaves
+       it out. Each file carries a library name of its own, because OpenSTA warns (1140) when a second library
+       of one name is read.
+     - tests/test_block_liberty.py (every built cell at every corner, each file read with no warning and
+       holding exactly its cell, each corner's files read together, two libraries of one name failing),
+       reports/cells.md (the cells each corner's files hold that the released library leaves out)
+   * - R4-2
+     - OpenSTA makes a black box of every cell that no library holds (warning 198). A black-boxed tie turned a
+       tied fa_2's A to SUM rise at 122 ps and 12 fF from 0.262 ns into the default arc's 0.631 ns. ebufn_8,
+       in no released library, is black-boxed as well, and then no path through it is found.
+     - high
+     - OpenSTA reads block.v without tap, fill and decap cells, the design ties side inputs as ports, and the
+       SPEF is read with the libraries of R4-1. These files settle ebufn_8, which has a library at every
+       corner.
+     - tests/test_block_liberty.py for ebufn_8 (each corner's seven files read together with no warning); the
+       rest comes with the block issue (plan:case:block) and the paths issue (plan:bench:paths)

@@ -106,16 +106,17 @@ def run_tool(label, command, work, environment=None):
     return log
 
 
-def sta_read(library):
-    """OpenSTA reads one Liberty file with no error or warning; returns the number of cells it holds."""
-    library = Path(library).resolve()
+def sta_read(*libraries):
+    """OpenSTA reads Liberty files in one session with no error or warning; returns the number of cells they hold."""
+    libraries = [Path(library).resolve() for library in libraries]
     if shutil.which("sta") is None:
         raise MapError("sta is not on PATH")
-    if not library.is_file():
+    if not libraries or not all(library.is_file() for library in libraries):
         raise MapError("missing")
     with tempfile.TemporaryDirectory(prefix="sta", dir="/tmp") as work:
         script = Path(work) / "read.tcl"
-        script.write_text(f'read_liberty "{library}"\nputs "snorc cells [llength [get_lib_cells */*]]"\nexit\n')
+        reads = "".join(f'read_liberty "{library}"\n' for library in libraries)
+        script.write_text(f'{reads}puts "snorc cells [llength [get_lib_cells */*]]"\nexit\n')
         log = run_tool("OpenSTA", ["sta", "-no_init", "-no_splash", "-exit", str(script)], work)
     counts = re.findall(r"^snorc cells (\d+)$", log, re.M)
     if len(counts) != 1 or int(counts[0]) == 0:

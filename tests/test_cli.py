@@ -1,8 +1,16 @@
 # Command-line refusals
 
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from snorc import cli
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def _one_line_error(capsys, argv, code=1):
@@ -155,3 +163,26 @@ def test_reduce_refuses_negative_and_grounded(capsys, tmp_path, old, new, named)
                                      "--model", str(tmp_path / "model.sp")])
     assert named in error
     assert not (tmp_path / "model.sp").exists()
+
+
+@pytest.mark.parametrize("command", ["extract", "lib", "reduce"])
+def test_every_option_has_help(command):
+    subparsers = next(action for action in cli.parser()._actions if isinstance(action, argparse._SubParsersAction))
+    options = [action for action in subparsers.choices[command]._actions if not isinstance(action, argparse._HelpAction)]
+    bare = [action.dest for action in options if not action.help]
+    print(f"snorc {command}: {len(options)} options and arguments, without help: {bare or 'none'}")
+    assert not bare
+
+
+def _make_jobs(**environment):
+    words = ["make", "-n", "lib"] + [f"{key}={value}" for key, value in environment.items()]
+    env = {key: value for key, value in os.environ.items() if key not in ("JOBS", "MAKEFLAGS", "OMP_NUM_THREADS")}
+    printed = subprocess.run(words, cwd=ROOT, env=env, capture_output=True, text=True, check=True).stdout
+    return set(re.findall(r"--jobs (\S+)", printed))
+
+
+def test_make_lib_runs_one_job_a_core():
+    cores = subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout.strip()
+    print(f"make -n lib: --jobs {_make_jobs()} on {cores} cores (os.cpu_count() {os.cpu_count()}), JOBS=3 gives {_make_jobs(JOBS=3)}")
+    assert _make_jobs() == {cores}
+    assert _make_jobs(JOBS=3) == {"3"}

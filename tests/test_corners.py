@@ -419,3 +419,95 @@ def test_report_lists_a_missed_cell():
     print(text[text.index("### inv_1"):][:600])
     assert "| rc-stress | +4.0 / 5.0 | missed | +4.0 / 5.0 |" in text
     assert "- rc-stress, inv_1 at ss_n40C_1v60: snorc lib: leakage of state !A does not settle" in text
+
+
+# Runs of some cells and corners
+def test_subset_names_cells_and_corners_in_full():
+    cells, places = corners.choose(["ebufn_8", "sky130_fd_sc_hd__a2bb2o_1", "ebufn_8"], ["tt"])
+    print(f"subset: {cells} at {places}")
+    assert cells == ("sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__a2bb2o_1")
+    assert places == ("tt_025C_1v80",)
+    assert corners.choose() == (corners.CELLS, corners.CORNERS)
+    assert corners.CONFIGURATIONS["c-stress"].capacitance_only and corners.CONFIGURATIONS["c-stress"].stress
+
+
+@pytest.mark.parametrize("options, named", [
+    (["--cells", "ebufn_8", "nosuch_1"], "sky130_fd_sc_hd__nosuch_1: not in the kit netlist"),
+    (["--cells", "ebufn_8;"], "not a cell name"),
+    (["--corners", "tt", "tt_125C_9v99"], "corner tt_125C_9v99: unknown"),
+])
+def test_subset_refuses_an_unknown_cell_or_corner(capsys, options, named):
+    assert corners.main(["run", "c-stress", *options]) == 1
+    error = capsys.readouterr().err.strip()
+    print(error)
+    assert named in error and "\n" not in error
+
+
+def _subset_study(name, cells, absolute, grid):
+    figures = {cell: {"signed": absolute, "absolute": absolute, "entries": 64, "grid": grid} for cell in cells}
+    return {"command": f"python -m snorc.compare.corners run {name} --jobs 2 --cells ebufn_8 --corners tt_025C_1v80",
+            "commit": "abc1234-dirty", "date": "2026-12-21", "seconds": {"total": 600}, "cells": cells,
+            "corners": ["tt_025C_1v80"], "medians": {"tt_025C_1v80": {"cells": figures}}, "missed": {"tt_025C_1v80": {}}}
+
+
+def test_subset_section_keeps_the_study_as_written(tmp_path):
+    root, report = tmp_path / "subset", tmp_path / "corners.md"
+    ebufn, a2bb2o = "sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__a2bb2o_1"
+    for name, cells, absolute in (("rc-stress", [ebufn, a2bb2o], 7.42), ("c-stress", [ebufn], 5.5)):
+        (root / name).mkdir(parents=True)
+        (root / name / "medians.json").write_text(json.dumps(_subset_study(name, cells, absolute, absolute + 1)))
+    study = "# Five-corner study\n\nTables of the full study.\n\n## What the figures show\n\nKept as written.\n"
+    report.write_text(study + "\n" + corners.SUBSET + "\n\nAn older section.\n")
+    corners.report_subset(root, report)
+    text = report.read_text()
+    print(text[text.index(corners.SUBSET):])
+    assert text.startswith(study) and "An older section" not in text
+    assert "| rc-stress | `snorc extract` R+C, sa, sb and sd on every transistor | tt_025C_1v80 | 7.42, 8.42 | 7.42, 8.42 |" in text
+    assert "| c-stress | `snorc extract --capacitance-only`, sa, sb and sd on every transistor | tt_025C_1v80 | 5.50, 6.50 | not run |" in text
+    assert "abc1234-dirty | 2026-12-21 | 10.0 min |" in text
+
+    # the full study's report keeps the section, and its findings end before it
+    assert corners.kept_findings(report).rstrip().endswith("Kept as written.")
+    assert corners.kept_subset(report).startswith(corners.SUBSET)
+    spread = {corner: {c: 1.25 for c in corners.CELLS + ("all",)} for corner in corners.CORNERS}
+    full = corners.report_text({"rc": _study("rc", 1.0)}, spread, corners.kept_findings(report))
+    assert corners.SUBSET not in full and full.rstrip().endswith("Kept as written.")
+    assert "| c-stress |" not in full and "| rc-stress | not run |" in full
+
+
+def test_subset_report_refuses_missing_and_garbled_runs(tmp_path):
+    root, report = tmp_path / "subset", tmp_path / "corners.md"
+    with pytest.raises(corners.CornersError, match="no configuration has been run on some cells") as error:
+        corners.report_subset(root, report)
+    print(error.value)
+    (root / "c-stress").mkdir(parents=True)
+    study = _subset_study("c-stress", ["sky130_fd_sc_hd__ebufn_8"], 5.5, 6.5)
+    del study["medians"]["tt_025C_1v80"]["cells"]["sky130_fd_sc_hd__ebufn_8"]["grid"]
+    (root / "c-stress" / "medians.json").write_text(json.dumps(study))
+    with pytest.raises(corners.CornersError, match="lacks the cells, figures or run") as error:
+        corners.report_subset(root, report)
+    print(error.value)
+    (root / "c-stress" / "medians.json").write_text('{"corners": ["tt_025C_1v80"]}')
+    with pytest.raises(corners.CornersError, match="not a medians file") as error:
+        corners.report_subset(root, report)
+    print(error.value)
+    assert not report.exists()
+
+
+def test_grid_median_needs_the_refinement_record(tmp_path):
+    with pytest.raises(corners.CornersError, match="missing or garbled refinement record of ebufn_8") as error:
+        corners.grid_median(tmp_path, tmp_path / "runs", "tt_025C_1v80", "sky130_fd_sc_hd__ebufn_8")
+    print(error.value)
+    record = tmp_path / "runs" / "tt_025C_1v80" / "sky130_fd_sc_hd__ebufn_8" / "refinement.json"
+    record.parent.mkdir(parents=True)
+    record.write_text('{"arcs": [{"index": ')
+    with pytest.raises(corners.CornersError, match="missing or garbled"):
+        corners.grid_median(tmp_path, tmp_path / "runs", "tt_025C_1v80", "sky130_fd_sc_hd__ebufn_8")
+
+
+def test_subset_scratch_configuration_has_its_own_name():
+    text = corners.signoff_config(corners.CONFIGURATIONS["c-stress"], Path("build/corners/subset/c-stress"),
+                                  ["sky130_fd_sc_hd__ebufn_8"], ["tt_025C_1v80"], ROOT / "signoff" / "snorc.toml", "subset-c-stress")
+    print(text)
+    assert 'name = "corners-subset-c-stress"' in text and text.count("[[corner]]") == 1
+    assert 'netlist = "build/corners/subset/c-stress/extracted/{cell}.spice"' in text

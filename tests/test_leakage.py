@@ -294,6 +294,87 @@ def test_sources_apart_by_femtoamperes(residual):
     print(f"  {failure.value}")
 
 
+# readings of exactly 0 A
+ZERO = "\n".join(
+    [
+        "REC s0_g15 ireturn=0 isupply=-0",
+        "REC s0_g16 ireturn=-0 isupply=0",
+        "REC s1_g15 ireturn=0 isupply=0",
+        "REC s1_g16 ireturn=0 isupply=-0",
+    ]
+)
+
+
+def test_zero_in_every_state_is_written_as_zero():
+    print("every state reads exactly 0 A at 1e-15 and 1e-16, both sides: each settles there and writes 0 W")
+    steps = leakage.read_steps(ZERO, "cell", ["A"], TT)
+    _show(steps)
+    assert steps == {"!A": [(1e-15, 0.0), (1e-16, 0.0)], "A": [(1e-15, 0.0), (1e-16, 0.0)]}
+    figures = leakage.settle_states("cell", TT, steps)
+    _show_figures(figures)
+    assert figures == {"!A": (1e-16, 0.0, "own share"), "A": (1e-16, 0.0, "own share")}
+    assert all(str(power) == "0.0" for _, power, _ in figures.values())
+
+
+@pytest.mark.parametrize("upper, lower, share", [(0.0, 0.0, 0.0), (1e-15, 0.0, math.inf), (0.0, 1e-15, -1 / 9)])
+def test_share_of_a_zero_reading(upper, lower, share):
+    print(f"{upper:g} W then {lower:g} W: share {share:g}")
+    assert leakage.gmin_share(upper, lower) == share
+
+
+def test_zero_after_a_current_fails_in_a_cell_of_zeros():
+    print("a state that reads 1 aW at 1e-17 and 0 at 1e-18 has not settled, and a cell of 0 W gives it no floor")
+    steps = {"!A": [(1e-15, 0.0), (1e-16, 0.0)], "A": [(1e-15, 1e-16), (1e-16, 1e-17), (1e-17, 1e-18), (1e-18, 0.0)]}
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.settle_states("cell", TT, steps)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "\n" not in message and "state A reads" in message and "more than the cell's leakage of 0 fW" in message
+
+
+@pytest.mark.parametrize("field", ["ireturn", "isupply"])
+@pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf"])
+def test_reading_that_is_not_finite_fails(field, text):
+    print(f"s1_g16 reads {field}={text}: fails on one line with cell, corner and state")
+    record = {"ireturn": "2E-15", "isupply": "2E-15", field: text}
+    output = RECORDS.replace("s1_g16 ireturn=2E-15 isupply=2E-15", f"s1_g16 ireturn={record['ireturn']} isupply={record['isupply']}")
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.read_steps(output, "cell", ["A"], TT)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert message == f"cell at tt_025C_1v80 leakage: state A at gmin 1e-16 reads {field}={text}, which is not finite"
+
+
+def test_state_without_inputs_that_is_not_finite_is_named():
+    print("a cell without inputs names its one state in the failure")
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.read_steps("REC s0_g15 ireturn=nan isupply=0", "tie", [], TT)
+    print(f"  {failure.value}")
+    expected = "tie at tt_025C_1v80 leakage: the state without inputs at gmin 1e-15 reads ireturn=nan, which is not finite"
+    assert str(failure.value) == expected
+
+
+@pytest.mark.parametrize("supplied", [1e-15, -1e-15, 1e-18])
+def test_zero_return_against_a_supply_fails(supplied):
+    print(f"state A returns exactly 0 A while the sources at vdd deliver {supplied:g} A, under the 3 fA floor: fails")
+    output = ZERO.replace("REC s1_g15 ireturn=0 isupply=0", f"REC s1_g15 ireturn=0 isupply={supplied:E}")
+    with pytest.raises(leakage.LeakageError) as failure:
+        leakage.read_steps(output, "cell", ["A"], TT)
+    message = str(failure.value)
+    print(f"  {message}")
+    assert "\n" not in message
+    assert message.startswith(f"cell at tt_025C_1v80 leakage: state A at gmin 1e-15: the sources at vdd deliver {supplied:.5g} A")
+    assert "none of it returns" in message
+
+
+def test_supply_of_zero_against_a_return_keeps_the_floor():
+    print("the other order: state A returns 2 fA while the sources at vdd deliver exactly 0 A, within 3 fA: passes as before")
+    output = RECORDS.replace("ireturn=2E-15 isupply=2E-15", "ireturn=2E-15 isupply=0")
+    steps = leakage.read_steps(output, "cell", ["A"], TT)
+    _show(steps)
+    assert steps["A"][1] == (1e-16, pytest.approx(TT.vdd * 2e-15))
+
+
 # a2bb2o_1 cold
 def test_a2bb2o_1_cold_state_repeats(tmp_path):
     print("a2bb2o_1 at ss_n40C_1v60, state A1_N&!A2_N&B1&B2: two runs in fresh processes agree to 2%")

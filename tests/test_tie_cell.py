@@ -58,17 +58,31 @@ def test_tie_cell_is_written_without_arcs_and_read_by_opensta(tmp_path):
     assert maptest.sta_read(path) == 1
 
 
-def test_snorc_lib_refuses_a_netlist_without_junctions(capsys, tmp_path):
-    print("conb_1's netlist holds two poly resistors and no junction, so its one leakage state reads no current")
+def test_snorc_lib_writes_the_tie_cell_with_a_leakage_of_0(capsys, tmp_path):
+    print("conb_1's netlist holds two poly resistors and no junction, so its one state reads exactly 0 A, balanced")
     netlists = tmp_path / "extracted"
     assert cli.main(["extract", CELL, "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
-    capsys.readouterr()
     cells = tmp_path / "cells.txt"
     cells.write_text(CELL + "\n")
     argv = ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists), "--out", str(tmp_path / "lib"),
             "--run-dir", str(tmp_path / "runs"), "--jobs", "1"]
-    assert cli.main(argv) == 1
-    error = capsys.readouterr().err.strip()
-    print(f"  {error}")
-    assert error.startswith(f"snorc lib: {CELL} at tt_025C_1v80 leakage:") and "\n" not in error
-    assert not list((tmp_path / "lib").rglob("*.lib"))
+    assert cli.main(argv) == 0
+    print("  " + capsys.readouterr().out.strip().replace("\n", "\n  "))
+
+    # the deck's readings, both sides exactly 0 at the first two gmins
+    output = (tmp_path / "runs" / "tt_025C_1v80" / CELL / "leakage" / "leakage.out").read_text()
+    steps = leakage.read_steps(output, CELL, [], kit.corner("tt"))
+    print(f"  readings: {steps}")
+    assert steps == {"": [(1e-15, 0.0), (1e-16, 0.0)]}
+
+    # the written cell
+    path = tmp_path / "lib" / "tt_025C_1v80" / "snorc_sky130_fd_sc_hd__tt_025C_1v80.lib"
+    cell = parse_liberty(path.read_text()).get_group("cell", CELL)
+    groups = cell.get_groups("leakage_power")
+    print(f"  cell_leakage_power {cell['cell_leakage_power']}, leakage_power value {groups[0]['value']}")
+    assert float(cell["cell_leakage_power"]) == 0 and len(groups) == 1 and float(groups[0]["value"]) == 0
+    assert "-0" not in path.read_text()
+    for name, text in (("HI", "1"), ("LO", "0")):
+        pin = cell.get_group("pin", name)
+        assert str(pin["function"]).strip('"') == text and pin.get_groups("timing") == []
+    assert maptest.sta_read(path) == 1

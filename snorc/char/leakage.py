@@ -53,6 +53,13 @@ def gmin_power(upper, lower):
 
 
 def gmin_share(upper, lower):
+    """Share of gmin power in the lower reading.
+
+    A lower reading of exactly 0 A has no share. After another 0 it has settled, because nothing in the cell moves
+    with gmin, and after a current it has not, so the stepping goes on.
+    """
+    if lower == 0:
+        return 0.0 if upper == 0 else math.inf
     return gmin_power(upper, lower) / lower
 
 
@@ -65,13 +72,25 @@ def settle(powers):
     return None
 
 
+def state_name(when):
+    return f"state {when}" if when else "the state without inputs"
+
+
 def check_balance(source, when, gmin, supplied, returned):
     """Fail unless what the sources at vdd deliver returns through the sources at 0 V."""
     residual = abs(supplied - returned)
     larger = max(abs(supplied), abs(returned))
+
+    # A return of exactly 0 A is written as 0 W, so it balances only against a supply of exactly 0 A. The 3 fA floor
+    # stands for rounding in two solved currents, and here it would let up to 3 fA that nothing returns go unwritten.
+    if returned == 0 and supplied != 0:
+        raise LeakageError(
+            f"{source}: {state_name(when)} at gmin {gmin:g}: the sources at vdd deliver {supplied:.5g} A and none "
+            "of it returns through those at 0 V, where a return of exactly 0 A needs a supply of exactly 0 A"
+        )
     if residual > max(BALANCE_SHARE * larger, BALANCE_FLOOR):
         raise LeakageError(
-            f"{source}: state {when} at gmin {gmin:g}: the sources at vdd deliver {supplied:.5g} A and "
+            f"{source}: {state_name(when)} at gmin {gmin:g}: the sources at vdd deliver {supplied:.5g} A and "
             f"{returned:.5g} A returns through those at 0 V, {residual / larger:.2%} apart where "
             f"{BALANCE_SHARE:.0%} or {BALANCE_FLOOR * 1e15:g} fA is allowed"
         )
@@ -89,6 +108,7 @@ def state_block(index, state, vdd):
     supplied = " + ".join(f"i({source})" for source in raised)
 
     # step down only while the share stays at the limit or above, judged on the printed figures as read_steps does
+    # and with a reading of 0 A taken as gmin_share takes it, since ngspice stops on a division by 0
     last = len(GMINS) - 1
     depth = 0
     for step, gmin in enumerate(GMINS):
@@ -105,7 +125,11 @@ def state_block(index, state, vdd):
             block += [
                 'set upper = "$lower"',
                 'set lower = "$&ireturn"',
-                "let share = abs(($upper - $lower) / 9 / $lower)",
+                "if $lower eq 0",
+                "  let share = $upper ne 0",
+                "else",
+                "  let share = abs(($upper - $lower) / 9 / $lower)",
+                "end",
                 f"if share ge {GMIN_SHARE:g}",
             ]
         lines += ["  " * depth + line for line in block]
@@ -159,9 +183,31 @@ def leakage_deck(cell, inputs, ports, netlist, corner, model_set="combined"):
     )
 
 
+def check_finite(output, source, inputs):
+    """Fail on a current that is not finite, naming its state, where parse_records would name only the point."""
+    states = enumerate(input_states(inputs))
+    points = {point_key(index, gmin): (state_when(state), gmin) for index, state in states for gmin in GMINS}
+    for line in output.splitlines():
+        match = ngspice.RECORD.match(line.strip())
+        if not match or match.group(1) not in points:
+            continue
+        when, gmin = points[match.group(1)]
+        for item in match.group(2).split():
+            name, _, text = item.partition("=")
+            try:
+                value = float(text)
+            except ValueError:
+                continue
+            if not math.isfinite(value):
+                raise LeakageError(
+                    f"{source}: {state_name(when)} at gmin {gmin:g} reads {name}={text}, which is not finite"
+                )
+
+
 def read_steps(output, cell, inputs, corner):
     """Power (W) of every input state at each gmin the deck stepped to, as {when: [(gmin, power), ...]}."""
     source = f"{cell} at {corner.name} leakage"
+    check_finite(output, source, inputs)
     records = ngspice.parse_records(output, source=source)
     steps = {}
     expected = []
@@ -179,9 +225,10 @@ def read_steps(output, cell, inputs, corner):
             # a record without its supply current fails below, once the stepping has named every record
             if supplied is not None:
                 check_balance(source, when, gmin, supplied, current)
-            power = corner.vdd * current
-            if power <= 0:
-                raise LeakageError(f"{source}: state {when} draws {power:.3g} W at gmin {gmin:g}")
+            # ngspice prints -0 for a sum of zero currents, which is written as 0
+            power = corner.vdd * current if current else 0.0
+            if power < 0:
+                raise LeakageError(f"{source}: {state_name(when)} draws {power:.3g} W at gmin {gmin:g}")
             powers.append((gmin, power))
             if settle(powers):
                 break
@@ -225,10 +272,11 @@ def settle_states(cell, corner, steps):
             continue
         readings = ", ".join(f"{power * 1e15:.4g} fW at {gmin:g}" for gmin, power in powers)
         shares = ", ".join(f"{gmin_share(upper, lower):.1%}" for (_, upper), (_, lower) in zip(powers, powers[1:]))
+        against = f"{abs(excess) / cell_power:.2%} of" if cell_power else "more than"
         failures.append(
-            f"{cell} at {corner.name}: state {when} reads {readings}; its extrapolated gmin share stays at "
+            f"{cell} at {corner.name}: {state_name(when)} reads {readings}; its extrapolated gmin share stays at "
             f"{GMIN_SHARE:.0%} or more down to gmin {powers[-1][0]:g} ({shares}), and its gmin power there, "
-            f"{excess * 1e15:.4g} fW, is {abs(excess) / cell_power:.2%} of the cell's leakage of "
+            f"{excess * 1e15:.4g} fW, is {against} the cell's leakage of "
             f"{cell_power * 1e15:.4g} fW, against the {CELL_SHARE:.0%} allowed"
         )
     if failures:

@@ -12,8 +12,13 @@ from pathlib import Path
 
 import numpy as np
 
-from snorc import kit
-from snorc.char import measure
+from snorc import kit, ngspice
+from snorc.char import liberty, measure
+from snorc.char import runs as characterisation
+from snorc.char.leakage import LeakageError
+from snorc.char.library import CharacteriseError
+from snorc.char.measure import MeasureError
+from snorc.char.refine import RefineError
 from snorc.char.runs import REFINEMENT
 from snorc.compare.corners import CornersError, _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
 
@@ -26,6 +31,8 @@ LIBRARY_ROOT = Path("liberty")
 SAMPLE_CELLS = Path("tests/cases/ci_cells.txt")
 SAMPLE_CORNER = "tt_025C_1v80"
 SAMPLE_ROOT = LIBRARY_ROOT / "sample"
+BLOCK_ROOT = Path("tests/cases/block/liberty")
+NETLISTS = Path("build/extracted")
 MEDIAN_LIMIT_PCT = 10.0
 # signoff's arcs bound for a delay or slew
 ARC_PCT, ARC_PS = 5.0, 2.0
@@ -229,6 +236,7 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
             except (OSError, ValueError) as error:
                 raise CornersError(f"{folder / 'study.json'}: no earlier run to keep the other cells from ({error.__class__.__name__})") from None
             study["cells"] = {cell: entry for cell, entry in earlier["cells"].items() if cell not in chosen}
+            study["block"] = {cell: entry for cell, entry in earlier.get("block", {}).items() if cell not in chosen}
             study["runs"] = earlier.get("runs", [{key: earlier[key] for key in ("commit", "date", "jobs", "command")}])
             study["runs"].append({"commit": commit, "date": study["date"], "jobs": jobs, "command": command + " --cells " + " ".join(only)})
             for cell in chosen:
@@ -251,10 +259,10 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
                 _snorc(["lib", "--cells", one, "--corner", corner, "--out", folder / "liberty" / cell,
                         "--run-dir", RUNS, "--jobs", jobs], log)
                 transients, seconds = run_records(corner, cell)
-                study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60,
+                study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60, "commit": commit,
                                         "minutes": (time.time() - began) / 60, "centres": centre_summary(corner, cell)}
             except CornersError as error:
-                study["cells"][cell] = {"failed": str(error)}
+                study["cells"][cell] = {"failed": str(error), "commit": commit}
                 print(f"{corner}: {kit.short_cell_name(cell)} failed: {error}", flush=True)
 
                 # a cell left out by its centres after the last round still has its records and figures
@@ -275,10 +283,13 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
             (folder / "signoff.out").write_text(result.stdout + result.stderr)
             if result.returncode not in (0, 1):
                 raise CornersError(f"signoff run {config}: exit {result.returncode}")
-        judge(corner, study, commit)
+        if only:
+            judge(corner, study, commit, command=command + " --cells " + " ".join(only), block_cells=chosen)
+        else:
+            judge(corner, study, commit, command=command)
 
 
-def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS):
+def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, command=None, block_cells=None):
     """Verdict of every cell from signoff's report of the corner, and the library of those that pass."""
     judged = [cell for cell in study["cells"] if "failed" not in study["cells"][cell]]
     if judged:
@@ -304,6 +315,8 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS):
     passing = [cell for cell in judged if not study["cells"][cell]["out"]]
     study["library"] = passing
     write_library(corner, passing, commit)
+    command = command or f"python -m snorc.compare.cells judge {corner}"
+    study["block"] = {**study.get("block", {}), **write_block_libraries(corner, study, command, block_cells)}
     if corner == SAMPLE_CORNER:
         _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], ROOT / corner / "snorc.log")
     (ROOT / corner / "study.json").write_text(json.dumps(study, indent=1) + "\n")
@@ -323,6 +336,59 @@ def write_library(corner, cells, commit, root=LIBRARY_ROOT):
     _snorc(["lib", "--cells", target / "cells.txt", "--corner", corner, "--out", root, "--run-dir", RUNS, "--from-runs"], log)
 
 
+def block_library_name(corner, cell):
+    return f"{liberty.library_name(kit.corner(corner))}_{kit.short_cell_name(cell)}"
+
+
+def write_block_libraries(corner, study, command, cells=None, root=BLOCK_ROOT, runs=RUNS, netlists=NETLISTS):
+    """Each cell's own library of the corner from the records of the study's run, for the block and never released.
+
+    The block is timed at every corner with every built cell, so a cell that misses the kit median or whose
+    centres still miss after refinement is written as well, and its header says so. A cell without complete
+    records gets no file, and its entry names the reason.
+    """
+    written = {}
+    run_commits = ", ".join(one["commit"] for one in study.get("runs", [study]))
+    for cell, entry in study["cells"].items():
+        if cells is not None and cell not in cells:
+            continue
+        if not (Path(runs) / corner / cell / REFINEMENT).is_file():
+            written[cell] = {"failed": entry.get("failed", "no run records")}
+            continue
+        try:
+            kit_library, models = characterisation.characterise(
+                [cell], corner, netlists, runs, from_runs=True, progress=lambda *_: None
+            )
+        except (CharacteriseError, MeasureError, LeakageError, RefineError, ngspice.NgspiceError, kit.KitError) as error:
+            written[cell] = {"failed": str(error)}
+            print(f"{corner}: no block library of {kit.short_cell_name(cell)}: {error}", flush=True)
+            continue
+
+        # say why the released library leaves the cell out
+        model = models[0]
+        notes = [
+            "A test input of the block, never released. Written by python -m snorc.compare.cells from the run",
+            f"records of the cell study at commit {entry.get('commit', run_commits)}.",
+        ]
+        if model.left_out():
+            notes.append("Left out of the corner's library, because centres still miss after refinement:")
+            for arc in model.left_out():
+                figure = arc.after
+                notes.append(
+                    f"{arc.pin}-{arc.output} {figure.table} at slew {figure.slew:.4g} ns, load {figure.load:.4g} pF is "
+                    f"{figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds."
+                )
+        elif entry.get("out"):
+            notes.append("Left out of the corner's library: " + "; ".join(entry["out"]) + ".")
+        else:
+            notes.append("The corner's library holds this cell with the same tables.")
+        path = Path(root) / corner / f"{cell}.lib"
+        liberty.write_library(path, kit_library, [model], command, name=block_library_name(corner, cell), notes=notes)
+        written[cell] = {"path": str(path), "released": cell in study.get("library", [])}
+    print(f"{corner}: {sum('path' in entry for entry in written.values())} block libraries in {Path(root) / corner}", flush=True)
+    return written
+
+
 def report_text(studies):
     lines = [
         "# Cells at each corner",
@@ -332,7 +398,10 @@ def report_text(studies):
         "configuration of that corner. A cell enters the corner's library, liberty/CORNER/, when its median error",
         "against the kit's tables is at most 10% and every delay and slew item of signoff's arcs check passes. The",
         "library is then written from the same run records (`snorc lib --from-runs`), and liberty/CORNER/cells.txt",
-        "lists its cells. You rerun one corner, and then this report, from the project's root:",
+        "lists its cells. Each cell's own library of the corner is written from the same records to",
+        "tests/cases/block/liberty/CORNER/CELL.lib for the block, whether or not the released library holds it, and",
+        "each corner below names the cells that the released library leaves out. You rerun one corner, and then this",
+        "report, from the project's root:",
         "",
         "```",
         "python -m snorc.compare.cells run CORNER --jobs 8",
@@ -417,12 +486,37 @@ def report_text(studies):
                 f"| {name} | {entry['transients']} | {entry['core_minutes']:.1f} | {centres} | {entry['median']:.2f}% "
                 f"({entry['signed']:+.1f}%) | {entry['grid_median']:.2f}% | {share:.2f} ({item}) | {error:+.2f}% ({grid_item}) | {place} |"
             )
+        lines += block_lines(corner, study)
         others = [(cell, text) for cell, entry in study["cells"].items() for text in entry.get("other_failed", [])]
         if others:
             lines += ["", "Rough comparisons that failed in the scratch run (those of cells in the library stand in",
                       "signoff/pending):", ""]
             lines += [f"- {text}" for _, text in others]
     return "\n".join(lines) + "\n"
+
+
+def block_lines(corner, study):
+    """The cells that the block's libraries of the corner hold and the released library leaves out."""
+    block = study.get("block")
+    if block is None:
+        return ["", "No block library was written from this run."]
+    held = [cell for cell, entry in block.items() if "path" in entry]
+    lines = ["", f"tests/cases/block/liberty/{corner}/ holds " + ", ".join(kit.short_cell_name(cell) for cell in held) + "."]
+    missing = [f"{kit.short_cell_name(cell)} ({entry['failed']})" for cell, entry in block.items() if "path" not in entry]
+    if missing:
+        lines.append("No file was written for " + "; ".join(missing) + ".")
+    outside = []
+    for cell in held:
+        if cell in study.get("library", []):
+            continue
+        entry = study["cells"][cell]
+        if "median" in entry:
+            outside.append(f"{kit.short_cell_name(cell)} (kit median {entry['median']:.2f}%, {entry['grid_median']:.2f}% at the kit's points)")
+        else:
+            outside.append(f"{kit.short_cell_name(cell)} (not judged by signoff, because refinement leaves it out)")
+    if outside:
+        lines.append("Of these the released library leaves out " + ", ".join(outside) + ".")
+    return lines
 
 
 def centre_columns(centres):

@@ -33,6 +33,7 @@ class Configuration:
     models: str
     plain: bool
     stress: bool = False
+    capacitance_only: bool = False
 
 
 CONFIGURATIONS = {
@@ -42,6 +43,7 @@ CONFIGURATIONS = {
         Configuration("plain-discrete", "kit SPICE netlist, as it is", "discrete", True),
         Configuration("rc", "`snorc extract` R+C, no stress parameters", "combined", False),
         Configuration("rc-stress", "`snorc extract` R+C, sa, sb and sd on every transistor", "combined", False, True),
+        Configuration("c-stress", "`snorc extract --capacitance-only`, sa, sb and sd on every transistor", "combined", False, True, True),
     )
 }
 CELLS = tuple(f"{kit.LIBRARY}__{name}" for name in ("a2bb2o_1", "inv_1", "nand2_1", "buf_1"))
@@ -49,9 +51,11 @@ CORNERS = tuple(kit.CORNERS)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 REFERENCE_COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
 ROOT = Path("build/corners")
+SUBSET_ROOT = ROOT / "subset"
 PROJECT_CONFIG = Path("signoff/snorc.toml")
 REPORT = Path("reports/corners.md")
 FINDINGS = "## What the figures show"
+SUBSET = "## Runs of some cells and corners"
 # signoff's figures are read from a CSV that holds 4 decimals of a picosecond
 FIGURE_AGREEMENT_PCT = 0.01
 
@@ -218,7 +222,7 @@ def kit_cells(corner_name, cells):
 
 
 # Scratch sign-off configuration
-def signoff_config(configuration, folder, cells=CELLS, corners=CORNERS, project=PROJECT_CONFIG):
+def signoff_config(configuration, folder, cells=CELLS, corners=CORNERS, project=PROJECT_CONFIG, label=None):
     """Text of a configuration that judges the study's libraries with the project's corners and locked limits."""
     project = Path(project)
     if not project.is_file():
@@ -231,7 +235,7 @@ def signoff_config(configuration, folder, cells=CELLS, corners=CORNERS, project=
     lines = [
         f"# Scratch sign-off of the five-corner study, configuration {configuration.name}",
         f"include = {json.dumps(settings['include'])}",
-        f'name = "corners-{configuration.name}"',
+        f'name = "corners-{label or configuration.name}"',
     ]
     for name in corners:
         if name not in known:
@@ -330,15 +334,44 @@ def _snorc(arguments, log):
         raise CornersError(line if line.startswith(f"snorc {words[0]}:") else f"snorc {words[0]}: {line}")
 
 
-def run(name, jobs):
+def grid_median(signoff_out, runs, corner, cell):
+    """A cell's absolute median (%) at the kit's own grid points, as the cell study takes it."""
+    from snorc.char.runs import REFINEMENT
+    from snorc.compare.cells import kit_grid_median
+
+    path = Path(runs) / corner / cell / REFINEMENT
+    try:
+        records = {arc["arc"]: arc for arc in json.loads(path.read_text())["arcs"]}
+    except (OSError, ValueError, KeyError, TypeError):
+        raise CornersError(f"{path}: missing or garbled refinement record of {_short(cell)}") from None
+    return kit_grid_median(Path(signoff_out) / "models" / f"reference.{corner}.csv", cell, records)
+
+
+def choose(cells=None, corners=None):
+    """Full cell and corner names of a subset run, each checked against the kit; None keeps the study's own."""
+    try:
+        chosen = tuple(dict.fromkeys(kit.full_cell_name(cell) for cell in cells)) if cells else CELLS
+        for cell in chosen:
+            kit.kit_subckt(cell)
+        places = tuple(dict.fromkeys(kit.corner(corner).name for corner in corners)) if corners else CORNERS
+    except kit.KitError as error:
+        raise CornersError(str(error)) from None
+    return chosen, places
+
+
+def run(name, jobs, cells=None, corners=None):
     if name not in CONFIGURATIONS:
         raise CornersError(f"configuration {name}: unknown, use one of {', '.join(CONFIGURATIONS)}")
     configuration = CONFIGURATIONS[name]
+    cells, corners = choose(cells, corners)
+    subset = (cells, corners) != (CELLS, CORNERS)
     if shutil.which("signoff") is None:
         raise CornersError("signoff: not found on PATH")
     command = f"python -m snorc.compare.corners run {name} --jobs {jobs}"
+    if subset:
+        command += " --cells " + " ".join(map(_short, cells)) + " --corners " + " ".join(corners)
     commit = _commit()
-    folder = ROOT / name
+    folder = (SUBSET_ROOT if subset else ROOT) / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -351,18 +384,19 @@ def run(name, jobs):
     lib_options += ["--models", configuration.models]
     if not configuration.plain:
         began = time.time()
-        _snorc(["extract", *CELLS, "--out", folder / "extracted", "--work", folder / "extract"], log)
+        only = ["--capacitance-only"] if configuration.capacitance_only else []
+        _snorc(["extract", *cells, "--out", folder / "extracted", "--work", folder / "extract", *only], log)
         if not configuration.stress:
-            strip_stress(folder / "extracted", CELLS)
-        check_stress(folder / "extracted", CELLS, configuration.stress)
+            strip_stress(folder / "extracted", cells)
+        check_stress(folder / "extracted", cells, configuration.stress)
         seconds["extract"] = time.time() - began
 
     # Characterise each cell on its own, so a cell that fails at a corner is listed as a miss and the others
     # are still judged there.
-    missed = {corner: {} for corner in CORNERS}
-    for corner in CORNERS:
+    missed = {corner: {} for corner in corners}
+    for corner in corners:
         began = time.time()
-        for cell in CELLS:
+        for cell in cells:
             cells_file = folder / "cells" / f"{cell}.txt"
             cells_file.parent.mkdir(exist_ok=True)
             cells_file.write_text(cell + "\n")
@@ -372,7 +406,7 @@ def run(name, jobs):
             except CornersError as error:
                 missed[corner][cell] = str(error)
                 print(f"{name} {corner}: {_short(cell)} missed: {error}", flush=True)
-        if len(missed[corner]) == len(CELLS):
+        if len(missed[corner]) == len(cells):
             raise CornersError(f"{corner}: no cell was characterised")
         seconds[corner] = time.time() - began
         print(f"{name} {corner}: {seconds[corner]:.0f} s", flush=True)
@@ -380,7 +414,8 @@ def run(name, jobs):
     # signoff's reference
     began = time.time()
     config = folder / "signoff.toml"
-    config.write_text(signoff_config(configuration, folder))
+    label = f"subset-{name}" if subset else name
+    config.write_text(signoff_config(configuration, folder, cells, corners, label=label))
     print(f"$ signoff run {config} --only reference", flush=True)
     result = subprocess.run(["signoff", "run", str(config), "--only", "reference"], capture_output=True, text=True)
     (folder / "signoff.out").write_text(result.stdout + result.stderr)
@@ -388,36 +423,41 @@ def run(name, jobs):
         last = (result.stdout + result.stderr).strip().splitlines()
         raise CornersError(f"signoff run {config}: exit {result.returncode}, {last[-1] if last else 'no output'}")
     seconds["signoff"] = time.time() - began
-    out = Path("build/signoff") / f"corners-{name}"
+    out = Path("build/signoff") / f"corners-{label}"
     bar = "plain" if configuration.plain else "extracted"
-    figures = signoff_figures(out / "report.json", CORNERS, bar)
+    figures = signoff_figures(out / "report.json", corners, bar)
 
     # medians, checked against signoff's own figure
     study = {
         "configuration": name, "netlist": configuration.netlist, "models": configuration.models,
         "command": command, "commit": commit, "date": datetime.date.today().isoformat(),
-        "cells": list(CELLS), "corners": list(CORNERS), "bar": bar, "medians": {}, "seconds": seconds,
+        "cells": list(cells), "corners": list(corners), "bar": bar, "medians": {}, "seconds": seconds,
         "missed": missed,
     }
-    for corner in CORNERS:
-        judged = [cell for cell in CELLS if cell not in missed[corner]]
+    for corner in corners:
+        judged = [cell for cell in cells if cell not in missed[corner]]
         summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), judged)
         own = summary["library"]["absolute"]
         if abs(own - figures[corner]) > FIGURE_AGREEMENT_PCT:
             raise CornersError(f"{corner}: the CSV's median {own:.3f}% differs from signoff's figure {figures[corner]:.3f}%")
         summary["library"]["signoff"] = figures[corner]
+        if subset:
+            for cell in judged:
+                summary["cells"][cell]["grid"] = grid_median(out, folder / "runs" / cell, corner, cell)
         study["medians"][corner] = summary
 
     # spread of the plain netlist
-    if configuration.plain and any(missed.values()):
+    if configuration.plain and subset:
+        print(f"{name}: no spread, because it needs the study's every cell and corner", flush=True)
+    elif configuration.plain and any(missed.values()):
         print(f"{name}: no spread, because it needs every cell at every corner", flush=True)
     elif configuration.plain:
         libraries = {}
-        for corner in CORNERS:
+        for corner in corners:
             libraries[corner] = {}
-            for cell in CELLS:
+            for cell in cells:
                 libraries[corner].update(liberty_cells(folder / "liberty" / cell / corner / f"{library_name(kit.corner(corner))}.lib"))
-        study["spread"] = {corner: spread(libraries[corner], libraries[CORNERS[0]], CELLS) for corner in CORNERS}
+        study["spread"] = {corner: spread(libraries[corner], libraries[corners[0]], cells) for corner in corners}
     seconds["total"] = time.time() - start
     (folder / "medians.json").write_text(json.dumps(study, indent=1) + "\n")
     print(f"{name}: {seconds['total']:.0f} s -> {folder / 'medians.json'}")
@@ -440,14 +480,16 @@ def _heads(*labels):
     return [_row(*labels, *CORNERS), "|" + "---|" * len(labels) + "---:|" * len(CORNERS)]
 
 
-def load_studies(root=ROOT):
+def load_studies(root=ROOT, full=True):
+    """Records of each configuration run under root, at every corner of the study or, with full=False, of the run."""
     studies = {}
     for name in CONFIGURATIONS:
         path = Path(root) / name / "medians.json"
         if path.is_file():
             try:
                 studies[name] = json.loads(path.read_text())
-                missing = [corner for corner in CORNERS if corner not in studies[name]["medians"]]
+                wanted = CORNERS if full else studies[name]["corners"]
+                missing = [corner for corner in wanted if corner not in studies[name]["medians"]]
             except (json.JSONDecodeError, KeyError, TypeError):
                 raise CornersError(f"{path}: not a medians file of this study") from None
             if missing:
@@ -457,6 +499,9 @@ def load_studies(root=ROOT):
 
 def report_text(studies, kit_spread, findings=""):
     not_run = ["not run"] * len(CORNERS)
+
+    # c-stress came for the runs of some cells, so it is listed here only once it has a full run
+    listed = [name for name in CONFIGURATIONS if name in studies or not CONFIGURATIONS[name].capacitance_only]
     lines = [
         "# Five-corner study",
         "",
@@ -482,7 +527,8 @@ def report_text(studies, kit_spread, findings=""):
         "| configuration | netlist | models | command | commit | time |",
         "|---|---|---|---|---|---:|",
     ]
-    for name, configuration in CONFIGURATIONS.items():
+    for name in listed:
+        configuration = CONFIGURATIONS[name]
         if name in studies:
             study = studies[name]
             lines.append(
@@ -505,7 +551,7 @@ def report_text(studies, kit_spread, findings=""):
     lines += ["", "## Medians per cell", "", "Each entry is the signed and the absolute median error in percent."]
     for cell in CELLS:
         lines += ["", f"### {_short(cell)}", ""] + _heads("configuration")
-        for name in CONFIGURATIONS:
+        for name in listed:
             if name not in studies:
                 lines.append(_row(name, *not_run))
                 continue
@@ -528,7 +574,7 @@ def report_text(studies, kit_spread, findings=""):
         f"{counts}.",
         "",
     ] + _heads("configuration")
-    for name in CONFIGURATIONS:
+    for name in listed:
         if name in studies:
             lines.append(_row(name, *(f"{studies[name]['medians'][corner]['library']['signoff']:.2f}" for corner in CORNERS)))
         else:
@@ -579,7 +625,15 @@ def kept_findings(path=REPORT):
     if not path.is_file():
         return ""
     text = path.read_text()
-    start = text.find(FINDINGS)
+    start, end = text.find(FINDINGS), text.find(SUBSET)
+    if start < 0:
+        return ""
+    return text[start:end] if end > start else text[start:]
+
+
+def kept_subset(path=REPORT):
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    start = text.find(SUBSET)
     return text[start:] if start >= 0 else ""
 
 
@@ -589,8 +643,59 @@ def report(root=ROOT, path=REPORT):
         raise CornersError(f"{root}: no configuration has been run")
     kits = {corner: kit_cells(corner, CELLS) for corner in CORNERS}
     kit_spread = {corner: spread(kits[corner], kits[CORNERS[0]], CELLS) for corner in CORNERS}
-    Path(path).write_text(report_text(studies, kit_spread, kept_findings(path)))
+    subset = kept_subset(path)
+    Path(path).write_text(report_text(studies, kit_spread, kept_findings(path)) + ("\n" + subset if subset else ""))
     print(f"report: {', '.join(studies)} -> {path}")
+
+
+def subset_text(studies):
+    """The section of the subset runs: each cell's absolute median over the written tables and at the kit's points."""
+    cells = list(dict.fromkeys(cell for study in studies.values() for cell in study["cells"]))
+    lines = [
+        SUBSET,
+        "",
+        "A run with `--cells` or `--corners` characterises only those cells and corners, under",
+        f"{SUBSET_ROOT}/CONFIG/, so the records of the study above stay as they are. Each entry is the cell's absolute",
+        "median error in percent as signoff's reference check takes it over the written tables, and then at the kit's",
+        "own grid points alone, as the cell study judges it. The time is the run's wall time. You write this section",
+        "again from the runs' records with `python -m snorc.compare.corners report --subset`.",
+        "",
+        _row("configuration", "netlist", "corner", *map(_short, cells), "command", "commit", "date", "time"),
+        "|---|---|---|" + "---:|" * len(cells) + "---|---|---|---:|",
+    ]
+    misses = []
+    for name, study in studies.items():
+        for corner in study["corners"]:
+            entries = []
+            for cell in cells:
+                figures = study["medians"][corner]["cells"].get(cell)
+                if cell not in study["cells"]:
+                    entries.append("not run")
+                elif figures is None:
+                    entries.append("missed")
+                    misses.append(f"- {name}, {_short(cell)} at {corner}: {study['missed'][corner][cell]}")
+                else:
+                    entries.append(f"{figures['absolute']:.2f}, {figures['grid']:.2f}")
+            lines.append(_row(name, CONFIGURATIONS[name].netlist, corner, *entries, f"`{study['command']}`",
+                              study["commit"], study["date"], f"{study['seconds']['total'] / 60:.1f} min"))
+    if misses:
+        lines += ["", "A missed cell is one that `snorc lib` could not characterise there:", "", *misses]
+    return "\n".join(lines) + "\n"
+
+
+def report_subset(root=SUBSET_ROOT, path=REPORT):
+    studies = load_studies(root, full=False)
+    if not studies:
+        raise CornersError(f"{root}: no configuration has been run on some cells or corners")
+    try:
+        studies_text = subset_text(studies)
+    except (KeyError, TypeError):
+        raise CornersError(f"{root}: a medians file lacks the cells, figures or run of a subset run") from None
+    text = Path(path).read_text() if Path(path).is_file() else ""
+    start = text.find(SUBSET)
+    kept = (text[:start] if start >= 0 else text).rstrip("\n")
+    Path(path).write_text((kept + "\n\n" if kept else "") + studies_text)
+    print(f"report: {', '.join(studies)} -> {path}, section {SUBSET[3:]}")
 
 
 def main(argv=None):
@@ -598,12 +703,17 @@ def main(argv=None):
     commands = top.add_subparsers(dest="command", required=True)
     one = commands.add_parser("run", help="characterise and judge one configuration")
     one.add_argument("configuration", help=", ".join(CONFIGURATIONS))
-    one.add_argument("--jobs", type=int, default=2)
-    commands.add_parser("report", help=f"assemble {REPORT} from every configuration run")
+    one.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time (default 2)")
+    one.add_argument("--cells", nargs="+", help=f"only these cells, written under {SUBSET_ROOT}")
+    one.add_argument("--corners", nargs="+", help=f"only these corners, written under {SUBSET_ROOT}")
+    assemble = commands.add_parser("report", help=f"assemble {REPORT} from every configuration run")
+    assemble.add_argument("--subset", action="store_true", help=f"write only its section of the runs under {SUBSET_ROOT}")
     arguments = top.parse_args(argv)
     try:
         if arguments.command == "run":
-            run(arguments.configuration, arguments.jobs)
+            run(arguments.configuration, arguments.jobs, arguments.cells, arguments.corners)
+        elif arguments.subset:
+            report_subset()
         else:
             report()
     except (CornersError, kit.KitError) as error:

@@ -15,7 +15,7 @@ from snorc.extract import ExtractError
 from snorc.extract.checks import BAND, check_band, check_devices, check_resistors, reorder_ports
 from snorc.extract.extfile import ExtFile, read_ext, read_res_ext, read_res_resistors, sort_couplings
 from snorc.extract.parasitics import fix_ground_capacitors, layout_resistance, net_totals, restore_dropped_couplings
-from snorc.extract.spice import Netlist, format_netlist, parse_device, read_netlist
+from snorc.extract.spice import Device, Netlist, format_netlist, node_net, parse_device, read_netlist
 from snorc.extract.stress import RESISTOR_MODELS, add_stress
 
 
@@ -215,19 +215,69 @@ def header(extraction):
     return lines
 
 
-def write_extraction(extraction, out_dir):
+def _net(node):
+    return node_net(node).rstrip("#")
+
+
+def c_only_with_stress(extraction):
+    """The C-only netlist, each device with the sa, sb and sd of the R+C netlist's device of the same name.
+
+    Magic names the devices of both runs in the same order, so a device is taken as the same one only where its
+    model, W, L, area, perimeter and the nets of its terminals agree. nrd and nrs stay unwritten.
+    """
+    written = {device.name: device for device in extraction.fixed.devices}
+    if len(written) != len(extraction.fixed.devices) or len(extraction.c_only.devices) != len(written):
+        raise ExtractError(f"the C-only netlist has {len(extraction.c_only.devices)} devices, the R+C netlist {len(extraction.fixed.devices)}")
+    devices = []
+    for device in extraction.c_only.devices:
+        other = written.get(device.name)
+        if other is None:
+            raise ExtractError(f"C-only device {device.name} is not in the R+C netlist")
+        fields = {"model": (device.model, other.model), "nets": tuple(" ".join(map(_net, item.nodes)) for item in (device, other))}
+        fields.update({key: (device.params.get(key), other.params.get(key)) for key in ("w", "l", "ad", "as", "pd", "ps")})
+        for key, (ours, theirs) in fields.items():
+            if ours != theirs:
+                raise ExtractError(f"C-only device {device.name} has {key} {ours}, the R+C device of that name {theirs}")
+        given = [key for key in ("sa", "sb", "sd", "nrd", "nrs") if key in device.params]
+        if given:
+            raise ExtractError(f"C-only device {device.name} already has {given[0]}")
+        params = dict(device.params)
+        params.update({key: other.params[key] for key in ("sa", "sb", "sd") if key in other.params})
+        devices.append(Device(device.name, list(device.nodes), device.model, params))
+    c_only = extraction.c_only
+    return Netlist(c_only.cell, list(c_only.ports), devices, list(c_only.resistors), list(c_only.capacitors))
+
+
+def c_only_header(extraction):
+    kept = [line for line in header(extraction)[2:] if not line.startswith(("ground capacitors", "nrd=0", "devices:", "signal nets"))]
+    return [
+        f"{extraction.cell}, extracted C only, with stress parameters",
+        "generator: snorc extract --capacitance-only",
+        "no parasitic resistors: each net is one node, with its capacitance to the substrate as in the .ext file",
+        "nrd and nrs are not written, so the models add their default diffusion resistance of 0.14/W squares, as they",
+        "do for the kit netlist, because no resistor network holds the diffusion and contacts",
+        f"devices: {extraction.devices}, model, W, L, nets, sa, sb and sd equal the R+C netlist device by device",
+        *kept,
+    ]
+
+
+def write_extraction(extraction, out_dir, capacitance_only=False):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{extraction.cell}.spice"
     temporary = out_dir / f".{extraction.cell}.spice.tmp"
-    temporary.write_text(format_netlist(extraction.fixed, header(extraction)))
+    if capacitance_only:
+        text = format_netlist(c_only_with_stress(extraction), c_only_header(extraction))
+    else:
+        text = format_netlist(extraction.fixed, header(extraction))
+    temporary.write_text(text)
     os.replace(temporary, path)
     return path
 
 
-def extract_cell(cell: str, out_dir=Path("build/extracted"), work_dir=Path("build/extract")) -> Path:
-    """Extract one kit cell with Magic (R+C), check it, and write out_dir/CELL.spice."""
-    return write_extraction(extract(cell, work_dir), out_dir)
+def extract_cell(cell: str, out_dir=Path("build/extracted"), work_dir=Path("build/extract"), capacitance_only=False) -> Path:
+    """Extract one kit cell with Magic, check it, and write out_dir/CELL.spice (R+C, or C only)."""
+    return write_extraction(extract(cell, work_dir), out_dir, capacitance_only)
 
 
 def summary(extraction):

@@ -17,7 +17,7 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 | `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
-runs two ngspice processes at a time, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
+runs as many ngspice processes at a time as the machine has cores, one thread each, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
 `make lib`. A full `make lib` runs about 120 to 270 core-minutes of ngspice a corner, most of it in fa_2 and mux2i_4 and in
 the points that grid refinement adds. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
@@ -45,7 +45,13 @@ cells first, and it writes the run folders under build/runs. `--plain` character
 of each cell instead, and `--models discrete` simulates with the kit's older discrete corner models
 (libs.tech/ngspice) instead of the combined ones that signoff uses. Both serve the five-corner study
 (`python -m snorc.compare.corners run CONFIGURATION`, then `python -m snorc.compare.corners report`, see
-reports/corners.md), and no committed library is made with them.
+reports/corners.md), and no committed library is made with them. `snorc extract --capacitance-only` writes
+Magic's C-only netlist in place of the R+C one, with the same devices and the sa, sb and sd of the R+C netlist,
+no resistors, and nrd and nrs left to the models' default as in the kit's netlist. The study's configuration
+c-stress characterises it. `python -m snorc.compare.corners run CONFIGURATION --cells CELL ... --corners CORNER
+...` runs only those cells and corners, under build/corners/subset/CONFIGURATION/, so the full study's records
+stay as they are, and `python -m snorc.compare.corners report --subset` writes their section of
+reports/corners.md. reports/ebufn_8.md uses such runs to explain why ebufn_8 misses the kit's tables.
 
 `snorc extract` writes every transistor with sa, sb and sd from the kit's GDS, and leakage is written once it has
 settled in gmin (reports/extraction.md and reports/a2bb2o_1.md). The poly resistors of the tie cell conb_1
@@ -110,6 +116,10 @@ The leakage deck reads the current that returns through the sources held at 0 V 
 the sources at vdd deliver. The two must agree within 1% of the larger or within 3 fA, or the state fails with one
 line. The deck solves with Sparse 1.3 rather than KLU, because KLU's operating point of mux2_1 at tt left 2.3 pA
 out of KCL (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW), while Sparse balanced every reading measured.
+A state that reads exactly 0 A on both sides at two gmins has settled and is written as 0 W. The tie cell conb_1
+reads so, because its netlist holds two poly resistors and no junction (reports/conb_1.md). A return of exactly 0 A
+fails unless the sources at vdd also deliver exactly 0 A, and a reading that is not finite fails with one line that
+names the state.
 
 Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
 folder, with every point simulated, centres and added points included, and refinement.json beside each cell's
@@ -129,6 +139,15 @@ meet the kit median both as signoff takes it, over every entry of the written ta
 points, because signoff interpolates the kit's table at the points that refinement adds. `python -m
 snorc.compare.cells judge CORNER` applies the verdict again to the records and signoff report of an earlier run
 and writes the library, with no simulation.
+
+The block is timed at every corner with every built cell, whether or not the released library holds it, so the
+cell study also writes each cell's own library of the corner, from the same run records, to
+tests/cases/block/liberty/CORNER/CELL.lib. These files are test inputs and are never released. Each header names
+the command and commit that wrote it, the commit of the run, and why the released library leaves the cell out
+where it does. A cell whose centres still miss after refinement is written as well, with the figure. Each file
+has a library name of its own (snorc_sky130_fd_sc_hd__CORNER_CELL), because OpenSTA warns when two libraries of one
+name are read together. With `--cells`, only those cells' files are written again. reports/cells.md names, for
+each corner, the cells that these files hold but the released library leaves out, with their kit medians.
 
 `python -m snorc.compare.draw LIBRARY --corner CORNER --points N --seed S` is a score and not a gate. It draws N
 random slews and loads for every arc of a written library, simulates every state there with snorc's deck, and

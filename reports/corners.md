@@ -254,3 +254,17 @@ lone arc state was written once, so that run counted each entry of inv_1 and buf
 the input state A1_N&!A2_N&!B1&B2 read +1.09 pA at gmin 1e-15 and -7.1 pA at 1e-16, which snorc refuses as a
 negative leakage. Run alone at 1e-16, the currents of that operating point's sources add up to -8.2 pA instead of
 zero, so ngspice's operating point with the discrete models leaves picoamperes unbalanced. The discrete models serve this study only, and no library is made with them.
+
+## Runs of some cells and corners
+
+A run with `--cells` or `--corners` characterises only those cells and corners, under
+build/corners/subset/CONFIG/, so the records of the study above stay as they are. Each entry is the cell's absolute
+median error in percent as signoff's reference check takes it over the written tables, and then at the kit's
+own grid points alone, as the cell study judges it. The time is the run's wall time. You write this section
+again from the runs' records with `python -m snorc.compare.corners report --subset`.
+
+| configuration | netlist | corner | ebufn_8 | a2bb2o_1 | command | commit | date | time |
+|---|---|---|---:|---:|---|---|---|---:|
+| plain-combined | kit SPICE netlist, as it is | tt_025C_1v80 | 17.53, 14.98 | 15.00, 15.80 | `python -m snorc.compare.corners run plain-combined --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80` | 24775c0-dirty | 2026-12-20 | 15.4 min |
+| rc-stress | `snorc extract` R+C, sa, sb and sd on every transistor | tt_025C_1v80 | 7.42, 10.18 | 7.28, 7.35 | `python -m snorc.compare.corners run rc-stress --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80` | 24775c0-dirty | 2026-12-20 | 28.9 min |
+| c-stress | `snorc extract --capacitance-only`, sa, sb and sd on every transistor | tt_025C_1v80 | 15.20, 14.94 | 3.77, 3.76 | `python -m snorc.compare.corners run c-stress --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80` | 24775c0-dirty | 2026-12-20 | 15.2 min |

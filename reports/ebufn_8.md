@@ -120,3 +120,72 @@ snorc.compare.draw build/cells/tt_025C_1v80/liberty/sky130_fd_sc_hd__ebufn_8/tt_
 --corner tt_025C_1v80 --points 8 --seed 1 --jobs 3` at commit 58c49a9, 2026-12-20). None of the 16 draws
 exceeded the bound. The worst was 0.240 (A to Z cell_fall at 1.243 ns and 0.1256 pF), and the worst of TE_B to Z
 0.183 (disable cell_fall at 0.6106 ns and 0.2859 pF).
+
+## Cause of the miss
+
+To find out why ebufn_8 misses at tt, it was characterised again on three netlists, with a2bb2o_1 beside it as a
+cell that meets the bar. The netlists are the kit's SPICE netlist as it is (plain-combined), the library's R+C
+netlist with stress parameters (rc-stress), and Magic's C-only netlist of the same extraction (c-stress). The
+C-only netlist has the devices of the R+C netlist, with the same W, L, sa, sb and sd, but no resistors, and it
+leaves nrd and nrs to the models' default, as the kit netlist does. Every run used the combined models. The three
+runs were started together on 2026-12-20 from commit 24775c0 with uncommitted changes (recorded as
+24775c0-dirty):
+
+```
+python -m snorc.compare.corners run plain-combined --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80
+python -m snorc.compare.corners run rc-stress --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80
+python -m snorc.compare.corners run c-stress --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80
+```
+
+Each kit median is signoff's over the written tables, followed by the median at the kit's grid points
+(reports/corners.md). The transitions are A to Z at three of the kit's grid points (slew, load), in ps.
+
+| configuration | ebufn_8 | a2bb2o_1 | rise, 10 ps, 10.2 fF | rise, 282 ps, 51.5 fF | rise, 1.5 ns, 0.39 pF | fall, 10 ps, 10.2 fF | fall, 282 ps, 51.5 fF | fall, 1.5 ns, 0.39 pF |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| plain-combined | 17.53%, 14.98% | 15.00%, 15.80% | 46.6 (+10.4%) | 158.3 (-22.2%) | 1069.7 (-28.7%) | 27.7 (-3.3%) | 63.2 (-26.9%) | 366.1 (-33.6%) |
+| rc-stress | 7.42%, 10.18% | 7.28%, 7.35% | 70.5 (+66.9%) | 220.8 (+8.6%) | 1415.8 (-5.6%) | 44.6 (+55.9%) | 96.2 (+11.3%) | 547.1 (-0.7%) |
+| c-stress | 15.20%, 14.94% | 3.77%, 3.76% | 58.5 (+38.4%) | 172.5 (-15.2%) | 1104.2 (-26.3%) | 34.7 (+21.2%) | 70.3 (-18.7%) | 373.8 (-32.2%) |
+| kit's table | | | 42.2 | 203.4 | 1499.3 | 28.6 | 86.4 | 551.0 |
+
+The delays at the same points follow the transitions:
+
+| configuration | cell_rise, 10 ps, 10.2 fF | cell_rise, 1.5 ns, 0.39 pF | cell_fall, 10 ps, 10.2 fF | cell_fall, 1.5 ns, 0.39 pF |
+|---|---:|---:|---:|---:|
+| plain-combined | 84.3 (-8.3%) | 989.7 (-26.2%) | 109.9 (-8.7%) | 864.9 (-13.3%) |
+| rc-stress | 116.9 (+27.2%) | 1295.2 (-3.4%) | 141.7 (+17.7%) | 998.2 (+0.0%) |
+| c-stress | 105.2 (+14.4%) | 1080.3 (-19.4%) | 128.1 (+6.4%) | 889.8 (-10.8%) |
+| kit's table | 91.9 | 1340.4 | 120.4 | 997.8 |
+
+Over every slew of the kit's grid, the signed median of the A to Z tables against the kit's splits by load:
+
+| configuration | transitions (rise, fall), loads to 23.5 fF | transitions, loads from 51.5 fF | delays (rise, fall), loads to 23.5 fF | delays, loads from 51.5 fF |
+|---|---|---|---|---|
+| plain-combined | +2.1%, -5.6% | -27.0%, -32.2% | -9.6%, -7.2% | -24.4%, -17.8% |
+| rc-stress | +46.7%, +40.5% | -1.5%, +3.1% | +18.4%, +9.7% | -2.4%, +1.5% |
+| c-stress | +21.5%, +13.1% | -23.3%, -28.8% | +10.0%, +2.9% | -18.5%, -10.8% |
+
+The resistance of the R+C netlist, Z's contacts among it, is what the kit's tables need at large loads. Each of
+the four p+ drain strips on Z reaches the metal through one contact cut, which the R+C netlist writes as
+585 ohm. Solved from the netlist's resistors with the terminals of each group joined, Z's network is 151 ohm from
+the pin to the eight pull-up drains and 100 ohm to the eight pull-down drains. The node between the two pull-up
+stacks adds 98 ohm between them, and VPWR 81 ohm from its pin to the pfet sources. From 51.5 fF up, the R+C
+netlist lies within 3.1% of the kit's A to Z tables at the median. The C-only netlist and the kit's own netlist,
+which lack that resistance, are 11% to 32% faster than the kit there. At 0.39 pF the kit's own netlist gives a
+rise transition 28.7% below the kit's.
+
+At the loads up to 23.5 fF, which are four of the kit's seven, the order is reversed. The R+C transitions lie
+41% to 47% above the kit's at the median, the C-only ones 13% to 22%, and those of the kit's own netlist within
+6%. At 10 ps and 10.2 fF the R+C rise transition exceeds the kit's by 28.3 ps. Of that, the resistors add
+12.0 ps to the C-only netlist, the extracted capacitance, junction areas and stress parameters of the C-only
+netlist add 11.8 ps to the kit's netlist, and the kit's netlist lies 4.4 ps above the kit's table.
+
+ebufn_8 therefore misses at the kit's grid points because the kit's tables agree with the R+C netlist at large
+loads and with the kit's own netlist at small loads, and no netlist run here agrees with both. The miss is not
+the contact resistance alone. Without resistors ebufn_8 moves further away (15.20% over the written tables and
+14.94% at the kit's points), and the kit's own netlist misses the kit's tables by more than either extracted
+netlist (17.53%, signed -17.0%). a2bb2o_1 comes closer to the kit without resistors (3.77% against 7.28%). The
+library keeps the R+C netlist, and no bar changes.
+
+The rc-stress run repeats the tt run of the results above (7.42% and 10.18%). Only tt was run, and neither the
+rc configuration nor any other corner. The enable and disable arcs are in the medians, but only A to Z was
+compared point by point.
