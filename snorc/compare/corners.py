@@ -708,10 +708,15 @@ def main(argv=None):
     one.add_argument("--corners", nargs="+", help=f"only these corners, written under {SUBSET_ROOT}")
     assemble = commands.add_parser("report", help=f"assemble {REPORT} from every configuration run")
     assemble.add_argument("--subset", action="store_true", help=f"write only its section of the runs under {SUBSET_ROOT}")
+    commands.add_parser("cause", help=f"print the tables of ebufn_8's cause of the miss from the runs under {SUBSET_ROOT}")
     arguments = top.parse_args(argv)
     try:
         if arguments.command == "run":
             run(arguments.configuration, arguments.jobs, arguments.cells, arguments.corners)
+        elif arguments.command == "cause":
+            from snorc.compare.cause import cause
+
+            cause()
         elif arguments.subset:
             report_subset()
         else:
@@ -723,4 +728,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run the imported module, so that a CornersError raised in cells or cause is the class that main catches.
+    from snorc.compare import corners
+
+    sys.exit(corners.main())

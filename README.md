@@ -51,7 +51,8 @@ no resistors, and nrd and nrs left to the models' default as in the kit's netlis
 c-stress characterises it. `python -m snorc.compare.corners run CONFIGURATION --cells CELL ... --corners CORNER
 ...` runs only those cells and corners, under build/corners/subset/CONFIGURATION/, so the full study's records
 stay as they are, and `python -m snorc.compare.corners report --subset` writes their section of
-reports/corners.md. reports/ebufn_8.md uses such runs to explain why ebufn_8 misses the kit's tables.
+reports/corners.md. reports/ebufn_8.md uses such runs to explain why ebufn_8 misses the kit's tables, and `python -m
+snorc.compare.corners cause` prints the tables and resistances of its section "Cause of the miss" from them.
 
 `snorc extract` writes every transistor with sa, sb and sd from the kit's GDS, and leakage is written once it has
 settled in gmin (reports/extraction.md and reports/a2bb2o_1.md). The poly resistors of the tie cell conb_1

@@ -137,24 +137,30 @@ python -m snorc.compare.corners run rc-stress --jobs 2 --cells ebufn_8 a2bb2o_1 
 python -m snorc.compare.corners run c-stress --jobs 2 --cells ebufn_8 a2bb2o_1 --corners tt_025C_1v80
 ```
 
-Each kit median is signoff's over the written tables, followed by the median at the kit's grid points
-(reports/corners.md). The transitions are A to Z at three of the kit's grid points (slew, load), in ps.
+You print the tables below, the rise transition's steps and the resistances from these runs' records with
+`python -m snorc.compare.corners cause`. It reads each run's medians.json and its ebufn_8 library under
+build/corners/subset/CONFIG/, the kit's Liberty of tt_025C_1v80 for comparison, and the rc-stress netlist
+build/corners/subset/rc-stress/extracted/sky130_fd_sc_hd__ebufn_8.spice. Each kit median is signoff's over the
+written tables, followed by the median at the kit's grid points (reports/corners.md). The transitions are A to Z
+at three of the kit's grid points (slew, load), in ps.
 
 | configuration | ebufn_8 | a2bb2o_1 | rise, 10 ps, 10.2 fF | rise, 282 ps, 51.5 fF | rise, 1.5 ns, 0.39 pF | fall, 10 ps, 10.2 fF | fall, 282 ps, 51.5 fF | fall, 1.5 ns, 0.39 pF |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
 | plain-combined | 17.53%, 14.98% | 15.00%, 15.80% | 46.6 (+10.4%) | 158.3 (-22.2%) | 1069.7 (-28.7%) | 27.7 (-3.3%) | 63.2 (-26.9%) | 366.1 (-33.6%) |
 | rc-stress | 7.42%, 10.18% | 7.28%, 7.35% | 70.5 (+66.9%) | 220.8 (+8.6%) | 1415.8 (-5.6%) | 44.6 (+55.9%) | 96.2 (+11.3%) | 547.1 (-0.7%) |
 | c-stress | 15.20%, 14.94% | 3.77%, 3.76% | 58.5 (+38.4%) | 172.5 (-15.2%) | 1104.2 (-26.3%) | 34.7 (+21.2%) | 70.3 (-18.7%) | 373.8 (-32.2%) |
-| kit's table | | | 42.2 | 203.4 | 1499.3 | 28.6 | 86.4 | 551.0 |
+| kit's table |  |  | 42.2 | 203.4 | 1499.3 | 28.6 | 86.4 | 551.0 |
 
-The delays at the same points follow the transitions:
+The delays at the same points move with the transitions, by smaller shares. The exception is the kit's own
+netlist at 10 ps and 10.2 fF, whose delays are 8.3% and 8.7% short of the kit's while its transitions lie within
+10.4%.
 
-| configuration | cell_rise, 10 ps, 10.2 fF | cell_rise, 1.5 ns, 0.39 pF | cell_fall, 10 ps, 10.2 fF | cell_fall, 1.5 ns, 0.39 pF |
-|---|---:|---:|---:|---:|
-| plain-combined | 84.3 (-8.3%) | 989.7 (-26.2%) | 109.9 (-8.7%) | 864.9 (-13.3%) |
-| rc-stress | 116.9 (+27.2%) | 1295.2 (-3.4%) | 141.7 (+17.7%) | 998.2 (+0.0%) |
-| c-stress | 105.2 (+14.4%) | 1080.3 (-19.4%) | 128.1 (+6.4%) | 889.8 (-10.8%) |
-| kit's table | 91.9 | 1340.4 | 120.4 | 997.8 |
+| configuration | cell_rise, 10 ps, 10.2 fF | cell_rise, 282 ps, 51.5 fF | cell_rise, 1.5 ns, 0.39 pF | cell_fall, 10 ps, 10.2 fF | cell_fall, 282 ps, 51.5 fF | cell_fall, 1.5 ns, 0.39 pF |
+|---|---:|---:|---:|---:|---:|---:|
+| plain-combined | 84.3 (-8.3%) | 244.0 (-17.4%) | 989.7 (-26.2%) | 109.9 (-8.7%) | 271.4 (-10.4%) | 864.9 (-13.3%) |
+| rc-stress | 116.9 (+27.2%) | 310.9 (+5.3%) | 1295.2 (-3.4%) | 141.7 (+17.7%) | 312.7 (+3.2%) | 998.2 (+0.0%) |
+| c-stress | 105.2 (+14.4%) | 276.7 (-6.3%) | 1080.3 (-19.4%) | 128.1 (+6.4%) | 289.1 (-4.6%) | 889.8 (-10.8%) |
+| kit's table | 91.9 | 295.2 | 1340.4 | 120.4 | 303.0 | 997.8 |
 
 Over every slew of the kit's grid, the signed median of the A to Z tables against the kit's splits by load:
 
@@ -164,14 +170,14 @@ Over every slew of the kit's grid, the signed median of the A to Z tables agains
 | rc-stress | +46.7%, +40.5% | -1.5%, +3.1% | +18.4%, +9.7% | -2.4%, +1.5% |
 | c-stress | +21.5%, +13.1% | -23.3%, -28.8% | +10.0%, +2.9% | -18.5%, -10.8% |
 
-The resistance of the R+C netlist, Z's contacts among it, is what the kit's tables need at large loads. Each of
-the four p+ drain strips on Z reaches the metal through one contact cut, which the R+C netlist writes as
-585 ohm. Solved from the netlist's resistors with the terminals of each group joined, Z's network is 151 ohm from
-the pin to the eight pull-up drains and 100 ohm to the eight pull-down drains. The node between the two pull-up
-stacks adds 98 ohm between them, and VPWR 81 ohm from its pin to the pfet sources. From 51.5 fF up, the R+C
-netlist lies within 3.1% of the kit's A to Z tables at the median. The C-only netlist and the kit's own netlist,
-which lack that resistance, are 11% to 32% faster than the kit there. At 0.39 pF the kit's own netlist gives a
-rise transition 28.7% below the kit's.
+The resistance of the R+C netlist, Z's contacts among it, is what the kit's tables need at large loads. Each of the
+four p+ drain strips on Z reaches the metal through one contact cut, which the R+C netlist writes as 585 ohm.
+Solved by nodal analysis from the rc-stress netlist's resistors, with the terminals of each group joined, Z's
+network is 151 ohm from the pin to the eight pull-up drains and 100 ohm to the eight pull-down drains. The node
+between the two pull-up stacks adds 98 ohm between them, and VPWR 81 ohm from its pin to the pfet sources. From
+51.5 fF up, the R+C netlist lies within 3.1% of the kit's A to Z tables at the median. The C-only netlist and the
+kit's own netlist, which lack that resistance, are 11% to 32% faster than the kit there. At 0.39 pF the kit's own
+netlist gives a rise transition 28.7% below the kit's.
 
 At the loads up to 23.5 fF, which are four of the kit's seven, the order is reversed. The R+C transitions lie
 41% to 47% above the kit's at the median, the C-only ones 13% to 22%, and those of the kit's own netlist within
