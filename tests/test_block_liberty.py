@@ -69,6 +69,9 @@ def test_report_names_the_cells_that_the_released_library_leaves_out():
     assert lines[1] == "tests/cases/block/liberty/ss_n40C_1v60/ holds inv_1, buf_1, ebufn_8."
     assert lines[2] == ("Of these the released library leaves out buf_1 (kit median 10.84%, 10.89% at the kit's points), "
                         "ebufn_8 (not judged by signoff, because refinement leaves it out).")
+    study["block"]["sky130_fd_sc_hd__ebufn_8"].update({"median": 12.5, "grid_median": 13.25})
+    assert cells.block_lines("ss_n40C_1v60", study)[2].endswith(
+        "ebufn_8 (left out by refinement, kit median of its block library 12.50%, 13.25% at the kit's points).")
     study["block"][BUF] = {"failed": "no run records"}
     assert "No file was written for buf_1 (no run records)." in cells.block_lines("ss_n40C_1v60", study)
     assert cells.block_lines("tt_025C_1v80", {"cells": {}}) == ["", "No block library was written from this run."]
@@ -102,3 +105,19 @@ def test_two_libraries_of_one_name_fail_to_read_together(tmp_path):
     assert maptest.sta_read(copies[0]) == 4
     with pytest.raises(maptest.MapError, match="already exists"):
         maptest.sta_read(*copies)
+
+
+def test_block_libraries_are_judged_under_a_name_of_their_own():
+    print("a block library left out by refinement is judged by signoff's reference under its own name and files")
+    project = Path(__file__).parents[1] / "signoff" / "snorc.toml"
+    libraries = [f"tests/cases/block/liberty/ss_100C_1v60/{cell}.lib" for cell in ("sky130_fd_sc_hd__ebufn_8", BUF)]
+    text = cells.signoff_config("ss_100C_1v60", ["sky130_fd_sc_hd__ebufn_8", BUF], Path("build/cells/ss_100C_1v60"),
+                                project=project, name="cells-ss_100C_1v60-block", libraries=libraries)
+    print(text)
+    assert 'name = "cells-ss_100C_1v60-block"' in text
+    assert f'lib = ["{libraries[0]}", "{libraries[1]}"]' in text
+    assert 'cells = ["sky130_fd_sc_hd__ebufn_8", "sky130_fd_sc_hd__buf_1"]' in text
+    plain = cells.signoff_config("ss_100C_1v60", [BUF], Path("build/cells/ss_100C_1v60"), project=project)
+    assert 'name = "cells-ss_100C_1v60"' in plain and 'lib = ["build/cells/ss_100C_1v60/liberty/*/ss_100C_1v60/*.lib"]' in plain
+    with pytest.raises(cells.CornersError, match="no corner nokit_corner"):
+        cells.signoff_config("nokit_corner", [BUF], Path("x"), project=project)

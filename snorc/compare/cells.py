@@ -146,7 +146,7 @@ def verdict(median, arcs, grid_median=None):
     return reasons
 
 
-def signoff_config(corner, cells, folder, project=PROJECT_CONFIG):
+def signoff_config(corner, cells, folder, project=PROJECT_CONFIG, name=None, libraries=None):
     import tomllib
 
     with Path(project).open("rb") as handle:
@@ -157,13 +157,14 @@ def signoff_config(corner, cells, folder, project=PROJECT_CONFIG):
     lines = [
         f"# Scratch sign-off of the cell study at {corner}",
         f"include = {json.dumps(settings['include'])}",
-        f'name = "cells-{corner}"',
+        f'name = "{name or f"cells-{corner}"}"',
         "",
         "[[corner]]",
         f'name = "{corner}"',
     ]
     lines += [f"{key} = {json.dumps(known[corner][key])}" for key in ("process", "vdd", "temp")]
-    lines.append(f'lib = ["{folder}/liberty/*/{corner}/*.lib"]')
+    libraries = libraries or [f"{folder}/liberty/*/{corner}/*.lib"]
+    lines.append("lib = [" + ", ".join(f'"{library}"' for library in libraries) + "]")
     lines += ["", "[library]", "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]"]
     lines.append(f'netlist = "{settings["library"]["netlist"]}"')
     return "\n".join(lines) + "\n"
@@ -317,6 +318,12 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, 
     write_library(corner, passing, commit)
     command = command or f"python -m snorc.compare.cells judge {corner}"
     study["block"] = {**study.get("block", {}), **write_block_libraries(corner, study, command, block_cells)}
+
+    # A cell that refinement leaves out has no released table for signoff to judge, so its block library is judged.
+    unjudged = [cell for cell, entry in study["block"].items() if "path" in entry and "failed" in study["cells"].get(cell, {})]
+    if unjudged:
+        for cell, figures in block_reference(corner, unjudged, signoff_root, runs).items():
+            study["block"][cell].update(figures)
     if corner == SAMPLE_CORNER:
         _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], ROOT / corner / "snorc.log")
     (ROOT / corner / "study.json").write_text(json.dumps(study, indent=1) + "\n")
@@ -334,6 +341,29 @@ def write_library(corner, cells, commit, root=LIBRARY_ROOT):
     (target / "cells.txt").write_text("\n".join(lines + cells) + "\n")
     log = ROOT / corner / "snorc.log"
     _snorc(["lib", "--cells", target / "cells.txt", "--corner", corner, "--out", root, "--run-dir", RUNS, "--from-runs"], log)
+
+
+def block_reference(corner, cells, signoff_root=Path("build/signoff"), runs=RUNS, root=BLOCK_ROOT):
+    """Kit medians of block libraries from signoff's reference check, over the written tables and at the kit's points."""
+    folder = ROOT / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"cells-{corner}-block"
+    config = folder / "block.toml"
+    config.write_text(signoff_config(corner, cells, folder, name=name, libraries=[f"{root}/{corner}/{cell}.lib" for cell in cells]))
+    words = ["signoff", "run", str(config), "--only", "reference"]
+    print("$ " + " ".join(words), flush=True)
+    result = subprocess.run(words, capture_output=True, text=True)
+    (folder / "block.out").write_text(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise CornersError(f"signoff run {config}: exit {result.returncode}")
+    reference = Path(signoff_root) / name / "models" / f"reference.{corner}.csv"
+    summary = summarise(read_reference(reference), cells)
+    figures = {}
+    for cell in cells:
+        records = {arc["arc"]: arc for arc in json.loads((Path(runs) / corner / cell / REFINEMENT).read_text())["arcs"]}
+        figures[cell] = {"median": summary["cells"][cell]["absolute"], "signed": summary["cells"][cell]["signed"],
+                         "grid_median": kit_grid_median(reference, cell, records)}
+    return figures
 
 
 def block_library_name(corner, cell):
@@ -512,6 +542,11 @@ def block_lines(corner, study):
         entry = study["cells"][cell]
         if "median" in entry:
             outside.append(f"{kit.short_cell_name(cell)} (kit median {entry['median']:.2f}%, {entry['grid_median']:.2f}% at the kit's points)")
+        elif "median" in block[cell]:
+            outside.append(
+                f"{kit.short_cell_name(cell)} (left out by refinement, kit median of its block library "
+                f"{block[cell]['median']:.2f}%, {block[cell]['grid_median']:.2f}% at the kit's points)"
+            )
         else:
             outside.append(f"{kit.short_cell_name(cell)} (not judged by signoff, because refinement leaves it out)")
     if outside:

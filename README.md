@@ -145,7 +145,8 @@ The block is timed at every corner with every built cell, whether or not the rel
 cell study also writes each cell's own library of the corner, from the same run records, to
 tests/cases/block/liberty/CORNER/CELL.lib. These files are test inputs and are never released. Each header names
 the command and commit that wrote it, the commit of the run, and why the released library leaves the cell out
-where it does. A cell whose centres still miss after refinement is written as well, with the figure. Each file
+where it does. A cell whose centres still miss after refinement is written as well, with the figure, and signoff's reference
+check (`--only reference`, under the name cells-CORNER-block) gives the kit median of that file. Each file
 has a library name of its own (snorc_sky130_fd_sc_hd__CORNER_CELL), because OpenSTA warns when two libraries of one
 name are read together. With `--cells`, only those cells' files are written again. reports/cells.md names, for
 each corner, the cells that these files hold but the released library leaves out, with their kit medians.
