@@ -121,3 +121,18 @@ def test_block_libraries_are_judged_under_a_name_of_their_own():
     assert 'name = "cells-ss_100C_1v60"' in plain and 'lib = ["build/cells/ss_100C_1v60/liberty/*/ss_100C_1v60/*.lib"]' in plain
     with pytest.raises(cells.CornersError, match="no corner nokit_corner"):
         cells.signoff_config("nokit_corner", [BUF], Path("x"), project=project)
+
+
+def test_a_cell_takes_the_commit_of_its_last_run():
+    full = {"command": "python -m snorc.compare.cells run tt_025C_1v80 --jobs 2", "commit": "aaaaaaa"}
+    again = {"command": "python -m snorc.compare.cells run tt_025C_1v80 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8", "commit": "bbbbbbb"}
+    short = {"command": "python -m snorc.compare.cells run tt_025C_1v80 --jobs 3 --cells buf_1 nand2_1", "commit": "ccccccc"}
+    study = {"runs": [full, again, short]}
+    print("runs: the whole list, then ebufn_8 by its full name, then buf_1 and nand2_1 by their short names")
+    assert cells.run_commit(study, "sky130_fd_sc_hd__ebufn_8") == "bbbbbbb"
+    assert cells.run_commit(study, BUF) == "ccccccc"
+    assert cells.run_commit(study, INV) == "aaaaaaa"
+    assert cells.run_commit({"runs": [short, full]}, BUF) == "aaaaaaa"
+    assert cells.run_commit({"command": full["command"], "commit": "ddddddd"}, INV) == "ddddddd"
+    with pytest.raises(cells.CornersError, match="inv_1: no run of the study characterised it"):
+        cells.run_commit({"runs": [short]}, INV)

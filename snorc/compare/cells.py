@@ -366,6 +366,18 @@ def block_reference(corner, cells, signoff_root=Path("build/signoff"), runs=RUNS
     return figures
 
 
+def run_commit(study, cell):
+    """Commit of the last run of the study that characterised the cell, the whole list or the cell by name."""
+    commit = None
+    for one in study.get("runs", [study]):
+        _, _, named = one["command"].partition(" --cells ")
+        if not named or {cell, kit.short_cell_name(cell)} & set(named.split()):
+            commit = one["commit"]
+    if commit is None:
+        raise CornersError(f"{cell}: no run of the study characterised it")
+    return commit
+
+
 def block_library_name(corner, cell):
     return f"{liberty.library_name(kit.corner(corner))}_{kit.short_cell_name(cell)}"
 
@@ -378,7 +390,6 @@ def write_block_libraries(corner, study, command, cells=None, root=BLOCK_ROOT, r
     records gets no file, and its entry names the reason.
     """
     written = {}
-    run_commits = ", ".join(one["commit"] for one in study.get("runs", [study]))
     for cell, entry in study["cells"].items():
         if cells is not None and cell not in cells:
             continue
@@ -398,7 +409,7 @@ def write_block_libraries(corner, study, command, cells=None, root=BLOCK_ROOT, r
         model = models[0]
         notes = [
             "A test input of the block, never released. Written by python -m snorc.compare.cells from the run",
-            f"records of the cell study at commit {entry.get('commit', run_commits)}.",
+            f"records of the cell study at commit {entry.get('commit') or run_commit(study, cell)}.",
         ]
         if model.left_out():
             notes.append("Left out of the corner's library, because centres still miss after refinement:")
