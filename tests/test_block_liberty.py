@@ -23,7 +23,7 @@ def _study(tmp_path):
     arguments = ["lib", "--cells", str(listed), "--corner", "tt", "--netlists", str(CASES / "arc"), "--run-dir",
                  str(tmp_path / "runs"), "--jobs", "2", "--out", str(tmp_path / "lib")]
     assert cli.main(arguments) == 0
-    return {"commit": "1234abc", "cells": {INV: {"out": ["kit median 10.01% (limit 10%)"]}, BUF: {"failed": "snorc lib: no netlist"}},
+    return {"commit": "1234abc", "command": "python -m snorc.compare.cells run tt_025C_1v80 --jobs 2", "cells": {INV: {"out": ["kit median 10.01% (limit 10%)"]}, BUF: {"failed": "snorc lib: no netlist"}},
             "library": []}
 
 
