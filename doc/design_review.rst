@@ -519,9 +519,8 @@ No requirement was eased.
        slews and 5 loads, at ss_100C_1v60 8 slews and 9 loads). The six cells took 11030 transients at tt,
        14026 at ss_n40C_1v60, 17686 at ss_100C_1v60, 16340 at ff_n40C_1v95 and 13062 at
        ff_100C_1v95, against 4312 before refinement (2.6 to 4.1 times).
-     - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 2af24c5 and, for the fast
-       corners, f0845d5, on 2026-12-20),
-       reports/ci-budget.md
+     - reports/cells.md (runs of ``python -m snorc.compare.cells run CORNER`` at 24775c0 on 2026-12-20, which
+       gave the same transients as the first runs at 2af24c5 and f0845d5), reports/ci-budget.md
    * - T16
      - An enabled output whose run starts from an operating point with Z held at the other rail leaves the
        internal node of ebufn_8's pull-up stack at 0.49 V, where a pull that acts only before the edge, as in

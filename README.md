@@ -18,8 +18,8 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs as many ngspice processes at a time as the machine has cores, one thread each, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
-`make lib`. A full `make lib` runs about 120 to 270 core-minutes of ngspice a corner, most of it in fa_2 and mux2i_4 and in
-the points that grid refinement adds. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
+`make lib`. reports/cells.md gives the transients and core-minutes of each cell at each corner, most of them in
+fa_2, mux2i_4 and ebufn_8 and in the points that grid refinement adds. CI runs `.ci/run`, which checks the tools, finds Python 3.11 and calls `make test`.
 
 snorc imports numpy, scipy, liberty-parser and klayout (KLayout's Python module from PyPI, which reads the kit's
 GDS for the stress parameters). spicelib and matplotlib, which the specification names for the figures, are

@@ -73,7 +73,7 @@ written tables, with the median at the kit's own grid points beside it, and a ce
 |---|---:|---:|---|---|---:|---|---|
 | tt_025C_1v80 | 1656 | 56.3 | 1.59, then 0.66 (disable cell_fall) | 6 slews, 6 loads | 7.42%, 10.18% | 0.34 (delay A-Z rise, between) | no, 10.18% at the kit's points |
 | ss_n40C_1v60 | 1398 | 49.5 | 1.60, then 0.95 (disable cell_fall) | 7 slews, 3 loads | 12.67%, 12.44% | 0.42 (slew A-Z fall, between) | no, 12.67% |
-| ss_100C_1v60 | 2354 | 72.8 | 3.64, then 1.58 (disable cell_fall) | 9 slews, 8 loads | not judged | not judged | no, its disable centre |
+| ss_100C_1v60 | 2354 | 72.8 | 3.64, then 1.58 (disable cell_fall) | 9 slews, 8 loads | 12.93%, 13.96% (block library) | not judged | no, its disable centre |
 | ff_n40C_1v95 | 1508 | 26.2 | 2.42, then 0.48 (disable cell_fall) | 4 slews, 6 loads | 14.43%, 21.09% | 0.15 (slew A-Z fall, between) | no, 14.43% |
 | ff_100C_1v95 | 1578 | 53.9 | 4.68, then 0.54 (enable cell_rise) | 6 slews, 5 loads | 20.54%, 24.63% | 0.12 (delay TE_B-Z rise, between) | no, 20.54% |
 
@@ -82,7 +82,16 @@ any corner it judged, and no rough comparison fails (capacitance, leakage, energ
 
 At ss_100C_1v60 the 1 to Z disable delay crosses zero at long slews, where the bound is its 2 ps floor. The
 centre at 2.178 ns and 0.4735 pF misses by 1.58 of the bound after the second round (table -37.66 ps, ngspice
--34.49 ps), so `snorc lib` leaves the cell out there and signoff does not judge it (design review T18).
+-34.49 ps), so `snorc lib` leaves the cell out there and signoff's arcs check does not judge it (design review
+T18). The cell study writes it all the same into the block's library of the corner,
+tests/cases/block/liberty/ss_100C_1v60/, and signoff's reference check of that file (`--only reference`) gives
+the kit median in the table.
+
+Every corner was run again on 2026-12-20 at commit 24775c0 as part of the whole cell study
+(`python -m snorc.compare.cells run CORNER`, reports/cells.md), with the same netlists and decks. ebufn_8 took
+the same transients at every corner and gave the same kit medians and worst centres. Its core-minutes differ
+(27.0 to 51.9, against 26.2 to 72.8 in the table), because both are wall-clock times of runs that shared eight
+cores with others, and reports/cells.md gives the later ones.
 
 At tt, ebufn_8 meets signoff's median over the written tables (7.42%) but not the median at the kit's grid
 points (10.18%), because signoff interpolates the kit's table at the points that refinement added. At the kit's
