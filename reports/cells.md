@@ -5,7 +5,10 @@ parameters, and signoff judges it (`--only logic,liberty,arcs,reference`, signof
 configuration of that corner. A cell enters the corner's library, liberty/CORNER/, when its median error
 against the kit's tables is at most 10% and every delay and slew item of signoff's arcs check passes. The
 library is then written from the same run records (`snorc lib --from-runs`), and liberty/CORNER/cells.txt
-lists its cells. You rerun one corner, and then this report, from the project's root:
+lists its cells. Each cell's own library of the corner is written from the same records to
+tests/cases/block/liberty/CORNER/CELL.lib for the block, whether or not the released library holds it, and
+each corner below names the cells that the released library leaves out. You rerun one corner, and then this
+report, from the project's root:
 
 ```
 python -m snorc.compare.cells run CORNER --jobs 8
@@ -14,11 +17,12 @@ python -m snorc.compare.cells report
 
 Transients count two for each simulated point of every arc state (grid points, centres and points added
 by refinement) and for each slew of every state in which an input toggles while the outputs hold, one for
-each input edge. Core-minutes are the summed run time of the cell's ngspice jobs, each one process on one
-thread. The worst centre is the largest share of the bound (5% or 2 ps) by which a delay or transition
-table, interpolated at the centre of a grid cell, misses the simulated centre, over every state and the
-default arc, first on the kit's grid and then on the index that refinement ends with. Points added are the
-slews and loads that each arc's index gained. The kit median is the median absolute error of every delay and slew entry of the
+each input edge. Core-minutes are the summed wall-clock time of the cell's ngspice jobs, each one process on
+one thread, so they exceed the CPU time where more processes ran than the machine has cores. The worst
+centre is the largest share of the bound (5% or 2 ps) by which a delay or transition table, interpolated at
+the centre of a grid cell, misses the simulated centre, over every state and the default arc, first on the
+kit's grid and then on the index that refinement ends with. Points added are the slews and loads that each
+arc's index gained. The kit median is the median absolute error of every delay and slew entry of the
 cell, `when` arcs included, from signoff's reference table, with the signed median beside it. signoff
 takes every entry of the written tables and interpolates the kit's table at the points that refinement
 added, so the median is also given at the kit's own grid points, and a cell must meet 10% in both. The worst
@@ -63,19 +67,23 @@ score is not a gate. No draw exceeded the bound.
 
 ## tt_025C_1v80
 
-Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 2af24c5 on 2026-12-20; then `python -m snorc.compare.cells run tt_025C_1v80 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 8e0d8e1 on 2026-12-20.
+Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 24775c0 on 2026-12-20.
 signoff's median over the cells it judged is 5.92%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 2548 | 13.6 | 0.64 (B2-X-111 cell_rise) | 0.48 (B2-X-011 cell_rise) | B1-X +1 slews +0 loads, B2-X +1 slews +0 loads | 7.28% (+6.9%) | 7.35% | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.75% (slew/B2-X@A1_N&A2_N&B1/rise) | yes |
-| mux2i_4 | 2548 | 40.1 | 1.29 (A0-Y-10 cell_fall) | 0.50 (A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
-| fa_2 | 4200 | 60.1 | 0.67 (B-SUM-11 fall_transition) | 0.48 (CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
-| ebufn_8 | 1656 | 56.3 | 1.59 (disable cell_fall) | 0.66 (disable cell_fall) | TE_B-Z +6 slews +6 loads | 7.42% (+7.4%) | 10.18% | 0.34 (delay/A-Z/rise/between) | -0.24% (delay/TE_B-Z~neg/rise) | no, kit median 10.18% at the kit's grid points (limit 10%), 7.42% over the refined index, where the kit's table is interpolated at the added points |
+| a2bb2o_1 | 2548 | 39.4 | 0.64 (B2-X-111 cell_rise) | 0.48 (B2-X-011 cell_rise) | B1-X +1 slews +0 loads, B2-X +1 slews +0 loads | 7.28% (+6.9%) | 7.35% | 0.36 (delay/A2_N-X@!A1_N&B1&!B2/fall/between) | -0.75% (slew/B2-X@A1_N&A2_N&B1/rise) | yes |
+| mux2i_4 | 2548 | 91.3 | 1.29 (A0-Y-10 cell_fall) | 0.50 (A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
+| fa_2 | 4200 | 114.7 | 0.67 (B-SUM-11 fall_transition) | 0.48 (CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
+| ebufn_8 | 1656 | 42.9 | 1.59 (disable cell_fall) | 0.66 (disable cell_fall) | TE_B-Z +6 slews +6 loads | 7.42% (+7.4%) | 10.18% | 0.34 (delay/A-Z/rise/between) | -0.24% (delay/TE_B-Z~neg/rise) | no, kit median 10.18% at the kit's grid points (limit 10%), 7.42% over the refined index, where the kit's table is interpolated at the added points |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
 | inv_1 | 512 | 0.6 | 1.12 (A-Y cell_fall) | 0.45 (A-Y cell_fall) | A-Y +4 slews +5 loads | 7.41% (+7.4%) | 6.76% | 0.25 (delay/A-Y/fall/between) | -0.44% (slew/A-Y/fall) | yes |
 | buf_1 | 208 | 0.3 | 0.64 (A-X cell_rise) | 0.49 (A-X cell_rise) | A-X +1 slews +0 loads | 7.51% (+7.5%) | 7.56% | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
-| nand2_1 | 1014 | 1.6 | 1.07 (A-Y-1 cell_fall) | 0.48 (B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
+| nand2_1 | 1014 | 1.7 | 1.07 (A-Y-1 cell_fall) | 0.48 (B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
+
+tests/cases/block/liberty/tt_025C_1v80/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
+No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
+Of these the released library leaves out ebufn_8 (kit median 7.42%, 10.18% at the kit's points).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -84,19 +92,23 @@ signoff/pending):
 
 ## ss_n40C_1v60
 
-Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 3` at commit 2af24c5 on 2026-12-20; then `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 8e0d8e1 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 2` at commit 24775c0 on 2026-12-20.
 signoff's median over the cells it judged is 9.55%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 2890 | 16.6 | 0.77 (B2-X-111 fall_transition) | 0.46 (A1_N-X-000 cell_fall) | B1-X +2 slews +0 loads, B2-X +2 slews +1 loads | 8.92% (-8.9%) | 9.08% | 0.42 (delay/B2-X/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
-| mux2i_4 | 3436 | 60.3 | 1.28 (A0-Y-10 cell_fall) | 0.50 (A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
-| fa_2 | 5140 | 80.4 | 1.23 (CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
-| ebufn_8 | 1398 | 49.5 | 1.60 (disable cell_fall) | 0.95 (disable cell_fall) | A-Z +1 slews +0 loads, TE_B-Z +7 slews +3 loads | 12.67% (-5.4%) | 12.44% | 0.42 (slew/A-Z/fall/between) | -0.19% (delay/TE_B-Z~neg/fall) | no, kit median 12.67% (limit 10%) |
+| a2bb2o_1 | 2890 | 44.7 | 0.77 (B2-X-111 fall_transition) | 0.46 (A1_N-X-000 cell_fall) | B1-X +2 slews +0 loads, B2-X +2 slews +1 loads | 8.92% (-8.9%) | 9.08% | 0.42 (delay/B2-X/rise/between) | -0.84% (slew/A2_N-X@!A1_N&B1&!B2/rise) | yes |
+| mux2i_4 | 3436 | 126.2 | 1.28 (A0-Y-10 cell_fall) | 0.50 (A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
+| fa_2 | 5140 | 128.4 | 1.23 (CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
+| ebufn_8 | 1398 | 27.0 | 1.60 (disable cell_fall) | 0.95 (disable cell_fall) | A-Z +1 slews +0 loads, TE_B-Z +7 slews +3 loads | 12.67% (-5.4%) | 12.44% | 0.42 (slew/A-Z/fall/between) | -0.19% (delay/TE_B-Z~neg/fall) | no, kit median 12.67% (limit 10%) |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 822 | 0.8 | 1.18 (A-Y cell_fall) | 0.50 (A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
-| buf_1 | 246 | 0.4 | 0.72 (A-X cell_rise) | 0.46 (A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
-| nand2_1 | 1492 | 2.3 | 1.16 (A-Y-1 cell_fall) | 0.49 (B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
+| inv_1 | 822 | 0.9 | 1.18 (A-Y cell_fall) | 0.50 (A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
+| buf_1 | 246 | 0.5 | 0.72 (A-X cell_rise) | 0.46 (A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
+| nand2_1 | 1492 | 2.6 | 1.16 (A-Y-1 cell_fall) | 0.49 (B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
+
+tests/cases/block/liberty/ss_n40C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
+No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
+Of these the released library leaves out mux2i_4 (kit median 11.96%, 12.33% at the kit's points), ebufn_8 (kit median 12.67%, 12.44% at the kit's points), buf_1 (kit median 10.84%, 10.89% at the kit's points).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -108,35 +120,43 @@ signoff/pending):
 
 ## ss_100C_1v60
 
-Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3` at commit 2af24c5 on 2026-12-20; then `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 8e0d8e1 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3` at commit 24775c0 on 2026-12-20.
 signoff's median over the cells it judged is 12.00%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 3118 | 17.7 | 0.96 (B2-X-011 cell_rise) | 0.47 (A2_N-X-000 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +0 loads, B1-X +2 slews +0 loads, B2-X +3 slews +0 loads | 9.35% (-9.4%) | 10.29% | 0.38 (delay/A2_N-X@!A1_N&!B1&B2/fall/between) | +0.92% (slew/A1_N-X/rise) | no, kit median 10.29% at the kit's grid points (limit 10%), 9.35% over the refined index, where the kit's table is interpolated at the added points |
-| mux2i_4 | 4552 | 80.1 | 1.73 (A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
-| fa_2 | 7080 | 116.1 | 1.43 (CIN-SUM-00 fall_transition) | 0.49 (A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
-| ebufn_8 | 2354 | 72.8 | 3.64 (disable cell_fall) | 1.58 (disable cell_fall) | A-Z +3 slews +0 loads, TE_B-Z +9 slews +8 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ss_100C_1v60: sky130_fd_sc_hd__ebufn_8 TE_B-Z: disable cell_fall at slew 2.178 ns, load 0.4735 pF is 1.58 of the bound after 2 rounds (table -37.66 ps, ngspice -34.49 ps) |
+| a2bb2o_1 | 3118 | 45.8 | 0.96 (B2-X-011 cell_rise) | 0.47 (A2_N-X-000 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +0 loads, B1-X +2 slews +0 loads, B2-X +3 slews +0 loads | 9.35% (-9.4%) | 10.29% | 0.38 (delay/A2_N-X@!A1_N&!B1&B2/fall/between) | +0.92% (slew/A1_N-X/rise) | no, kit median 10.29% at the kit's grid points (limit 10%), 9.35% over the refined index, where the kit's table is interpolated at the added points |
+| mux2i_4 | 4552 | 187.7 | 1.73 (A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
+| fa_2 | 7080 | 187.6 | 1.43 (CIN-SUM-00 fall_transition) | 0.49 (A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
+| ebufn_8 | 2354 | 51.9 | 3.64 (disable cell_fall) | 1.58 (disable cell_fall) | A-Z +3 slews +0 loads, TE_B-Z +9 slews +8 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ss_100C_1v60: sky130_fd_sc_hd__ebufn_8 TE_B-Z: disable cell_fall at slew 2.178 ns, load 0.4735 pF is 1.58 of the bound after 2 rounds (table -37.66 ps, ngspice -34.49 ps) |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 1026 | 1.2 | 1.39 (A-Y cell_fall) | 0.46 (A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
-| buf_1 | 284 | 0.4 | 0.91 (A-X cell_rise) | 0.41 (A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
-| nand2_1 | 1626 | 2.7 | 1.36 (A-Y-1 cell_fall) | 0.44 (A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
+| inv_1 | 1026 | 1.4 | 1.39 (A-Y cell_fall) | 0.46 (A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
+| buf_1 | 284 | 0.5 | 0.91 (A-X cell_rise) | 0.41 (A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
+| nand2_1 | 1626 | 3.1 | 1.36 (A-Y-1 cell_fall) | 0.44 (A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
+
+tests/cases/block/liberty/ss_100C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
+No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
+Of these the released library leaves out a2bb2o_1 (kit median 9.35%, 10.29% at the kit's points), mux2i_4 (kit median 12.75%, 13.57% at the kit's points), fa_2 (kit median 12.74%, 12.98% at the kit's points), ebufn_8 (left out by refinement, kit median of its block library 12.93%, 13.96% at the kit's points).
 
 ## ff_n40C_1v95
 
-Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 2` at commit f0845d5-dirty on 2026-12-20; then `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 8e0d8e1 on 2026-12-20; then `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 0eb5278 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20.
 signoff's median over the cells it judged is 16.53%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 3118 | 106.7 | 0.95 (B2-X-111 cell_rise) | 0.43 (B2-X-011 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 21.60% (+21.6%) | 21.47% | 0.33 (delay/A2_N-X@!A1_N&!B1&!B2/fall/between) | -0.53% (slew/B2-X@!A1_N&A2_N&B1/rise) | no, kit median 21.60% (limit 10%) |
-| mux2i_4 | 4784 | 81.4 | 2.36 (A0-Y-10 cell_fall) | 0.56 (S-Y default cell_rise) | A0-Y +8 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +6 slews +4 loads | 10.45% (+10.3%) | 10.79% | 0.13 (delay/S-Y@A0&!A1/fall/between) | -0.23% (slew/A0-Y@A1&!S/rise) | no, kit median 10.45% (limit 10%) |
-| fa_2 | 5692 | 74.3 | 1.25 (CIN-SUM-00 fall_transition) | 0.43 (B-COUT-01 fall_transition) | A-COUT +3 slews +1 loads, A-SUM +2 slews +1 loads, B-COUT +2 slews +2 loads, B-SUM +2 slews +1 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +2 loads | 19.71% (+19.7%) | 19.89% | 0.36 (slew/CIN-SUM@!A&B/fall/between) | -0.55% (slew/B-SUM@!A&CIN/rise) | no, kit median 19.71% (limit 10%) |
-| ebufn_8 | 1508 | 26.2 | 2.42 (disable cell_fall) | 0.48 (disable cell_fall) | A-Z +2 slews +0 loads, TE_B-Z +4 slews +6 loads | 14.43% (+14.4%) | 21.09% | 0.15 (slew/A-Z/fall/between) | -0.32% (slew/TE_B-Z~neg/rise) | no, kit median 14.43% (limit 10%) |
+| a2bb2o_1 | 3118 | 42.8 | 0.95 (B2-X-111 cell_rise) | 0.43 (B2-X-011 cell_rise) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 21.60% (+21.6%) | 21.47% | 0.33 (delay/A2_N-X@!A1_N&!B1&!B2/fall/between) | -0.53% (slew/B2-X@!A1_N&A2_N&B1/rise) | no, kit median 21.60% (limit 10%) |
+| mux2i_4 | 4784 | 194.0 | 2.36 (A0-Y-10 cell_fall) | 0.56 (S-Y default cell_rise) | A0-Y +8 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +6 slews +4 loads | 10.45% (+10.3%) | 10.79% | 0.13 (delay/S-Y@A0&!A1/fall/between) | -0.23% (slew/A0-Y@A1&!S/rise) | no, kit median 10.45% (limit 10%) |
+| fa_2 | 5692 | 139.1 | 1.25 (CIN-SUM-00 fall_transition) | 0.43 (B-COUT-01 fall_transition) | A-COUT +3 slews +1 loads, A-SUM +2 slews +1 loads, B-COUT +2 slews +2 loads, B-SUM +2 slews +1 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +2 loads | 19.71% (+19.7%) | 19.89% | 0.36 (slew/CIN-SUM@!A&B/fall/between) | -0.55% (slew/B-SUM@!A&CIN/rise) | no, kit median 19.71% (limit 10%) |
+| ebufn_8 | 1508 | 37.1 | 2.42 (disable cell_fall) | 0.48 (disable cell_fall) | A-Z +2 slews +0 loads, TE_B-Z +4 slews +6 loads | 14.43% (+14.4%) | 21.09% | 0.15 (slew/A-Z/fall/between) | -0.32% (slew/TE_B-Z~neg/rise) | no, kit median 14.43% (limit 10%) |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
-| inv_1 | 890 | 0.9 | 2.04 (A-Y cell_fall) | 0.48 (A-Y cell_fall) | A-Y +6 slews +9 loads | 17.54% (+17.5%) | 16.08% | 0.16 (delay/A-Y/rise/between) | -0.18% (delay/A-Y/rise) | no, kit median 17.54% (limit 10%) |
+| inv_1 | 890 | 1.1 | 2.04 (A-Y cell_fall) | 0.48 (A-Y cell_fall) | A-Y +6 slews +9 loads | 17.54% (+17.5%) | 16.08% | 0.16 (delay/A-Y/rise/between) | -0.18% (delay/A-Y/rise) | no, kit median 17.54% (limit 10%) |
 | buf_1 | 284 | 0.4 | 1.15 (A-X cell_rise) | 0.44 (A-X cell_rise) | A-X +2 slews +1 loads | 18.17% (+18.2%) | 19.10% | 0.26 (delay/A-X/fall/between) | -0.43% (delay/A-X/rise) | no, kit median 18.17% (limit 10%) |
-| nand2_1 | 1572 | 2.2 | 2.18 (A-Y-1 cell_fall) | 0.42 (A-Y-1 rise_transition) | A-Y +6 slews +7 loads, B-Y +6 slews +7 loads | 17.48% (+17.5%) | 17.56% | 0.29 (delay/B-Y/fall/between) | -0.96% (delay/A-Y@B/fall) | no, kit median 17.48% (limit 10%) |
+| nand2_1 | 1572 | 2.8 | 2.18 (A-Y-1 cell_fall) | 0.42 (A-Y-1 rise_transition) | A-Y +6 slews +7 loads, B-Y +6 slews +7 loads | 17.48% (+17.5%) | 17.56% | 0.29 (delay/B-Y/fall/between) | -0.96% (delay/A-Y@B/fall) | no, kit median 17.48% (limit 10%) |
+
+tests/cases/block/liberty/ff_n40C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
+No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
+Of these the released library leaves out a2bb2o_1 (kit median 21.60%, 21.47% at the kit's points), mux2i_4 (kit median 10.45%, 10.79% at the kit's points), fa_2 (kit median 19.71%, 19.89% at the kit's points), ebufn_8 (kit median 14.43%, 21.09% at the kit's points), inv_1 (kit median 17.54%, 16.08% at the kit's points), buf_1 (kit median 18.17%, 19.10% at the kit's points), nand2_1 (kit median 17.48%, 17.56% at the kit's points).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -147,16 +167,20 @@ signoff/pending):
 
 ## ff_100C_1v95
 
-Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2` at commit f0845d5 on 2026-12-20; then `python -m snorc.compare.cells run ff_100C_1v95 --jobs 3 --cells sky130_fd_sc_hd__ebufn_8` at commit 8e0d8e1 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2 --cells sdfxtp_1` at commit 16a1f71 on 2026-12-20.
 signoff's median over the cells it judged is 16.98%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
 |---|---:|---:|---|---|---|---:|---:|---|---|---|
-| a2bb2o_1 | 3118 | 107.4 | 0.82 (B1-X-101 cell_rise) | 0.41 (B2-X-011 fall_transition) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 22.90% (+22.9%) | 22.68% | 0.38 (delay/B2-X/rise/between) | -0.51% (slew/B2-X@A1_N&!A2_N&B1/rise) | no, kit median 22.90% (limit 10%) |
-| mux2i_4 | 3152 | 50.0 | 1.36 (A0-Y-00 cell_fall) | 0.49 (A1-Y-01 fall_transition) | A0-Y +7 slews +4 loads, A1-Y +4 slews +3 loads, S-Y +4 slews +3 loads | 10.18% (+9.8%) | 10.64% | 0.31 (delay/A0-Y@A1&!S/fall/between) | +0.25% (delay/S-Y@!A0&A1/fall) | no, kit median 10.18% (limit 10%) |
-| fa_2 | 4832 | 61.3 | 0.82 (CIN-SUM-00 cell_rise) | 0.49 (CIN-COUT-10 cell_rise) | A-COUT +1 slews +0 loads, A-SUM +1 slews +1 loads, B-COUT +1 slews +1 loads, B-SUM +1 slews +1 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +4 slews +1 loads | 16.49% (+16.5%) | 15.25% | 0.43 (slew/B-SUM@A&CIN/fall/between) | -0.47% (slew/A-SUM@B&CIN/rise) | no, kit median 16.49% (limit 10%) |
-| ebufn_8 | 1578 | 53.9 | 4.68 (enable cell_rise) | 0.54 (enable cell_rise) | A-Z +1 slews +0 loads, TE_B-Z +6 slews +5 loads | 20.54% (+20.5%) | 24.63% | 0.12 (delay/TE_B-Z~neg/rise/between) | -0.21% (slew/TE_B-Z~neg/rise) | no, kit median 20.54% (limit 10%) |
+| a2bb2o_1 | 3118 | 43.0 | 0.82 (B1-X-101 cell_rise) | 0.41 (B2-X-011 fall_transition) | A1_N-X +1 slews +0 loads, A2_N-X +1 slews +1 loads, B1-X +2 slews +0 loads, B2-X +2 slews +0 loads | 22.90% (+22.9%) | 22.68% | 0.38 (delay/B2-X/rise/between) | -0.51% (slew/B2-X@A1_N&!A2_N&B1/rise) | no, kit median 22.90% (limit 10%) |
+| mux2i_4 | 3152 | 125.5 | 1.36 (A0-Y-00 cell_fall) | 0.49 (A1-Y-01 fall_transition) | A0-Y +7 slews +4 loads, A1-Y +4 slews +3 loads, S-Y +4 slews +3 loads | 10.18% (+9.8%) | 10.64% | 0.31 (delay/A0-Y@A1&!S/fall/between) | +0.25% (delay/S-Y@!A0&A1/fall) | no, kit median 10.18% (limit 10%) |
+| fa_2 | 4832 | 137.0 | 0.82 (CIN-SUM-00 cell_rise) | 0.49 (CIN-COUT-10 cell_rise) | A-COUT +1 slews +0 loads, A-SUM +1 slews +1 loads, B-COUT +1 slews +1 loads, B-SUM +1 slews +1 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +4 slews +1 loads | 16.49% (+16.5%) | 15.25% | 0.43 (slew/B-SUM@A&CIN/fall/between) | -0.47% (slew/A-SUM@B&CIN/rise) | no, kit median 16.49% (limit 10%) |
+| ebufn_8 | 1578 | 49.2 | 4.68 (enable cell_rise) | 0.54 (enable cell_rise) | A-Z +1 slews +0 loads, TE_B-Z +6 slews +5 loads | 20.54% (+20.5%) | 24.63% | 0.12 (delay/TE_B-Z~neg/rise/between) | -0.21% (slew/TE_B-Z~neg/rise) | no, kit median 20.54% (limit 10%) |
 | sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
 | inv_1 | 550 | 0.7 | 1.41 (A-Y cell_fall) | 0.49 (A-Y cell_fall) | A-Y +5 slews +5 loads | 20.06% (+20.1%) | 17.77% | 0.42 (delay/A-Y/fall/between) | -0.37% (slew/A-Y/fall) | no, kit median 20.06% (limit 10%) |
 | buf_1 | 284 | 0.5 | 0.73 (A-X cell_rise) | 0.38 (A-X cell_rise) | A-X +2 slews +1 loads | 21.43% (+21.4%) | 21.90% | 0.24 (delay/A-X/fall/between) | -0.21% (slew/A-X/rise) | no, kit median 21.43% (limit 10%) |
-| nand2_1 | 1126 | 1.9 | 1.09 (B-Y-1 cell_fall) | 0.45 (B-Y-1 rise_transition) | A-Y +5 slews +5 loads, B-Y +4 slews +5 loads | 20.84% (+20.8%) | 20.46% | 0.20 (delay/A-Y/rise/between) | -0.47% (slew/A-Y/fall) | no, kit median 20.84% (limit 10%) |
+| nand2_1 | 1126 | 2.5 | 1.09 (B-Y-1 cell_fall) | 0.45 (B-Y-1 rise_transition) | A-Y +5 slews +5 loads, B-Y +4 slews +5 loads | 20.84% (+20.8%) | 20.46% | 0.20 (delay/A-Y/rise/between) | -0.47% (slew/A-Y/fall) | no, kit median 20.84% (limit 10%) |
+
+tests/cases/block/liberty/ff_100C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
+No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
+Of these the released library leaves out a2bb2o_1 (kit median 22.90%, 22.68% at the kit's points), mux2i_4 (kit median 10.18%, 10.64% at the kit's points), fa_2 (kit median 16.49%, 15.25% at the kit's points), ebufn_8 (kit median 20.54%, 24.63% at the kit's points), inv_1 (kit median 20.06%, 17.77% at the kit's points), buf_1 (kit median 21.43%, 21.90% at the kit's points), nand2_1 (kit median 20.84%, 20.46% at the kit's points).
