@@ -136,3 +136,11 @@ def test_a_cell_takes_the_commit_of_its_last_run():
     assert cells.run_commit({"command": full["command"], "commit": "ddddddd"}, INV) == "ddddddd"
     with pytest.raises(cells.CornersError, match="inv_1: no run of the study characterised it"):
         cells.run_commit({"runs": [short]}, INV)
+
+
+def test_a_configuration_that_signoff_cannot_read_stops_the_study(tmp_path):
+    print("signoff exits 2 on a garbled scratch configuration, which is no verdict and stops the study")
+    config = tmp_path / "block.toml"
+    with pytest.raises(cells.CornersError, match=r"signoff run .*block\.toml: exit 2"):
+        cells.run_signoff(config, "include = [\n", "reference")
+    assert (tmp_path / "block.out").read_text().strip()

@@ -276,18 +276,22 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
 
         # signoff's reference and arcs
         if judged:
-            config = folder / "signoff.toml"
-            config.write_text(signoff_config(corner, judged, folder))
-            words = ["signoff", "run", str(config), "--only", "logic,liberty,arcs,reference"]
-            print("$ " + " ".join(words), flush=True)
-            result = subprocess.run(words, capture_output=True, text=True)
-            (folder / "signoff.out").write_text(result.stdout + result.stderr)
-            if result.returncode not in (0, 1):
-                raise CornersError(f"signoff run {config}: exit {result.returncode}")
+            run_signoff(folder / "signoff.toml", signoff_config(corner, judged, folder), "logic,liberty,arcs,reference")
         if only:
             judge(corner, study, commit, command=command + " --cells " + " ".join(only), block_cells=chosen)
         else:
             judge(corner, study, commit, command=command)
+
+
+def run_signoff(config, text, checks):
+    """Write a scratch configuration and run some of signoff's checks on it; a failed check is still a run."""
+    config.write_text(text)
+    words = ["signoff", "run", str(config), "--only", checks]
+    print("$ " + " ".join(words), flush=True)
+    result = subprocess.run(words, capture_output=True, text=True)
+    config.with_suffix(".out").write_text(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise CornersError(f"signoff run {config}: exit {result.returncode}")
 
 
 def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, command=None, block_cells=None):
@@ -348,14 +352,8 @@ def block_reference(corner, cells, signoff_root=Path("build/signoff"), runs=RUNS
     folder = ROOT / corner
     folder.mkdir(parents=True, exist_ok=True)
     name = f"cells-{corner}-block"
-    config = folder / "block.toml"
-    config.write_text(signoff_config(corner, cells, folder, name=name, libraries=[f"{root}/{corner}/{cell}.lib" for cell in cells]))
-    words = ["signoff", "run", str(config), "--only", "reference"]
-    print("$ " + " ".join(words), flush=True)
-    result = subprocess.run(words, capture_output=True, text=True)
-    (folder / "block.out").write_text(result.stdout + result.stderr)
-    if result.returncode not in (0, 1):
-        raise CornersError(f"signoff run {config}: exit {result.returncode}")
+    libraries = [f"{root}/{corner}/{cell}.lib" for cell in cells]
+    run_signoff(folder / "block.toml", signoff_config(corner, cells, folder, name=name, libraries=libraries), "reference")
     reference = Path(signoff_root) / name / "models" / f"reference.{corner}.csv"
     summary = summarise(read_reference(reference), cells)
     figures = {}
