@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from snorc import cli, kit, ngspice
-from snorc.compare import corners
+from snorc.compare import cells, corners
 
 ROOT = Path(__file__).resolve().parent.parent
 HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps\n"
@@ -495,14 +495,15 @@ def test_subset_report_refuses_missing_and_garbled_runs(tmp_path):
 
 
 def test_grid_median_needs_the_refinement_record(tmp_path):
+    reference = tmp_path / "models" / "reference.tt_025C_1v80.csv"
     with pytest.raises(corners.CornersError, match="missing or garbled refinement record of ebufn_8") as error:
-        corners.grid_median(tmp_path, tmp_path / "runs", "tt_025C_1v80", "sky130_fd_sc_hd__ebufn_8")
+        cells.refined_grid_median(reference, "sky130_fd_sc_hd__ebufn_8", tmp_path / "runs", "tt_025C_1v80")
     print(error.value)
     record = tmp_path / "runs" / "tt_025C_1v80" / "sky130_fd_sc_hd__ebufn_8" / "refinement.json"
     record.parent.mkdir(parents=True)
     record.write_text('{"arcs": [{"index": ')
     with pytest.raises(corners.CornersError, match="missing or garbled"):
-        corners.grid_median(tmp_path, tmp_path / "runs", "tt_025C_1v80", "sky130_fd_sc_hd__ebufn_8")
+        cells.refined_grid_median(reference, "sky130_fd_sc_hd__ebufn_8", tmp_path / "runs", "tt_025C_1v80")
 
 
 def test_subset_scratch_configuration_has_its_own_name():

@@ -335,23 +335,22 @@ def test_zero_after_a_current_fails_in_a_cell_of_zeros():
 @pytest.mark.parametrize("field", ["ireturn", "isupply"])
 @pytest.mark.parametrize("text", ["nan", "-nan", "inf", "-inf"])
 def test_reading_that_is_not_finite_fails(field, text):
-    print(f"s1_g16 reads {field}={text}: fails on one line with cell, corner and state")
+    print(f"s1_g16 reads {field}={text}: fails on one line with cell, corner and point (state 1 at gmin 1e-16)")
     record = {"ireturn": "2E-15", "isupply": "2E-15", field: text}
     output = RECORDS.replace("s1_g16 ireturn=2E-15 isupply=2E-15", f"s1_g16 ireturn={record['ireturn']} isupply={record['isupply']}")
-    with pytest.raises(leakage.LeakageError) as failure:
+    with pytest.raises(ngspice.NgspiceError) as failure:
         leakage.read_steps(output, "cell", ["A"], TT)
     message = str(failure.value)
     print(f"  {message}")
-    assert message == f"cell at tt_025C_1v80 leakage: state A at gmin 1e-16 reads {field}={text}, which is not finite"
+    assert message == f"cell at tt_025C_1v80 leakage: value {field}={text!r} for point s1_g16 is not finite"
 
 
-def test_state_without_inputs_that_is_not_finite_is_named():
-    print("a cell without inputs names its one state in the failure")
-    with pytest.raises(leakage.LeakageError) as failure:
+def test_state_without_inputs_that_is_not_finite_fails():
+    print("a cell without inputs fails on a reading of nan in its one state")
+    with pytest.raises(ngspice.NgspiceError) as failure:
         leakage.read_steps("REC s0_g15 ireturn=nan isupply=0", "tie", [], TT)
     print(f"  {failure.value}")
-    expected = "tie at tt_025C_1v80 leakage: the state without inputs at gmin 1e-15 reads ireturn=nan, which is not finite"
-    assert str(failure.value) == expected
+    assert str(failure.value) == "tie at tt_025C_1v80 leakage: value ireturn='nan' for point s0_g15 is not finite"
 
 
 @pytest.mark.parametrize("supplied", [1e-15, -1e-15, 1e-18])

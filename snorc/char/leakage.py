@@ -183,31 +183,9 @@ def leakage_deck(cell, inputs, ports, netlist, corner, model_set="combined"):
     )
 
 
-def check_finite(output, source, inputs):
-    """Fail on a current that is not finite, naming its state, where parse_records would name only the point."""
-    states = enumerate(input_states(inputs))
-    points = {point_key(index, gmin): (state_when(state), gmin) for index, state in states for gmin in GMINS}
-    for line in output.splitlines():
-        match = ngspice.RECORD.match(line.strip())
-        if not match or match.group(1) not in points:
-            continue
-        when, gmin = points[match.group(1)]
-        for item in match.group(2).split():
-            name, _, text = item.partition("=")
-            try:
-                value = float(text)
-            except ValueError:
-                continue
-            if not math.isfinite(value):
-                raise LeakageError(
-                    f"{source}: {state_name(when)} at gmin {gmin:g} reads {name}={text}, which is not finite"
-                )
-
-
 def read_steps(output, cell, inputs, corner):
     """Power (W) of every input state at each gmin the deck stepped to, as {when: [(gmin, power), ...]}."""
     source = f"{cell} at {corner.name} leakage"
-    check_finite(output, source, inputs)
     records = ngspice.parse_records(output, source=source)
     steps = {}
     expected = []

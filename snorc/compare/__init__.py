@@ -1,0 +1,5 @@
+# Studies against the kit and signoff
+
+
+class CornersError(Exception):
+    pass

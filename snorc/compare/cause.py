@@ -6,7 +6,8 @@ import numpy as np
 
 from snorc import kit
 from snorc.char.liberty import library_name
-from snorc.compare.corners import SUBSET_ROOT, TABLES, CornersError, _table, _unquote, error_pct, liberty_cells, load_studies
+from snorc.compare import CornersError
+from snorc.compare.corners import SUBSET_ROOT, TABLES, _table, _unquote, error_pct, liberty_cells, load_studies
 from snorc.extract import ExtractError
 from snorc.extract.spice import node_net, read_netlist
 

@@ -20,7 +20,8 @@ from snorc.char.library import CharacteriseError
 from snorc.char.measure import MeasureError
 from snorc.char.refine import RefineError
 from snorc.char.runs import REFINEMENT
-from snorc.compare.corners import CornersError, _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
+from snorc.compare import CornersError
+from snorc.compare.corners import _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
 RUNS = ROOT / "runs"
@@ -125,6 +126,16 @@ def kit_grid_median(path, cell, arcs):
     if not errors:
         raise CornersError(f"{path}: no entry of {cell} at the kit's grid points")
     return float(np.median(np.abs(errors)))
+
+
+def refined_grid_median(reference, cell, runs, corner):
+    """kit_grid_median of a cell with the index that each arc ends with, from the cell's refinement record."""
+    path = Path(runs) / corner / cell / REFINEMENT
+    try:
+        records = {arc["arc"]: arc for arc in json.loads(path.read_text())["arcs"]}
+    except (OSError, ValueError, KeyError, TypeError):
+        raise CornersError(f"{path}: missing or garbled refinement record of {kit.short_cell_name(cell)}") from None
+    return kit_grid_median(reference, cell, records)
 
 
 def verdict(median, arcs, grid_median=None):
@@ -306,9 +317,8 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, 
         study["signoff_median"] = figure
         for cell in judged:
             entry = study["cells"][cell]
-            records = {arc["arc"]: arc for arc in json.loads((Path(runs) / corner / cell / REFINEMENT).read_text())["arcs"]}
             entry["median"] = summary["cells"][cell]["absolute"]
-            entry["grid_median"] = kit_grid_median(reference, cell, records)
+            entry["grid_median"] = refined_grid_median(reference, cell, runs, corner)
             entry["signed"] = summary["cells"][cell]["signed"]
             entry["entries"] = summary["cells"][cell]["entries"]
             entry["worst"] = arcs[cell]["worst"]
@@ -358,9 +368,8 @@ def block_reference(corner, cells, signoff_root=Path("build/signoff"), runs=RUNS
     summary = summarise(read_reference(reference), cells)
     figures = {}
     for cell in cells:
-        records = {arc["arc"]: arc for arc in json.loads((Path(runs) / corner / cell / REFINEMENT).read_text())["arcs"]}
         figures[cell] = {"median": summary["cells"][cell]["absolute"], "signed": summary["cells"][cell]["signed"],
-                         "grid_median": kit_grid_median(reference, cell, records)}
+                         "grid_median": refined_grid_median(reference, cell, runs, corner)}
     return figures
 
 

@@ -20,10 +20,7 @@ from scipy.interpolate import RegularGridInterpolator
 
 from snorc import kit
 from snorc.char.liberty import library_name, source_commit
-
-
-class CornersError(Exception):
-    pass
+from snorc.compare import CornersError
 
 
 @dataclass(frozen=True)
@@ -334,19 +331,6 @@ def _snorc(arguments, log):
         raise CornersError(line if line.startswith(f"snorc {words[0]}:") else f"snorc {words[0]}: {line}")
 
 
-def grid_median(signoff_out, runs, corner, cell):
-    """A cell's absolute median (%) at the kit's own grid points, as the cell study takes it."""
-    from snorc.char.runs import REFINEMENT
-    from snorc.compare.cells import kit_grid_median
-
-    path = Path(runs) / corner / cell / REFINEMENT
-    try:
-        records = {arc["arc"]: arc for arc in json.loads(path.read_text())["arcs"]}
-    except (OSError, ValueError, KeyError, TypeError):
-        raise CornersError(f"{path}: missing or garbled refinement record of {_short(cell)}") from None
-    return kit_grid_median(Path(signoff_out) / "models" / f"reference.{corner}.csv", cell, records)
-
-
 def choose(cells=None, corners=None):
     """Full cell and corner names of a subset run, each checked against the kit; None keeps the study's own."""
     try:
@@ -434,6 +418,9 @@ def run(name, jobs, cells=None, corners=None):
         "cells": list(cells), "corners": list(corners), "bar": bar, "medians": {}, "seconds": seconds,
         "missed": missed,
     }
+    # the cell study imports this module, so its median at the kit's points is imported here
+    from snorc.compare.cells import refined_grid_median
+
     for corner in corners:
         judged = [cell for cell in cells if cell not in missed[corner]]
         summary = summarise(read_reference(out / "models" / f"reference.{corner}.csv"), judged)
@@ -443,7 +430,8 @@ def run(name, jobs, cells=None, corners=None):
         summary["library"]["signoff"] = figures[corner]
         if subset:
             for cell in judged:
-                summary["cells"][cell]["grid"] = grid_median(out, folder / "runs" / cell, corner, cell)
+                reference = out / "models" / f"reference.{corner}.csv"
+                summary["cells"][cell]["grid"] = refined_grid_median(reference, cell, folder / "runs" / cell, corner)
         study["medians"][corner] = summary
 
     # spread of the plain netlist
@@ -728,7 +716,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # Run the imported module, so that a CornersError raised in cells or cause is the class that main catches.
-    from snorc.compare import corners
-
-    sys.exit(corners.main())
+    sys.exit(main())

@@ -120,7 +120,7 @@ out of KCL (state A0&!A1&!S read 0.153 pW where it leaks 4.35 pW), while Sparse 
 A state that reads exactly 0 A on both sides at two gmins has settled and is written as 0 W. The tie cell conb_1
 reads so, because its netlist holds two poly resistors and no junction (reports/conb_1.md). A return of exactly 0 A
 fails unless the sources at vdd also deliver exactly 0 A, and a reading that is not finite fails with one line that
-names the state.
+names the point (state index and gmin), as every deck's records do.
 
 Every run leaves its records (results.json, with the netlist's and decks' fingerprint and the run time) in the run
 folder, with every point simulated, centres and added points included, and refinement.json beside each cell's

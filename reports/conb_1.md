@@ -33,7 +33,7 @@ exactly 0 A are these:
 | 0 A returned, 0 A supplied, at two gmins | the state settles at the second gmin and writes 0 W |
 | 0 A returned after a non-zero reading | not settled, so the deck steps on to the next gmin |
 | 0 A returned while the sources at vdd deliver any current | fails with one line, even under the 3 fA floor |
-| nan or inf on either side | fails with one line that names the cell, corner, state and gmin |
+| nan or inf on either side | fails with one line that names the cell, corner and point (state index and gmin) |
 
 A return of exactly 0 A needs a supply of exactly 0 A, because the 3 fA floor of the balance check stands for
 rounding in two solved currents. Applied to a return of 0 A, that floor would let up to 3 fA that nothing returns
