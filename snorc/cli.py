@@ -15,6 +15,7 @@ NOT_BUILT = {
 
 
 def _errors():
+    from snorc.char.flop import FlopError
     from snorc.char.function import FunctionError
     from snorc.char.leakage import LeakageError
     from snorc.char.library import CharacteriseError
@@ -26,7 +27,7 @@ def _errors():
 
     return (
         kit.KitError, ngspice.NgspiceError, MeasureError, CharacteriseError, LeakageError, FunctionError, ExtractError,
-        NetError, ReduceError, RefineError,
+        NetError, ReduceError, RefineError, FlopError,
     )
 
 
@@ -59,9 +60,10 @@ def command_lib(arguments):
 
     kit_library, models = runs.characterise(
         cells, corner.name, netlists, Path(arguments.run_dir), jobs=arguments.jobs, model_set=arguments.models,
-        arc=arguments.arc, from_runs=arguments.from_runs,
+        arc=arguments.arc, from_runs=arguments.from_runs, only=arguments.only,
     )
-    path = Path(arguments.out) / corner.name / f"{liberty.library_name(corner)}.lib"
+    name = arguments.name or liberty.library_name(corner)
+    path = Path(arguments.out) / corner.name / f"{name}.lib"
     command = "snorc lib --cells " + shlex.quote(str(arguments.cells)) + f" --corner {arguments.corner}"
     if arguments.plain:
         command += " --plain"
@@ -71,6 +73,10 @@ def command_lib(arguments):
         command += f" --models {arguments.models}"
     if arguments.arc:
         command += f" --arc {arguments.arc}"
+    if arguments.only:
+        command += f" --only {arguments.only}"
+    if arguments.name:
+        command += f" --name {arguments.name}"
     if arguments.from_runs:
         command += " --from-runs"
     if arguments.arc or arguments.from_runs:
@@ -97,7 +103,7 @@ def command_lib(arguments):
     else:
         print(f"snorc lib: no cell left to write at {corner.name}: {'; '.join(reasons)}", file=sys.stderr)
         return 1
-    liberty.write_library(path, kit_library, kept, command, plain=arguments.plain, model_set=arguments.models)
+    liberty.write_library(path, kit_library, kept, command, plain=arguments.plain, model_set=arguments.models, name=name)
     print(f"snorc lib: {len(kept)} cells, {transients} transients in {time.time() - start:.0f} s -> {path}")
 
 
@@ -156,6 +162,9 @@ def parser():
     rerun = lib.add_mutually_exclusive_group()
     rerun.add_argument("--arc", default=None, help="run one arc again (PIN-OUT or CELL:PIN-OUT) and take the rest from --run-dir")
     rerun.add_argument("--from-runs", action="store_true", help="run nothing, take every result from --run-dir")
+    lib.add_argument("--only", default=None,
+                     help="reduce a flop to one constraint table (CELL:PIN-TYPE-EDGE, such as sdfxtp_1:D-setup_rising-rise)")
+    lib.add_argument("--name", default=None, help="library name and file name (default snorc_sky130_fd_sc_hd__CORNER)")
     lib.set_defaults(run=command_lib)
 
     reduce = commands.add_parser("reduce", help="reduce a linear RC net to an ngspice state-space subcircuit")

@@ -75,6 +75,10 @@ def test_run_records_count_and_refuse(tmp_path):
     (folder / "A-hold-1").mkdir()
     (folder / "A-hold-1" / "results.json").write_text('{"transients": 7, "seconds": 12}')
     assert cells.run_records("tt_025C_1v80", INV, tmp_path) == (11, 42.0)
+    print("a constraint entry counts its probes and its reference")
+    (folder / "D-setup").mkdir()
+    (folder / "D-setup" / "results.json").write_text('{"points": {"0_0": {"value": 1e-10, "probes": 12}}, "seconds": 8}')
+    assert cells.run_records("tt_025C_1v80", INV, tmp_path) == (24, 50.0)
     (folder / "leakage").mkdir()
     (folder / "leakage" / "results.json").write_text('{"leakage": {}}')
     with pytest.raises(CornersError, match="no seconds"):

@@ -99,14 +99,14 @@ def test_reduce_refusals(capsys, tmp_path, arguments, named):
 
 
 def test_cells_snorc_cannot_characterise_yet_fail_with_one_line(capsys, tmp_path):
-    print("sdfxtp_1 (a flop) is refused with one line, not a crash")
+    print("dlxtp_1 (a latch) is refused with one line, not a crash")
     netlists = tmp_path / "extracted"
-    assert cli.main(["extract", "sdfxtp_1", "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
+    assert cli.main(["extract", "dlxtp_1", "--out", str(netlists), "--work", str(tmp_path / "work")]) == 0
     capsys.readouterr()
-    cells = tmp_path / "sdfxtp_1.txt"
-    cells.write_text("sdfxtp_1\n")
+    cells = tmp_path / "dlxtp_1.txt"
+    cells.write_text("dlxtp_1\n")
     error = _one_line_error(capsys, ["lib", "--cells", str(cells), "--corner", "tt", "--netlists", str(netlists)])
-    assert "a sequential cell" in error
+    assert "one ff group and no latch" in error
 
 
 def test_cell_area_from_the_lef():

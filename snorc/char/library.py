@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from snorc import kit
-from snorc.char import function, leakage, measure, refine
+from snorc.char import flop, function, leakage, measure, refine
 
 
 class CharacteriseError(Exception):
@@ -31,10 +31,28 @@ class InputPin:
     rise_capacitance: float  # pF
     fall_capacitance: float
     power: tuple = None  # (rise_power, fall_power) in pJ over the slews, where the pin toggles with every output held
+    clock: bool = False
+    nextstate_type: str = ""
+    constraints: list = field(default_factory=list)  # ConstraintArc of a flop's pin
 
     @property
     def capacitance(self):
+        if self.rise_capacitance is None:
+            return None
         return 0.5 * (self.rise_capacitance + self.fall_capacitance)
+
+
+@dataclass
+class ConstraintArc:
+    """Setup, hold or pulse width of one pin against the clock (ns), each entry the greatest over its side states."""
+
+    kind: str
+    related: str
+    rise: np.ndarray
+    fall: np.ndarray
+    index_1: np.ndarray  # the clock's transition (ns)
+    index_2: np.ndarray = None  # the constrained pin's transition (ns); None for a pulse
+    fall_index: np.ndarray = None  # a pulse's fall_constraint index where it differs from its rise_constraint's
 
 
 @dataclass
@@ -59,6 +77,7 @@ class CellModel:
     leakage: dict = field(default_factory=dict)  # when -> nW
     transients: int = 0
     refinement: list = field(default_factory=list)  # ArcRefinement of every arc
+    flop: object = None  # flop.Flop of a sequential cell
 
     def left_out(self):
         """Arcs whose centres still exceed the bound after the last round."""
@@ -78,6 +97,9 @@ class CellPlan:
     states: dict = field(default_factory=dict)  # (pin, output) -> [ArcState]
     holds: dict = field(default_factory=dict)  # pin -> [side], states where every output holds
     three_state: dict = field(default_factory=dict)  # output -> the function under which it floats
+    flop: object = None  # flop.Flop of a sequential cell
+    pulses: list = field(default_factory=list)  # flop.ConstraintCase of each clock pulse
+    partial: bool = False  # a flop reduced to one constraint table, with no leakage, power or capacitance
 
     @property
     def functions(self):
@@ -107,7 +129,9 @@ def tables_of_state(state, results, slews, loads):
             point = results[refine.point_key(slews[i], loads[j])]
             first[:, i, j] = point.delay[0] * 1e9, point.transition[0] * 1e9
             second[:, i, j] = point.delay[1] * 1e9, point.transition[1] * 1e9
-    rise, fall = (first, second) if state.sense == "positive_unate" else (second, first)
+    # a clock state's first transient is Q's rise
+    first_rises = isinstance(state, flop.ClockState) or state.sense == "positive_unate"
+    rise, fall = (first, second) if first_rises else (second, first)
     return ArcTables(
         pin=state.pin,
         sense=state.sense,
@@ -152,6 +176,17 @@ def three_state_tables(cases, swept, slews, loads):
     return enable, disable
 
 
+def constraint_tables(cases, swept, related, constrained):
+    """Each case's table (ns) on an index, and each edge's greatest over the side states that apply."""
+    own, greatest = {}, {}
+    for case in cases:
+        values = np.array([[swept[case][refine.point_key(a, b)].value * 1e9 for b in constrained] for a in related])
+        own[case] = values
+        name = case.table
+        greatest[name] = values if name not in greatest else np.maximum(greatest[name], values)
+    return own, greatest
+
+
 def default_arc(pin, sense, tables):
     """Arc without `when`: entry by entry, the greatest delay and, on its own, the greatest transition of the states.
 
@@ -184,6 +219,12 @@ def arc_centre_figures(states, swept, slews, loads):
     simulated centres.
     """
     middle_slews, middle_loads = refine.midpoints(slews), refine.midpoints(loads)
+    if isinstance(states[0], flop.ConstraintCase):
+        _, greatest = constraint_tables(states, swept, slews, loads)
+        _, greatest_centres = constraint_tables(states, swept, middle_slews, middle_loads)
+        # only the greatest over the side states is written, so only it is judged
+        figures = refine.centre_figures("greatest", greatest, greatest_centres, slews, loads)
+        return figures, {f"greatest {name}": values for name, values in greatest.items()}
     if isinstance(states[0], function.ThreeStateCase):
         figures, named = [], {}
         grid = three_state_tables(states, swept, slews, loads)
@@ -234,7 +275,7 @@ def plan_cell(cell, library):
         raise CharacteriseError(f"cell {cell}: not in the kit Liberty of {library.corner.name}")
     kit_cell = library.cells[cell]
     if any(kit_cell.get_groups(kind) for kind in ("ff", "latch", "statetable")):
-        raise CharacteriseError(f"cell {cell}: a sequential cell, which snorc does not characterise yet")
+        return plan_flop(cell, library)
     ports, _ = kit.kit_subckt(cell)
     inputs, outputs, three_state = [], [], {}
     for pin in kit_cell.get_groups("pin"):
@@ -294,6 +335,35 @@ def plan_cell(cell, library):
         sides = function.holding_sides(drives, pin, inputs)
         if sides:
             plan.holds[pin] = sides
+    return plan
+
+
+def plan_flop(cell, library):
+    """Pins, grids, clock states and constraint cases of a flop.
+
+    Q carries the third load of the kit's index while a constraint is found, a light load of a few inputs.
+    """
+    kit_cell = library.cells[cell]
+    ports, _ = kit.kit_subckt(cell)
+    directions = {_unquote(pin.args[0]): _unquote(pin["direction"]) for pin in kit_cell.get_groups("pin")}
+    inputs = [port for port in ports if directions.get(port) == "input"]
+    slews, loads = _grid(kit_cell, next(name for name, direction in directions.items() if direction == "output"))
+    try:
+        found = flop.read_flop(kit_cell, cell, float(loads[2]))
+    except flop.FlopError as error:
+        raise CharacteriseError(str(error)) from None
+    if sorted(inputs) != sorted([found.clock] + found.data_pins):
+        raise CharacteriseError(f"cell {cell}: inputs {', '.join(inputs)} are not the clock and the data pins of next_state")
+    found.times = flop.TIMES.get(library.corner.name)
+    if found.times is None:
+        raise CharacteriseError(f"cell {cell}: no settle time and window for corner {library.corner.name}")
+    plan = CellPlan(cell, ports, inputs, [(found.output, found.state[0])], slews, {found.output: loads}, flop=found)
+    plan.states[(found.clock, found.output)] = flop.clock_states(found)
+    for case in flop.constraint_cases(found):
+        if case.kind == flop.PULSE:
+            plan.pulses.append(case)
+        else:
+            plan.states.setdefault((case.pin, case.kind), []).append(case)
     return plan
 
 
@@ -386,4 +456,140 @@ def build_model(plan, area, swept, leak, input_power, vdd, refinement=(), off_ca
             }
             output.power[pin] = internal_power(states, swept, slews, loads, vdd, leak, plan.inputs, shares, rising)
         model.outputs.append(output)
+    return model
+
+
+def clock_arcs(pin, tables, slews, loads):
+    """The default arc of a clock pin, and a when arc for each state where the states differ.
+
+    The states differ where some entry of one lies further than half the bound from the greatest, which the default
+    arc holds.
+    """
+    default = default_arc(pin, "non_unate", tables)
+    differ = False
+    for table in tables:
+        for name in refine.TIMING_TABLES:
+            greatest, own = getattr(default, name), getattr(table, name)
+            shares = [refine.share(a, b) for a, b in zip(greatest.ravel(), own.ravel())]
+            differ |= max(shares) > flop.WHEN_SHARE
+    arcs = [default] + (tables if differ else [])
+    for arc in arcs:
+        arc.timing_type = "rising_edge"
+        arc.sense = "non_unate"
+    return arcs
+
+
+def flop_levels(plan, state, captured, clock=1):
+    """Levels of the inputs and Q once a clock state's edge has stored captured."""
+    levels = {name: 0 for name in plan.inputs}
+    levels.update(dict(state.side))
+    levels[state.data] = captured
+    levels[plan.flop.clock] = clock
+    levels[plan.flop.output] = captured
+    return levels
+
+
+def clock_power(plan, states, swept, slews, loads, vdd, leak):
+    """Energy (pJ) of Q's rise and fall on the clock's edge, less leakage and C V^2 of the load, averaged over states."""
+    rise = np.zeros((len(states), len(slews), len(loads)))
+    fall = np.zeros_like(rise)
+    for index, state in enumerate(states):
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                point = swept[state][refine.point_key(slew, load)]
+                for edge, captured in ((0, 1), (1, 0)):
+                    after = leakage.state_when(flop_levels(plan, state, captured))
+                    energy = point.energy[edge] - leak[after] * point.span[edge] - captured * load * 1e-12 * vdd**2
+                    (rise if captured else fall)[index, i, j] = energy * 1e12
+    return rise.mean(axis=0), fall.mean(axis=0)
+
+
+def pulse_tables(cases, swept, slews):
+    """A pulse table (ns) over slews, each entry the greatest over the levels stored."""
+    values = np.array([[swept[case][refine.point_key(slew, slew)].value * 1e9 for slew in slews] for case in cases])
+    return values.max(axis=0)
+
+
+def pulse_points(slews):
+    """Slews (ns) of a pulse index and of the midpoint of each of its intervals."""
+    return sorted(set(map(float, slews)) | set(map(float, refine.midpoints(slews))))
+
+
+def pulse_round(cases, swept, slews, ramp_factor):
+    """The worst midpoint figure of a pulse table, and the index of the next round or None.
+
+    An interval whose midpoint misses by more than the bound gains a point. Where its lower end's pulse is longer
+    than its ramp and its upper end's is the ramp itself (the floor), the point is the slew whose ramp equals the
+    lower end's pulse, where the table bends; elsewhere it is the midpoint.
+    """
+    slews = np.asarray(slews, dtype=float)
+    grid, middle = pulse_tables(cases, swept, slews), pulse_tables(cases, swept, refine.midpoints(slews))
+    figures, added = [], []
+    for i, slew in enumerate(refine.midpoints(slews)):
+        value = float(np.interp(slew, slews, grid))
+        figure = refine.CentreFigure(f"greatest {cases[0].table}", (i, 0), float(slew), 0.0, value, float(middle[i]), refine.share(value, middle[i]))
+        figures.append(figure)
+        if figure.share <= refine.CONSTRAINT_REFINE_SHARE:
+            continue
+        bend = grid[i] / ramp_factor
+        floored = [any(swept[case][refine.point_key(end, end)].floor for case in cases) for end in slews[i:i + 2]]
+        added.append(bend if floored == [False, True] and slews[i] < bend < slews[i + 1] else float(slew))
+    grown = np.array(sorted(set(map(float, slews)) | set(added))) if added else None
+    return refine.worst(figures), grown
+
+
+def build_flop_model(plan, area, swept, leak, toggles, vdd, refinement=(), pulses=None):
+    """Model of a flop from its clock states, constraint searches, pulses, toggles with Q held, and leakage.
+
+    toggles maps each input to its run record (rise and fall energy in pJ over the slews, and the capacitances in pF).
+    pulses maps each pulse table's name to its index (ns) and the worst midpoint figure of each round.
+    """
+    found = plan.flop
+    none = np.array([0.0])
+    pulses = pulses or {}
+    pulse_arcs = [
+        refine.ArcRefinement(found.clock, f"{flop.PULSE} {name}", found.pulse_slews, none, index, none, history)
+        for name, (index, history) in sorted(pulses.items())
+    ]
+    model = CellModel(plan.name, area, plan.slews, refinement=list(refinement) + pulse_arcs, flop=found)
+    indexes = {(arc.pin, arc.output): (arc.slews, arc.loads) for arc in refinement}
+    model.leakage = {when: power * 1e9 for when, power in leak.items()}
+
+    # inputs, their capacitance and energy with Q held, and their constraints
+    for pin in plan.inputs:
+        if plan.partial:
+            entry = InputPin(pin, None, None)
+        else:
+            record = toggles[pin]
+            entry = InputPin(pin, record["rise_capacitance"], record["fall_capacitance"], power=(np.array(record["rise"]), np.array(record["fall"])))
+        entry.clock = pin == found.clock
+        entry.nextstate_type = found.pin_types.get(pin, "")
+        for kind in flop.CONSTRAINT_KINDS:
+            cases = plan.states.get((pin, kind))
+            if not cases:
+                continue
+            related, constrained = indexes.get((pin, kind), (found.related, found.constrained))
+            _, greatest = constraint_tables(cases, swept, related, constrained)
+            entry.constraints.append(ConstraintArc(kind, found.clock, greatest.get("rise_constraint"), greatest.get("fall_constraint"), related, constrained))
+        if entry.clock and pulses:
+            tables = {}
+            for name, (index, _) in pulses.items():
+                tables[name] = (index, pulse_tables([case for case in plan.pulses if case.table == name], swept, index))
+            (rise_index, rise), (fall_index, fall) = tables["rise_constraint"], tables["fall_constraint"]
+            entry.constraints.append(ConstraintArc(flop.PULSE, found.clock, rise, fall, rise_index, fall_index=fall_index))
+        model.inputs.append(entry)
+
+    # Q on the clock's edge
+    output = OutputPin(found.output, found.state[0], plan.loads[found.output])
+    if plan.partial:
+        model.outputs.append(output)
+        return model
+    states = plan.states[(found.clock, found.output)]
+    slews, loads = indexes.get((found.clock, found.output), (plan.slews, output.loads))
+    if len(slews) != len(plan.slews) or len(loads) != len(output.loads):
+        output.index[found.clock] = (slews, loads)
+    tables = [tables_of_state(state, swept[state], slews, loads) for state in states]
+    output.arcs[found.clock] = clock_arcs(found.clock, tables, slews, loads)
+    output.power[found.clock] = clock_power(plan, states, swept, slews, loads, vdd, leak)
+    model.outputs.append(output)
     return model

@@ -13,6 +13,15 @@ DECKS = Path(__file__).resolve().parent.parent / "decks"
 # the templates that only a cell with a three-state output runs
 THREE_STATE_DECKS = ("enable.sp", "disable.sp", "offcap.sp")
 
+
+def flop_deck(name):
+    """A template that only a flop runs."""
+    return name in ("clock.sp", "constraint.sp") or name.startswith("flop")
+
+
+# the second opinion on constraints, which no characterisation runs
+SECOND_OPINION_DECKS = ("constraint_check.sp",)
+
 EDGE_FIELDS = ("tin", "tout", "tlo", "thi", "vend", "q", "epwr", "epb")
 FIELDS = tuple(f"{name}{edge}" for edge in (1, 2) for name in EDGE_FIELDS)
 # an edge must end within 0.2% of swing of its rail, so that its energy and its slew are whole
@@ -51,6 +60,7 @@ class Conditions:
     inputs: tuple = ()  # every input of the cell; those outside a state's side are held at 0
     outputs: tuple = ()  # every output of the cell, each loaded by the point's load
     held: tuple = ()  # ((pin, level), ...) held outside every side, the enable pins of three-state outputs
+    flop: object = None  # the flop.Flop of a sequential cell: its pins' roles, fixed load and corner times
 
 
 def ramp_factor(library):

@@ -8,12 +8,16 @@ import numpy as np
 BOUND_SHARE, BOUND_NS = 0.05, 0.002
 # a centre above this share of the bound adds points to its grid cell
 REFINE_SHARE = 0.5
+# A constraint table's centre adds points only past the whole bound. signoff checks constraints at grid points
+# alone, and at half the bound sdfxtp_1's D setup tables grew from 3 x 3 to 9 x 9 at tt.
+CONSTRAINT_REFINE_SHARE = 1.0
 # a table whose centres still exceed this share after the last round leaves its cell out of the corner
 LEAVE_SHARE = 1.0
 ROUNDS = 2
 # both axes gain a midpoint where their second differences are within this factor
 AXIS_FACTOR = 2.0
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
 class RefineError(Exception):
@@ -91,9 +95,9 @@ def centre_figures(label, tables, centres, slews, loads):
     """
     figures = []
     middle_slews, middle_loads = midpoints(slews), midpoints(loads)
-    names = [name for name in TIMING_TABLES if name in tables]
+    names = [name for name in TIMING_TABLES + CONSTRAINT_TABLES if name in tables]
     if not names or sorted(names) != sorted(tables) or sorted(tables) != sorted(centres):
-        raise RefineError(f"{label}: tables {sorted(tables)} against centres {sorted(centres)}, timing tables {', '.join(TIMING_TABLES)}")
+        raise RefineError(f"{label}: tables {sorted(tables)} against centres {sorted(centres)}, timing tables {', '.join(TIMING_TABLES + CONSTRAINT_TABLES)}")
     for name in names:
         values, simulated = np.asarray(tables[name]), np.asarray(centres[name])
         if simulated.shape != (len(middle_slews), len(middle_loads)):
@@ -137,7 +141,7 @@ def axes(table, slews, loads, cell):
     return {"slew", "load"}
 
 
-def refined(slews, loads, figures, tables):
+def refined(slews, loads, figures, tables, threshold=REFINE_SHARE):
     """Index of the next round, or None where no centre exceeds the share that refines.
 
     tables maps each figure's table name to its values on the grid. The kit's points stay, and every point added is
@@ -146,7 +150,7 @@ def refined(slews, loads, figures, tables):
     slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
     split_slews, split_loads = set(), set()
     for figure in figures:
-        if figure.share <= REFINE_SHARE:
+        if figure.share <= threshold:
             continue
         chosen = axes(tables[figure.table], slews, loads, figure.cell)
         if "slew" in chosen:

@@ -1,5 +1,6 @@
 # Characterisation runs and their records
 
+import dataclasses
 import hashlib
 import itertools
 import json
@@ -12,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from snorc import kit
-from snorc.char import function, inputpower, leakage, library, measure, offcap, refine, threestate
+from snorc.char import floppower, flop, function, inputpower, leakage, library, measure, offcap, refine, threestate
 from snorc.char.library import CharacteriseError
 
 RESULTS = "results.json"
@@ -23,15 +24,18 @@ AGAIN = "run snorc lib without --arc or --from-runs first"
 def fingerprint(conditions, three_state=False):
     """Digest of the netlist, the deck templates and the settings of a run; snorc's code and the kit are not in it.
 
-    The three-state templates and a setting at its default that came after the first records (held) are left out
-    where a cell does not use them, so that the records of the cells without a three-state output stay valid.
+    The three-state and flop templates and a setting at its default that came after the first records (held, flop)
+    are left out where a cell does not use them, so that the records of the other cells stay valid.
     """
     digest = hashlib.sha256()
     digest.update(Path(conditions.netlist).read_bytes())
+    flop = conditions.flop is not None
     for name in sorted(measure.DECKS.glob("*.sp")):
+        if name.name in measure.SECOND_OPINION_DECKS or measure.flop_deck(name.name) and not flop:
+            continue
         if three_state or name.name not in measure.THREE_STATE_DECKS:
             digest.update(name.read_bytes())
-    settings = {key: value for key, value in vars(conditions).items() if key != "netlist" and not (key == "held" and not value)}
+    settings = {key: value for key, value in vars(conditions).items() if key != "netlist" and not (key in ("held", "flop") and not value)}
     digest.update(repr(sorted((key, repr(value)) for key, value in settings.items())).encode())
     return digest.hexdigest()[:16]
 
@@ -73,6 +77,45 @@ def _points(content, what):
     return found
 
 
+def _constraints(content, what):
+    """Results of one constraint case by entry; a garbled entry fails, naming it."""
+    points = content.get("points")
+    if not isinstance(points, dict):
+        raise CharacteriseError(f"{what}: the results hold no entries")
+    found = {}
+    for key, value in points.items():
+        try:
+            found[key] = flop.ConstraintResult(float(value["value"]), float(value["reference"]), int(value["probes"]), bool(value["floor"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"{what}: garbled record of entry {key} ({error.__class__.__name__}: {error})") from None
+        if not np.isfinite([found[key].value, found[key].reference]).all():
+            raise CharacteriseError(f"{what}: garbled record of entry {key} (a figure that is not a finite number)")
+    return found
+
+
+def results_of(state, content, what):
+    return _constraints(content, what) if isinstance(state, flop.ConstraintCase) else _points(content, what)
+
+
+def transients_of(result):
+    """Transients behind one point: one an input edge, or a search's probes and its reference."""
+    if isinstance(result, flop.ConstraintResult):
+        return result.probes + 1
+    return measure.TRANSIENTS_PER_POINT
+
+
+def second_unit(key):
+    """Unit of an arc's second index: pF of a load, or ns of a constrained pin's transition."""
+    return 1e-9 if key[1] in flop.CONSTRAINT_KINDS + (flop.PULSE,) else 1e-12
+
+
+def point_text(key, slew, second, digits=".4g"):
+    """A point of an arc's index in words: the slew and the load, or the clock's and the pin's slews."""
+    if second_unit(key) == 1e-9:
+        return f"clock slew {slew:{digits}} ns, pin slew {second:{digits}} ns"
+    return f"slew {slew:{digits}} ns, load {second:{digits}} pF"
+
+
 def missing_points(swept, slews, loads):
     """Grid points and centres of an index (ns, pF) that swept lacks, each as (key, slew, load, kind)."""
     wanted = [(*point, "grid point") for point in refine.grid_points(slews, loads)]
@@ -95,8 +138,15 @@ def _input_power(content, what, count):
 
 
 def sweeper(state):
-    """The sweep of an arc state: a three-state case's enable and disable, or an input's two edges."""
-    return threestate.sweep if isinstance(state, function.ThreeStateCase) else measure.sweep
+    """The sweep of an arc state: a three-state case's enable and disable, a flop's clock edge or constraint search,
+    or an input's two edges."""
+    if isinstance(state, function.ThreeStateCase):
+        return threestate.sweep
+    if isinstance(state, flop.ClockState):
+        return flop.clock_sweep
+    if isinstance(state, flop.ConstraintCase):
+        return flop.constraint_sweep
+    return measure.sweep
 
 
 # Each job records its own seconds, which are core-seconds because every ngspice process runs one thread.
@@ -117,7 +167,10 @@ def _sweep_job(job):
 def _leakage_job(job):
     plan, conditions, corner, run_dir, stamp = job
     start = time.time()
-    power = leakage.leakage(plan.name, plan.inputs, plan.ports, conditions.netlist, corner, run_dir, conditions.model_set)
+    if plan.flop:
+        power = floppower.flop_leakage(plan.name, plan.flop, plan.ports, conditions.netlist, corner, run_dir, conditions.model_set)
+    else:
+        power = leakage.leakage(plan.name, plan.inputs, plan.ports, conditions.netlist, corner, run_dir, conditions.model_set)
     save(run_dir, stamp, {"leakage": power, "seconds": time.time() - start})
     return power
 
@@ -140,6 +193,71 @@ def _off_capacitance(content, what):
     if not all(isinstance(figure, (int, float)) and np.isfinite(figure) and figure > 0 for figure in figures):
         raise CharacteriseError(f"{what}: the results hold no rise and fall capacitance")
     return figures
+
+
+def _toggle_job(job):
+    plan, pin, conditions, folder, stamp, leak = job
+    start = time.time()
+    found = floppower.toggle_power(plan.name, plan.flop, pin, conditions, folder, leak)
+    figures = {
+        "rise": list(map(float, found.rise_power)), "fall": list(map(float, found.fall_power)),
+        "rise_capacitance": float(found.rise_capacitance), "fall_capacitance": float(found.fall_capacitance),
+        "transients": int(found.transients), "seconds": time.time() - start,
+    }
+    save(folder, stamp, figures)
+    return figures
+
+
+def _toggle(content, what, count):
+    rise, fall = _input_power(content, what, count)
+    capacitances = content.get("rise_capacitance"), content.get("fall_capacitance")
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in capacitances):
+        raise CharacteriseError(f"{what}: the results hold no rise and fall capacitance")
+    if not np.isfinite(rise + fall).all():
+        raise CharacteriseError(f"{what}: garbled record (an energy that is not a finite number)")
+    return content
+
+
+def toggle_label(pin):
+    return f"{pin}-toggle"
+
+
+def flop_conditions(plan, base):
+    """Conditions of a flop's constraint searches, by timing type: the clock's slews by the pin's (s)."""
+    found = plan.flop
+    return {
+        kind: dataclasses.replace(base, slews=found.related * 1e-9, loads=found.constrained * 1e-9) for kind in flop.CONSTRAINT_KINDS
+    } | {flop.PULSE: dataclasses.replace(base, slews=found.pulse_slews * 1e-9, loads=found.pulse_slews * 1e-9)}
+
+
+def _pulse_job(job):
+    """Rounds of one pulse table: each case's entries at the index and its midpoints, with points added where a
+    midpoint misses; with run False the records of an earlier run are judged again."""
+    cell, cases, conditions, folder, stamp, run = job
+    found = conditions.flop
+    results = {case: {} for case in cases}
+    if not run:
+        for case in cases:
+            what = f"{cell} {case.label}"
+            results[case] = _constraints(load(folder / case.label, stamp, what), what)
+    index, history = np.asarray(found.pulse_slews, dtype=float), []
+    for round_number in range(refine.ROUNDS + 1):
+        wanted = library.pulse_points(index)
+        for case in cases:
+            missing = [value for value in wanted if refine.point_key(value, value) not in results[case]]
+            if not missing:
+                continue
+            if not run:
+                raise CharacteriseError(f"{cell} {case.label}: no record of the entry at {missing[0]:.10g} ns in {folder / case.label / RESULTS}; {AGAIN}")
+            points = [(refine.point_key(value, value), value * 1e-9, value * 1e-9) for value in missing]
+            _sweep_job((cell, case, conditions, folder / case.label, stamp, points, round_number))
+            results[case].update(_constraints(load(folder / case.label, stamp, case.label), case.label))
+        worst, grown = library.pulse_round(cases, results, index, conditions.ramp_factor)
+        history.append(worst)
+        if grown is None or round_number == refine.ROUNDS:
+            break
+        index = grown
+    return results, index, history
 
 
 def off_label(output):
@@ -172,7 +290,28 @@ def conditions_of(plan, output, corner, library_kit, netlist, model_set):
         inputs=tuple(plan.inputs),
         outputs=tuple(name for name, _ in plan.outputs),
         held=tuple(sorted(plan.enabling().items())),
+        flop=plan.flop,
     )
+
+
+def reduce_to_table(plan, only):
+    """Keep one constraint table of a flop's plan: the cases of one pin, timing type and edge."""
+    cell, _, table = only.partition(":")
+    pin, _, rest = table.partition("-")
+    kind, _, edge = rest.rpartition("-")
+    cases = [case for case in plan.states.get((pin, kind), []) if case.edge == edge] if plan.flop else []
+    if not cases:
+        raise CharacteriseError(f"--only {only}: give one constraint table of a flop as CELL:PIN-TYPE-EDGE, such as sdfxtp_1:D-setup_rising-rise")
+    plan.states = {(pin, kind): cases}
+    plan.pulses = []
+    plan.partial = True
+
+
+def kit_index(plan, key):
+    """The kit's index of an arc: the clock's slews by the load, or by the constrained pin's slews."""
+    if plan.flop and key[1] in flop.CONSTRAINT_KINDS:
+        return plan.flop.related, plan.flop.constrained
+    return plan.slews, plan.loads[key[1]]
 
 
 def check_thresholds(library_kit):
@@ -201,8 +340,9 @@ def parse_arc(text, plans):
 
 
 def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=print, model_set="combined", arc=None,
-                 from_runs=False):
-    """Models of every cell; with arc, only that arc's states run, and with from_runs none does.
+                 from_runs=False, only=None):
+    """Models of every cell; with arc, only that arc's states run, and with from_runs none does. With only
+    (CELL:PIN-TYPE-EDGE), that flop is reduced to one constraint table.
 
     Whatever does not run is read from the records that earlier runs left in run_root.
     """
@@ -219,9 +359,14 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             raise CharacteriseError(f"cell {cell}: no extracted netlist {netlist}, run snorc extract first")
         plan = library.plan_cell(cell, library_kit)
         plans.append(plan)
+        if only and kit.full_cell_name(only.partition(":")[0]) == cell:
+            reduce_to_table(plan, only)
         for output, _ in plan.outputs:
             conditions = conditions_of(plan, output, corner, library_kit, netlist, model_set)
             setups[(cell, output)] = (conditions, fingerprint(conditions, bool(plan.three_state)))
+        if plan.flop:
+            for kind, conditions in flop_conditions(plan, setups[(cell, plan.flop.output)][0]).items():
+                setups[(cell, kind)] = (conditions, fingerprint(conditions))
     rerun = parse_arc(arc, plans) if arc else None
     fresh = rerun is None and not from_runs
 
@@ -232,7 +377,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
     # others start.
     swept, leaks, powers = {}, {}, {}
     arcs = [(plan, key, states) for plan in plans for key, states in plan.states.items()]
-    index = {(plan.name, key): (plan.slews, plan.loads[key[1]]) for plan, key, _ in arcs}
+    index = {(plan.name, key): kit_index(plan, key) for plan, key, _ in arcs}
     history = {(plan.name, key): [] for plan, key, _ in arcs}
     ran = {}
     with ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -241,10 +386,12 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         for plan in plans:
             conditions, stamp = setups[(plan.name, plan.outputs[0][0])]
             folder = Path(run_root) / corner.name / plan.name
-            if fresh:
+            if plan.partial:
+                leaks[plan.name] = {}
+            elif fresh:
                 leak_futures[plan.name] = pool.submit(_leakage_job, (plan, conditions, corner, folder / "leakage", stamp))
             else:
-                whens = [leakage.state_when(state) for state in leakage.input_states(plan.inputs)]
+                whens = [leakage.state_when(state) for state in leakage.input_states(plan.inputs + ([plan.flop.output] if plan.flop else []))]
                 what = f"{plan.name} leakage"
                 leaks[plan.name] = _leakage(load(folder / "leakage", stamp, what), what, whens)
 
@@ -254,10 +401,10 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             for state in states:
                 if runs(plan, key):
                     swept[(plan.name, state)] = {}
-                    ran[(plan.name, state)] = 0
+                    ran[(plan.name, state)] = set()
                 else:
                     what = f"{plan.name} {state.label}"
-                    swept[(plan.name, state)] = _points(load(folder / state.label, setups[(plan.name, key[1])][1], what), what)
+                    swept[(plan.name, state)] = results_of(state, load(folder / state.label, setups[(plan.name, key[1])][1], what), what)
 
         def submit_round(round_number, active):
             """A job for each state whose grid points or centres are not yet in swept."""
@@ -273,13 +420,13 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                     if not runs(plan, key):
                         _, slew, load, kind = missing[0]
                         raise CharacteriseError(
-                            f"{plan.name} {key[0]}-{key[1]} {state.label}: no record of the {kind} at slew {slew:.10g} ns, "
-                            f"load {load:.10g} pF in {folder / state.label / RESULTS}; {AGAIN}"
+                            f"{plan.name} {key[0]}-{key[1]} {state.label}: no record of the {kind} at {point_text(key, slew, load, '.10g')} "
+                            f"in {folder / state.label / RESULTS}; {AGAIN}"
                         )
-                    points = [(name, slew * 1e-9, load * 1e-12) for name, slew, load, _ in missing]
+                    points = [(name, slew * 1e-9, load * second_unit(key)) for name, slew, load, _ in missing]
                     job = (plan.name, state, conditions, folder / state.label, stamp, points, round_number)
                     futures[(plan.name, state)] = pool.submit(_sweep_job, job)
-                    ran[(plan.name, state)] += len(points)
+                    ran[(plan.name, state)].update(name for name, _, _ in points)
             return futures
 
         def judge_round(round_number, active):
@@ -290,10 +437,11 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                 figures, named = library.arc_centre_figures(states, {state: swept[(plan.name, state)] for state in states}, slews, loads)
                 worst = refine.worst(figures)
                 history[(plan.name, key)].append(worst)
-                grown = refine.refined(slews, loads, figures, named) if round_number < refine.ROUNDS else None
+                threshold = refine.CONSTRAINT_REFINE_SHARE if key[1] in flop.CONSTRAINT_KINDS else refine.REFINE_SHARE
+                grown = refine.refined(slews, loads, figures, named, threshold) if round_number < refine.ROUNDS else None
                 progress(
                     f"  {plan.name} {key[0]}-{key[1]} round {round_number}: {len(slews)} x {len(loads)} points, worst centre "
-                    f"{worst.share:.2f} of the bound ({worst.table} at {worst.slew:.4g} ns, {worst.load:.4g} pF)"
+                    f"{worst.share:.2f} of the bound ({worst.table} at {point_text(key, worst.slew, worst.load)})"
                     + (f", refined to {len(grown[0])} x {len(grown[1])}" if grown is not None else "")
                 )
                 if grown is not None:
@@ -325,6 +473,27 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                         what = f"{plan.name} {label}"
                         powers[(plan.name, pin, side)] = _input_power(load(folder / label, stamp, what), what, len(plan.slews))
 
+        # a flop's pins toggled with Q held, and its clock pulses
+        toggle_futures, toggles, pulse_futures = {}, {}, {}
+        for plan in plans:
+            if not plan.flop or plan.partial:
+                continue
+            conditions, stamp = setups[(plan.name, plan.flop.output)]
+            conditions = dataclasses.replace(conditions, loads=np.array([plan.flop.load * 1e-12]))
+            folder = Path(run_root) / corner.name / plan.name
+            for pin in plan.inputs:
+                what = f"{plan.name} {toggle_label(pin)}"
+                if fresh:
+                    job = (plan, pin, conditions, folder / toggle_label(pin), stamp, leaks[plan.name])
+                    toggle_futures[(plan.name, pin)] = pool.submit(_toggle_job, job)
+                else:
+                    toggles[(plan.name, pin)] = _toggle(load(folder / toggle_label(pin), stamp, what), what, len(plan.slews))
+            pulse_conditions, pulse_stamp = setups[(plan.name, flop.PULSE)]
+            for name in refine.CONSTRAINT_TABLES:
+                cases = [case for case in plan.pulses if case.table == name]
+                job = (plan.name, cases, pulse_conditions, folder, pulse_stamp, fresh)
+                pulse_futures[(plan.name, name)] = pool.submit(_pulse_job, job)
+
         # three-state outputs with the driver off
         off_futures, off_figures = {}, {}
         for plan in plans:
@@ -348,6 +517,16 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             sweep_futures = submit_round(round_number + 1, active)
         for key, future in power_futures.items():
             powers[key] = future.result()
+        for key, future in toggle_futures.items():
+            toggles[key] = future.result()
+        pulses = {}
+        for (cell, name), future in pulse_futures.items():
+            results, pulse_index, pulse_history = future.result()
+            pulses[(cell, name)] = (pulse_index, pulse_history)
+            for case, found in results.items():
+                swept[(cell, case)] = found
+                if fresh:
+                    ran[(cell, case)] = set(found)
         off_transients = {}
         for key, future in off_futures.items():
             off_figures[key], off_transients[key] = future.result()
@@ -361,15 +540,22 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             input_power[pin] = tuple(figures.mean(axis=0))
         cell_swept = {state: results for (cell, state), results in swept.items() if cell == plan.name}
         refinement = [
-            refine.ArcRefinement(key[0], key[1], plan.slews, plan.loads[key[1]], *index[(plan.name, key)], history[(plan.name, key)])
+            refine.ArcRefinement(key[0], key[1], *kit_index(plan, key), *index[(plan.name, key)], history[(plan.name, key)])
             for key in plan.states
         ]
         off_capacitance = {output: figures for (cell, output), figures in off_figures.items() if cell == plan.name}
-        model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd, refinement,
-                                    off_capacitance)
+        if plan.flop:
+            cell_toggles = {pin: figures for (cell, pin), figures in toggles.items() if cell == plan.name}
+            cell_pulses = {name: found for (cell, name), found in pulses.items() if cell == plan.name}
+            model = library.build_flop_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], cell_toggles, corner.vdd, refinement,
+                                             cell_pulses)
+        else:
+            model = library.build_model(plan, kit.kit_area(plan.name), cell_swept, leaks[plan.name], input_power, corner.vdd, refinement,
+                                        off_capacitance)
         # count only what ran here
-        model.transients = measure.TRANSIENTS_PER_POINT * sum(count for (cell, _), count in ran.items() if cell == plan.name)
+        model.transients = sum(transients_of(swept[(cell, state)][key]) for (cell, state), keys in ran.items() if cell == plan.name for key in keys)
         model.transients += measure.TRANSIENTS_PER_POINT * sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
+        model.transients += sum(figures["transients"] for (cell, _), figures in toggles.items() if cell == plan.name and fresh)
         model.transients += sum(count for (cell, _), count in off_transients.items() if cell == plan.name)
         save_refinement(Path(run_root) / corner.name / plan.name, model)
         models.append(model)

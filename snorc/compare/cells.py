@@ -195,7 +195,10 @@ def run_records(corner, cell, runs=RUNS):
         if "seconds" not in content:
             raise CornersError(f"{path}: no seconds")
         seconds += content["seconds"]
-        transients += measure.TRANSIENTS_PER_POINT * len(content.get("points", {})) + content.get("transients", 0)
+        transients += content.get("transients", 0)
+        for point in content.get("points", {}).values():
+            # a constraint entry's transients are its search's probes and its reference
+            transients += point["probes"] + 1 if isinstance(point, dict) and "probes" in point else measure.TRANSIENTS_PER_POINT
     return transients, seconds
 
 
