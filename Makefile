@@ -6,6 +6,9 @@ JOBS ?= $(shell nproc)
 # corners that hold a library, each with the list of its cells
 CORNERS ?= $(patsubst liberty/%/cells.txt,%,$(wildcard liberty/*_*/cells.txt))
 
+# the CI sample's one constraint table of the flop
+SAMPLE_TABLE = $$(sed 's/\#.*//' tests/cases/ci_table.txt)
+
 VENV := build/venv
 VENV_PYTHON := $(VENV)/bin/python
 SNORC := $(VENV)/bin/snorc
@@ -35,7 +38,7 @@ lib: venv
 		$(SNORC) lib --cells liberty/$$corner/cells.txt --corner $$corner --jobs $(JOBS) || exit 1; \
 	done
 	@echo "== $$(date +%T) snorc lib: CI sample into liberty/sample"
-	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --out liberty/sample --jobs $(JOBS)
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --only $(SAMPLE_TABLE) --out liberty/sample --jobs $(JOBS)
 
 # Extraction of the eight cells
 extract: venv
@@ -45,7 +48,7 @@ extract: venv
 # CI sample, compared by [[rebuilt]]
 ci-sample: extract
 	@echo "== $$(date +%T) snorc lib: CI sample into build/rebuilt"
-	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --out build/rebuilt --jobs $(JOBS)
+	$(SNORC) lib --cells tests/cases/ci_cells.txt --corner tt_025C_1v80 --only $(SAMPLE_TABLE) --out build/rebuilt --jobs $(JOBS)
 
 # Tests and sign-off
 # pytest's exit code 5 (no test collected) stops make like any other failure.

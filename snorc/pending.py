@@ -12,6 +12,7 @@ GATE_ROWS = (
     "reduce_dc_gain",
     "paths_setup",
     "paths_hold",
+    "constraints",
 )
 
 # arcs items that signoff compares only roughly, and that the architecture leaves to the project's own tests

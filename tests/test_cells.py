@@ -163,10 +163,12 @@ REFINED = {"A-Y": {"index": [[0.01, 0.5, 1.0], [0.001, 0.01]], "kit_index": [[0.
 
 
 def test_kit_grid_median_takes_the_kit_points_alone(tmp_path):
-    print("entries at the added slew 0.5 ns err 1%; at the kit's points 10%, 12%, -11% and 20%")
+    print("entries at the added slew 0.5 ns err 1%; at the kit's points 10%, 12%, -11% and 20%; a constraint row is not a delay")
     rows = [("A-Y", "0 0", 110, 100), ("A-Y@B", "0 1", 112, 100), ("A-Y", "2 0", 89, 100), ("A-Y", "2 1", 120, 100),
             ("A-Y", "1 0", 101, 100), ("A-Y", "1 1", 101, 100), ("A-Y@B", "1 1", 99, 100)]
-    median = cells.kit_grid_median(_reference(tmp_path, rows), INV, REFINED)
+    path = _reference(tmp_path, rows)
+    path.write_text(path.read_text() + f"{INV},D-CLK,setup_rising,rise_constraint,0 0,300,100\n")
+    median = cells.kit_grid_median(path, INV, REFINED)
     print(f"  {median:.2f}% at the kit's points")
     assert median == pytest.approx(11.5)
 

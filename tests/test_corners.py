@@ -189,6 +189,18 @@ def test_negative_kit_delay_and_when_arcs(tmp_path):
     assert up["entries"] == 21 and up["signed"] == pytest.approx(1.2)
 
 
+def test_constraints_have_a_median_of_their_own(tmp_path):
+    print("a flop's setup entries err 40% and 60%, apart from its delays and slews, which err 1% to 4%")
+    tables = {table: [1.0 + step, 2.0 + step, 3.0 + step, 4.0 + step] for step, table in zip((0, 0.1, 0.2, 0.3), corners.TABLES)}
+    limits = {"rise_constraint": [40.0], "fall_constraint": [60.0]}
+    for order, lines in (("as written", _rows("up", tables) + _rows("up", limits, arc="D-CLK")), ("reversed", None)):
+        lines = lines or (_rows("up", limits, arc="D-CLK") + _rows("up", tables))
+        up = corners.summarise(corners.read_reference(_csv(tmp_path, lines)), ["up"])["cells"]["up"]
+        print(f"  {order}: delays and slews {up['absolute']:.2f}%, constraints {up['constraints']['absolute']:.2f}%")
+        assert up["entries"] == 16 and up["absolute"] == pytest.approx((2.3 + 3.0) / 2)
+        assert up["constraints"]["entries"] == 2 and up["constraints"]["absolute"] == pytest.approx(50.0)
+
+
 def test_missing_csv_fails(tmp_path):
     with pytest.raises(corners.CornersError, match="missing") as error:
         corners.read_reference(tmp_path / "reference.tt_025C_1v80.csv")

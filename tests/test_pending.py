@@ -41,6 +41,7 @@ def test_pending_list_holds_no_gate():
         "plan:gate:reduce_dc_gain",
         "plan:bench:paths_hold",
         "plan:check:arcs",
+        "plan:gate:constraints",
     ],
 )
 def test_gate_rows_are_refused(key):
@@ -56,7 +57,7 @@ def test_gate_rows_are_refused(key):
         "snorc:liberty:*/ff_100C_1v95/present",
         "snorc:spec:reduce_slew_training",
         "plan:bench:reduce",
-        "plan:gate:constraints",
+        "plan:ci:sample_constraint_table",
         "plan:corner:ff_n40C_1v95",
         "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/ss_n40C_1v60/leakage/A1_N&!A2_N&B1&B2",
         "snorc:arcs:sky130_fd_sc_hd__a2bb2o_1/tt_025C_1v80/capacitance/A1_N",

@@ -50,6 +50,17 @@ def test_centre_just_past_half_the_bound_refines():
         assert refine.refined(slews, loads, [_figure(share), _figure(0.2, (0, 1))], tables) is None
 
 
+def test_constraint_centre_refines_only_past_the_whole_bound():
+    slews, loads = np.array([0.01, 0.5, 1.5]), np.array([0.01, 0.5, 1.5])
+    tables = {"greatest rise_constraint": np.outer(slews**2, np.ones(3)) + loads}
+    threshold = refine.CONSTRAINT_REFINE_SHARE
+    for share, grows in ((1.01, True), (threshold, False), (0.99, False), (0.6, False)):
+        figure = _figure(share, (0, 0), "greatest rise_constraint")
+        grown = refine.refined(slews, loads, [figure], tables, threshold)
+        print(f"constraint centre at {share}: {'refined' if grows else 'kept'}")
+        assert (grown is not None) == grows
+
+
 def test_arc_whose_centres_exceed_the_whole_bound_is_left_out():
     for share, left in ((1.01, True), (refine.LEAVE_SHARE, False), (0.99, False)):
         arc = refine.ArcRefinement("A", "Y", np.ones(2), np.ones(2), np.ones(2), np.ones(2), [_figure(3.0), _figure(share)])

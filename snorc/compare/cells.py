@@ -21,7 +21,7 @@ from snorc.char.measure import MeasureError
 from snorc.char.refine import RefineError
 from snorc.char.runs import REFINEMENT
 from snorc.compare import CornersError
-from snorc.compare.corners import _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
+from snorc.compare.corners import TABLES, _commit, _snorc, error_pct, read_reference, signoff_figures, summarise
 
 ROOT = Path("build/cells")
 RUNS = ROOT / "runs"
@@ -30,6 +30,7 @@ PROJECT_CONFIG = Path("signoff/snorc.toml")
 REPORT = Path("reports/cells.md")
 LIBRARY_ROOT = Path("liberty")
 SAMPLE_CELLS = Path("tests/cases/ci_cells.txt")
+SAMPLE_TABLE = Path("tests/cases/ci_table.txt")
 SAMPLE_CORNER = "tt_025C_1v80"
 SAMPLE_ROOT = LIBRARY_ROOT / "sample"
 BLOCK_ROOT = Path("tests/cases/block/liberty")
@@ -111,7 +112,7 @@ def kit_grid_median(path, cell, arcs):
     try:
         with path.open(newline="") as handle:
             for number, row in enumerate(csv.DictReader(handle), start=2):
-                if row["cell"] != cell:
+                if row["cell"] != cell or row["table"] not in TABLES:
                     continue
                 record = arcs[row["arc"].split("@")[0]]
                 i, j = (int(value) for value in row["index"].split())
@@ -228,9 +229,10 @@ def centre_summary(corner, cell, runs=RUNS):
     }
 
 
-def run(corners, jobs, cell_list=CELL_LIST, only=None):
+def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False):
     """Characterise and judge every cell of the list at each corner; with only, those cells alone run again and the
-    others keep their records and entries from the corner's last run."""
+    others keep their records and entries from the corner's last run. With from_runs, the chosen cells are taken
+    from their records again, where a run was cut short after its ngspice runs."""
     if shutil.which("signoff") is None:
         raise CornersError("signoff: not found on PATH")
     cells = kit.read_cell_list(cell_list)
@@ -242,7 +244,7 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
     for corner in corners:
         corner = kit.corner(corner).name
         folder = ROOT / corner
-        command = f"python -m snorc.compare.cells run {corner} --jobs {jobs}"
+        command = f"python -m snorc.compare.cells run {corner} --jobs {jobs}" + " --from-runs" * from_runs
         study = {"corner": corner, "commit": commit, "date": datetime.date.today().isoformat(), "jobs": jobs,
                  "command": command, "cells": {}}
         if only:
@@ -255,8 +257,10 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
             study["runs"] = earlier.get("runs", [{key: earlier[key] for key in ("commit", "date", "jobs", "command")}])
             study["runs"].append({"commit": commit, "date": study["date"], "jobs": jobs, "command": command + " --cells " + " ".join(only)})
             for cell in chosen:
-                if (RUNS / corner / cell).exists():
+                if (RUNS / corner / cell).exists() and not from_runs:
                     shutil.rmtree(RUNS / corner / cell)
+        elif from_runs:
+            raise CornersError("a replay from the records takes --cells")
         else:
             for old in (folder, RUNS / corner):
                 if old.exists():
@@ -272,10 +276,12 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None):
             began = time.time()
             try:
                 _snorc(["lib", "--cells", one, "--corner", corner, "--out", folder / "liberty" / cell,
-                        "--run-dir", RUNS, "--jobs", jobs], log)
+                        "--run-dir", RUNS, "--jobs", jobs] + ["--from-runs"] * from_runs, log)
                 transients, seconds = run_records(corner, cell)
                 study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60, "commit": commit,
-                                        "minutes": (time.time() - began) / 60, "centres": centre_summary(corner, cell)}
+                                        "centres": centre_summary(corner, cell)}
+                if not from_runs:
+                    study["cells"][cell]["minutes"] = (time.time() - began) / 60
             except CornersError as error:
                 study["cells"][cell] = {"failed": str(error), "commit": commit}
                 print(f"{corner}: {kit.short_cell_name(cell)} failed: {error}", flush=True)
@@ -341,10 +347,21 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, 
     if unjudged:
         for cell, figures in block_reference(corner, unjudged, signoff_root, runs).items():
             study["block"][cell].update(figures)
+    # The sample's flop holds one constraint table, whose refinement judges that table alone, so it runs afresh.
     if corner == SAMPLE_CORNER:
-        _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", RUNS, "--from-runs"], ROOT / corner / "snorc.log")
+        _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", ROOT / "sample-runs",
+                "--only", sample_table(), "--jobs", "2"], ROOT / corner / "snorc.log")
     (ROOT / corner / "study.json").write_text(json.dumps(study, indent=1) + "\n")
     print(f"{corner}: {len(passing)} of {len(study['cells'])} cells in the library", flush=True)
+
+
+def sample_table(path=SAMPLE_TABLE):
+    """The CI sample's constraint table, CELL:PIN-TYPE-EDGE, the one line of its file that is not a comment."""
+    lines = [line.split("#")[0].strip() for line in Path(path).read_text().splitlines()]
+    lines = [line for line in lines if line]
+    if len(lines) != 1:
+        raise CornersError(f"{path}: {len(lines)} tables, the CI sample takes one")
+    return lines[0]
 
 
 def write_library(corner, cells, commit, root=LIBRARY_ROOT):
@@ -616,13 +633,14 @@ def main(argv=None):
     one.add_argument("corners", nargs="+")
     one.add_argument("--jobs", type=int, default=2)
     one.add_argument("--cells", nargs="+", default=None, help="run these cells again and keep the others' records")
+    one.add_argument("--from-runs", action="store_true", help="take the cells of --cells from their records, running nothing")
     again = commands.add_parser("judge", help="judge a corner again from its run records and signoff's report")
     again.add_argument("corners", nargs="+")
     commands.add_parser("report", help="write reports/cells.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
-            run(arguments.corners, arguments.jobs, only=arguments.cells)
+            run(arguments.corners, arguments.jobs, only=arguments.cells, from_runs=arguments.from_runs)
         elif arguments.command == "judge":
             for corner in arguments.corners:
                 study = ROOT / kit.corner(corner).name / "study.json"

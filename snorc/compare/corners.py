@@ -46,6 +46,7 @@ CONFIGURATIONS = {
 CELLS = tuple(f"{kit.LIBRARY}__{name}" for name in ("a2bb2o_1", "inv_1", "nand2_1", "buf_1"))
 CORNERS = tuple(kit.CORNERS)
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 REFERENCE_COLUMNS = ("cell", "arc", "table", "own_ps", "kit_ps")
 ROOT = Path("build/corners")
 SUBSET_ROOT = ROOT / "subset"
@@ -74,8 +75,8 @@ def read_reference(path):
             if len(row) != len(header):
                 raise CornersError(f"{path}:{number}: garbled row, {len(row)} fields for {len(header)} columns")
             cell, arc, table = (row[columns[name]] for name in ("cell", "arc", "table"))
-            if table not in TABLES:
-                raise CornersError(f"{path}:{number}: table {table!r} is none of {', '.join(TABLES)}")
+            if table not in TABLES + CONSTRAINT_TABLES:
+                raise CornersError(f"{path}:{number}: table {table!r} is none of {', '.join(TABLES + CONSTRAINT_TABLES)}")
             try:
                 own, reference = float(row[columns["own_ps"]]), float(row[columns["kit_ps"]])
             except ValueError:
@@ -100,10 +101,14 @@ def error_pct(own, reference):
 
 
 def summarise(rows, cells):
-    """Medians per cell, per cell and table, per cell over its arcs without `when`, and over the whole library."""
-    errors, defaults = {}, {}
+    """Medians per cell, per cell and table, per cell over its arcs without `when`, and over the whole library, of
+    delays and slews; a flop's constraints have a median of their own, which signoff gives as a figure alone."""
+    errors, defaults, constraints = {}, {}, {}
     for cell, arc, table, own, reference in rows:
         error = error_pct(own, reference)
+        if table in CONSTRAINT_TABLES:
+            constraints.setdefault(cell, []).append(error)
+            continue
         errors.setdefault(cell, {}).setdefault(table, []).append(error)
         # signoff names a `when` arc PIN-OUT@WHEN and compares it with the kit's arc of the same pins
         if "@" not in arc:
@@ -122,6 +127,8 @@ def summarise(rows, cells):
         if cell not in defaults:
             raise CornersError(f"{cell}: no reference entry of an arc without when")
         summary["cells"][cell]["default"] = medians(defaults[cell])
+        if cell in constraints:
+            summary["cells"][cell]["constraints"] = medians(constraints[cell])
     summary["library"] = medians([error for tables in errors.values() for values in tables.values() for error in values])
     return summary
 
