@@ -352,6 +352,8 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
     jobs = jobs or os.cpu_count() or 1
 
     # plans and conditions
+    if only and kit.full_cell_name(only.partition(":")[0]) not in cells:
+        raise CharacteriseError(f"--only {only}: the cell is not in the list; give one constraint table as CELL:PIN-TYPE-EDGE")
     plans, setups = [], {}
     for cell in cells:
         netlist = Path(netlist_dir) / f"{cell}.spice"
