@@ -14,7 +14,7 @@ random draw, compared signoff's grid-point runs with the tables, and ran kit cel
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
 centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
-three-state arcs of ebufn_8 were built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
+three-state arcs of ebufn_8 were built, and rows T21 to T26 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
 paths and the CI plan), and the other rows of that round come with the block's nets and the paths. Where the
 cover reads "not yet", the issue
 and the test that will cover the row are named.
@@ -485,7 +485,9 @@ No requirement was eased.
      - Start at the neighbour's value and step outward by doubling from 20 ps until the ends disagree, inside a
        window stated per corner (at least -3 to +4 ns at ss_n40C_1v60), then bisect. A window whose ends agree
        fails the entry, naming both probes.
-     - not yet: comes with the sdfxtp_1 issue (plan:gate:constraints)
+     - tests/test_flop_search.py (the search in ngspice on stub responses: ends that disagree at once, windows
+       whose ends agree on either side, widening just inside and just past the window, setup and hold senses,
+       a neighbour 300 ps away), the constraint tables of sdfxtp_1 at every corner (reports/sdfxtp_1.md)
    * - R3-3
      - ``sta_cond_default_arcs_disabled`` has no effect in the installed OpenSTA. With fa_2's A and CIN tied
        high, OpenSTA took the A&CIN arc's delay but the !A&!CIN arc's SUM fall slew (68.5 ps against 48.1 ps in
@@ -592,3 +594,48 @@ No requirement was eased.
        corner.
      - tests/test_block_liberty.py for ebufn_8 (each corner's seven files read together with no warning); the
        rest comes with the block issue (plan:case:block) and the paths issue (plan:bench:paths)
+   * - T21
+     - A flop's operating point is not unique, since each latch is bistable, so an ``op`` cannot set a
+       leakage state whose Q is given.
+     - high
+     - A transient stores Q and moves the inputs to the state, and the operating point starts from a nodeset
+       of every node at the transient's end. Q is read back in every record, and a state whose Q comes out
+       wrong fails with one line.
+     - tests/test_flop_power.py (four states at tt with Q read back, Q low and Q high under the same inputs,
+       swapped nodesets failing)
+   * - T22
+     - The search loop compares a value held to six digits against the window's end written to nine, so at a
+       pulse's floor (the clock's own ramp) it probed the same value until its limit of 48 probes.
+     - medium
+     - A step within 0.1 ps of the probe before it has reached the window's end. An entry past 48 probes fails.
+     - tests/test_flop_search.py (a floor that passes gives its end after one probe)
+   * - T23
+     - Constraint centres judged on every side state's table at half the bound grew the D setup tables of
+       sdfxtp_1 at tt from 3 x 3 to 5 x 5 in the first round (41 entries with the centres, at about 13 probes
+       each), and the second round added more. Judged
+       on the written table (the greatest of the side states) alone, they grew to 5 x 4 and 6 x 6, with worst
+       centres of 1.63, 1.45 and 0.69 of the bound.
+     - medium
+     - A constraint table is judged on its written table, and gains points only where a centre exceeds the
+       whole bound. signoff checks a constraint at grid points alone, and the project's own gate bounds the
+       table at a centre by 5% or 2 ps.
+     - tests/test_refine.py (a constraint centre at 1.01, 1.0, 0.99 and 0.6 of the bound), the sdfxtp_1 runs
+   * - T24
+     - The minimum pulse width is the clock's own ramp at the kit's larger slews and shorter at 10 ps, so the
+       table bends between its points, and a midpoint across the bend missed by several times the bound.
+     - medium
+     - A missed interval whose lower end is longer than its ramp and whose upper end is the ramp gains the slew
+       where the ramp equals the lower end's pulse. Elsewhere it gains its midpoint.
+     - tests/test_flop_liberty.py (a floored table gains the bend, a smooth one its midpoint)
+   * - T25
+     - A window whose end agreed printed both probes under one field name, and the record reader kept the
+       second, so the line named one probe.
+     - low
+     - The two probes have names of their own, and a record that repeats a field fails.
+     - tests/test_flop_search.py (both probes named at either end of the window, a repeated field failing)
+   * - T26
+     - The internal power of a data pin of sdfxtp_1 differs severalfold between the clock low (master latch
+       open) and the clock high, and signoff may draw either state.
+     - medium
+     - A data pin toggles with the clock low and with it high, and the figure is their mean.
+     - tests/test_flop_power.py (the sides of each pin, with both clock levels)

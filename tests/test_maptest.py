@@ -8,6 +8,7 @@ from snorc import kit, maptest
 
 PREFIX = "sky130_fd_sc_hd__"
 FLOP_DESIGN = Path(__file__).resolve().parent / "cases" / "map" / "map_flop.v"
+BLOCK = Path(__file__).resolve().parent / "cases" / "block" / "liberty"
 SIX = ["a2bb2o_1", "mux2i_4", "fa_2", "inv_1", "buf_1", "nand2_1"]
 
 
@@ -193,15 +194,31 @@ def test_kit_library_maps_the_flop_design():
     assert all(name.startswith(PREFIX) for name in types)
 
 
-# Yosys 0.69 dfflibmap finds no D flop in sdfxtp_1, whose next_state is "(D&!SCE) | (SCD&SCE)", and stops with
-# "ERROR: FF map_flop.$auto$ff.cc:337:slice$82 (type $_DFF_P_) cannot be legalized: D flip-flops are not supported".
+def block_library(path, cells, corner="tt_025C_1v80"):
+    """The block's libraries of the named cells at a corner, written by the cell study, joined into one library."""
+    groups, header = [], None
+    for cell in cells:
+        text = (BLOCK / corner / f"{PREFIX}{cell}.lib").read_text()
+        first = text.index("cell (")
+        header = header or text[:first]
+        start = text.index(f'cell ("{PREFIX}{cell}")')
+        groups.append(text[start:kit._group_end(text, start)])
+    path.write_text(header + "\n".join(groups) + "\n}\n")
+    return path
+
+
+# Yosys 0.69 dfflibmap finds no D flop in sdfxtp_1, whose next_state is "(D&!SCE) | (SCD&SCE)", whether its test_cell
+# is there (snorc's library) or not, and stops with "ERROR: FF map_flop.$auto$ff.cc:337:slice$82 (type $_DFF_P_)
+# cannot be legalized: D flip-flops are not supported".
 @pytest.mark.xfail(raises=maptest.MapError, strict=True, reason="dfflibmap cannot use the scan flop sdfxtp_1")
 def test_flop_design_maps_with_sdfxtp_1(tmp_path):
-    library = sub_library(tmp_path / "seven.lib", SIX + ["sdfxtp_1"])
+    library = block_library(tmp_path / "seven.lib", SIX + ["sdfxtp_1"])
+    assert "test_cell" in library.read_text()
     try:
         types = maptest.map_library(library, FLOP_DESIGN)
     except maptest.MapError as error:
         print(f"expected failure: {error}")
+        assert "D flip-flops are not supported" in str(error)
         raise
     print(f"cells: {types}")
     assert PREFIX + "sdfxtp_1" in types

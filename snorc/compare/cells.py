@@ -324,11 +324,16 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, 
         summary = summarise(read_reference(reference), judged)
         arcs = arcs_by_cell(json.loads((out / "report.json").read_text()), judged)
         study["signoff_median"] = figure
+        # a flop's constraints have a figure of their own, which signoff gives where a judged cell holds one
+        if any("constraints" in summary["cells"][cell] for cell in judged):
+            study["constraint_median"] = signoff_figures(out / "report.json", [corner], "constraints")[corner]
         for cell in judged:
             entry = study["cells"][cell]
             entry["median"] = summary["cells"][cell]["absolute"]
             entry["grid_median"] = refined_grid_median(reference, cell, runs, corner)
             entry["signed"] = summary["cells"][cell]["signed"]
+            if "constraints" in summary["cells"][cell]:
+                entry["constraint_median"] = summary["cells"][cell]["constraints"]["absolute"]
             entry["entries"] = summary["cells"][cell]["entries"]
             entry["worst"] = arcs[cell]["worst"]
             entry["grid"] = arcs[cell]["grid"]
@@ -478,7 +483,7 @@ def report_text(studies):
         "",
         "Transients count two for each simulated point of every arc state (grid points, centres and points added",
         "by refinement) and for each slew of every state in which an input toggles while the outputs hold, one for",
-        "each input edge. Core-minutes are the summed wall-clock time of the cell's ngspice jobs, each one process on",
+        "each input edge. A flop's constraint entry counts its search's probes and its reference. Core-minutes are the summed wall-clock time of the cell's ngspice jobs, each one process on",
         "one thread, so they exceed the CPU time where more processes ran than the machine has cores. The worst",
         "centre is the largest share of the bound (5% or 2 ps) by which a delay or transition table, interpolated at",
         "the centre of a grid cell, misses the simulated centre, over every state and the default arc, first on the",
@@ -534,7 +539,10 @@ def report_text(studies):
         lines += [
             "", f"## {corner}", "",
             "Run: " + "; then ".join(f"`{one['command']}` at commit {one['commit']} on {one['date']}" for one in study.get("runs", [study])) + ".",
-            f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%.",
+            f"signoff's median over the cells it judged is {study.get('signoff_median', float('nan')):.2f}%."
+            + (f" Its median of sdfxtp_1's setup, hold and pulse width entries against the kit's"
+               f" (kit_median_error_{corner}_constraints_pct), a figure and not a gate, is {study['constraint_median']:.2f}%."
+               if "constraint_median" in study else ""),
             "",
             "| cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added "
             "| kit median (signed) | kit median at the kit's points | worst delay or slew item (share) "

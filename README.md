@@ -14,7 +14,7 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 | command | what it does |
 |---------|--------------|
 | `make lib` | extracts every cell of cells.txt with `snorc extract`, runs `snorc lib` with liberty/CORNER/cells.txt at each corner that holds a library, and writes the CI sample into liberty/sample |
-| `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80) into build/rebuilt, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
+| `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80, with the one sdfxtp_1 table that tests/cases/ci_table.txt names) into build/rebuilt, runs the constraint gate on each corner library that holds sdfxtp_1, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs as many ngspice processes at a time as the machine has cores, one thread each, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
@@ -32,6 +32,7 @@ added when `snorc plot` is built.
 | `snorc extract sky130_fd_sc_hd__o311ai_2` | built | extracts the kit's layout with Magic (R+C) into build/extracted/CELL.spice |
 | `snorc lib --cells cells.txt --corner tt` | built | characterises the listed cells into liberty/CORNER/snorc_sky130_fd_sc_hd__CORNER.lib |
 | `snorc lib ... --arc PIN-OUT` | built | runs one arc again and writes the library with every other table from the earlier run's records |
+| `snorc lib ... --only sdfxtp_1:D-setup_rising-rise` | built | reduces the flop to that one constraint table, with no delay, power or capacitance (the CI sample) |
 | `snorc reduce tests/cases/bus7.spice --port in1 --out far1,far2 --tol 2ps` | built | reduces a linear RC net to an ngspice state-space subcircuit in build/reduced/NET.sp |
 | `snorc sdf top.v` | not built yet | writes SDF and Verilog models with specify blocks |
 | `snorc plot` | not built yet | draws the figures |
@@ -127,6 +128,45 @@ folder, with every point simulated, centres and added points included, and refin
 folder with the worst centre of each round and the index each arc ends with. `--arc PIN-OUT` (or `--arc CELL:PIN-OUT` where two cells of the list have the arc) runs the states of that
 arc again and takes every other table from those records, so a miss costs one arc. `--from-runs` runs nothing and takes
 the rounds of refinement again from the records. A record that is missing or was made from another netlist, corner or deck stops the command.
+
+## Characterising a flop
+
+sdfxtp_1 is written as the kit writes it: an `ff ("IQ","IQ_N")` group clocked on CLK with next_state
+`(D&!SCE) | (SCD&SCE)`, CLK with `clock : "true"`, D, SCD and SCE with their nextstate_type, Q with function IQ and
+the `test_cell` group. The flop's state at the DC operating point is not known, because each latch is bistable, so
+every transient begins with a pulse of fast clock edges that stores Q's first level. CLK to Q is then swept like a
+combinational arc, with centre checks and refinement, in four side states (D passed with SCD low or high, SCD
+passed with D low or high), each giving Q's rise and fall. The arc without `when` holds the greatest entry, and the
+states get `when` arcs only where one differs from it by more than half of 5% or 2 ps.
+
+| table | definition |
+|-------|------------|
+| setup_rising | the latest data edge before the clock (both at 50%) at which Q takes the new level with a CLK to Q delay at most 10% above its delay with the data settled long before |
+| hold_rising | the earliest data change after the clock at which Q still takes the old level by the same 10% |
+| min_pulse_width | the shortest clock pulse (high: rise_constraint, low: fall_constraint) after which Q takes the data by the same 10%, never narrower than the clock's own ramp |
+
+D is constrained with SCE low, SCD with SCE high and SCE with D and SCD at opposite levels, and each table holds
+the greatest over those side states. Q carries a fixed load, the third of the kit's Q load index, which the
+library's header comment states. Each table is found in one ngspice `.control` loop. An entry first simulates the
+data settled long before, for the reference delay, and then starts at the value of the entry before it, steps
+outward from 20 ps, doubling, until two probes disagree, and bisects down to 0.5 ps. The window of each corner
+(snorc/char/flop.py, `TIMES`) bounds the search, and a window whose end agrees with the probe before it fails the
+entry, naming both probes. Capture is judged by Q's level a settle time after the clock, and the delay only where
+Q captured. Every probe prints a record keyed by entry and step, and snorc judges each record again before it takes
+the passing end. Constraint tables are refined at the centres of their grid cells like delay tables, but where a
+centre exceeds the whole bound, since signoff checks a constraint at grid points alone. Pulse tables bend where the
+pulse meets the clock's ramp, and a missed midpoint adds that bend.
+
+Leakage is read for every state of CLK, D, SCD, SCE and Q. A transient stores Q and moves the inputs to the state,
+and an operating point with a nodeset of every node at the transient's end then steps down in gmin as for the
+other cells, with Q checked. The input pins' power and capacitance come from toggles with Q held. A data pin
+toggles with the clock low and with it high, and the two are averaged, because its energy differs severalfold
+between them (reports/sdfxtp_1.md).
+
+`python -m snorc.char.constraintcheck LIBRARY ...` is the project's own constraint gate. For each setup, hold and
+pulse table of sdfxtp_1 it bisects one grid entry and one centre again with a second deck, which has explicit data
+edges and the expected Q and approaches from the other side, and it fails where the table misses by more than 5%
+or 2 ps. CI runs it on every corner library that holds the flop.
 
 ## Libraries at each corner
 
