@@ -121,14 +121,15 @@ def test_three_state_templates_leave_the_other_cells_records_valid(tmp_path, mon
     print(f"without three-state outputs {before[0]} then {after[0]}, with them {before[1]} then {after[1]}")
     assert before[0] == after[0] and before[1] != after[1]
 
-    # an empty held is left out of the digest, as records made before the field existed were digested
+    # an empty held and no flop are left out of the digest, as records made before the fields existed were
+    # digested, and so are the flop's templates and the second opinion's
     import hashlib
 
     digest = hashlib.sha256(Path(plain.netlist).read_bytes())
     for path in sorted(decks.glob("*.sp")):
-        if path.name not in measure.THREE_STATE_DECKS:
+        if path.name not in measure.THREE_STATE_DECKS + measure.SECOND_OPINION_DECKS and not measure.flop_deck(path.name):
             digest.update(path.read_bytes())
-    settings = {key: value for key, value in vars(plain).items() if key not in ("netlist", "held")}
+    settings = {key: value for key, value in vars(plain).items() if key not in ("netlist", "held", "flop")}
     digest.update(repr(sorted((key, repr(value)) for key, value in settings.items())).encode())
     assert runs.fingerprint(plain) == digest.hexdigest()[:16]
     assert runs.fingerprint(plain) != runs.fingerprint(measure.Conditions(**{**vars(plain), "held": (("TE_B", 0),)}))
