@@ -60,7 +60,7 @@ def command_lib(arguments):
 
     kit_library, models = runs.characterise(
         cells, corner.name, netlists, Path(arguments.run_dir), jobs=arguments.jobs, model_set=arguments.models,
-        arc=arguments.arc, from_runs=arguments.from_runs, only=arguments.only,
+        arc=arguments.arc, from_runs=arguments.from_runs, only=arguments.only, resume=arguments.resume,
     )
     name = arguments.name or liberty.library_name(corner)
     path = Path(arguments.out) / corner.name / f"{name}.lib"
@@ -79,7 +79,9 @@ def command_lib(arguments):
         command += f" --name {arguments.name}"
     if arguments.from_runs:
         command += " --from-runs"
-    if arguments.arc or arguments.from_runs:
+    if arguments.resume:
+        command += " --resume"
+    if arguments.arc or arguments.from_runs or arguments.resume:
         command += " --run-dir " + shlex.quote(arguments.run_dir)
     transients = sum(model.transients for model in models)
 
@@ -162,6 +164,7 @@ def parser():
     rerun = lib.add_mutually_exclusive_group()
     rerun.add_argument("--arc", default=None, help="run one arc again (PIN-OUT or CELL:PIN-OUT) and take the rest from --run-dir")
     rerun.add_argument("--from-runs", action="store_true", help="run nothing, take every result from --run-dir")
+    rerun.add_argument("--resume", action="store_true", help="take what an earlier run left in --run-dir and run only what it lacks")
     lib.add_argument("--only", default=None,
                      help="reduce a flop to one constraint table (CELL:PIN-TYPE-EDGE, such as sdfxtp_1:D-setup_rising-rise)")
     lib.add_argument("--name", default=None, help="library name and file name (default snorc_sky130_fd_sc_hd__CORNER)")

@@ -238,11 +238,14 @@ def pulse_side(case):
 
 # CLK to Q
 
-def clock_timeline(settle, fast):
-    """Edges of a CLK to Q transient (s): the storing pulse t0 to t1, the fall at t2 and the measured rise at tc."""
+def clock_timeline(settle, fast, load=0.0):
+    """Edges of a CLK to Q transient (s): the storing pulse t0 to t1, the fall at t2 and the measured rise at tc.
+
+    Q settles after the storing edge at t1 as it does after the measured one, in a window that grows with its load.
+    """
     t0 = START_TIME
     t1 = t0 + settle
-    t2 = t1 + settle
+    t2 = t1 + max(settle, clock_window(fast, load, settle))
     tc = t2 + fast + settle
     return t0, t1, t2, tc
 
@@ -261,13 +264,14 @@ def clock_block(key, slew, load, stretch, state, conditions, flop):
     settle = flop.times[0]
     ramp = conditions.ramp_factor * slew
     fast = conditions.ramp_factor * conditions.slews[0]
-    t0, t1, t2, tc = (_rounded(time) for time in clock_timeline(settle, fast))
+    t0, t1, t2, tc = (_rounded(time) for time in clock_timeline(settle, fast, load))
     stop = _rounded(tc + stretch * clock_window(ramp, load, settle))
     step = max(0.5e-12, stop / STEPS)
     vdd = conditions.corner.vdd
     middle = conditions.input_threshold * vdd
     low, high_level = conditions.slew_low * vdd, conditions.slew_high * vdd
-    lines = [f"* point {key}", f"alterparam ramp={ramp:.9g}", f"alterparam load={load:.9g}", f"alterparam tc={tc:.9g}"]
+    lines = [f"* point {key}", f"alterparam ramp={ramp:.9g}", f"alterparam load={load:.9g}", f"alterparam t2={t2:.9g}",
+             f"alterparam tc={tc:.9g}"]
     for edge, rises in ((1, True), (2, False)):
         direction = "rise" if rises else "fall"
         init, captured = (0.0, vdd) if rises else (vdd, 0.0)

@@ -152,16 +152,28 @@ def sweeper(state):
 # Each job records its own seconds, which are core-seconds because every ngspice process runs one thread.
 def _sweep_job(job):
     """Points of one arc state in one round of refinement; the record keeps every point of the earlier rounds."""
-    cell, state, conditions, run_dir, stamp, points, round_number = job
+    cell, state, conditions, run_dir, stamp, points, round_number, *resumed = job
     start = time.time()
     earlier = {"points": {}, "seconds": 0.0}
     if round_number:
         earlier = load(run_dir, stamp, f"{cell} {state.label}")
-    tag = f"-r{round_number}" if round_number else ""
+    elif resumed and resumed[0]:
+        earlier = records_or_none(run_dir, stamp, f"{cell} {state.label}") or earlier
+    tag = f"-r{round_number}" if round_number else "-resumed" if earlier["points"] else ""
     results = sweeper(state)(cell, state, conditions, run_dir, points, tag)
     points = {**earlier["points"], **{key: asdict(point) for key, point in results.items()}}
     save(run_dir, stamp, {"points": points, "seconds": earlier["seconds"] + time.time() - start})
     return results
+
+
+def records_or_none(run_dir, stamp, what):
+    """The records an earlier run left in run_dir, or None where it left none of this fingerprint."""
+    if not (Path(run_dir) / RESULTS).is_file():
+        return None
+    try:
+        return load(run_dir, stamp, what)
+    except CharacteriseError:
+        return None
 
 
 def _leakage_job(job):
@@ -233,13 +245,15 @@ def flop_conditions(plan, base):
 def _pulse_job(job):
     """Rounds of one pulse table: each case's entries at the index and its midpoints, with points added where a
     midpoint misses; with run False the records of an earlier run are judged again."""
-    cell, cases, conditions, folder, stamp, run = job
+    cell, cases, conditions, folder, stamp, run, *resumed = job
     found = conditions.flop
     results = {case: {} for case in cases}
-    if not run:
-        for case in cases:
-            what = f"{cell} {case.label}"
+    for case in cases:
+        what = f"{cell} {case.label}"
+        if not run:
             results[case] = _constraints(load(folder / case.label, stamp, what), what)
+        elif resumed and resumed[0] and (content := records_or_none(folder / case.label, stamp, what)):
+            results[case] = _constraints(content, what)
     index, history = np.asarray(found.pulse_slews, dtype=float), []
     for round_number in range(refine.ROUNDS + 1):
         wanted = library.pulse_points(index)
@@ -250,7 +264,7 @@ def _pulse_job(job):
             if not run:
                 raise CharacteriseError(f"{cell} {case.label}: no record of the entry at {missing[0]:.10g} ns in {folder / case.label / RESULTS}; {AGAIN}")
             points = [(refine.point_key(value, value), value * 1e-9, value * 1e-9) for value in missing]
-            _sweep_job((cell, case, conditions, folder / case.label, stamp, points, round_number))
+            _sweep_job((cell, case, conditions, folder / case.label, stamp, points, round_number, bool(results[case])))
             results[case].update(_constraints(load(folder / case.label, stamp, case.label), case.label))
         worst, grown = library.pulse_round(cases, results, index, conditions.ramp_factor)
         history.append(worst)
@@ -340,9 +354,10 @@ def parse_arc(text, plans):
 
 
 def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=print, model_set="combined", arc=None,
-                 from_runs=False, only=None):
+                 from_runs=False, only=None, resume=False):
     """Models of every cell; with arc, only that arc's states run, and with from_runs none does. With only
-    (CELL:PIN-TYPE-EDGE), that flop is reduced to one constraint table.
+    (CELL:PIN-TYPE-EDGE), that flop is reduced to one constraint table. With resume, every job first takes the
+    records of its own fingerprint that an earlier run left, and runs only what they lack.
 
     Whatever does not run is read from the records that earlier runs left in run_root.
     """
@@ -388,9 +403,10 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         for plan in plans:
             conditions, stamp = setups[(plan.name, plan.outputs[0][0])]
             folder = Path(run_root) / corner.name / plan.name
+            kept = resume and records_or_none(folder / "leakage", stamp, f"{plan.name} leakage")
             if plan.partial:
                 leaks[plan.name] = {}
-            elif fresh:
+            elif fresh and not kept:
                 leak_futures[plan.name] = pool.submit(_leakage_job, (plan, conditions, corner, folder / "leakage", stamp))
             else:
                 whens = [leakage.state_when(state) for state in leakage.input_states(plan.inputs + ([plan.flop.output] if plan.flop else []))]
@@ -404,6 +420,9 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                 if runs(plan, key):
                     swept[(plan.name, state)] = {}
                     ran[(plan.name, state)] = set()
+                    kept = resume and records_or_none(folder / state.label, setups[(plan.name, key[1])][1], state.label)
+                    if kept:
+                        swept[(plan.name, state)] = results_of(state, kept, f"{plan.name} {state.label}")
                 else:
                     what = f"{plan.name} {state.label}"
                     swept[(plan.name, state)] = results_of(state, load(folder / state.label, setups[(plan.name, key[1])][1], what), what)
@@ -426,7 +445,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                             f"in {folder / state.label / RESULTS}; {AGAIN}"
                         )
                     points = [(name, slew * 1e-9, load * second_unit(key)) for name, slew, load, _ in missing]
-                    job = (plan.name, state, conditions, folder / state.label, stamp, points, round_number)
+                    job = (plan.name, state, conditions, folder / state.label, stamp, points, round_number, resume)
                     futures[(plan.name, state)] = pool.submit(_sweep_job, job)
                     ran[(plan.name, state)].update(name for name, _, _ in points)
             return futures
@@ -485,7 +504,9 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             folder = Path(run_root) / corner.name / plan.name
             for pin in plan.inputs:
                 what = f"{plan.name} {toggle_label(pin)}"
-                if fresh:
+                if resume and (kept := records_or_none(folder / toggle_label(pin), stamp, what)):
+                    toggles[(plan.name, pin)] = _toggle(kept, what, len(plan.slews))
+                elif fresh:
                     job = (plan, pin, conditions, folder / toggle_label(pin), stamp, leaks[plan.name])
                     toggle_futures[(plan.name, pin)] = pool.submit(_toggle_job, job)
                 else:
@@ -493,7 +514,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             pulse_conditions, pulse_stamp = setups[(plan.name, flop.PULSE)]
             for name in refine.CONSTRAINT_TABLES:
                 cases = [case for case in plan.pulses if case.table == name]
-                job = (plan.name, cases, pulse_conditions, folder, pulse_stamp, fresh)
+                job = (plan.name, cases, pulse_conditions, folder, pulse_stamp, fresh, resume)
                 pulse_futures[(plan.name, name)] = pool.submit(_pulse_job, job)
 
         # three-state outputs with the driver off

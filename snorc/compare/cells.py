@@ -229,10 +229,11 @@ def centre_summary(corner, cell, runs=RUNS):
     }
 
 
-def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False):
+def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False, resume=False):
     """Characterise and judge every cell of the list at each corner; with only, those cells alone run again and the
     others keep their records and entries from the corner's last run. With from_runs, the chosen cells are taken
-    from their records again, where a run was cut short after its ngspice runs."""
+    from their records again, where a run was cut short after its ngspice runs, and with resume they run only what
+    their records lack."""
     if shutil.which("signoff") is None:
         raise CornersError("signoff: not found on PATH")
     cells = kit.read_cell_list(cell_list)
@@ -244,7 +245,7 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False):
     for corner in corners:
         corner = kit.corner(corner).name
         folder = ROOT / corner
-        command = f"python -m snorc.compare.cells run {corner} --jobs {jobs}" + " --from-runs" * from_runs
+        command = f"python -m snorc.compare.cells run {corner} --jobs {jobs}" + " --from-runs" * from_runs + " --resume" * resume
         study = {"corner": corner, "commit": commit, "date": datetime.date.today().isoformat(), "jobs": jobs,
                  "command": command, "cells": {}}
         if only:
@@ -257,10 +258,10 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False):
             study["runs"] = earlier.get("runs", [{key: earlier[key] for key in ("commit", "date", "jobs", "command")}])
             study["runs"].append({"commit": commit, "date": study["date"], "jobs": jobs, "command": command + " --cells " + " ".join(only)})
             for cell in chosen:
-                if (RUNS / corner / cell).exists() and not from_runs:
+                if (RUNS / corner / cell).exists() and not (from_runs or resume):
                     shutil.rmtree(RUNS / corner / cell)
-        elif from_runs:
-            raise CornersError("a replay from the records takes --cells")
+        elif from_runs or resume:
+            raise CornersError("a replay or a resumed run takes --cells")
         else:
             for old in (folder, RUNS / corner):
                 if old.exists():
@@ -276,7 +277,7 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False):
             began = time.time()
             try:
                 _snorc(["lib", "--cells", one, "--corner", corner, "--out", folder / "liberty" / cell,
-                        "--run-dir", RUNS, "--jobs", jobs] + ["--from-runs"] * from_runs, log)
+                        "--run-dir", RUNS, "--jobs", jobs] + ["--from-runs"] * from_runs + ["--resume"] * resume, log)
                 transients, seconds = run_records(corner, cell)
                 study["cells"][cell] = {"transients": transients, "core_minutes": seconds / 60, "commit": commit,
                                         "centres": centre_summary(corner, cell)}
@@ -642,13 +643,14 @@ def main(argv=None):
     one.add_argument("--jobs", type=int, default=2)
     one.add_argument("--cells", nargs="+", default=None, help="run these cells again and keep the others' records")
     one.add_argument("--from-runs", action="store_true", help="take the cells of --cells from their records, running nothing")
+    one.add_argument("--resume", action="store_true", help="run the cells of --cells again where their records lack something")
     again = commands.add_parser("judge", help="judge a corner again from its run records and signoff's report")
     again.add_argument("corners", nargs="+")
     commands.add_parser("report", help="write reports/cells.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
-            run(arguments.corners, arguments.jobs, only=arguments.cells, from_runs=arguments.from_runs)
+            run(arguments.corners, arguments.jobs, only=arguments.cells, from_runs=arguments.from_runs, resume=arguments.resume)
         elif arguments.command == "judge":
             for corner in arguments.corners:
                 study = ROOT / kit.corner(corner).name / "study.json"
