@@ -36,8 +36,8 @@ BRACKET_SHARE = 0.2
 FAST = 20e-12
 START = 100e-12
 # The deck's largest time step. A delay at 1.5 ns slews moves 0.15 ps from 1 ps to 5 ps steps and 0.25 ps at
-# 20 ps, and a transient at 5 ps costs half of one at 2 ps.
-MAXIMUM_STEP = 5e-12
+# 20 ps, within the bisection's 0.5 ps, and the slow corners' transients run past 20 ns, so CI takes 20 ps.
+MAXIMUM_STEP = 20e-12
 # a probe's data edge or pulse, read back from the waveform, must lie this close to the time written
 PLACED = 0.05e-12
 LOAD_NOTE = re.compile(r"fixed load of\s+([0-9.eE+-]+)\s*pF")
