@@ -458,8 +458,10 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
                 figures, named = library.arc_centre_figures(states, {state: swept[(plan.name, state)] for state in states}, slews, loads)
                 worst = refine.worst(figures)
                 history[(plan.name, key)].append(worst)
-                threshold = refine.CONSTRAINT_REFINE_SHARE if key[1] in flop.CONSTRAINT_KINDS else refine.REFINE_SHARE
-                grown = refine.refined(slews, loads, figures, named, threshold) if round_number < refine.ROUNDS else None
+                constraint = key[1] in flop.CONSTRAINT_KINDS
+                threshold = refine.CONSTRAINT_REFINE_SHARE if constraint else refine.REFINE_SHARE
+                last = refine.CONSTRAINT_ROUNDS if constraint else refine.ROUNDS
+                grown = refine.refined(slews, loads, figures, named, threshold) if round_number < last else None
                 progress(
                     f"  {plan.name} {key[0]}-{key[1]} round {round_number}: {len(slews)} x {len(loads)} points, worst centre "
                     f"{worst.share:.2f} of the bound ({worst.table} at {point_text(key, worst.slew, worst.load)})"
