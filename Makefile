@@ -56,8 +56,8 @@ test: venv
 	@echo "== $$(date +%T) pytest"
 	$(VENV_PYTHON) -m pytest -ra
 	@$(MAKE) --no-print-directory ci-sample
-	@echo "== $$(date +%T) constraint gate on the corner libraries"
-	$(VENV_PYTHON) -m snorc.char.constraintcheck --jobs $(JOBS) $(foreach corner,$(CORNERS),liberty/$(corner)/*.lib)
+	@echo "== $$(date +%T) constraint gate on the rebuilt CI sample and the corner libraries"
+	$(VENV_PYTHON) -m snorc.char.constraintcheck --jobs $(JOBS) build/rebuilt/*/*.lib $(foreach corner,$(CORNERS),liberty/$(corner)/*.lib)
 	@echo "== $$(date +%T) OpenSTA reading and Yosys mapping of every Liberty written"
 	$(VENV_PYTHON) -m snorc.maptest $$(ls build/rebuilt/*/*.lib $(foreach corner,$(CORNERS),liberty/$(corner)/*.lib) 2>/dev/null)
 	@echo "== $$(date +%T) signoff run signoff/snorc.toml"

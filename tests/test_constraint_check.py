@@ -238,30 +238,32 @@ def test_interpolation_off_the_grid_in_both_axes():
 
 # Liberty files
 
-def liberty_text(corner=CORNER, cell=check.CELL, drop=None, load_note=True):
-    """A Liberty file of hand values with every table, or without the pin's timing group named by drop."""
+def liberty_text(corner=CORNER, cell=check.CELL, drop=None, load_note=True, only=None, note=""):
+    """A Liberty file of hand values with every table, or without the pin's timing group named by drop, or with the
+    one table named by only ((pin, kind, edge)) and no pulse."""
     grid = '"0.01, 0.5, 1.5"'
     rows = '"0.1, 0.2, 0.3", "0.2, 0.3, 0.4", "0.3, 0.4, 0.5"'
     pins = []
     for pin in check.DATA_PINS:
         timings = []
         for kind in (check.SETUP, check.HOLD):
-            if (pin, kind) == drop:
+            if (pin, kind) == drop or only and (pin, kind) != only[:2]:
                 continue
             tables = "".join(
                 f"rise_constraint (\"vio\") {{ index_1({grid}); index_2({grid}); values({rows}); }}".replace("rise", edge)
-                for edge in ("rise", "fall")
+                for edge in ("rise", "fall") if not only or edge == only[2]
             )
             timings.append(f'timing () {{ related_pin : "CLK"; timing_type : "{kind}"; violation_delay_degrade_pct : 10; {tables} }}')
         pins.append(f'pin ("{pin}") {{ direction : "input"; {" ".join(timings)} }}')
     pulse = "".join(f'{edge}_constraint ("pulse") {{ index_1({grid}); values("0.2, 0.8, 2.5"); }}' for edge in ("rise", "fall"))
-    note = f"Q carries a fixed load of {LOAD} pF." if load_note else ""
+    clock = "" if only else f'timing () {{ related_pin : "CLK"; timing_type : "min_pulse_width"; {pulse} }}'
+    note = (f"Q carries a fixed load of {LOAD} pF. " if load_note else "") + note
     return (
         f"/* A test input written by tests/test_constraint_check.py with hand values. {note} */\n"
         f'library ("test_{corner}") {{\n time_unit : "1ns";\n default_operating_conditions : "{corner}";\n'
         f' operating_conditions ("{corner}") {{ voltage : 1.8; temperature : 25; }}\n'
         f' cell ("{cell}") {{\n  ff ("IQ","IQ_N") {{ clocked_on : "CLK"; next_state : "{check.NEXT_STATE}"; }}\n'
-        f'  pin ("CLK") {{ direction : "input"; timing () {{ related_pin : "CLK"; timing_type : "min_pulse_width"; {pulse} }} }}\n'
+        f'  pin ("CLK") {{ direction : "input"; {clock} }}\n'
         f'  {" ".join(pins)}\n  pin ("Q") {{ direction : "output"; function : "IQ"; }}\n }}\n}}\n'
     )
 
@@ -274,6 +276,22 @@ def test_hand_library_reads_every_table(tmp_path):
     assert library.corner.name == CORNER and library.load == LOAD
     assert sorted(library.tables) == sorted(check.table_names()) and len(library.tables) == 14
     assert library.tables[("SCE", check.HOLD, "fall")].values[2, 1] == 0.4
+
+
+def test_library_whose_cell_holds_one_table_alone(tmp_path):
+    print("the CI sample's header says sdfxtp_1 holds one table alone: that table is read; two tables, or none, fail")
+    note = f"{check.CELL} holds one constraint table alone, with no delay, power or capacitance."
+    path = tmp_path / "one.lib"
+    path.write_text(liberty_text(only=("SCD", check.HOLD, "fall"), note=note))
+    library = check.read_library(path)
+    print(f"  {path.name}: {sorted(library.tables)}")
+    assert sorted(library.tables) == [("SCD", check.HOLD, "fall")]
+    path.write_text(liberty_text(note=note))
+    with pytest.raises(check.CheckError, match="holds one constraint table alone, and it holds 14"):
+        check.read_library(path)
+    path.write_text(liberty_text(only=("SCD", check.HOLD, "fall")))
+    with pytest.raises(check.CheckError, match="0 hold_rising timing groups|0 setup_rising timing groups"):
+        check.read_library(path)
 
 
 def test_gate_fails_on_a_library_it_cannot_check(tmp_path, capsys):

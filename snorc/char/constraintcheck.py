@@ -633,6 +633,9 @@ def read_library(path, load=None):
         shown = _unquote(flops[0].get("next_state", "")) if len(flops) == 1 else f"{len(flops)} ff groups"
         raise CheckError(f"{path}: {CELL} has next_state {shown!r}, the gate checks {NEXT_STATE!r}")
 
+    # a library whose header says that the cell holds one constraint table alone (the CI sample) is checked in it
+    header = text[: re.search(r"^\s*library\s*\(", text, re.M).start()] if re.search(r"^\s*library\s*\(", text, re.M) else ""
+    alone = f"{CELL} holds one constraint table alone" in " ".join(header.split())
     templates = {_unquote(group.args[0]): group for group in library.get_groups("lu_table_template")}
     pins = {_unquote(group.args[0]): group for group in cell.get_groups("pin")}
     tables = {}
@@ -643,6 +646,8 @@ def read_library(path, load=None):
             timing for timing in pins[pin].get_groups("timing")
             if _unquote(timing.get("timing_type", "")) == kind and timing.get("when") is None
         ]
+        if alone and (not timings or not timings[0].get_groups(f"{edge}_constraint")):
+            continue
         if len(timings) != 1:
             raise CheckError(f"{path}: pin {pin} has {len(timings)} {kind} timing groups without when, the gate reads one")
         timing = timings[0]
@@ -652,6 +657,8 @@ def read_library(path, load=None):
         if degrade is not None and abs(float(degrade) - 100 * DEGRADE) > 1e-9:
             raise CheckError(f"{path}: pin {pin} {kind} states violation_delay_degrade_pct {float(degrade):g}, the gate checks {100 * DEGRADE:g}")
         tables[(pin, kind, edge)] = read_table(timing, pin, kind, edge, templates, path)
+    if alone and len(tables) != 1:
+        raise CheckError(f"{path}: the header says {CELL} holds one constraint table alone, and it holds {len(tables)}")
     return Library(path, corner, load, tables)
 
 
@@ -723,7 +730,8 @@ def jobs_of(library, netlists, runs, factors):
         states = states_of(PULSE_PIN if kind == PULSE else pin, kind, edge)
         for point in points_of(table):
             where = "grid" if point.where == "grid entry" else "centre"
-            folder = Path(runs) / library.corner.name / library.path.stem / f"{pin}-{kind}-{edge}-{where}"
+            # the corner's library and the CI sample's share a name, so their folders carry the folder above the corner
+            folder = Path(runs) / library.corner.name / f"{library.path.parent.parent.name}-{library.path.stem}" / f"{pin}-{kind}-{edge}-{where}"
             jobs.append(Job(point, states, library.corner, netlist, ports, factors[library.corner.name], library.load * 1e-12, folder,
                             flop.TIMES[library.corner.name][2]))
     return jobs
