@@ -617,9 +617,13 @@ No requirement was eased.
        centres of 1.63, 1.45 and 0.69 of the bound.
      - medium
      - A constraint table is judged on its written table, and gains points only where a centre exceeds the
-       whole bound. signoff checks a constraint at grid points alone, and the project's own gate bounds the
-       table at a centre by 5% or 2 ps.
+       whole bound, in one round. signoff checks a constraint at grid points alone, and the project's own gate
+       bounds the table at a centre by 5% or 2 ps. At tt the tables still miss after one round (worst 1.38 to
+       3.59 of the bound), so sdfxtp_1 is left out and listed. A second round, which finished for D's setup tables
+       before the run was cut to one round, grew them to 8 x 6 for a worst centre of 1.02. Tables whose error sits where the slews are small need
+       more points than halving gives within two rounds, and the row stays open in signoff/pending.
      - tests/test_refine.py (a constraint centre at 1.01, 1.0, 0.99 and 0.6 of the bound), the sdfxtp_1 runs
+       (reports/sdfxtp_1.md)
    * - T24
      - The minimum pulse width is the clock's own ramp at the kit's larger slews and shorter at 10 ps, so the
        table bends between its points, and a midpoint across the bend missed by several times the bound.

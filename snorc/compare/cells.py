@@ -229,7 +229,7 @@ def centre_summary(corner, cell, runs=RUNS):
     }
 
 
-def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False, resume=False):
+def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False, resume=False, sample=True):
     """Characterise and judge every cell of the list at each corner; with only, those cells alone run again and the
     others keep their records and entries from the corner's last run. With from_runs, the chosen cells are taken
     from their records again, where a run was cut short after its ngspice runs, and with resume they run only what
@@ -299,9 +299,9 @@ def run(corners, jobs, cell_list=CELL_LIST, only=None, from_runs=False, resume=F
         if judged:
             run_signoff(folder / "signoff.toml", signoff_config(corner, judged, folder), "logic,liberty,arcs,reference")
         if only:
-            judge(corner, study, commit, command=command + " --cells " + " ".join(only), block_cells=chosen)
+            judge(corner, study, commit, command=command + " --cells " + " ".join(only), block_cells=chosen, sample=sample)
         else:
-            judge(corner, study, commit, command=command)
+            judge(corner, study, commit, command=command, sample=sample)
 
 
 def run_signoff(config, text, checks):
@@ -315,7 +315,7 @@ def run_signoff(config, text, checks):
         raise CornersError(f"signoff run {config}: exit {result.returncode}")
 
 
-def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, command=None, block_cells=None):
+def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, command=None, block_cells=None, sample=True):
     """Verdict of every cell from signoff's report of the corner, and the library of those that pass."""
     judged = [cell for cell in study["cells"] if "failed" not in study["cells"][cell]]
     if judged:
@@ -354,7 +354,7 @@ def judge(corner, study, commit, signoff_root=Path("build/signoff"), runs=RUNS, 
         for cell, figures in block_reference(corner, unjudged, signoff_root, runs).items():
             study["block"][cell].update(figures)
     # The sample's flop holds one constraint table, whose refinement judges that table alone, so it runs afresh.
-    if corner == SAMPLE_CORNER:
+    if corner == SAMPLE_CORNER and sample:
         _snorc(["lib", "--cells", SAMPLE_CELLS, "--corner", corner, "--out", SAMPLE_ROOT, "--run-dir", ROOT / "sample-runs",
                 "--only", sample_table(), "--jobs", "2"], ROOT / corner / "snorc.log")
     (ROOT / corner / "study.json").write_text(json.dumps(study, indent=1) + "\n")
@@ -644,13 +644,15 @@ def main(argv=None):
     one.add_argument("--cells", nargs="+", default=None, help="run these cells again and keep the others' records")
     one.add_argument("--from-runs", action="store_true", help="take the cells of --cells from their records, running nothing")
     one.add_argument("--resume", action="store_true", help="run the cells of --cells again where their records lack something")
+    one.add_argument("--no-sample", action="store_true", help="leave liberty/sample as it is")
     again = commands.add_parser("judge", help="judge a corner again from its run records and signoff's report")
     again.add_argument("corners", nargs="+")
     commands.add_parser("report", help="write reports/cells.md")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
-            run(arguments.corners, arguments.jobs, only=arguments.cells, from_runs=arguments.from_runs, resume=arguments.resume)
+            run(arguments.corners, arguments.jobs, only=arguments.cells, from_runs=arguments.from_runs, resume=arguments.resume,
+                sample=not arguments.no_sample)
         elif arguments.command == "judge":
             for corner in arguments.corners:
                 study = ROOT / kit.corner(corner).name / "study.json"
