@@ -240,7 +240,10 @@ def d_toggles(netlist, scan_flop, library, flat_leakage, tmp_path_factory):
     run_dir = tmp_path_factory.mktemp("d")
     start = time.time()
     result = floppower.toggle_power(CELL, scan_flop, "D", conditions(library, netlist), run_dir, flat_leakage)
-    print(f"\n  D of sdfxtp_1 at {', '.join(f'{slew * 1e9:g}' for slew in SLEWS)} ns in {time.time() - start:.1f} s")
+    print(f"\n  D of sdfxtp_1 at {', '.join(f'{slew * 1e9:g}' for slew in SLEWS)} ns in {time.time() - start:.1f} s, "
+          f"{result.transients} transients")
+    # two edges of each slew in each of D's eight sides (two side states, Q low and high, the clock low and high)
+    assert result.transients == 2 * 8 * len(SLEWS)
     return result, run_dir
 
 

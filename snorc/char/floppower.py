@@ -329,6 +329,7 @@ class TogglePower:
     fall_power: np.ndarray
     rise_capacitance: float  # pF
     fall_capacitance: float
+    transients: int = 0  # one for each edge of each slew of each side
 
 
 def toggle_sides(flop, pin):
@@ -545,4 +546,5 @@ def toggle_power(cell, flop, pin, conditions, run_dir, leak):
     fall_capacitance = -np.mean(charges["fall"]) / vdd * 1e12
     if rise_capacitance <= 0 or fall_capacitance <= 0:
         raise MeasureError(f"{cell} {pin}: charge over swing gives {rise_capacitance:.3g} and {fall_capacitance:.3g} pF")
-    return TogglePower(pin, rise.mean(axis=0), fall.mean(axis=0), rise_capacitance, fall_capacitance)
+    transients = len(EDGES) * len(sides) * len(conditions.slews)
+    return TogglePower(pin, rise.mean(axis=0), fall.mean(axis=0), rise_capacitance, fall_capacitance, transients)
