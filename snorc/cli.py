@@ -91,7 +91,7 @@ def command_lib(arguments):
         for arc in model.left_out():
             figure = arc.after
             reasons.append(
-                f"{model.name} {arc.pin}-{arc.output}: {figure.table} at slew {figure.slew:.4g} ns, load {figure.load:.4g} pF "
+                f"{model.name} {arc.pin}-{arc.output}: {figure.table} at {runs.point_text((arc.pin, arc.output), figure.slew, figure.load)} "
                 f"is {figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds (table {figure.interpolated * 1e3:.4g} ps, "
                 f"ngspice {figure.simulated * 1e3:.4g} ps)"
             )

@@ -106,11 +106,13 @@ def transients_of(result):
 
 def second_unit(key):
     """Unit of an arc's second index: pF of a load, or ns of a constrained pin's transition."""
-    return 1e-9 if key[1] in flop.CONSTRAINT_KINDS + (flop.PULSE,) else 1e-12
+    return 1e-9 if key[1].split()[0] in flop.CONSTRAINT_KINDS + (flop.PULSE,) else 1e-12
 
 
 def point_text(key, slew, second, digits=".4g"):
     """A point of an arc's index in words: the slew and the load, or the clock's and the pin's slews."""
+    if key[1].startswith(flop.PULSE):
+        return f"clock slew {slew:{digits}} ns"
     if second_unit(key) == 1e-9:
         return f"clock slew {slew:{digits}} ns, pin slew {second:{digits}} ns"
     return f"slew {slew:{digits}} ns, load {second:{digits}} pF"

@@ -449,8 +449,8 @@ def write_block_libraries(corner, study, command, cells=None, root=BLOCK_ROOT, r
             for arc in model.left_out():
                 figure = arc.after
                 notes.append(
-                    f"{arc.pin}-{arc.output} {figure.table} at slew {figure.slew:.4g} ns, load {figure.load:.4g} pF is "
-                    f"{figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds."
+                    f"{arc.pin}-{arc.output} {figure.table} at {characterisation.point_text((arc.pin, arc.output), figure.slew, figure.load)} "
+                    f"is {figure.share:.2f} of the bound after {len(arc.rounds) - 1} rounds."
                 )
         elif entry.get("out"):
             notes.append("Left out of the corner's library: " + "; ".join(entry["out"]) + ".")
