@@ -14,7 +14,7 @@ random draw, compared signoff's grid-point runs with the tables, and ran kit cel
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
 centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
-three-state arcs of ebufn_8 were built, and rows T21 to T26 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
+three-state arcs of ebufn_8 were built, and rows T21 to T28 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
 paths and the CI plan), and the other rows of that round come with the block's nets and the paths. Where the
 cover reads "not yet", the issue
 and the test that will cover the row are named.
@@ -643,3 +643,17 @@ No requirement was eased.
      - medium
      - A data pin toggles with the clock low and with it high, and the figure is their mean.
      - tests/test_flop_power.py (the sides of each pin, with both clock levels)
+   * - T27
+     - The pulse that stores Q before a CLK to Q edge was spaced by the corner's settle time alone, so at tt with
+       0.163 pF on Q the point at 0.122 ns found Q at 1.292 V before the measured edge, where 1.8 V was stored.
+     - high
+     - Q settles after the storing edge in the same window, growing with the load, as after the measured edge,
+       and a Q off its stored level by more than 10% of vdd at the measured edge fails the point with one line.
+     - tests/test_flop_liberty.py (Q 10% of vdd off its stored level, either side), the tt run of sdfxtp_1
+   * - T28
+     - A flop pin's toggle job read a transient count that its result did not carry, so every toggle run ended
+       in an AttributeError after its transients, and no record was kept.
+     - medium
+     - The result counts its transients, two a slew for each side, and the test of D's toggles checks the count.
+     - tests/test_flop_power.py
+

@@ -570,3 +570,24 @@ def test_clock_power_by_hand(plan):
     # work out rise as (0.1 - 0.002 - 0.0324 + 0.12 - 0.006 - 0.0324) / 2 and fall as (0.05 - 0.004 + 0.07 - 0.008) / 2
     assert rise == pytest.approx(np.array([[0.0736]]))
     assert fall == pytest.approx(np.array([[0.054]]))
+
+
+def test_clock_point_whose_stored_level_has_not_settled_fails():
+    print("Q at 1.292 V where the storing pulse set 1.8 V fails the point with one line; 10% of vdd off is the limit")
+    from snorc.char.measure import Conditions
+
+    corner = kit.corner("tt_025C_1v80")
+    conditions = Conditions(corner=corner, netlist="x", ports=[], slews=np.array([1e-11]), loads=np.array([1e-15]), ramp_factor=1.0,
+                            input_threshold=0.5, slew_low=0.2, slew_high=0.8, slew_derate=1.0)
+    record = {"tout1": 1.3e-9, "tlo1": 1.28e-9, "thi1": 1.32e-9, "qinit1": 0.0, "epwr1": -1e-14, "epb1": 0.0,
+              "tout2": 1.3e-9, "tlo2": 1.32e-9, "thi2": 1.28e-9, "qinit2": 1.8, "epwr2": -1e-14, "epb2": 0.0}
+    window = {"tc": 1e-9, "ramp": 1e-11, "stop": 3e-9}
+    assert flop.clock_record(record, window, "p", conditions, "test").delay[0] == pytest.approx(0.295e-9)
+    for level, fails in ((1.62 - 1e-9, True), (1.62 + 1e-9, False), (1.292, True)):
+        if fails:
+            with pytest.raises(flop.FlopError, match="before the measured edge") as error:
+                flop.clock_record({**record, "qinit2": level}, window, "p", conditions, "test")
+            print(f"  Q at {level:.4f} V: {error.value}")
+            assert "\n" not in str(error.value)
+        else:
+            flop.clock_record({**record, "qinit2": level}, window, "p", conditions, "test")
