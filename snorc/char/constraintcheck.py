@@ -691,11 +691,7 @@ def worst(checks):
     """The check with the greatest share; the first of equal ones."""
     if not checks:
         raise CheckError("no check to judge")
-    found = checks[0]
-    for check in checks[1:]:
-        if check.share > found.share:
-            found = check
-    return found
+    return refine.worst(checks)
 
 
 # The gate

@@ -1,7 +1,6 @@
 # Flip-flops: CLK to Q, setup, hold and minimum pulse width
 
-import itertools
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -10,7 +9,6 @@ import numpy as np
 from snorc import ngspice
 from snorc.char import function
 from snorc.char.measure import DECKS, STRETCHES, MeasureError, PointResult, attempt_name, deck_settings, load_lines, source_lines
-from snorc.char.refine import point_key
 
 # Each corner's settle time and search window (s). The settle time spaces the edges of the pulse that stores the
 # flop's first state, and Q's level is judged that long after the measured clock edge, so it must exceed 1.1 times
@@ -68,23 +66,11 @@ class Flop:
 
 
 @dataclass(frozen=True)
-class ClockState:
+class ClockState(function.ArcState):
     """CLK to Q with the data pins at a side state, one data pin moving so that Q rises and falls."""
 
-    pin: str  # the clock
-    output: str
-    data: str  # the pin that moves to the captured level
-    side: tuple  # ((pin, level), ...) of the other data pins
+    data: str = ""  # the pin that moves to the captured level
     first_rises: bool = True  # edge 1 gives Q's rise, edge 2 its fall
-    sense: str = "non_unate"
-
-    @property
-    def when(self):
-        return "&".join(name if value else f"!{name}" for name, value in self.side)
-
-    @property
-    def sdf_cond(self):
-        return " && ".join(f"{name} == 1'b{value}" for name, value in self.side)
 
     @property
     def label(self):
@@ -109,7 +95,7 @@ class ConstraintCase:
 
     @property
     def when(self):
-        return "&".join(name if value else f"!{name}" for name, value in self.side)
+        return function.when_text(self.side)
 
     @property
     def label(self):
@@ -193,7 +179,7 @@ def clock_states(flop):
         for state in function.sensitising_states(logic, pin, flop.output, pins):
             if state.sense != "positive_unate":
                 raise FlopError(f"next_state {flop.next_state!r}: {pin} passes to {flop.output} inverted, snorc takes a non-inverting flop")
-            states.append(ClockState(flop.clock, flop.output, pin, state.side))
+            states.append(ClockState(flop.clock, flop.output, state.side, "non_unate", pin))
     if not states:
         raise FlopError(f"next_state {flop.next_state!r}: no data pin passes to {flop.output}")
     return states

@@ -138,7 +138,7 @@ class ArcState:
 
     @property
     def when(self):
-        return "&".join(name if value else f"!{name}" for name, value in self.side)
+        return when_text(self.side)
 
     @property
     def sdf_cond(self):
@@ -148,6 +148,11 @@ class ArcState:
     def label(self):
         levels = "".join(str(value) for _, value in self.side)
         return f"{self.pin}-{self.output}-{levels}" if levels else f"{self.pin}-{self.output}"
+
+
+def when_text(side):
+    """Liberty's when of ((pin, level), ...)."""
+    return "&".join(name if value else f"!{name}" for name, value in side)
 
 
 @dataclass(frozen=True)

@@ -14,7 +14,7 @@ snorc into it with its test packages. No Debian package is needed beyond the too
 | command | what it does |
 |---------|--------------|
 | `make lib` | extracts every cell of cells.txt with `snorc extract`, runs `snorc lib` with liberty/CORNER/cells.txt at each corner that holds a library, and writes the CI sample into liberty/sample |
-| `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80, with the one sdfxtp_1 table that tests/cases/ci_table.txt names) into build/rebuilt, runs the constraint gate on each corner library that holds sdfxtp_1, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
+| `make test` | runs pytest, extracts the eight cells, rebuilds the CI sample (a2bb2o_1, inv_1, buf_1 and nand2_1 at tt_025C_1v80, with the one sdfxtp_1 table that tests/cases/ci_table.txt names) into build/rebuilt, runs the constraint gate on the rebuilt sample and on each corner library that holds sdfxtp_1, has OpenSTA read and Yosys map every Liberty written, runs `signoff run signoff/snorc.toml` (with the bench `reduce` and the planted faults) and prints signoff/pending |
 
 If `python3.11` is not on PATH, pass the interpreter as `make lib PYTHON=/path/to/python3.11`. Characterisation
 runs as many ngspice processes at a time as the machine has cores, one thread each, and `JOBS=N` changes that. `CORNERS="..."` changes the corners of
@@ -167,7 +167,9 @@ between them (reports/sdfxtp_1.md).
 `python -m snorc.char.constraintcheck LIBRARY ...` is the project's own constraint gate. For each setup, hold and
 pulse table of sdfxtp_1 it bisects one grid entry and one centre again with a second deck, which has explicit data
 edges and the expected Q and approaches from the other side, and it fails where the table misses by more than 5%
-or 2 ps. CI runs it on every corner library that holds the flop.
+or 2 ps. CI runs it on the CI sample's one table of the flop and on every corner library that holds the flop.
+At tt the flop's setup and hold tables still miss the bound at centres after their round of refinement, so no
+library holds it yet, and reports/sdfxtp_1.md gives the figures.
 
 ## Libraries at each corner
 

@@ -17,7 +17,7 @@ python -m snorc.compare.cells report
 
 Transients count two for each simulated point of every arc state (grid points, centres and points added
 by refinement) and for each slew of every state in which an input toggles while the outputs hold, one for
-each input edge. Core-minutes are the summed wall-clock time of the cell's ngspice jobs, each one process on
+each input edge. A flop's constraint entry counts its search's probes and its reference. Core-minutes are the summed wall-clock time of the cell's ngspice jobs, each one process on
 one thread, so they exceed the CPU time where more processes ran than the machine has cores. The worst
 centre is the largest share of the bound (5% or 2 ps) by which a delay or transition table, interpolated at
 the centre of a grid cell, misses the simulated centre, over every state and the default arc, first on the
@@ -67,7 +67,7 @@ score is not a gate. No draw exceeded the bound.
 
 ## tt_025C_1v80
 
-Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 24775c0 on 2026-12-20.
+Run: `python -m snorc.compare.cells run tt_025C_1v80 --jobs 2` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run tt_025C_1v80 --jobs 3 --cells sdfxtp_1` at commit c932b1c on 2026-12-21; then `python -m snorc.compare.cells run tt_025C_1v80 --jobs 4 --from-runs --cells sdfxtp_1` at commit fade357 on 2026-12-21.
 signoff's median over the cells it judged is 5.92%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
@@ -76,14 +76,13 @@ signoff's median over the cells it judged is 5.92%.
 | mux2i_4 | 2548 | 91.3 | 1.29 (A0-Y-10 cell_fall) | 0.50 (A0-Y-10 cell_fall) | A0-Y +5 slews +3 loads, A1-Y +4 slews +3 loads, S-Y +2 slews +2 loads | 4.05% (+2.6%) | 3.60% | 0.26 (delay/S-Y@!A0&A1/fall/between) | -0.24% (slew/A1-Y@!A0&S/fall) | yes |
 | fa_2 | 4200 | 114.7 | 0.67 (B-SUM-11 fall_transition) | 0.48 (CIN-SUM-11 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +2 slews +0 loads, B-SUM +2 slews +0 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +1 slews +0 loads | 4.50% (+3.4%) | 4.49% | 0.41 (slew/A-SUM@B&!CIN/fall/between) | -0.59% (slew/A-SUM@!B&CIN/rise) | yes |
 | ebufn_8 | 1656 | 42.9 | 1.59 (disable cell_fall) | 0.66 (disable cell_fall) | TE_B-Z +6 slews +6 loads | 7.42% (+7.4%) | 10.18% | 0.34 (delay/A-Z/rise/between) | -0.24% (delay/TE_B-Z~neg/rise) | no, kit median 10.18% at the kit's grid points (limit 10%), 7.42% over the refined index, where the kit's table is interpolated at the added points |
-| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| sdfxtp_1 | 14591 | 362.3 | 5.82 (greatest fall_constraint) | 3.59 (greatest rise_constraint) | D-setup_rising +2 slews +1 loads, D-hold_rising +2 slews +1 loads, SCD-setup_rising +2 slews +1 loads, SCD-hold_rising +1 slews +0 loads, SCE-setup_rising +1 slews +1 loads, SCE-hold_rising +2 slews +1 loads, CLK-min_pulse_width fall_constraint +1 slews +0 loads, CLK-min_pulse_width rise_constraint +1 slews +0 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at tt_025C_1v80: sky130_fd_sc_hd__sdfxtp_1 D-setup_rising: greatest rise_constraint at clock slew 0.1325 ns, pin slew 0.1325 ns is 1.40 of the bound after 1 rounds (table 135.1 ps, ngspice 126.3 ps); sky130_fd_sc_hd__sdfxtp_1 D-hold_rising: greatest fall_constraint at clock slew 0.75 ns, pin slew 0.1325 ns is 2.66 of the bound after 1 rounds (table -23.44 ps, ngspice -18.12 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-setup_rising: greatest rise_constraint at clock slew 0.1325 ns, pin slew 0.1325 ns is 1.38 of the bound after 1 rounds (table 162.3 ps, ngspice 151.9 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-hold_rising: greatest rise_constraint at clock slew 1.25 ns, pin slew 0.255 ns is 1.69 of the bound after 1 rounds (table -89.53 ps, ngspice -97.81 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-setup_rising: greatest rise_constraint at clock slew 1 ns, pin slew 0.75 ns is 1.74 of the bound after 1 rounds (table 228.3 ps, ngspice 210 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-hold_rising: greatest rise_constraint at clock slew 1.25 ns, pin slew 0.1325 ns is 3.59 of the bound after 1 rounds (table -31.25 ps, ngspice -38.44 ps) |
 | inv_1 | 512 | 0.6 | 1.12 (A-Y cell_fall) | 0.45 (A-Y cell_fall) | A-Y +4 slews +5 loads | 7.41% (+7.4%) | 6.76% | 0.25 (delay/A-Y/fall/between) | -0.44% (slew/A-Y/fall) | yes |
 | buf_1 | 208 | 0.3 | 0.64 (A-X cell_rise) | 0.49 (A-X cell_rise) | A-X +1 slews +0 loads | 7.51% (+7.5%) | 7.56% | 0.37 (delay/A-X/fall/between) | -0.42% (slew/A-X/fall) | yes |
 | nand2_1 | 1014 | 1.7 | 1.07 (A-Y-1 cell_fall) | 0.48 (B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
 
-tests/cases/block/liberty/tt_025C_1v80/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
-No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
-Of these the released library leaves out ebufn_8 (kit median 7.42%, 10.18% at the kit's points).
+tests/cases/block/liberty/tt_025C_1v80/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
+Of these the released library leaves out ebufn_8 (kit median 7.42%, 10.18% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 5.81%, 5.81% at the kit's points).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
