@@ -12,6 +12,7 @@ import pytest
 from snorc import kit, ngspice
 from snorc.char import constraintcheck as check
 from snorc.char import flop, measure, refine
+from snorc.extract import magic
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "constraintcheck"
@@ -32,17 +33,27 @@ def flop_description(corner_name):
     )
 
 
-def flop_conditions(corner, factor, slews):
+def flop_conditions(corner, factor, slews, netlist=NETLIST):
     return measure.Conditions(
-        corner=corner, netlist=NETLIST, ports=check.netlist_ports(NETLIST), slews=slews * 1e-9, loads=slews * 1e-9,
+        corner=corner, netlist=netlist, ports=check.netlist_ports(netlist), slews=slews * 1e-9, loads=slews * 1e-9,
         ramp_factor=factor, input_threshold=0.5, slew_low=0.2, slew_high=0.8, slew_derate=1.0,
         inputs=(check.CLOCK,) + check.DATA_PINS, outputs=(check.OUTPUT,),
     )
 
 
 def needs_ngspice():
-    if shutil.which("ngspice") is None or not NETLIST.is_file():
-        pytest.fail(f"ngspice or {NETLIST} is missing; run `make extract` first")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    """sdfxtp_1's extracted netlist, extracted here where build/extracted does not hold it yet."""
+    if NETLIST.is_file():
+        return NETLIST
+    print(f"extracting {check.CELL}")
+    root = tmp_path_factory.mktemp("extract")
+    return magic.extract_cell(check.CELL, out_dir=root / "extracted", work_dir=root / "work")
 
 
 def probe(value, passed):
@@ -354,11 +365,11 @@ def test_case_library_holds_flop_figures():
         assert table.values.shape == ((3,) if table.kind == check.PULSE else (3, 3)), name
 
 
-def test_gate_checks_one_table_of_the_case_library(tmp_path, monkeypatch, capsys):
+def test_gate_checks_one_table_of_the_case_library(tmp_path, monkeypatch, capsys, netlist):
     needs_ngspice()
     monkeypatch.setattr(check, "table_names", lambda: [("D", check.SETUP, "rise")])
     started = time.time()
-    status = check.main([str(CASE_LIBRARY), "--netlists", str(NETLIST.parent), "--runs", str(tmp_path / "runs")])
+    status = check.main([str(CASE_LIBRARY), "--netlists", str(netlist.parent), "--runs", str(tmp_path / "runs")])
     printed = capsys.readouterr().out.strip().splitlines()
     with capsys.disabled():
         print("\n".join(printed))
@@ -370,7 +381,7 @@ def test_gate_checks_one_table_of_the_case_library(tmp_path, monkeypatch, capsys
 
 # One entry against snorc's own search
 
-def test_setup_entry_agrees_with_the_flop_search(tmp_path):
+def test_setup_entry_agrees_with_the_flop_search(tmp_path, netlist):
     needs_ngspice()
     corner = kit.corner(CORNER)
     factor = measure.ramp_factor(kit.read_kit_liberty(corner.name))
@@ -380,7 +391,7 @@ def test_setup_entry_agrees_with_the_flop_search(tmp_path):
     print(f"{case.label} at CLK {related} ns, D {constrained} ns, {CORNER}")
 
     started = time.time()
-    conditions = flop_conditions(corner, factor, SLEWS)
+    conditions = flop_conditions(corner, factor, SLEWS, netlist)
     key = refine.point_key(related, constrained)
     found = flop.constraint_sweep(check.CELL, case, conditions, tmp_path / "flop", [(key, related * 1e-9, constrained * 1e-9)], flop=description)
     search = found[key].value
@@ -391,7 +402,7 @@ def test_setup_entry_agrees_with_the_flop_search(tmp_path):
     state = next(state for state in check.states_of("D", check.SETUP, "fall") if state.side == case.side)
     table = check.Table("D", check.SETUP, "fall", SLEWS, SLEWS, None)
     point = check.Point(table, "grid entry", related, constrained, search * 1e9)
-    job = check.Job(point, [state], corner, NETLIST, check.netlist_ports(NETLIST), factor, LOAD * 1e-12, tmp_path / "second",
+    job = check.Job(point, [state], corner, netlist, check.netlist_ports(netlist), factor, LOAD * 1e-12, tmp_path / "second",
                     flop.TIMES[corner.name][2])
     direct, _ = check.bisect(job)
     print(f"  second deck: {direct.value * 1e12:.2f} ps in {direct.probes} transients, {time.time() - started:.0f} s")
