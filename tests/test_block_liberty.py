@@ -77,6 +77,12 @@ def test_report_names_the_cells_that_the_released_library_leaves_out():
     study["block"]["sky130_fd_sc_hd__ebufn_8"].update({"median": 12.5, "grid_median": 13.25})
     assert cells.block_lines("ss_n40C_1v60", study)[2].endswith(
         "ebufn_8 (left out by refinement, kit median of its block library 12.50%, 13.25% at the kit's points).")
+    print("a flop's block library carries signoff's constraint median as well")
+    study["block"]["sky130_fd_sc_hd__ebufn_8"]["constraint_median"] = 9.2
+    assert cells.block_lines("ss_n40C_1v60", study)[2].endswith(
+        "13.25% at the kit's points, and signoff's median of its constraints against the kit "
+        "(kit_median_error_ss_n40C_1v60_constraints_pct) 9.20%).")
+    del study["block"]["sky130_fd_sc_hd__ebufn_8"]["constraint_median"]
     study["block"][BUF] = {"failed": "no run records"}
     assert "No file was written for buf_1 (no run records)." in cells.block_lines("ss_n40C_1v60", study)
     assert cells.block_lines("tt_025C_1v80", {"cells": {}}) == ["", "No block library was written from this run."]

@@ -396,6 +396,9 @@ def block_reference(corner, cells, signoff_root=Path("build/signoff"), runs=RUNS
     for cell in cells:
         figures[cell] = {"median": summary["cells"][cell]["absolute"], "signed": summary["cells"][cell]["signed"],
                          "grid_median": refined_grid_median(reference, cell, runs, corner)}
+        # a flop's constraints have signoff's figure of their own
+        if "constraints" in summary["cells"][cell]:
+            figures[cell]["constraint_median"] = signoff_figures(Path(signoff_root) / name / "report.json", [corner], "constraints")[corner]
     return figures
 
 
@@ -591,9 +594,12 @@ def block_lines(corner, study):
         if "median" in entry:
             outside.append(f"{kit.short_cell_name(cell)} (kit median {entry['median']:.2f}%, {entry['grid_median']:.2f}% at the kit's points)")
         elif "median" in block[cell]:
+            constraints = block[cell].get("constraint_median")
             outside.append(
                 f"{kit.short_cell_name(cell)} (left out by refinement, kit median of its block library "
-                f"{block[cell]['median']:.2f}%, {block[cell]['grid_median']:.2f}% at the kit's points)"
+                f"{block[cell]['median']:.2f}%, {block[cell]['grid_median']:.2f}% at the kit's points"
+                + (f", and signoff's median of its constraints against the kit (kit_median_error_{corner}_constraints_pct)"
+                   f" {constraints:.2f}%" if constraints is not None else "") + ")"
             )
         else:
             outside.append(f"{kit.short_cell_name(cell)} (not judged by signoff, because refinement leaves it out)")
