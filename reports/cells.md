@@ -82,7 +82,7 @@ signoff's median over the cells it judged is 5.92%.
 | nand2_1 | 1014 | 1.7 | 1.07 (A-Y-1 cell_fall) | 0.48 (B-Y-1 cell_fall) | A-Y +4 slews +5 loads, B-Y +4 slews +4 loads | 7.85% (+7.8%) | 8.10% | 0.37 (delay/B-Y/fall/between) | -0.46% (slew/A-Y/fall) | yes |
 
 tests/cases/block/liberty/tt_025C_1v80/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
-Of these the released library leaves out ebufn_8 (kit median 7.42%, 10.18% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 5.81%, 5.81% at the kit's points).
+Of these the released library leaves out ebufn_8 (kit median 7.42%, 10.18% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 5.81%, 5.81% at the kit's points, and signoff's median of its constraints against the kit (kit_median_error_tt_025C_1v80_constraints_pct) 9.20%).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
