@@ -51,7 +51,7 @@ class Flop:
     state: tuple  # ("IQ", "IQ_N")
     next_state: str
     pin_types: dict  # data pin -> nextstate_type
-    test_cell: list  # [(pin, direction, signal_type or "", function or "")] and the test flop's next_state first
+    test_cell: list  # [(pin, direction, signal_type or "", function or "")] of the test_cell group
     test_next_state: str
     related: np.ndarray  # ns, related_pin_transition
     constrained: np.ndarray  # ns, constrained_pin_transition
@@ -216,10 +216,6 @@ def _full_side(side, pins, pin):
     """Every data pin but pin at its side level, 0 where the function ignores it."""
     levels = dict(side)
     return [(name, levels.get(name, 0)) for name in pins if name != pin]
-
-
-def pulse_side(case):
-    return tuple((name, level) for name, level in case.side if name != case.moved[0])
 
 
 # CLK to Q
