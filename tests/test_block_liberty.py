@@ -113,7 +113,7 @@ def test_two_libraries_of_one_name_fail_to_read_together(tmp_path):
     copies = [tmp_path / "one.lib", tmp_path / "two.lib"]
     for copy in copies:
         copy.write_text(source.read_text())
-    assert maptest.sta_read(copies[0]) == 4
+    assert maptest.sta_read(copies[0]) == source.read_text().count('\n    cell ("')
     with pytest.raises(maptest.MapError, match="already exists"):
         maptest.sta_read(*copies)
 

@@ -11,7 +11,7 @@ REFINE_SHARE = 0.5
 # A constraint table's centre adds points only past the whole bound. signoff checks constraints at grid points
 # alone, and at half the bound sdfxtp_1's D setup tables grew from 3 x 3 to 9 x 9 at tt.
 CONSTRAINT_REFINE_SHARE = 1.0
-# A constraint table takes one round, because each entry is a search of about 15 transients. At tt a second round
+# A constraint table takes one round, because each entry is a search of about 14 transients. At tt a second round
 # grew sdfxtp_1's D setup tables to 8 x 6 for a worst centre of 1.02 of the bound.
 CONSTRAINT_ROUNDS = 1
 # a table whose centres still exceed this share after the last round leaves its cell out of the corner

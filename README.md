@@ -155,7 +155,7 @@ entry, naming both probes. Capture is judged by Q's level a settle time after th
 Q captured. Every probe prints a record keyed by entry and step, and snorc judges each record again before it takes
 the passing end. Constraint tables are refined at the centres of their grid cells like delay tables, but only where a
 centre exceeds the whole bound, since signoff checks a constraint at grid points alone, and in one round, since each
-entry is a search of about 15 transients. A table whose centres still exceed the bound leaves the cell out. Pulse tables bend where the
+entry is a search of about 14 transients. A table whose centres still exceed the bound leaves the cell out. Pulse tables bend where the
 pulse meets the clock's ramp, and a missed midpoint adds that bend.
 
 Leakage is read for every state of CLK, D, SCD, SCE and Q. A transient stores Q and moves the inputs to the state,
