@@ -606,18 +606,14 @@ def search_lines(item, judge, degrade, floor=False, run=None):
     return lines
 
 
-def first_start(case, times):
-    """Where the first entry's search starts (s); the deck moves a start outside the window to its nearest end."""
-    return 0.0
-
-
 def constraint_deck(cell, case, conditions, flop, items, judge=None):
     """Deck of one table's entries in one control loop, each entry starting from the value before it."""
     vdd = conditions.corner.vdd
     settle = flop.times[0]
     fast = conditions.ramp_factor * conditions.slews[0]
     judge = judge or (lambda item: judge_lines(case, item, flop.output, vdd, conditions.input_threshold))
-    blocks = [f'set last = "{first_start(case, flop.times):.9g}"']
+    # the first entry starts at 0, which the deck moves to the window's nearest end where it lies outside
+    blocks = ['set last = "0"']
     for item in items:
         blocks.append("\n".join(search_lines(item, judge(item), flop.degrade, floor=case.kind == PULSE)))
     template = Template((DECKS / "constraint.sp").read_text())

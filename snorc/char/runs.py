@@ -246,7 +246,8 @@ def flop_conditions(plan, base):
 
 def _pulse_job(job):
     """Rounds of one pulse table: each case's entries at the index and its midpoints, with points added where a
-    midpoint misses; with run False the records of an earlier run are judged again."""
+    midpoint misses; with run False the records of an earlier run are judged again. Returns the entries of each case,
+    the index, the worst midpoint of each round and the entries that ran here."""
     cell, cases, conditions, folder, stamp, run, *resumed = job
     found = conditions.flop
     results = {case: {} for case in cases}
@@ -256,7 +257,7 @@ def _pulse_job(job):
             results[case] = _constraints(load(folder / case.label, stamp, what), what)
         elif resumed and resumed[0] and (content := records_or_none(folder / case.label, stamp, what)):
             results[case] = _constraints(content, what)
-    index, history = np.asarray(found.pulse_slews, dtype=float), []
+    index, history, ran = np.asarray(found.pulse_slews, dtype=float), [], {case: set() for case in cases}
     for round_number in range(refine.ROUNDS + 1):
         wanted = library.pulse_points(index)
         for case in cases:
@@ -267,13 +268,14 @@ def _pulse_job(job):
                 raise CharacteriseError(f"{cell} {case.label}: no record of the entry at {missing[0]:.10g} ns in {folder / case.label / RESULTS}; {AGAIN}")
             points = [(refine.point_key(value, value), value * 1e-9, value * 1e-9) for value in missing]
             _sweep_job((cell, case, conditions, folder / case.label, stamp, points, round_number, bool(results[case])))
+            ran[case].update(key for key, _, _ in points)
             results[case].update(_constraints(load(folder / case.label, stamp, case.label), case.label))
         worst, grown = library.pulse_round(cases, results, index, conditions.ramp_factor)
         history.append(worst)
         if grown is None or round_number == refine.ROUNDS:
             break
         index = grown
-    return results, index, history
+    return results, index, history, ran
 
 
 def off_label(output):
@@ -548,12 +550,11 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
             toggles[key] = future.result()
         pulses = {}
         for (cell, name), future in pulse_futures.items():
-            results, pulse_index, pulse_history = future.result()
+            results, pulse_index, pulse_history, pulse_ran = future.result()
             pulses[(cell, name)] = (pulse_index, pulse_history)
             for case, found in results.items():
                 swept[(cell, case)] = found
-                if fresh:
-                    ran[(cell, case)] = set(found)
+                ran[(cell, case)] = pulse_ran[case]
         off_transients = {}
         for key, future in off_futures.items():
             off_figures[key], off_transients[key] = future.result()
@@ -582,7 +583,7 @@ def characterise(cells, corner_name, netlist_dir, run_root, jobs=None, progress=
         # count only what ran here
         model.transients = sum(transients_of(swept[(cell, state)][key]) for (cell, state), keys in ran.items() if cell == plan.name for key in keys)
         model.transients += measure.TRANSIENTS_PER_POINT * sum(len(plan.slews) for key in power_futures if key[0] == plan.name)
-        model.transients += sum(figures["transients"] for (cell, _), figures in toggles.items() if cell == plan.name and fresh)
+        model.transients += sum(toggles[key]["transients"] for key in toggle_futures if key[0] == plan.name)
         model.transients += sum(count for (cell, _), count in off_transients.items() if cell == plan.name)
         save_refinement(Path(run_root) / corner.name / plan.name, model)
         models.append(model)
