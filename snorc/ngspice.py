@@ -39,6 +39,48 @@ def ngspice_binary():
 _STALL = re.compile(r"timestep too small", re.I)
 
 
+def _holder(lock):
+    """Process id written in a folder's lock, or None where the lock holds none."""
+    try:
+        text = lock.read_text().strip()
+    except OSError:
+        return None
+    return int(text) if text.isdigit() else None
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def claim(lock):
+    """Create a run folder's lock holding this process's id.
+
+    A lock whose process has ended was left by a run that was killed, and is taken over once, so that a resumed run
+    does not stop hours in at a folder that nothing holds. A lock whose process lives, or that holds no process id
+    (written before locks held one), refuses the run. Each folder has one worker, so two runs never take over the
+    same lock at once.
+    """
+    for attempt in range(2):
+        try:
+            descriptor = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            holder = _holder(lock)
+            if attempt == 0 and holder is not None and not _alive(holder):
+                lock.unlink(missing_ok=True)
+                continue
+            whose = f"process {holder}, which is running" if holder is not None else "no process id"
+            raise NgspiceError(f"{lock.parent}: another ngspice run holds this folder ({lock.name} names {whose}; remove it if no run is left)") from None
+        os.write(descriptor, str(os.getpid()).encode())
+        os.close(descriptor)
+        return
+
+
 def run(deck, run_dir, name="deck", stalls=False):
     """Run one deck in its own folder with one thread and return what ngspice printed.
 
@@ -51,11 +93,7 @@ def run(deck, run_dir, name="deck", stalls=False):
 
     # claim the folder, since ngspice reads the .spiceinit of its folder as it starts
     lock = run_dir / ".running"
-    try:
-        descriptor = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
-    except FileExistsError:
-        raise NgspiceError(f"{run_dir}: another ngspice run holds this folder (remove {lock.name} if none is left)") from None
-    os.close(descriptor)
+    claim(lock)
     try:
         deck_path = run_dir / f"{name}.sp"
         deck_path.write_text(deck)

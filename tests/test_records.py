@@ -1,5 +1,8 @@
 # ngspice records, one per point
 
+import os
+import subprocess
+
 import pytest
 
 from snorc import ngspice
@@ -70,3 +73,24 @@ def test_folder_in_use_fails(tmp_path):
     (tmp_path / ".running").unlink()
     ngspice.run("* nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n", tmp_path, "nothing")
     assert not (tmp_path / ".running").exists()
+
+
+def test_lock_of_a_live_process_refuses_and_of_an_ended_one_is_taken_over(tmp_path):
+    print("a lock names its process: a live one refuses the run, an ended one (a killed run) is taken over once")
+    deck = "* nothing\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    lock = tmp_path / ".running"
+    ngspice.claim(lock)
+    assert lock.read_text() == str(os.getpid())
+    with pytest.raises(ngspice.NgspiceError, match=f"names process {os.getpid()}, which is running"):
+        ngspice.run(deck, tmp_path, "nothing")
+    lock.unlink()
+
+    ended = subprocess.Popen(["true"])
+    ended.wait()
+    lock.write_text(str(ended.pid))
+    ngspice.run(deck, tmp_path, "nothing")
+    assert not lock.exists()
+
+    lock.write_text("garbled")
+    with pytest.raises(ngspice.NgspiceError, match="names no process id"):
+        ngspice.run(deck, tmp_path, "nothing")
