@@ -177,14 +177,13 @@ def three_state_tables(cases, swept, slews, loads):
 
 
 def constraint_tables(cases, swept, related, constrained):
-    """Each case's table (ns) on an index, and each edge's greatest over the side states that apply."""
-    own, greatest = {}, {}
+    """Each edge's table (ns) on an index, the greatest over the side states that apply."""
+    greatest = {}
     for case in cases:
         values = np.array([[swept[case][refine.point_key(a, b)].value * 1e9 for b in constrained] for a in related])
-        own[case] = values
         name = case.table
         greatest[name] = values if name not in greatest else np.maximum(greatest[name], values)
-    return own, greatest
+    return greatest
 
 
 def default_arc(pin, sense, tables):
@@ -220,8 +219,8 @@ def arc_centre_figures(states, swept, slews, loads):
     """
     middle_slews, middle_loads = refine.midpoints(slews), refine.midpoints(loads)
     if isinstance(states[0], flop.ConstraintCase):
-        _, greatest = constraint_tables(states, swept, slews, loads)
-        _, greatest_centres = constraint_tables(states, swept, middle_slews, middle_loads)
+        greatest = constraint_tables(states, swept, slews, loads)
+        greatest_centres = constraint_tables(states, swept, middle_slews, middle_loads)
         # only the greatest over the side states is written, so only it is judged
         figures = refine.centre_figures("greatest", greatest, greatest_centres, slews, loads)
         return figures, {f"greatest {name}": values for name, values in greatest.items()}
@@ -569,7 +568,7 @@ def build_flop_model(plan, area, swept, leak, toggles, vdd, refinement=(), pulse
             if not cases:
                 continue
             related, constrained = indexes.get((pin, kind), (found.related, found.constrained))
-            _, greatest = constraint_tables(cases, swept, related, constrained)
+            greatest = constraint_tables(cases, swept, related, constrained)
             entry.constraints.append(ConstraintArc(kind, found.clock, greatest.get("rise_constraint"), greatest.get("fall_constraint"), related, constrained))
         if entry.clock and pulses:
             tables = {}
