@@ -14,7 +14,7 @@ random draw, compared signoff's grid-point runs with the tables, and ran kit cel
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
 centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
-three-state arcs of ebufn_8 were built, and rows T21 to T28 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
+three-state arcs of ebufn_8 were built, and rows T21 to T30 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
 paths and the CI plan), and the other rows of that round come with the block's nets and the paths. Where the
 cover reads "not yet", the issue
 and the test that will cover the row are named.
@@ -656,4 +656,26 @@ No requirement was eased.
      - medium
      - The result counts its transients, two a slew for each side, and the test of D's toggles checks the count.
      - tests/test_flop_power.py
-
+   * - T29
+     - At the slow corners the kit's constraint grid is 10 ps, 2.5 ns and 5 ns on both axes, and sdfxtp_1's
+       setup and hold bend most within the first interval of the pin's slew, where they cross zero: at
+       ss_100C_1v60 D's setup rise_constraint at a clock slew of 3.75 ns is -153.7 ps at a D slew of 10 ps,
+       202.5 ps at 1.255 ns and 398.1 ps at 2.5 ns. Near zero the bound is its 2 ps floor. After one round of
+       refinement (up to 5 x 5 points) the worst centres of the six tables are 4.25 to 14.64 of the bound at
+       ss_n40C_1v60 and 4.79 to 18.79 at ss_100C_1v60, against 1.38 to 3.59 at tt_025C_1v80 and 1.26 to 3.06
+       at the fast corners, and a round can find a centre worse than the kit's grid showed (D setup at
+       ss_100C_1v60: 6.74 before, 17.15 after).
+     - high
+     - None in this issue. The bound is the specification's, so sdfxtp_1 stays out of every library and is listed
+       with its figures. A second round would grow a table's state from 41 entries with its centres (5 x 5) to
+       145 (9 x 9), where a slow corner's constraint searches took 435 to 439 core-minutes with one round. Points
+       placed other than at the middle of an interval were not tried.
+     - the runs of the five corners (reports/sdfxtp_1.md), signoff/pending (plan:method:constraint_refinement)
+   * - T30
+     - A run that is killed leaves the ``.running`` lock of each folder that its ngspice held. sdfxtp_1's
+       resumed runs at ss_n40C_1v60 and ss_100C_1v60 reached such folders after about 80 minutes of other
+       tables and stopped there, and those tables ran in another run.
+     - medium
+     - The lock holds the process id of its run. A lock whose process has ended is taken over once, and a lock
+       whose process lives, or that holds no process id, refuses the run and says which it is.
+     - tests/test_records.py (a live holder refusing, an ended one taken over, a garbled lock refusing)

@@ -168,8 +168,8 @@ between them (reports/sdfxtp_1.md).
 pulse table of sdfxtp_1 it bisects one grid entry and one centre again with a second deck, which has explicit data
 edges and the expected Q and approaches from the other side, and it fails where the table misses by more than 5%
 or 2 ps. CI runs it on the CI sample's one table of the flop and on every corner library that holds the flop.
-At tt the flop's setup and hold tables still miss the bound at centres after their round of refinement, so no
-library holds it yet, and reports/sdfxtp_1.md gives the figures.
+At every corner the flop's setup and hold tables still miss the bound at centres after their round of
+refinement, so no library holds it yet, and reports/sdfxtp_1.md gives the figures of each corner.
 
 ## Libraries at each corner
 

@@ -91,7 +91,7 @@ signoff/pending):
 
 ## ss_n40C_1v60
 
-Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 2` at commit 24775c0 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 2` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 2 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21; then `python -m snorc.compare.cells run ss_n40C_1v60 --jobs 4 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21.
 signoff's median over the cells it judged is 9.55%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
@@ -100,14 +100,13 @@ signoff's median over the cells it judged is 9.55%.
 | mux2i_4 | 3436 | 126.2 | 1.28 (A0-Y-10 cell_fall) | 0.50 (A1-Y-11 cell_fall) | A0-Y +7 slews +5 loads, A1-Y +6 slews +4 loads, S-Y +3 slews +3 loads | 11.96% (-11.4%) | 12.33% | 0.27 (delay/A0-Y@!A1&!S/fall/between) | -0.45% (slew/A0-Y@!A1&!S/rise) | no, kit median 11.96% (limit 10%) |
 | fa_2 | 5140 | 128.4 | 1.23 (CIN-SUM-00 fall_transition) | 0.57 (CIN-COUT-01 fall_transition) | A-COUT +1 slews +0 loads, A-SUM +2 slews +0 loads, B-COUT +3 slews +2 loads, B-SUM +2 slews +0 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +1 loads | 9.33% (-9.3%) | 9.83% | 0.40 (delay/CIN-SUM@!A&!B/rise/between) | +0.60% (slew/A-SUM@B&!CIN/rise) | yes |
 | ebufn_8 | 1398 | 27.0 | 1.60 (disable cell_fall) | 0.95 (disable cell_fall) | A-Z +1 slews +0 loads, TE_B-Z +7 slews +3 loads | 12.67% (-5.4%) | 12.44% | 0.42 (slew/A-Z/fall/between) | -0.19% (delay/TE_B-Z~neg/fall) | no, kit median 12.67% (limit 10%) |
-| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| sdfxtp_1 | 17575 | 507.1 | 29.92 (greatest rise_constraint) | 14.64 (greatest rise_constraint) | D-setup_rising +2 slews +2 loads, D-hold_rising +2 slews +1 loads, SCD-setup_rising +2 slews +2 loads, SCD-hold_rising +2 slews +1 loads, SCE-setup_rising +2 slews +2 loads, SCE-hold_rising +1 slews +1 loads, CLK-min_pulse_width fall_constraint +2 slews +0 loads, CLK-min_pulse_width rise_constraint +1 slews +0 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ss_n40C_1v60: sky130_fd_sc_hd__sdfxtp_1 D-setup_rising: greatest rise_constraint at clock slew 3.125 ns, pin slew 0.6325 ns is 7.32 of the bound after 1 rounds (table -110.2 ps, ngspice -80.63 ps); sky130_fd_sc_hd__sdfxtp_1 D-hold_rising: greatest rise_constraint at clock slew 1.877 ns, pin slew 0.6325 ns is 14.64 of the bound after 1 rounds (table 7.731 ps, ngspice -21.56 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-setup_rising: greatest rise_constraint at clock slew 3.125 ns, pin slew 0.6325 ns is 10.43 of the bound after 1 rounds (table -58.66 ps, ngspice -37.79 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-hold_rising: greatest rise_constraint at clock slew 1.877 ns, pin slew 0.6325 ns is 6.86 of the bound after 1 rounds (table -41.26 ps, ngspice -62.8 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-setup_rising: greatest rise_constraint at clock slew 3.125 ns, pin slew 0.6325 ns is 11.06 of the bound after 1 rounds (table -34.29 ps, ngspice -12.17 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-hold_rising: greatest rise_constraint at clock slew 1.255 ns, pin slew 0.6325 ns is 4.25 of the bound after 1 rounds (table -107.6 ps, ngspice -136.6 ps) |
 | inv_1 | 822 | 0.9 | 1.18 (A-Y cell_fall) | 0.50 (A-Y rise_transition) | A-Y +7 slews +7 loads | 3.85% (-3.2%) | 3.40% | 0.14 (slew/A-Y/rise) | -0.71% (slew/A-Y/rise) | yes |
 | buf_1 | 246 | 0.5 | 0.72 (A-X cell_rise) | 0.46 (A-X fall_transition) | A-X +2 slews +0 loads | 10.84% (-10.8%) | 10.89% | 0.15 (slew/A-X/rise/between) | -0.63% (slew/A-X/rise) | no, kit median 10.84% (limit 10%) |
 | nand2_1 | 1492 | 2.6 | 1.16 (A-Y-1 cell_fall) | 0.49 (B-Y-1 rise_transition) | A-Y +7 slews +7 loads, B-Y +5 slews +6 loads | 9.60% (-9.6%) | 9.37% | 0.29 (slew/A-Y/fall/between) | -0.79% (slew/A-Y/fall) | yes |
 
-tests/cases/block/liberty/ss_n40C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
-No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
-Of these the released library leaves out mux2i_4 (kit median 11.96%, 12.33% at the kit's points), ebufn_8 (kit median 12.67%, 12.44% at the kit's points), buf_1 (kit median 10.84%, 10.89% at the kit's points).
+tests/cases/block/liberty/ss_n40C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
+Of these the released library leaves out mux2i_4 (kit median 11.96%, 12.33% at the kit's points), ebufn_8 (kit median 12.67%, 12.44% at the kit's points), buf_1 (kit median 10.84%, 10.89% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 9.13%, 9.13% at the kit's points, and signoff's median of its constraints against the kit (kit_median_error_ss_n40C_1v60_constraints_pct) 11.32%).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -119,7 +118,7 @@ signoff/pending):
 
 ## ss_100C_1v60
 
-Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3` at commit 24775c0 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ss_100C_1v60 --jobs 3` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ss_100C_1v60 --jobs 2 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21; then `python -m snorc.compare.cells run ss_100C_1v60 --jobs 4 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21.
 signoff's median over the cells it judged is 12.00%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
@@ -128,18 +127,17 @@ signoff's median over the cells it judged is 12.00%.
 | mux2i_4 | 4552 | 187.7 | 1.73 (A0-Y-10 cell_fall) | 0.44 (S-Y default fall_transition) | A0-Y +7 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +4 slews +5 loads | 12.75% (-12.3%) | 13.57% | 0.29 (delay/A1-Y@!A0&S/fall/between) | -0.44% (slew/A0-Y@!A1&!S/fall) | no, kit median 12.75% (limit 10%) |
 | fa_2 | 7080 | 187.6 | 1.43 (CIN-SUM-00 fall_transition) | 0.49 (A-COUT-10 fall_transition) | A-COUT +3 slews +2 loads, A-SUM +4 slews +2 loads, B-COUT +4 slews +4 loads, B-SUM +3 slews +1 loads, CIN-COUT +4 slews +4 loads, CIN-SUM +2 slews +3 loads | 12.74% (-12.7%) | 12.98% | 0.33 (slew/B-SUM@A&!CIN/fall/between) | -0.65% (slew/A-SUM@B&!CIN/rise) | no, kit median 12.74% (limit 10%) |
 | ebufn_8 | 2354 | 51.9 | 3.64 (disable cell_fall) | 1.58 (disable cell_fall) | A-Z +3 slews +0 loads, TE_B-Z +9 slews +8 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ss_100C_1v60: sky130_fd_sc_hd__ebufn_8 TE_B-Z: disable cell_fall at slew 2.178 ns, load 0.4735 pF is 1.58 of the bound after 2 rounds (table -37.66 ps, ngspice -34.49 ps) |
-| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| sdfxtp_1 | 17807 | 502.7 | 28.20 (greatest fall_constraint) | 18.79 (greatest rise_constraint) | CLK-Q +1 slews +0 loads, D-setup_rising +2 slews +2 loads, D-hold_rising +2 slews +2 loads, SCD-setup_rising +2 slews +2 loads, SCD-hold_rising +2 slews +1 loads, SCE-setup_rising +2 slews +2 loads, SCE-hold_rising +2 slews +2 loads, CLK-min_pulse_width fall_constraint +1 slews +0 loads, CLK-min_pulse_width rise_constraint +1 slews +0 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ss_100C_1v60: sky130_fd_sc_hd__sdfxtp_1 D-setup_rising: greatest rise_constraint at clock slew 4.375 ns, pin slew 0.6325 ns is 17.15 of the bound after 1 rounds (table -2.1 ps, ngspice 32.2 ps); sky130_fd_sc_hd__sdfxtp_1 D-hold_rising: greatest rise_constraint at clock slew 4.375 ns, pin slew 0.6325 ns is 17.70 of the bound after 1 rounds (table 22.26 ps, ngspice -13.13 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-setup_rising: greatest rise_constraint at clock slew 4.375 ns, pin slew 0.6325 ns is 4.79 of the bound after 1 rounds (table 67.74 ps, ngspice 89.08 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-hold_rising: greatest rise_constraint at clock slew 4.375 ns, pin slew 0.6325 ns is 7.12 of the bound after 1 rounds (table -41.88 ps, ngspice -65 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-setup_rising: greatest rise_constraint at clock slew 4.375 ns, pin slew 0.6325 ns is 8.02 of the bound after 1 rounds (table 47.73 ps, ngspice 79.68 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-hold_rising: greatest rise_constraint at clock slew 1.877 ns, pin slew 0.6325 ns is 18.79 of the bound after 1 rounds (table -2.578 ps, ngspice -42.5 ps) |
 | inv_1 | 1026 | 1.4 | 1.39 (A-Y cell_fall) | 0.46 (A-Y rise_transition) | A-Y +8 slews +9 loads | 5.62% (-2.9%) | 6.20% | 0.11 (slew/A-Y/rise) | -0.55% (slew/A-Y/rise) | yes |
 | buf_1 | 284 | 0.5 | 0.91 (A-X cell_rise) | 0.41 (A-X rise_transition) | A-X +3 slews +0 loads | 8.55% (-8.5%) | 9.01% | 0.17 (slew/A-X/rise) | -0.83% (slew/A-X/rise) | yes |
 | nand2_1 | 1626 | 3.1 | 1.36 (A-Y-1 cell_fall) | 0.44 (A-Y-1 rise_transition) | A-Y +6 slews +8 loads, B-Y +6 slews +7 loads | 6.84% (-6.5%) | 6.81% | 0.27 (delay/B-Y/rise/between) | -0.64% (slew/A-Y@B/rise) | yes |
 
-tests/cases/block/liberty/ss_100C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
-No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
-Of these the released library leaves out a2bb2o_1 (kit median 9.35%, 10.29% at the kit's points), mux2i_4 (kit median 12.75%, 13.57% at the kit's points), fa_2 (kit median 12.74%, 12.98% at the kit's points), ebufn_8 (left out by refinement, kit median of its block library 12.93%, 13.96% at the kit's points).
+tests/cases/block/liberty/ss_100C_1v60/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
+Of these the released library leaves out a2bb2o_1 (kit median 9.35%, 10.29% at the kit's points), mux2i_4 (kit median 12.75%, 13.57% at the kit's points), fa_2 (kit median 12.74%, 12.98% at the kit's points), ebufn_8 (left out by refinement, kit median of its block library 12.93%, 13.96% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 11.43%, 11.40% at the kit's points, and signoff's median of its constraints against the kit (kit_median_error_ss_100C_1v60_constraints_pct) 15.18%).
 
 ## ff_n40C_1v95
 
-Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ff_n40C_1v95 --jobs 2 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21.
 signoff's median over the cells it judged is 16.53%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
@@ -148,14 +146,13 @@ signoff's median over the cells it judged is 16.53%.
 | mux2i_4 | 4784 | 194.0 | 2.36 (A0-Y-10 cell_fall) | 0.56 (S-Y default cell_rise) | A0-Y +8 slews +7 loads, A1-Y +7 slews +7 loads, S-Y +6 slews +4 loads | 10.45% (+10.3%) | 10.79% | 0.13 (delay/S-Y@A0&!A1/fall/between) | -0.23% (slew/A0-Y@A1&!S/rise) | no, kit median 10.45% (limit 10%) |
 | fa_2 | 5692 | 139.1 | 1.25 (CIN-SUM-00 fall_transition) | 0.43 (B-COUT-01 fall_transition) | A-COUT +3 slews +1 loads, A-SUM +2 slews +1 loads, B-COUT +2 slews +2 loads, B-SUM +2 slews +1 loads, CIN-COUT +3 slews +3 loads, CIN-SUM +2 slews +2 loads | 19.71% (+19.7%) | 19.89% | 0.36 (slew/CIN-SUM@!A&B/fall/between) | -0.55% (slew/B-SUM@!A&CIN/rise) | no, kit median 19.71% (limit 10%) |
 | ebufn_8 | 1508 | 37.1 | 2.42 (disable cell_fall) | 0.48 (disable cell_fall) | A-Z +2 slews +0 loads, TE_B-Z +4 slews +6 loads | 14.43% (+14.4%) | 21.09% | 0.15 (slew/A-Z/fall/between) | -0.32% (slew/TE_B-Z~neg/rise) | no, kit median 14.43% (limit 10%) |
-| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| sdfxtp_1 | 11502 | 339.8 | 3.91 (greatest fall_constraint) | 2.94 (greatest fall_constraint) | D-setup_rising +2 slews +2 loads, D-hold_rising +2 slews +1 loads, SCD-setup_rising +2 slews +2 loads, SCD-hold_rising +1 slews +0 loads, SCE-setup_rising +1 slews +2 loads, SCE-hold_rising +1 slews +1 loads, CLK-min_pulse_width fall_constraint +1 slews +0 loads, CLK-min_pulse_width rise_constraint +1 slews +0 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ff_n40C_1v95: sky130_fd_sc_hd__sdfxtp_1 D-setup_rising: greatest rise_constraint at clock slew 0.1325 ns, pin slew 0.3775 ns is 1.68 of the bound after 1 rounds (table 126.7 ps, ngspice 116.9 ps); sky130_fd_sc_hd__sdfxtp_1 D-hold_rising: greatest rise_constraint at clock slew 0.3775 ns, pin slew 0.1325 ns is 2.34 of the bound after 1 rounds (table -46.64 ps, ngspice -52.81 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-setup_rising: greatest rise_constraint at clock slew 0.1325 ns, pin slew 0.1325 ns is 1.79 of the bound after 1 rounds (table 106.6 ps, ngspice 97.81 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-hold_rising: greatest rise_constraint at clock slew 0.75 ns, pin slew 0.255 ns is 2.46 of the bound after 1 rounds (table -86.87 ps, ngspice -99.06 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-setup_rising: greatest rise_constraint at clock slew 1 ns, pin slew 0.75 ns is 1.49 of the bound after 1 rounds (table 160.5 ps, ngspice 149.4 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-hold_rising: greatest fall_constraint at clock slew 0.255 ns, pin slew 0.1325 ns is 2.94 of the bound after 1 rounds (table -99.3 ps, ngspice -86.56 ps) |
 | inv_1 | 890 | 1.1 | 2.04 (A-Y cell_fall) | 0.48 (A-Y cell_fall) | A-Y +6 slews +9 loads | 17.54% (+17.5%) | 16.08% | 0.16 (delay/A-Y/rise/between) | -0.18% (delay/A-Y/rise) | no, kit median 17.54% (limit 10%) |
 | buf_1 | 284 | 0.4 | 1.15 (A-X cell_rise) | 0.44 (A-X cell_rise) | A-X +2 slews +1 loads | 18.17% (+18.2%) | 19.10% | 0.26 (delay/A-X/fall/between) | -0.43% (delay/A-X/rise) | no, kit median 18.17% (limit 10%) |
 | nand2_1 | 1572 | 2.8 | 2.18 (A-Y-1 cell_fall) | 0.42 (A-Y-1 rise_transition) | A-Y +6 slews +7 loads, B-Y +6 slews +7 loads | 17.48% (+17.5%) | 17.56% | 0.29 (delay/B-Y/fall/between) | -0.96% (delay/A-Y@B/fall) | no, kit median 17.48% (limit 10%) |
 
-tests/cases/block/liberty/ff_n40C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
-No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
-Of these the released library leaves out a2bb2o_1 (kit median 21.60%, 21.47% at the kit's points), mux2i_4 (kit median 10.45%, 10.79% at the kit's points), fa_2 (kit median 19.71%, 19.89% at the kit's points), ebufn_8 (kit median 14.43%, 21.09% at the kit's points), inv_1 (kit median 17.54%, 16.08% at the kit's points), buf_1 (kit median 18.17%, 19.10% at the kit's points), nand2_1 (kit median 17.48%, 17.56% at the kit's points).
+tests/cases/block/liberty/ff_n40C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
+Of these the released library leaves out a2bb2o_1 (kit median 21.60%, 21.47% at the kit's points), mux2i_4 (kit median 10.45%, 10.79% at the kit's points), fa_2 (kit median 19.71%, 19.89% at the kit's points), ebufn_8 (kit median 14.43%, 21.09% at the kit's points), inv_1 (kit median 17.54%, 16.08% at the kit's points), buf_1 (kit median 18.17%, 19.10% at the kit's points), nand2_1 (kit median 17.48%, 17.56% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 18.56%, 18.56% at the kit's points, and signoff's median of its constraints against the kit (kit_median_error_ff_n40C_1v95_constraints_pct) 15.04%).
 
 Rough comparisons that failed in the scratch run (those of cells in the library stand in
 signoff/pending):
@@ -166,7 +163,7 @@ signoff/pending):
 
 ## ff_100C_1v95
 
-Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2 --cells sdfxtp_1` at commit 16a1f71 on 2026-12-20.
+Run: `python -m snorc.compare.cells run ff_100C_1v95 --jobs 3` at commit 24775c0 on 2026-12-20; then `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2 --cells sdfxtp_1` at commit 16a1f71 on 2026-12-20; then `python -m snorc.compare.cells run ff_100C_1v95 --jobs 2 --resume --cells sdfxtp_1` at commit f5f08d3 on 2026-12-21.
 signoff's median over the cells it judged is 16.98%.
 
 | cell | transients | core-minutes | worst centre, kit grid | worst centre, refined | points added | kit median (signed) | kit median at the kit's points | worst delay or slew item (share) | worst grid-point item | in the library |
@@ -175,11 +172,10 @@ signoff's median over the cells it judged is 16.98%.
 | mux2i_4 | 3152 | 125.5 | 1.36 (A0-Y-00 cell_fall) | 0.49 (A1-Y-01 fall_transition) | A0-Y +7 slews +4 loads, A1-Y +4 slews +3 loads, S-Y +4 slews +3 loads | 10.18% (+9.8%) | 10.64% | 0.31 (delay/A0-Y@A1&!S/fall/between) | +0.25% (delay/S-Y@!A0&A1/fall) | no, kit median 10.18% (limit 10%) |
 | fa_2 | 4832 | 137.0 | 0.82 (CIN-SUM-00 cell_rise) | 0.49 (CIN-COUT-10 cell_rise) | A-COUT +1 slews +0 loads, A-SUM +1 slews +1 loads, B-COUT +1 slews +1 loads, B-SUM +1 slews +1 loads, CIN-COUT +1 slews +1 loads, CIN-SUM +4 slews +1 loads | 16.49% (+16.5%) | 15.25% | 0.43 (slew/B-SUM@A&CIN/fall/between) | -0.47% (slew/A-SUM@B&CIN/rise) | no, kit median 16.49% (limit 10%) |
 | ebufn_8 | 1578 | 49.2 | 4.68 (enable cell_rise) | 0.54 (enable cell_rise) | A-Z +1 slews +0 loads, TE_B-Z +6 slews +5 loads | 20.54% (+20.5%) | 24.63% | 0.12 (delay/TE_B-Z~neg/rise/between) | -0.21% (slew/TE_B-Z~neg/rise) | no, kit median 20.54% (limit 10%) |
-| sdfxtp_1 |  |  |  | |  | | | | | no, `snorc lib` failed: snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet |
+| sdfxtp_1 | 10544 | 289.6 | 3.70 (greatest fall_constraint) | 3.06 (greatest rise_constraint) | D-setup_rising +1 slews +1 loads, D-hold_rising +1 slews +0 loads, SCD-setup_rising +1 slews +2 loads, SCD-hold_rising +2 slews +1 loads, SCE-setup_rising +1 slews +1 loads, SCE-hold_rising +2 slews +2 loads, CLK-min_pulse_width fall_constraint +1 slews +0 loads, CLK-min_pulse_width rise_constraint +1 slews +0 loads | | | | | no, `snorc lib` failed: snorc lib: no cell left to write at ff_100C_1v95: sky130_fd_sc_hd__sdfxtp_1 D-setup_rising: greatest rise_constraint at clock slew 0.255 ns, pin slew 1.25 ns is 2.53 of the bound after 1 rounds (table 170.4 ps, ngspice 151.3 ps); sky130_fd_sc_hd__sdfxtp_1 D-hold_rising: greatest rise_constraint at clock slew 0.75 ns, pin slew 0.255 ns is 3.06 of the bound after 1 rounds (table -70.94 ps, ngspice -83.75 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-setup_rising: greatest rise_constraint at clock slew 0.1325 ns, pin slew 0.1325 ns is 1.61 of the bound after 1 rounds (table 121.9 ps, ngspice 112.8 ps); sky130_fd_sc_hd__sdfxtp_1 SCD-hold_rising: greatest fall_constraint at clock slew 0.1325 ns, pin slew 0.1325 ns is 1.26 of the bound after 1 rounds (table -102.7 ps, ngspice -96.56 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-setup_rising: greatest rise_constraint at clock slew 0.3775 ns, pin slew 0.255 ns is 1.49 of the bound after 1 rounds (table 138.8 ps, ngspice 150 ps); sky130_fd_sc_hd__sdfxtp_1 SCE-hold_rising: greatest rise_constraint at clock slew 0.75 ns, pin slew 0.1325 ns is 2.14 of the bound after 1 rounds (table -61.41 ps, ngspice -68.75 ps) |
 | inv_1 | 550 | 0.7 | 1.41 (A-Y cell_fall) | 0.49 (A-Y cell_fall) | A-Y +5 slews +5 loads | 20.06% (+20.1%) | 17.77% | 0.42 (delay/A-Y/fall/between) | -0.37% (slew/A-Y/fall) | no, kit median 20.06% (limit 10%) |
 | buf_1 | 284 | 0.5 | 0.73 (A-X cell_rise) | 0.38 (A-X cell_rise) | A-X +2 slews +1 loads | 21.43% (+21.4%) | 21.90% | 0.24 (delay/A-X/fall/between) | -0.21% (slew/A-X/rise) | no, kit median 21.43% (limit 10%) |
 | nand2_1 | 1126 | 2.5 | 1.09 (B-Y-1 cell_fall) | 0.45 (B-Y-1 rise_transition) | A-Y +5 slews +5 loads, B-Y +4 slews +5 loads | 20.84% (+20.8%) | 20.46% | 0.20 (delay/A-Y/rise/between) | -0.47% (slew/A-Y/fall) | no, kit median 20.84% (limit 10%) |
 
-tests/cases/block/liberty/ff_100C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1.
-No file was written for sdfxtp_1 (snorc lib: cell sky130_fd_sc_hd__sdfxtp_1: a sequential cell, which snorc does not characterise yet).
-Of these the released library leaves out a2bb2o_1 (kit median 22.90%, 22.68% at the kit's points), mux2i_4 (kit median 10.18%, 10.64% at the kit's points), fa_2 (kit median 16.49%, 15.25% at the kit's points), ebufn_8 (kit median 20.54%, 24.63% at the kit's points), inv_1 (kit median 20.06%, 17.77% at the kit's points), buf_1 (kit median 21.43%, 21.90% at the kit's points), nand2_1 (kit median 20.84%, 20.46% at the kit's points).
+tests/cases/block/liberty/ff_100C_1v95/ holds a2bb2o_1, mux2i_4, fa_2, ebufn_8, inv_1, buf_1, nand2_1, sdfxtp_1.
+Of these the released library leaves out a2bb2o_1 (kit median 22.90%, 22.68% at the kit's points), mux2i_4 (kit median 10.18%, 10.64% at the kit's points), fa_2 (kit median 16.49%, 15.25% at the kit's points), ebufn_8 (kit median 20.54%, 24.63% at the kit's points), inv_1 (kit median 20.06%, 17.77% at the kit's points), buf_1 (kit median 21.43%, 21.90% at the kit's points), nand2_1 (kit median 20.84%, 20.46% at the kit's points), sdfxtp_1 (left out by refinement, kit median of its block library 16.30%, 16.30% at the kit's points, and signoff's median of its constraints against the kit (kit_median_error_ff_100C_1v95_constraints_pct) 12.18%).

@@ -106,5 +106,44 @@ checks that table's last grid entry and the centre of its last grid cell against
 
 ## The other corners
 
-The runs at ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 were stopped before the constraint tables'
-round ended, so sdfxtp_1 has no figures there yet (plan:cell:sdfxtp_1_corners in signoff/pending).
+The records of ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 come in part from runs of 2026-12-21
+that were stopped before their constraint tables' round ended. A record holds a digest of the decks and settings
+that made it, and `--resume` took the records whose digest is the current one and ran what they lacked. The runs
+that ended each corner, at commit f5f08d3 on 2026-12-21:
+
+| corner | command | what it ran |
+|--------|---------|-------------|
+| ss_n40C_1v60 | `python -m snorc.compare.cells run ss_n40C_1v60 --cells sdfxtp_1 --resume --no-sample --jobs 2`, then the same with `--jobs 4` | the toggles and round 1 of the constraint tables; the first run stopped where a table's folder still held the lock of a stopped run (design review T30), and the second ran what was left |
+| ss_100C_1v60 | the same two commands for ss_100C_1v60 | as at ss_n40C_1v60 |
+| ff_n40C_1v95 | `python -m snorc.compare.cells run ff_n40C_1v95 --cells sdfxtp_1 --resume --no-sample --jobs 2` | everything the stopped runs had not: CLK to Q, the pulses, the toggles, and both rounds of most constraint tables |
+| ff_100C_1v95 | the same command for ff_100C_1v95 | as at ff_n40C_1v95 |
+
+Each ended with signoff's reference of the corner's block library,
+tests/cases/block/liberty/CORNER/sky130_fd_sc_hd__sdfxtp_1.lib. The project's constraint gate then ran on each block
+library (`python -m snorc.char.constraintcheck --netlists build/extracted --runs build/gate/CORNER --jobs N LIBRARY`,
+in a working tree at f5f08d3 whose changes touch neither the gate nor its deck): its 28 checks are the last grid
+entry and the centre of the last grid cell of each setup, hold and pulse table.
+
+| corner | transients | core-minutes | constraint entries (probes each) | CLK to Q, worst centre | pulses high and low, worst centre | setup and hold, worst centre after the round | kit median of CLK to Q (signed) | signoff's constraint median | constraint gate, worst |
+|--------|-----------:|-------------:|------------------|------:|-----------|-------------|----------------|------:|------------------------|
+| tt_025C_1v80 | 14591 | 362.3 | 948 (13.0) | 0.31 | 0.38, 0.68 | 1.38 to 3.59 | 5.81% (+5.8%) | 9.20% | 1.22, D hold rise_constraint at the centre 1.25 ns, 1 ns |
+| ss_n40C_1v60 | 17575 | 507.1 | 872 (17.6) | 0.37 | 0.67, 0.42 | 4.25 to 14.64 | 9.13% (-9.1%) | 11.32% | 1.04, SCE hold rise_constraint at the centre 4.375 ns, 3.75 ns |
+| ss_100C_1v60 | 17807 | 502.7 | 956 (16.1) | 0.37 | 0.63, 0.80 | 4.79 to 18.79 | 11.43% (-11.4%) | 15.18% | 0.56, SCE setup fall_constraint at the centre 4.375 ns, 4.375 ns |
+| ff_n40C_1v95 | 11502 | 339.8 | 788 (12.0) | 0.38 | 0.24, 0.52 | 1.49 to 2.94 | 18.56% (+18.6%) | 15.04% | 1.23, D hold rise_constraint at the centre 1.25 ns, 1 ns |
+| ff_100C_1v95 | 10544 | 289.6 | 732 (11.6) | 0.34 | 0.27, 0.43 | 1.26 to 3.06 | 16.30% (+16.3%) | 12.18% | 1.17, D hold rise_constraint at the centre 1.25 ns, 1 ns |
+
+Shares are of 5% or 2 ps, whichever is larger. Core-minutes are the wall-clock time of each ngspice job while 8
+to 13 processes shared the eight cores, so they are upper bounds. The kit medians are signoff's
+kit_median_error_CORNER_extracted_pct and kit_median_error_CORNER_constraints_pct over the block library, and
+reports/cells.md gives each corner's run.
+
+sdfxtp_1 is left out at every corner, because at every corner its setup and hold tables miss the bound at some
+centre after their round. At ss_100C_1v60 its CLK to Q kit median (11.43%) misses the limit of 10% as well, and at
+the fast corners it stands 16% to 19% off the kit, as the other cells do there (reports/corners.md). The slow corners
+miss most: the kit's grid there is 10 ps, 2.5 ns and 5 ns, and the tables bend within the first interval of the
+pin's slew, where they cross zero and the bound is its 2 ps floor (design review T29). At ss_100C_1v60 D's setup
+rise_constraint at a clock slew of 3.75 ns is -153.7 ps at a D slew of 10 ps, 202.5 ps at 1.255 ns and 398.1 ps at
+2.5 ns. The constraint gate checks only the last cell of each table, where the slews are large and the tables are
+nearly linear, so at ss_100C_1v60 it finds 0.56 of the bound where refinement found 18.79 elsewhere. Where it exceeds
+1 (every corner but ss_100C_1v60) it agrees with refinement's verdict. The grid entries that it
+bisects again agree with the tables within 0.08 of the bound at every corner.
