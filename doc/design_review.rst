@@ -14,7 +14,7 @@ random draw, compared signoff's grid-point runs with the tables, and ran kit cel
 ``snorc extract``, ``snorc lib`` and ``snorc reduce``. Rows R3-1 to R3-4 come from the third round of the
 design review (the block's paths, the bisection of constraints, OpenSTA's choice of arc and the cost of grid
 centres), and rows T14 and T15 were found while grid refinement was built, and rows T16 to T20 while the
-three-state arcs of ebufn_8 were built, and rows T21 to T30 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
+three-state arcs of ebufn_8 were built, and rows T21 to T31 while sdfxtp_1 was built. Rows R4-1 and R4-2 come from the fourth round (the block's nets, the
 paths and the CI plan), and the other rows of that round come with the block's nets and the paths. Where the
 cover reads "not yet", the issue
 and the test that will cover the row are named.
@@ -679,3 +679,14 @@ No requirement was eased.
      - The lock holds the process id of its run. A lock whose process has ended is taken over once, and a lock
        whose process lives, or that holds no process id, refuses the run and says which it is.
      - tests/test_records.py (a live holder refusing, an ended one taken over, a garbled lock refusing)
+   * - T31
+     - signoff's arcs check, run on sdfxtp_1's block library of each corner, fails SCD's energy at
+       ff_100C_1v95 alone: snorc's 37 fJ (rise plus fall at 10 ps) against -0.4782 to 21.4 fJ in signoff's
+       runs. snorc's figure is the mean over CLK low (53 to 55 fJ) and CLK high (20 to 21 fJ) with SCE high
+       (T26), and signoff's range reaches 49.21 fJ at ff_n40C_1v95, so its states at ff_100C_1v95 seem to hold
+       no CLK-low state with SCE high.
+     - medium
+     - None yet, because sdfxtp_1 is in no library. Internal power groups of the data pins with `when`
+       conditions on CLK and SCE would give each state its own figure. Listed as
+       plan:case:sdfxtp_1_data_pin_energy_states.
+     - the scratch runs of signoff's arcs check on the five block libraries (reports/sdfxtp_1.md)

@@ -147,3 +147,13 @@ rise_constraint at a clock slew of 3.75 ns is -153.7 ps at a D slew of 10 ps, 20
 nearly linear, so at ss_100C_1v60 it finds 0.56 of the bound where refinement found 18.79 elsewhere. Where it exceeds
 1 (every corner but ss_100C_1v60) it agrees with refinement's verdict. The grid entries that it
 bisects again agree with the tables within 0.08 of the bound at every corner.
+
+signoff's arcs check was also run on each block library, in a scratch configuration that is a copy of the
+corner's block.toml under a name of its own (`signoff run build/cells/CORNER/flop-arcs.toml --only arcs` in the
+study's worktree at f5f08d3 on 2026-12-21). It passed 35 of 35 items at tt_025C_1v80, ss_n40C_1v60 and
+ss_100C_1v60, and 67 of 67 at ff_n40C_1v95, whose library holds `when` arcs. At ff_100C_1v95 it failed one item of
+35: SCD's rise_power plus fall_power at 10 ps is 37 fJ in the table, while signoff's runs give -0.4782 to 21.4 fJ.
+snorc's figure is the mean of SCD's toggles with SCE high, which draw 53 to 55 fJ with CLK low and 20 to 21 fJ
+with CLK high before leakage (design review T26). signoff's range reaches 49.21 fJ at ff_n40C_1v95, so at
+ff_100C_1v95 its states seem to hold no CLK-low state with SCE high. The case is listed as
+plan:case:sdfxtp_1_data_pin_energy_states (design review T31).
