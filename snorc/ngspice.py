@@ -63,8 +63,9 @@ def claim(lock):
 
     A lock whose process has ended was left by a run that was killed, and is taken over once, so that a resumed run
     does not stop hours in at a folder that nothing holds. A lock whose process lives, or that holds no process id
-    (written before locks held one), refuses the run. Each folder has one worker, so two runs never take over the
-    same lock at once.
+    (written before locks held one, or read before its process wrote it), refuses the run. The takeover is not
+    atomic: it relies on one worker a folder, and two runs started on the same records at once could both take
+    over one ended lock.
     """
     for attempt in range(2):
         try:
