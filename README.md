@@ -79,7 +79,7 @@ have several outputs, each with the kit's load index of its own (COUT and SUM of
 | delay | 50% of the input to 50% of the output, along the kit's driver ramp |
 | transition | 20% to 80% of the output, over slew_derate_from_library |
 | pin capacitance | charge into the pin over the swing, averaged over every state at the kit's grid points |
-| output internal power | energy from VPWR and VPB over the edge, less leakage and C V^2 of the load of every output that rises, shared equally between outputs that switch together |
+| output internal power | energy from VPWR and VPB over the edge, less leakage and C V^2 of the load of every output that rises, shared equally between outputs that switch together. The energy is taken over the window of the output under test, so where fa_2's other output switches after that window (COUT's tables at small and middle slews and loads), the entry lacks that output's charge while its C V^2 is still taken off, and reads below this definition |
 | input internal power | the same energy while the input toggles and every output holds, each edge from the operating point of its input level, over the input slew |
 | leakage | an operating point for each input state, stepped down in gmin until it settles, with the currents of all sources balanced |
 

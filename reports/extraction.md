@@ -128,7 +128,7 @@ apart by the subnodes that extresist gives each device in the .res.ext file. Ext
 names the device when a device has no gate, a gate has no device, or a netlist transistor matches no device or
 more than one. Every ngspice netlist gets sa, sb and sd in microns, which the models' `.option scale=1.0u`
 scales as it does W and L. A probe of an nfet at tt (W 0.42 um, Vgs = Vds = 1.8 V) gave the same drain current for sa = sb = 1.1 um as for
-sa = sb = 0, which is the reference stress of that bin, and 3.6% less for 0.265e-6 (a value read as picometres).
+sa = sb = 0, which is the reference stress of that bin, and far less for 0.265e-6 (a value read as picometres).
 
 BSIM4 reads sd only for a device with nf > 1. Magic writes every finger as a device of its own with nf = 1, so
 sd has no effect in these netlists and is written for completeness.
