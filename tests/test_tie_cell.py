@@ -1,5 +1,7 @@
 # Tie cell in snorc lib
 
+import re
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -81,7 +83,8 @@ def test_snorc_lib_writes_the_tie_cell_with_a_leakage_of_0(capsys, tmp_path):
     groups = cell.get_groups("leakage_power")
     print(f"  cell_leakage_power {cell['cell_leakage_power']}, leakage_power value {groups[0]['value']}")
     assert float(cell["cell_leakage_power"]) == 0 and len(groups) == 1 and float(groups[0]["value"]) == 0
-    assert "-0" not in path.read_text()
+    # look for a negative zero outside comments, because the header quotes the command's paths (pytest-0)
+    assert "-0" not in re.sub(r"/\*.*?\*/", "", path.read_text(), flags=re.S)
     for name, text in (("HI", "1"), ("LO", "0")):
         pin = cell.get_group("pin", name)
         assert str(pin["function"]).strip('"') == text and pin.get_groups("timing") == []
